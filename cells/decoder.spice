@@ -1,0 +1,3 @@
+* decoder: placeholder, not designed yet
+.subckt decoder G0 G1 G2 S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 VDD VSS
+.ends decoder
