@@ -1,0 +1,38 @@
+redfern-vga gain: AC gain at every code, input to buffered output (rows gain, step_min, step_max, bandwidth)
+* The channel at the corner's supply; a 1 V differential AC input (0.5 V a side in opposite
+* phase) at 0.9 V common mode; the pins set code by code with DC levels. For each code the
+* differential output h = v(outp) - v(outn) is written to gain_cK.txt; benches/measure.py gives
+* the gain at 1 MHz per code, the largest error against 3k dB, the steps, and the -3 dB
+* bandwidth at code 7.
+.include cells/vga_channel.spice
+.include benches/channel_env.inc
+.include benches/pins_env.inc
+.param vdd=1.8
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+VINP inp_s 0 dc 0.9 ac 0.5
+VINN inn_s 0 dc 0.9 ac 0.5 180
+VG0 g0_s 0 dc 0
+VG1 g1_s 0 dc 0
+VG2 g2_s 0 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vd = v(vdd)
+set vdv = "$&vd"
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = ($code - 2*floor($code/2)) * $vdv
+  let b1 = (floor($code/2) - 2*floor($code/4)) * $vdv
+  let b2 = floor($code/4) * $vdv
+  alter vg0 dc = $&b0
+  alter vg1 dc = $&b1
+  alter vg2 dc = $&b2
+  ac dec 20 1e4 1e10
+  let h = v(outp) - v(outn)
+  wrdata gain_c{$code}.txt h
+end
+.endc
+.end

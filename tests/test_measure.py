@@ -1,0 +1,297 @@
+"""Tests of benches/measure.py: known answers, sign and edge errors, worst picks in both orders,
+and inputs that must fail. Run: python3 -m unittest discover -s tests -v"""
+import cmath
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure as m  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def logspace(f1, f2, per_dec):
+    n = int(round(math.log10(f2 / f1) * per_dec))
+    return [f1 * 10 ** (i / per_dec) for i in range(n + 1)]
+
+
+def one_pole(g, fp):
+    return lambda f: g / (1 + 1j * f / fp)
+
+
+def write_ac(path, freq, h, name="h"):
+    with open(path, "w") as fh:
+        fh.write(f" frequency {name} {name}\n")
+        for f, x in zip(freq, h):
+            fh.write(f" {f:.10e} {x.real:.10e} {x.imag:.10e}\n")
+
+
+def write_real(path, x, cols):
+    with open(path, "w") as fh:
+        fh.write(" time " + " ".join(cols) + "\n")
+        for i, t in enumerate(x):
+            fh.write(f" {t:.12e} " + " ".join(f"{cols[c][i]:.12e}" for c in cols) + "\n")
+
+
+def run_bench(name, d):
+    out = io.StringIO()
+    with redirect_stdout(out):
+        m.BENCHES[name](d)
+    figs = {}
+    for line in out.getvalue().splitlines():
+        if "=" in line and not line.startswith("#"):
+            k, v = line.split("=")
+            figs[k.strip()] = float(v)
+    return figs
+
+
+class Reading(unittest.TestCase):
+    def test_rc_file(self):
+        f, tab = m.read_complex(os.path.join(CASES, "rc_ac.txt"))
+        h = tab["v(b)"]
+        self.assertEqual(len(f), 3)
+        # 1 kohm, 1 nF: |h| at 10 kHz = 1/sqrt(1 + (10k/159.15k)^2)
+        self.assertAlmostEqual(abs(h[2]), 1 / math.sqrt(1 + (1e4 / 159154.9) ** 2), places=5)
+
+    def test_bad_files_fail(self):
+        for name in ("garbled_ac.txt", "header_only.txt", "short_row.txt", "unpaired_ac.txt"):
+            with self.assertRaises(m.MeasureError, msg=name):
+                m.read_complex(os.path.join(CASES, name))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(m.MeasureError):
+            m.read_real(os.path.join(CASES, "no_such_file.txt"))
+
+
+class FrequencyResponse(unittest.TestCase):
+    def test_gain_at_1mhz(self):
+        f = logspace(1e3, 1e9, 20)
+        h = [one_pole(10.0, 50e6)(x) for x in f]
+        self.assertAlmostEqual(m.gain_db_at(f, h, 1e6), 20.0, delta=0.01)
+
+    def test_bandwidth_one_pole(self):
+        f = logspace(1e3, 1e10, 20)
+        for fp in (50e6, 25e6):  # a factor of 2 must show
+            h = [one_pole(11.2, fp)(x) for x in f]
+            self.assertAlmostEqual(m.bandwidth_3db(f, h) / fp, 1.0, delta=0.01)
+
+    def test_bandwidth_never_falls_fails(self):
+        f = logspace(1e3, 1e6, 10)
+        with self.assertRaises(m.MeasureError):
+            m.bandwidth_3db(f, [1 + 0j] * len(f))
+
+    def test_code_figures(self):
+        g = [3.0 * k for k in range(8)]
+        self.assertEqual(m.code_gain_figures(g), (0.0, 3.0, 3.0))
+        g[3] += 0.5
+        err, smin, smax = m.code_gain_figures(g)
+        self.assertAlmostEqual(err, 0.5)
+        self.assertAlmostEqual(smin, 2.5)
+        self.assertAlmostEqual(smax, 3.5)
+        g = [3.0 * k for k in range(8)]
+        g[5] -= 0.7  # the other sign
+        err, smin, smax = m.code_gain_figures(g)
+        self.assertAlmostEqual(err, 0.7)
+        self.assertAlmostEqual(smin, 2.3)
+        self.assertAlmostEqual(smax, 3.7)
+
+    def test_gain_bench_known_answer(self):
+        with tempfile.TemporaryDirectory() as d:
+            f = logspace(1e4, 1e10, 20)
+            for k in range(8):
+                g = 10 ** (3 * k / 20) * (1.05 if k == 2 else 1.0)  # code 2 is 0.42 dB high
+                write_ac(os.path.join(d, f"gain_c{k}.txt"), f, [one_pole(g, 40e6)(x) for x in f])
+            figs = run_bench("gain", d)
+        self.assertAlmostEqual(figs["g7_db"], 21.0, delta=0.01)
+        self.assertAlmostEqual(figs["gain_err_db"], 20 * math.log10(1.05), delta=0.01)
+        self.assertAlmostEqual(figs["step_max_db"], 3 + 20 * math.log10(1.05), delta=0.01)
+        self.assertAlmostEqual(figs["step_min_db"], 3 - 20 * math.log10(1.05), delta=0.01)
+        self.assertAlmostEqual(figs["bw_mhz"], 40.0, delta=0.5)
+
+    def test_gain_bench_missing_code_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            f = logspace(1e4, 1e10, 20)
+            for k in range(7):  # no code 7
+                write_ac(os.path.join(d, f"gain_c{k}.txt"), f, [one_pole(1, 40e6)(x) for x in f])
+            with self.assertRaises(m.MeasureError):
+                run_bench("gain", d)
+
+
+def two_pole_loop(a0, p1, p2, sign=1.0):
+    """Return ratio of a two-pole loop; sign=-1 is the same loop with its feedback reversed."""
+    return lambda f: sign * a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def analytic_pm(a0, p1, p2):
+    # crossover of a0/((1+jx/p1)(1+jx/p2)) by bisection, then 180 - both phase lags
+    lo, hi = p1, 1e12
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        mag = a0 / abs((1 + 1j * mid / p1) * (1 + 1j * mid / p2))
+        lo, hi = (mid, hi) if mag > 1 else (lo, mid)
+    fc = lo
+    return 180 - math.degrees(math.atan(fc / p1)) - math.degrees(math.atan(fc / p2)), fc
+
+
+class PhaseMargin(unittest.TestCase):
+    def test_two_pole_known_margin(self):
+        f = logspace(1e2, 1e11, 40)
+        for p2 in (100e6, 50e6):  # moving the second pole by 2 must move the margin
+            loop = two_pole_loop(1000, 100e3, p2)
+            pm, fc = m.phase_margin(f, [loop(x) for x in f])
+            pm_a, fc_a = analytic_pm(1000, 100e3, p2)
+            self.assertAlmostEqual(pm, pm_a, delta=0.5)
+            self.assertAlmostEqual(fc / fc_a, 1.0, delta=0.02)
+
+    def test_positive_feedback_fails(self):
+        f = logspace(1e2, 1e11, 40)
+        loop = two_pole_loop(1000, 100e3, 100e6, sign=-1.0)
+        pm, _ = m.phase_margin(f, [loop(x) for x in f])
+        self.assertEqual(pm, -180.0)
+
+    def test_loop_under_one_fails(self):
+        f = logspace(1e2, 1e11, 40)
+        loop = two_pole_loop(0.8, 100e3, 100e6)
+        self.assertEqual(m.phase_margin(f, [loop(x) for x in f])[0], -180.0)
+
+    def test_undecided_loop_raises(self):
+        f = logspace(1e2, 1e5, 10)
+        loop = two_pole_loop(1000, 1e9, 2e9)
+        with self.assertRaises(m.MeasureError):
+            m.phase_margin(f, [loop(x) for x in f])
+
+    def test_worst_both_orders(self):
+        self.assertEqual(m.worst({"a": 70.0, "b": 50.0}), ("b", 50.0))
+        self.assertEqual(m.worst({"b": 50.0, "a": 70.0}), ("b", 50.0))
+        self.assertEqual(m.worst({"a": 50.0, "b": 70.0}), ("a", 50.0))
+
+    def test_loop_bench_files(self):
+        f = logspace(1e2, 1e11, 40)
+        with tempfile.TemporaryDirectory() as d:
+            good = two_pole_loop(1000, 100e3, 100e6)
+            narrow = two_pole_loop(1000, 100e3, 20e6)
+            cases = [f"{mo}{k}" for mo in ("dm", "cm") for k in range(8)] + ["noleg"]
+            for c in cases:
+                loop = narrow if c == "cm3" else good
+                # the deck writes H = v(return)/v(injected) = -T
+                write_ac(os.path.join(d, f"loop_{c}.txt"), f, [-loop(x) for x in f])
+            figs = run_bench("follower_loop", d)
+            self.assertAlmostEqual(figs["pm_deg"], analytic_pm(1000, 100e3, 20e6)[0], delta=0.5)
+            # the same files with one loop reversed must fail the row
+            rev = two_pole_loop(1000, 100e3, 100e6, sign=-1)
+            write_ac(os.path.join(d, "loop_dm0.txt"), f, [-rev(x) for x in f])
+            self.assertEqual(run_bench("follower_loop", d)["pm_deg"], -180.0)
+            os.remove(os.path.join(d, "loop_noleg.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("follower_loop", d)
+
+
+def sine_record(f0, amp, a3=0.0, ph3=0.0, dc=0.0, t_end=10e-6, step=1e-9):
+    n = int(round(t_end / step))
+    t = [i * step for i in range(n + 1)]
+    v = [dc + amp * math.sin(2 * math.pi * f0 * x) + a3 * math.sin(2 * math.pi * 3 * f0 * x + ph3) for x in t]
+    return t, v
+
+
+class Tones(unittest.TestCase):
+    def test_amplitude_and_phase(self):
+        t, v = sine_record(1e6, 0.25, dc=1.15)
+        a = m.tone(t, v, 1e6, 2e-6, 7e-6)
+        self.assertAlmostEqual(abs(a), 0.25, delta=1e-3)
+        # a sine has phase -90 degrees against the cosine the correlation uses
+        self.assertAlmostEqual(math.degrees(cmath.phase(a)), -90.0, delta=0.5)
+        t, v = sine_record(1e6, -0.25)  # the swapped sign shows as a phase of +90
+        self.assertAlmostEqual(math.degrees(cmath.phase(m.tone(t, v, 1e6, 2e-6, 7e-6))), 90.0, delta=0.5)
+
+    def test_hd3_known(self):
+        for a3 in (0.25e-3, 0.5e-3):  # -60 and -54 dBc
+            t, v = sine_record(1e6, 0.25, a3=a3, ph3=0.7)
+            hd3 = m.harmonic_dbc(t, v, 1e6, 3, 2e-6, 7e-6)
+            self.assertAlmostEqual(hd3, 20 * math.log10(a3 / 0.25), delta=0.2)
+
+    def test_partial_cycle_window_fails(self):
+        t, v = sine_record(1e6, 0.25)
+        with self.assertRaises(m.MeasureError):
+            m.tone(t, v, 1e6, 2e-6, 6.5e-6)
+        with self.assertRaises(m.MeasureError):
+            m.tone(t, v, 1e6, 8e-6, 13e-6)  # beyond the record
+
+    def test_average(self):
+        t = [0.0, 1.0, 2.0, 3.0, 4.0]
+        v = [0.0, 2.0, 2.0, 4.0, 0.0]
+        self.assertAlmostEqual(m.average(t, v, 1.0, 3.0), 2.5)
+        self.assertAlmostEqual(m.average(t, v, 0.5, 1.5), 1.75)
+
+    def test_channel_bench_known_answer(self):
+        f0 = 1e6
+        tstart, tcode, tsettle = 2e-6, 4e-6, 1e-6
+        gains = [3.0 * k for k in range(8)]
+        gains[6] += 0.8  # one code 0.8 dB high
+        step = 2e-9
+        n = int(round((tstart + 8 * tcode) / step))
+        t, vid, vod = [], [], []
+        for i in range(n + 1):
+            x = i * step
+            k = min(7, max(0, int((x - tstart) // tcode)))
+            a_in = 0.125 * 10 ** (-3 * k / 20)
+            s = math.sin(2 * math.pi * f0 * x)
+            t.append(x)
+            vid.append(2 * a_in * s)
+            vod.append(2 * a_in * 10 ** (gains[k] / 20) * s + 0.01)
+        with tempfile.TemporaryDirectory() as d:
+            write_real(os.path.join(d, "channel.txt"), t, {"vod": vod, "vid": vid})
+            write_real(os.path.join(d, "channel_par.txt"), [0.0],
+                       {"tstart": [tstart], "tcode": [tcode], "tsettle": [tsettle], "ftone": [f0]})
+            figs = run_bench("channel", d)
+            self.assertAlmostEqual(figs["gain_err_db"], 0.8, delta=0.02)
+            self.assertAlmostEqual(figs["g0_db"], 0.0, delta=0.02)
+            self.assertAlmostEqual(figs["vod3_ppd"], 0.5, delta=0.005)
+            # an output of the wrong sign is still a gain magnitude; a missing vector fails
+            write_real(os.path.join(d, "channel.txt"), t, {"vod": vod})
+            with self.assertRaises(m.MeasureError):
+                run_bench("channel", d)
+
+    def test_power_bench(self):
+        t = [i * 1e-8 for i in range(101)]
+        with tempfile.TemporaryDirectory() as d:
+            write_real(os.path.join(d, "power.txt"), t, {"ivdd": [3.5e-3] * 101, "vvdd": [1.8] * 101})
+            self.assertAlmostEqual(run_bench("power", d)["power_mw"], 6.3, delta=1e-6)
+            write_real(os.path.join(d, "power.txt"), t, {"ivdd": [3.5e-3] * 101})
+            with self.assertRaises(m.MeasureError):
+                run_bench("power", d)
+
+    def test_cmfb_dc_conditions(self):
+        f = logspace(1e2, 1e11, 40)
+        with tempfile.TemporaryDirectory() as d:
+            loop = two_pole_loop(1000, 100e3, 100e6)
+            write_ac(os.path.join(d, "cmloop_main.txt"), f, [-loop(x) for x in f])
+            write_real(os.path.join(d, "cm_op.txt"), [0.0],
+                       {"v(outp)": [1.16], "v(outn)": [1.14], "v(vcmref)": [1.15]})
+            self.assertGreater(run_bench("cmfb_loop", d)["pm_deg"], 45)
+            write_real(os.path.join(d, "cm_op.txt"), [0.0],
+                       {"v(outp)": [1.21], "v(outn)": [1.19], "v(vcmref)": [1.15]})
+            self.assertEqual(run_bench("cmfb_loop", d)["pm_deg"], -180.0)
+            write_real(os.path.join(d, "cm_op.txt"), [0.0],
+                       {"v(outp)": [1.15], "v(outn)": [1.15], "v(vcmref)": [1.15]})
+            weak = two_pole_loop(50, 100e3, 100e6)  # 34 dB: under 40 dB at DC
+            write_ac(os.path.join(d, "cmloop_main.txt"), f, [-weak(x) for x in f])
+            self.assertEqual(run_bench("cmfb_loop", d)["pm_deg"], -180.0)
+
+    def test_offset_bench(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_real(os.path.join(d, "offset_op.txt"), [0.0], {"vod": [-0.0224]})
+            write_ac(os.path.join(d, "offset_ac.txt"), [1e3, 1e4], [11.2 + 0j, 11.2 + 0j])
+            self.assertAlmostEqual(run_bench("offset", d)["offset_mv"], -2.0, delta=1e-6)
+            write_ac(os.path.join(d, "offset_ac.txt"), [1e3, 1e4], [0.5 + 0j, 0.5 + 0j])
+            with self.assertRaises(m.MeasureError):
+                run_bench("offset", d)
+
+
+if __name__ == "__main__":
+    unittest.main()
