@@ -2,7 +2,6 @@ redfern-vga bias: unit sink and unit source currents from the bias cell
 * IREF = 50 uA from VDD with 1 Mohm in parallel (the bench reference). The unit sink and source
 * under test are fed from their own supplies so that i_bias_ua is the bias cell's draw alone
 * (its VDD current plus IREF).
-.param vdd=1.8
 VDD vdd 0 {vdd}
 VDDT vddt 0 {vdd}
 IREF vdd iref 50u

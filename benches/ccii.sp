@@ -173,7 +173,7 @@ echo "izix_c7 = $&izix7"
 
 * follower-loop phase margins: A = -T; -180 unless A is real, positive and above 1 at 1 kHz
 foreach lp g h i j
-  let a = -v(x{$lp})/v(xb{$lp})
+  let a = -v(x$lp)/v(xb$lp)
   let am = mag(a)
   let ap = cph(a)*180/pi
   let pm = -180
@@ -192,14 +192,17 @@ foreach lp g h i j
       end
     end
   end
-  let pm_{$lp} = pm
-  let fc_{$lp} = fcx
+  let pm_$lp = pm
+  let fc_$lp = fcx
 end
 echo "pm_c0_deg = $&pm_g"
 echo "pm_c7_deg = $&pm_h"
 echo "pm_open_deg = $&pm_i"
 echo "pm_cm_deg = $&pm_j"
 echo "fc_c7_mhz = $&fc_h"
+echo "fc_c0_mhz = $&fc_g"
+echo "fc_open_mhz = $&fc_i"
+echo "fc_cm_mhz = $&fc_j"
 
 * closed-loop bandwidth at code 7: -3 dB of v_x/v_y against its value at 1 kHz
 let hk = mag(v(xk)/v(yk))

@@ -9,7 +9,6 @@ redfern-vga channel: the whole channel from a supply ramp, codes 0..7 on the pin
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
 .include benches/pins_env.inc
-.param vdd=1.8
 VDD vdd 0 pwl(0 0 5u {vdd})
 IREF vdd iref pwl(0 0 5u 50u)
 * tone amplitude per side, code by code (0.125 V x 10^(-3k/20)); zero before tstart

@@ -7,7 +7,6 @@ redfern-vga cmfb_loop: the output common-mode loop (row cmfb_phase_margin)
 * values are written to cm_op.txt.
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
-.param vdd=1.8
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9

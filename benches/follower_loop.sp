@@ -9,7 +9,6 @@ redfern-vga follower_loop: phase margin of the conveyors' follower loops (row ph
 * standing in for the decoder's output inverters, so that no leg can also be selected.
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
-.param vdd=1.8
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9

@@ -7,7 +7,6 @@ redfern-vga gain: AC gain at every code, input to buffered output (rows gain, st
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
 .include benches/pins_env.inc
-.param vdd=1.8
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9 ac 0.5

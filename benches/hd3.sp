@@ -5,7 +5,6 @@ redfern-vga hd3: third harmonic at 0.5 Vppd differential output, 1 MHz, code 7 (
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
 .include benches/pins_env.inc
-.param vdd=1.8
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9 ac 0.5 sin(0.9 0 1e6 0 0 0)

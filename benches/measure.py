@@ -356,13 +356,17 @@ def bench_channel(d):
         t_start, t_code, t_settle, f0 = (par[n][0] for n in ("tstart", "tcode", "tsettle", "ftone"))
     except KeyError as e:
         raise MeasureError(f"channel data lacks {e}") from None
-    gains = []
+    gains, hd3 = [], []
     for k, (a, b) in enumerate(channel_windows(t_start, t_code, t_settle, f0)):
         vo = tone(t, vod, f0, a, b)
         vi = tone(t, vid, f0, a, b)
         gains.append(db(vo / vi))
+        hd3.append(harmonic_dbc(t, vod, f0, 3, a, b))
         emit(f"g{k}_db", gains[-1])
         emit(f"vod{k}_ppd", 2 * abs(vo))
+        emit(f"hd3_c{k}_dbc", hd3[-1])
+    # full output at every code: the worst third harmonic shows a code that clips
+    emit("hd3_worst_dbc", max(hd3))
     err, smin, smax = code_gain_figures(gains)
     emit("gain_err_db", err)
     emit("step_min_db", smin)

@@ -4,7 +4,6 @@ redfern-vga offset: input-referred offset at code 7 (row offset_sigma; signoff d
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
 .include benches/pins_env.inc
-.param vdd=1.8
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9 ac 0.5

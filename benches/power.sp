@@ -5,7 +5,6 @@ redfern-vga power: idle supply power from a transient (row power, at typical)
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
 .include benches/pins_env.inc
-.param vdd=1.8
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9

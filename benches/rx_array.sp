@@ -40,11 +40,12 @@ VDN xnd 0 0.895
 IDS xspd 0 1u
 XD xpd xnd xspd xsnd s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 rx_array
 
-* copy B: 125 uA into XP; XN = 0.9 V + 1e4 (1.025 V - V(XSP)) holds the leg end at 1.025 V
+* copy B: 125 uA into XP; XN = 0.9 V + 0.5 V tanh(2e4 (1.025 V - V(XSP))) holds the leg end
+* at 1.025 V (gain 1e4, bounded to 0.4..1.4 V while no leg is on); 100 Mohm keeps XP defined
 IBP 0 xpb 0
-VBREF bref 0 1.025
+RBP xpb bmid 100Meg
 VBMID bmid 0 0.9
-EBN xnb bmid bref xspb 1e4
+BBN xnb 0 V = 0.9 + 0.5*tanh(2e4*(1.025 - v(xspb)))
 XB xpb xnb xspb xsnb s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 rx_array
 
 * copies C1, C2: capacitance at XP, 1 MHz

@@ -243,7 +243,10 @@ class Tones(unittest.TestCase):
             s = math.sin(2 * math.pi * f0 * x)
             t.append(x)
             vid.append(2 * a_in * s)
-            vod.append(2 * a_in * 10 ** (gains[k] / 20) * s + 0.01)
+            a_out = 2 * a_in * 10 ** (gains[k] / 20)
+            # code 1 carries a third harmonic 40 dB down (a clipping code), the others 70 dB
+            a3 = a_out * (1e-2 if k == 1 else 10 ** (-70 / 20))
+            vod.append(a_out * s + a3 * math.sin(3 * 2 * math.pi * f0 * x) + 0.01)
         with tempfile.TemporaryDirectory() as d:
             write_real(os.path.join(d, "channel.txt"), t, {"vod": vod, "vid": vid})
             write_real(os.path.join(d, "channel_par.txt"), [0.0],
@@ -252,6 +255,8 @@ class Tones(unittest.TestCase):
             self.assertAlmostEqual(figs["gain_err_db"], 0.8, delta=0.02)
             self.assertAlmostEqual(figs["g0_db"], 0.0, delta=0.02)
             self.assertAlmostEqual(figs["vod3_ppd"], 0.5, delta=0.005)
+            self.assertAlmostEqual(figs["hd3_worst_dbc"], -40.0, delta=0.3)
+            self.assertAlmostEqual(figs["hd3_c4_dbc"], -70.0, delta=1.0)
             # an output of the wrong sign is still a gain magnitude; a missing vector fails
             write_real(os.path.join(d, "channel.txt"), t, {"vod": vod})
             with self.assertRaises(m.MeasureError):

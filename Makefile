@@ -1,0 +1,50 @@
+# redfern-vga: build, tests and sign-off.
+#   make channel   the whole channel at typical: gain at each code from the supply-ramp transient
+#   make test      the project's own tests, then signoff run on every configuration in signoff/
+#   make stack     the stack table (docs/stack.md) at ss/-40 C/1.62 V and ff/125 C/1.98 V
+#   make bench B=NAME C=CORNER   one bench at one corner while designing
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+B ?= gain
+C ?= tt
+
+.PHONY: all build unit test signoff channel stack bench pending clean
+
+all: build
+
+# The only generated sources are typed out by scripts/: rebuild them into build/ and require
+# that the committed copies equal them.
+build:
+	@mkdir -p build/gen
+	@for g in scripts/gen_*.py; do \
+	  [ -e "$$g" ] || continue; \
+	  out=$$($(PYTHON) $$g --print-target); \
+	  $(PYTHON) $$g --out build/gen/$$(basename $$out) || exit 1; \
+	  cmp -s build/gen/$$(basename $$out) $$out || { echo "build: $$out differs from what $$g types out"; exit 1; }; \
+	  echo "build: $$out equals the output of $$g"; \
+	done
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+test: build unit signoff
+
+channel:
+	$(SIGNOFF) sim signoff/redfern_vga.toml channel --corner tt
+
+stack:
+	$(PYTHON) scripts/stack_table.py > docs/stack.md
+
+bench:
+	$(SIGNOFF) sim signoff/redfern_vga.toml $(B) --corner $(C)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
