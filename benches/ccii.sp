@@ -14,7 +14,8 @@ redfern-vga ccii: block bench of one conveyor core (voltage and current transfer
 * return ratio is T = v(x)/v(xb), negative feedback when T is near -|T| at low frequency.
 *
 * Figures: vxvy_open, rx_ohm, izix_c0, izix_c7, off_x0_mv, off_p125_mv, off_m125_mv,
-*          pm_c0_deg, pm_c7_deg, pm_open_deg, pm_cm_deg, fc_c7_mhz, bw_c7_mhz, i_vdd_ma.
+*          pm_c0_deg, pm_c7_deg, pm_open_deg, pm_cm_deg, fc_c7_mhz, fc_c0_mhz, fc_open_mhz,
+*          fc_cm_mhz, bw_c7_mhz, i_vdd_ma.
 
 .subckt ccii_half Y X XS Z VDD VDDC
 IREF VDD iref 50u
@@ -145,7 +146,7 @@ echo "off_m125_mv = $&offm"
 echo "i_vdd_ma = $&ivdd"
 
 save v(ya) v(xa) v(xb0) v(xc) v(xd) i(vzc) i(vzd) i(vlc) i(vld) v(xg) v(xbg) v(xh) v(xbh) v(xi) v(xbi) v(xj) v(xbj) v(yk) v(xk)
-ac dec 50 1k 10G
+ac dec 50 1 10G
 let fr = real(frequency)
 let n = length(fr)
 
@@ -171,15 +172,16 @@ echo "rx_ohm = $&rx"
 echo "izix_c0 = $&izix0"
 echo "izix_c7 = $&izix7"
 
-* follower-loop phase margins: A = -T; -180 unless A is real, positive and above 1 at 1 kHz
+* follower-loop phase margins: A = -T; -180 unless, at 1 Hz, |A| > 1 and A lies within 90 deg
+* of the positive real axis (negative feedback; a swapped pair gives A near -|A| or |A| < 1)
 foreach lp g h i j
   let a = -v(x$lp)/v(xb$lp)
   let am = mag(a)
   let ap = cph(a)*180/pi
   let pm = -180
   let fcx = 0
-  if real(a[0]) > 1
-    if abs(ap[0]) < 45
+  if am[0] > 1
+    if abs(ap[0]) < 90
       let k = 1
       while k < n
         if am[k] < 1
