@@ -65,11 +65,11 @@ XRU u1 u2 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 set num_threads=1
 op
 let vd = v(vdd)
-let w = 2*pi*1e6
+set vdd = $&vd
 
 * ---- no leg on: capacitance at XP (XN AC grounded), and at XSP ----
 ac lin 1 1e6 1e6
-let c = imag(-i(vc1p))/w*1e12
+let c = imag(-vc1p#branch)/(2*pi*1e6)*1e12
 echo "cx_off_pf = $&c"
 
 alter ibp dc = 125e-6
@@ -77,7 +77,7 @@ set dmax = 0
 set emax = 0
 set kmax = 0
 foreach k 0 1 2 3 4 5 6 7
-  alter vs$k dc = $&vd
+  alter vs$k dc = $vdd
   alter vsb$k dc = 0
   op
   let ik = -i(vap)
@@ -102,11 +102,11 @@ foreach k 0 1 2 3 4 5 6 7
   set kmax = $&m3
   if $k = 7
     ac lin 1 1e6 1e6
-    let c = imag(-i(vc2p))/w*1e12
+    let c = imag(-vc2p#branch)/(2*pi*1e6)*1e12
     set cx7 = $&c
   end
   alter vs$k dc = 0
-  alter vsb$k dc = $&vd
+  alter vsb$k dc = $vdd
 end
 echo "r0_ohm = $r0"
 echo "r1_ohm = $r1"
@@ -141,7 +141,7 @@ echo "drop4_mv = $dr4"
 echo "drop5_mv = $dr5"
 echo "drop6_mv = $dr6"
 echo "drop7_mv = $dr7"
-let xh = (vd - 0.5 - 1.025)*1000 - $dmax
+let xh = ($vdd - 0.5 - 1.025)*1000 - $dmax
 echo "xhead_mv = $&xh"
 echo "kelvin_err_pct = $kmax"
 echo "cx_c7_pf = $cx7"
@@ -151,7 +151,7 @@ foreach t -40 125
   option temp=$t
   set emax = 0
   foreach k 0 1 2 3 4 5 6 7
-    alter vs$k dc = $&vd
+    alter vs$k dc = $vdd
     alter vsb$k dc = 0
     op
     let ik = -i(vap)
@@ -161,7 +161,7 @@ foreach t -40 125
     let m2 = 0.5*($emax + err + abs($emax - err))
     set emax = $&m2
     alter vs$k dc = 0
-    alter vsb$k dc = $&vd
+    alter vsb$k dc = $vdd
   end
   if $t < 0
     set ecold = $emax
