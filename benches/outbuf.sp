@@ -2,7 +2,8 @@ redfern-vga outbuf: follower gain, VSG, pole and source headroom
 * The bias cell feeds one outbuf. IN comes from a source whose DC level is found per corner by a
 * DC sweep (OUT = 1.15 V, 1.025 V and 1.275 V: the bias point and the two ends of +/-0.125 V).
 * OUT carries 1 pF and 200 kohm (the stand-in for the sense divider). The outbuf has its own VDD
-* source, so that i_unit_src_ua is the current of its 10 unit sources alone.
+* source, so that i_vdd_ua is the cell's own supply current: its 10 source devices and the
+* 50 uA bias branch of its drain bootstrap.
 * {vdd} is the corner's supply, given by signoff.
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -35,7 +36,7 @@ let vsd = v(vddb) - v(out)
 echo "vin_dc_v = $vmid"
 echo "vsg_v = $&vsg"
 echo "vout_dc_v = $&vout"
-echo "i_unit_src_ua = $&isrc"
+echo "i_vdd_ua = $&isrc"
 echo "vsd_src_v = $&vsd"
 * -- gain, -3 dB pole and input capacitance at the bias point --
 ac dec 40 1e5 2e10

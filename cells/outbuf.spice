@@ -1,4 +1,5 @@
-* outbuf: output buffer of the redfern-vga channel, a PMOS source follower (R8)
+* outbuf: output buffer of the redfern-vga channel, a PMOS source follower with a bootstrapped
+* drain (R8)
 *
 * Ports: IN   the conveyor's Z node (0.45 V at ss/-40 C up to 1.0 V at ff/125 C, +/-0.125 V)
 *        OUT  the channel output, IN + VSG, held near VCMREF = 1.15 V by the common-mode loop;
@@ -6,54 +7,109 @@
 *        VBP VCP  gates of the PMOS unit source (from bias), VDD VSS supplies
 *
 * Design:
-* - One follower, pfet_01v8_lvt, with its body at its source (OUT) in its own n-well: no body
-*   effect, so its gain is gm/(gm + gds + G_source + G_load) with no gmb term.
-* - 0.5 mA from 10 PMOS units (bottom W20 L1 gate VBP, cascode W20 L0.5 gate VCP), each unit its
-*   own pair of instances, from VDD into OUT.
-* - The follower's length is set by the stack at ss/-40 C/1.62 V, not by its gain: the Z node it
-*   is driven from must stay >= 0.45 V there (the conveyor's cascoded sink and -0.125 V of signal),
-*   so VSG <= 0.70 V at 0.5 mA and OUT = 1.15 V. L = 0.5 um with W = 640 um gives VSG = 0.69 V at
-*   ss. L = 1 um would halve gds (gain 0.98 against 0.96) but needs VSG = 0.80 V at ss; L = 2 um
-*   meets the 0.985 plan but needs 0.90 V. The lvt device at L = 0.5 um has gm/gds of only about
-*   27 (DIBL), which caps the gain near 0.96: see the datasheet and the design notes.
-* - W = 640 um puts the follower in moderate inversion (gm about 6 mS at tt, 7 mS at ss, pole
-*   with 1 pF near 1 GHz) while its gate-drain overlap on IN stays near 0.15 pF.
-* - Headroom of the source at ss/1.62 V: VDD - (1.15 V + 0.125 V) = 0.345 V, against the unit's
-*   Vdsat (bottom 0.23 V + cascode 0.18 V) + 50 mV = 0.46 V: the cascoded unit does not fit at
-*   the top of the swing at ss (its current falls 3% and its output conductance rises tenfold).
+* - Follower M1, pfet_01v8_lvt L = 0.5 um, W = 32 x 80 um, body at its source (OUT) in its own
+*   n-well: no body effect. Its gain is gm1/(gm1 + gds1 (1 - a) + G_source + G_load), where a is
+*   how closely its drain D follows OUT. With its drain at VSS (a = 0) the lvt device at
+*   L = 0.5 um has gm/gds of only about 27 (DIBL) and the gain stopped at 0.960 (see the notes).
+* - Bootstrap: M1's drain is held at a fixed VSD below OUT, so its VSD does not move with the
+*   signal and DIBL no longer costs gain. Mn3, a diode-connected nfet_01v8 from OUT, sets
+*   G = OUT - VGS3 at a constant 50 uA (the sink Ns); M2, a pfet_01v8_lvt, carries M1's current
+*   from D to VSS with its gate at G, so D = G + VSG2 and VSD1 = VGS3 - VSG2, about 0.24 V at ss,
+*   0.41 V at tt, 0.62 V at ff. Bodies: Mn3 at its source G (isolated p-well in deep n-well in
+*   layout), M2 at its source D (own n-well), so each follows with a gain near one (a about 0.8
+*   to 0.9, judged from the gain).
+*   OUT - VGS3 also sets the sink's headroom: at ss and OUT = 1.025 V, G = 0.22 V against the
+*   sink's Vdsat of 0.12 V, so VSD1 can't be made much larger at ss.
+* - M1 is wide for a low VSG, not for gm: at VSD1 = 0.24 V its DIBL raises VSG by about 30 mV
+*   at ss; W = 2560 um (moderate to weak inversion) takes that back and more: VSG = 0.643 V at ss
+*   against 0.691 V before, so Z sits 48 mV higher at the same OUT. Its gate capacitance is
+*   bootstrapped at both ends (source and drain follow IN), so the load on Z falls to 37 fF at ss
+*   (47 fF before). L = 0.35 um gave another 0.1 V at ss but VSG = 0 at ff (Z = OUT there): not
+*   taken (see the notes).
+* - M2: 8 x 80 um at L = 0.35 um, short for a low VSG2 (so G has headroom) and a small gate: G is
+*   driven from 1/gm3 (about 1.5 kohm), and the bootstrap gives up above that node's pole. The
+*   bench's -3 dB pole falls from 470-650 MHz to 222-333 MHz, still ten times the loops' 10-22 MHz.
+* - Source: 10 single PMOS devices on VBP, W = 60 um L = 3 um (the unit's W/L of 20, three times
+*   longer for a lower gds), 0.47 to 0.49 mA. No cascode: at ss/1.62 V the top of the swing leaves
+*   VDD - 1.275 V = 0.345 V, against 0.41 V + 50 mV for the cascoded unit; a single device has a
+*   Vdsat of 0.22 V there (VBP sets it), 0.12 V under its VSD.
+* - Sink bias: one PMOS unit (VBP, VCP) into an NMOS diode Nd, copied by Ns (the bias cell's NMOS
+*   unit, nfet_01v8 W16 L1): 50 uA from VDD in Nd, and 50 uA taken from OUT through Mn3 and Ns.
+*   VDD current of the cell: about 0.52 to 0.54 mA (0.47 to 0.49 mA source, 50 uA bias branch).
+*
+* Figures, bench outbuf (signoff sim signoff/redfern_vga.toml outbuf --corner C), schematic:
+*   corner  gain_1mhz  gain_lo  gain_hi  vsg_v  pole_mhz  cin_10mhz_ff
+*   tt      0.991      0.990    0.990    0.401  271       35.7
+*   ss      0.989      0.989    0.983    0.644  333       37.3
+*   ff      0.991      0.989    0.991    0.112  222       40.6
+*   (before: gain_1mhz 0.960 / 0.960 / 0.959, VSG 0.480 / 0.691 / 0.223 V, gain_hi at ss 0.941)
+*   Stack table at ss (benches/stack.sp): Z 0.527 V idle and 0.413 V at the trough (0.483 V and
+*   0.371 V before); source 86 mV above Vdsat at the channel's ss peak, OUT = 1.316 V.
 
 .subckt outbuf IN OUT VBP VCP VDD VSS
+* ---- M1, follower: 32 fingers of W = 80 um, L = 0.5 um (2560 um); body at OUT, drain at D ----
+XMF1 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF2 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF3 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF4 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF5 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF6 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF7 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF8 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF9 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF10 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF11 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF12 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF13 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF14 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF15 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF16 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF17 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF18 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF19 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF20 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF21 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF22 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF23 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF24 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF25 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF26 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF27 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF28 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF29 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF30 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF31 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF32 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* ---- follower: 8 fingers of W = 80 um, L = 0.5 um (640 um total, see header); body at OUT ----
-XMF1 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF2 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF3 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF4 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF5 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF6 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF7 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF8 VSS IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* ---- M2, drain bootstrap: 8 x W = 80 um, L = 0.35 um (low VSG2, small gate); body at D ----
+XMC1 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC2 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC3 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC4 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC5 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC6 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC7 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMC8 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* ---- source: 10 PMOS units of 50 uA (0.5 mA, the follower's bias); bottom W20 L1 on VBP, ----
-* ---- cascode W20 L0.5 on VCP, the bias cell's own unit, so each copies the 50 uA reference ----
-XPB1  ps1  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC1  OUT  VCP ps1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB2  ps2  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC2  OUT  VCP ps2 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB3  ps3  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC3  OUT  VCP ps3 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB4  ps4  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC4  OUT  VCP ps4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB5  ps5  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC5  OUT  VCP ps5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB6  ps6  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC6  OUT  VCP ps6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB7  ps7  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC7  OUT  VCP ps7 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB8  ps8  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC8  OUT  VCP ps8 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB9  ps9  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC9  OUT  VCP ps9 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPB10 ps10 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPC10 OUT  VCP ps10 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- Mn3: diode from OUT to G, VGS3 sets VSD1 = VGS3 - VSG2; W8 L0.5 at 50 uA, body at G ----
+XMN3 OUT OUT G G sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- sink of Mn3: one PMOS unit into the NMOS unit diode Nd, copied by Ns (50 uA) ----
+XQB nq VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XQC NG VCP nq VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XND NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNS G NG VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- source: 10 single PMOS devices on VBP, W = 60 um L = 3 um (unit W/L, 3x longer), ----
+* ---- about 48 uA each; no cascode, so it stays saturated up to OUT = 1.275 V at ss ----
+XPS1 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS3 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS4 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS5 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS8 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS9 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPS10 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 .ends outbuf
