@@ -21,6 +21,14 @@ VINJP injp 0 dc 0 ac 1
 LBN xsn xsnc 1G
 CBN xsnc injn 1
 VINJN injn 0 dc 0 ac 1 180
+* M1's gate on the array side of each break: a replica of M1 (nfet_01v8_lvt W60 L0.5, as in
+* cells/ccii.spice) with its gate on xsp or xsn, source and body held at 0.3 V and drain at 0.6 V
+* (near the tail and the cascode source in the stack table), so the sense gate drives the load it
+* drives in the closed channel; the conveyor side keeps the real M1.
+VRTS rts 0 dc 0.3
+VRTD rtd 0 dc 0.6
+XRGP rtd xsp rts rts sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRGN rtd xsn rts rts sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * leg gates
 RS0 s0_s s0 1k
 RS1 s1_s s1 1k

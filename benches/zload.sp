@@ -1,10 +1,10 @@
 redfern-vga zload: output common-mode loop and the Rz pair
 * The bias cell, one zload, the two real outbufs, and for each conveyor a stand-in of its Z side
-* built from kit units: 10 PMOS units into Z (M6's 0.5 mA), 9 NMOS units out of Z (M9a, gates
-* VBN/VCN) and 1 NMOS unit M9b (bottom gate CMC, cascode VCN). VCMREF = 1.15 V through 1 kohm;
+* built from kit units: 10 PMOS units into Z (M6's 0.5 mA), 8 NMOS units out of Z (M9a, gates
+* VBN/VCN) and 2 NMOS units M9b (bottom gate CMC, cascode VCN). VCMREF = 1.15 V through 1 kohm;
 * 1 pF on each output.
 * The common-mode loop is broken at CMC between the zload and the two M9b gates: L = 1 GH closes it
-* at DC, C = 1 F injects the AC source on the M9b side. The zload side keeps its real load: two
+* at DC, C = 1 F injects the AC source on the M9b side. The zload side keeps its real load: four
 * replica M9b units whose bottom gates are on the zload side (drains to a 0.5 V source).
 * T = -v(cmc_z)/v(cmc_g): a loop that is not negative feedback with |T(0)| > 1 prints
 * pm_deg = -180. rz_diff_ohm is (OUTP - OUTN) per differential current into ZP/ZN at 1 MHz.
@@ -31,6 +31,10 @@ XRPB rp1 cmc_z 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.5
 XRPC rpd vcn rp1 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRNB rn1 cmc_z 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRNC rpd vcn rn1 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRP2B rp2 cmc_z 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRP2C rpd vcn rp2 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRN2B rn2 cmc_z 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRN2C rpd vcn rn2 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 VRPD rpd 0 0.5
 
 * differential test current into ZP and ZN (AC only)
@@ -74,10 +78,10 @@ XA7B pa7 vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 
 XA7C zp vcn pa7 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XA8B pa8 vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XA8C zp vcn pa8 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XA9B pa9 vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XA9C zp vcn pa9 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBPB pbp cmc_g 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBPC zpb vcn pbp 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBP2B pbp2 cmc_g 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBP2C zpb vcn pbp2 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 VM9P zp zpb 0
 * ---- stand-in of conveyor N's Z side ----
 XQ1B qp1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -116,10 +120,10 @@ XG7B qa7 vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 
 XG7C zn vcn qa7 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XG8B qa8 vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XG8C zn vcn qa8 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG9B qa9 vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XG9C zn vcn qa9 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBNB pbn cmc_g 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XBNC znb vcn pbn 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBN2B pbn2 cmc_g 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBN2C znb vcn pbn2 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 VM9N zn znb 0
 
 .control
@@ -128,6 +132,7 @@ op
 let vocm = (v(outp) + v(outn))/2
 let err = (vocm - 1.15)*1000
 let vcmc = v(cmc_z)
+* i_m9b_ua: both M9b units of one conveyor (100 uA nominal)
 let i9b = (i(vm9p) + i(vm9n))/2*1e6
 let vzc = (v(zp) + v(zn))/2
 let vcms = v(xdut.cms)

@@ -4,7 +4,7 @@
 *        X   low-impedance output that follows Y (drives the Rx array's force gates)
 *        XS  sense input (gate of M1), the Kelvin sense of the selected leg's end
 *        Z   current output, i_z = i_x (the matched replica of the X stage), into Rz
-*        CMC common-mode control from the zload OTA: gate of M9b, the Z sink's trim unit
+*        CMC common-mode control from the zload OTA: gate of M9b, the Z sink's two trim units
 *        VBN VCN VBP VCP  unit bias gates from the bias cell; VDD VSS
 *
 * Signal path: XS up -> M1 draws more -> D1 falls -> M4 (mirror of M3) sources more -> D2 rises
@@ -13,86 +13,162 @@
 *
 * Design reasoning:
 * - First stage: nfet_01v8_lvt pair (30 um^2 each, for offset), bodies at the tail (isolated
-*   p-well in deep n-well: with the body at VSS, VGS = 0.645 V and the tail units sat in triode),
-*   NMOS cascodes Mc1/Mc2 and a PMOS low-voltage cascode mirror: gm1 Rout1 well above 130, so
-*   r_x = 1/(gm1 Rout1 gm5) is near 1 ohm although gm5 is only 3 mS (R6).
-* - Liu's offset cancellation: M3 is one PMOS unit (pfet_01v8_lvt W=20 L=0.5) at 100 uA; M5 and
-*   M6 are five such units each at 500 uA, and the cascodes Mc3..Mc6 are one cascode unit
-*   (W=30 L=0.75) likewise, all on one gate pcb: equal current density and equal VSD, so
-*   D1 = D2 at zero X current.
-* - Mirror offset share: gm3/gm1 = 0.34 tt (0.60 mS / 1.77 mS), held by the short strongly
-*   inverted M3 unit against a weakly inverted pair, not by area; D2 carries 11 unit gates.
-* - Mc5 and Mc6 share pcb, an internal gate, not VCP: VCP leaves M3..M6 at VSD = 0.23 V tt
-*   (vdsat 0.30), which cost 6 % in i_z/i_x and a first-stage gain under 130.
+*   p-well in deep n-well), NMOS cascodes Mc1/Mc2 and a PMOS low-voltage cascode mirror:
+*   r_x = 1/(gm1 Rout1 gm5).
+* - The headroom of the PMOS side is VSG(M5) (D2 = VDD - VSG(M5)): it must hold M4 and Mc4
+*   saturated. The lvt unit (W=20 L=0.5, 100 uA) gives 0.55 V at ff against Vdsat(M4) +
+*   Vdsat(Mc4) = 0.40 + 0.38 V: M4 and Mc4 fell into triode and r_x was 17.9 ohm at ff.
+*   M3..M6 are now wide regular-Vt units (pfet_01v8 W=20 L=0.18, 25 uA each): Vt is higher
+*   (VSG 0.65 V ff, 1.06 V ss) and Vdsat lower (0.13 ff, 0.09 ss), and L = 0.18 keeps D1 = D2 =
+*   0.56 V at ss for the NMOS side (L = 0.25 left 0.49 V, Mc1/Mc2 in triode at the input peak).
+* - Liu's offset cancellation: M3 (4 units, 100 uA) and M5, M6 (20 units each, 500 uA) share
+*   one current density and, with cascodes on matched gates, one VSD: D1 = D2 at zero X current.
+* - Mirror offset share: gm3/gm1 = 0.80 tt (1.40 mS / 1.75 mS); offset_sigma (bench offset, tt)
+*   went from 2.45 to 3.05 mV with it (limit 4 mV).
+* - Mc3/Mc4: 4 units each of pfet_01v8_lvt W=40 L=1 (25 uA each): low Vdsat (0.11 ss, 0.19 ff),
+*   L = 1 for gm ro near 70 tt. Their gate pcb1 comes from two units of the same density as a
+*   diode (its VSG cancels Mc3's) over five unit resistors: VSD(M3) = VSD(M4) = 50 uA x 5R less
+*   Mc3's body effect, 0.18 V ss, 0.21 tt, 0.25 ff; Mc4 keeps VSD 0.39 V at ff.
+* - Mc5/Mc6 stay on pcb (one NMOS unit into a pfet_01v8_lvt diode W/L 4): M5 at VSD 0.25 ss,
+*   0.36 ff, Mc5 with the rest of the X headroom.
+* - ncb tracks the tail: one PMOS unit into an nfet_01v8_lvt diode of Mc1's density over three
+*   unit resistors to the tail, so m1 = m2 = tail + 50 uA x 3R: M1/M2 at VDS 0.12 V ss, 0.15 tt,
+*   0.19 ff whatever the input level (a fixed ncb left M1/M2 at VDS 0.03 V at the ss input
+*   peak). The branch's 50 uA returns through the tail sink.
+* - Tail: 5 non-cascoded units (nfet_01v8 W=40 L=1, 50 uA, Vdsat 0.08 ss) mirrored from a local
+*   diode fed by one PMOS unit: 200 uA for the pair and 50 uA for the ncb branch. A cascoded
+*   unit needs 0.26 V; the tail node falls to 0.15 V at the ss input trough (Y = 0.775 V).
 * - Sinks: every 50 uA is one NMOS unit (nfet_01v8 W=16 L=1 under W=16 L=0.5, gates VBN/VCN),
-*   its own two instances: tail 4 units, X sink 10, Z sink 9 (M9a) + 1 on CMC (M9b), and one
-*   unit for pcb. One PMOS unit (VBP/VCP) feeds the NMOS cascode gate ncb.
-* - Compensation: Miller Cc (MIM, 4 pF) from X to D2 through one unit resistor. Sized for the
-*   common-mode case (X loaded by C_X = 1.5 pF only, an estimate of the array's force gates):
-*   crossover 144 MHz tt against the output pole gm5/(C_X + C_D2). Indirect compensation into
-*   the source of Mc2 was tried: its zero at gm(Mc2)/Cc sits at the crossover (gm(Mc2) = gm1)
-*   and left a peak above 0 dB near 300 MHz.
+*   its own two instances: X sink 10, Z sink 8 (M9a) + 2 on CMC (M9b), one unit each for pcb
+*   and pcb1. PMOS units (VBP/VCP) feed ncb and the tail diode.
+* - Compensation: Miller Cc (MIM, 4 pF) from X to D2 through Rc = 250 ohm (four unit resistors
+*   in parallel), just above 1/gm5 (gm5 = 7.3 mS tt, 5.8 ff): with the larger gm5, 1 kohm put
+*   the zero under the crossover (margins below zero) and 500 ohm let the loop gain come back
+*   above 1 near 300 MHz. Margin 74 deg or more, gain margin 3.5 dB or more. pcb and pcb1
+*   are held to VDD by 1.8 pF MIM each: without them the gates of Mc3..Mc6 (about 7 kohm) follow
+*   their sources above 10 MHz and the follower loop lost 6 deg at ff.
 *
-* Stack at ss, -40 C, 1.62 V (block bench, X = 0.9 V, Z = 0.65 V): tail 0.27 V (tail cascode
-* VDS 0.10, vdsat 0.09); M1 VDS 0.13 (vdsat 0.07); Mc1 VDS 0.30; D1 = D2 = 0.70 V; M3..M6 VSD
-* 0.25 (vdsat 0.24); Mc5 VSD 0.47 at X = 0.9 V, 0.25 at X = 1.12 V (vdsat 0.22).
+* Stack, channel at code 0 (bench stack; margins |VDS| - Vdsat):
+*   ss idle: tail 0.27 V; M1 VDS 0.12 (Vdsat 0.07); Mc1 0.17 (0.08); D1 = D2 = 0.56 V; M3/M4 VSD
+*     0.18 (0.09); Mc3/Mc4 0.88; M5 VSD 0.25 (0.09); Mc5 0.47 (0.21); tail units VDS 0.27 (0.08).
+*   ss input trough (conveyor N, Y = 0.775 V): tail 0.15 V, tail units 67 mV above Vdsat.
+*   ss input peak (conveyor P, Y = 1.025 V): tail 0.39 V; M1 VDS 0.10 (0.07); Mc1 0.07 (0.09),
+*     short of saturation with Mc2 (0.06, 0.09): D1 = 0.56 V at ss leaves 0.17 V for M1 and
+*     Mc1. ncb is 1.21 V there and the ncb unit's cascode XBP2 sits 7 mV under its Vdsat.
+*   ff idle: M1 VDS 0.19 (0.12); M3/M4 VSD 0.25 (0.13); Mc3/Mc4 0.39 (0.19); M5 0.36 (0.12).
 *
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) on every device.
 
 .subckt ccii Y X XS Z CMC VBN VCN VBP VCP VDD VSS
 
-* ---- input pair: 30 um^2 each (offset); W/L 120 at 100 uA keeps it weakly inverted, gm1 1.8 mS;
-* body at the tail (own p-well): no body effect, the tail node stays at 0.27 V or more
+* ---- input pair: 30 um^2 each (offset); W/L 120 at 100 uA keeps it weakly inverted, gm1 1.75 mS;
+* body at the tail (own p-well): no body effect
 XM1 m1 XS tail tail sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XM2 m2 Y tail tail sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* ---- NMOS cascodes on ncb: wide lvt so that their sources sit high, M1/M2 keep VDS >= 0.13 V
+* ---- NMOS cascodes on ncb: wide lvt, 2.5 uA/um
 XMC1 d1 ncb m1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMC2 d2 ncb m2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- cascode gate ncb: one PMOS unit (50 uA) into a long nfet_01v8_lvt diode, W/L 1 at
-* 50 uA: strongly inverted near its zero-temperature point, 1.12 V tt, 1.12 ss, 1.16 ff, inside
-* the window that keeps M1/M2 and Mc1/Mc2 saturated at all three corners (VCN, 0.93 V, is
-* too low: with it M1/M2 sat at VDS = 0.05 V)
+* ---- cascode gate ncb, riding on the tail: one PMOS unit (50 uA) into XNB, a diode at Mc1's
+* density (W=20 at 50 uA) whose source sits where Mc1's does, then three unit resistors
+* (3 kohm tt) to the tail: M1/M2 VDS = 50 uA x 3R (0.12 ss, 0.19 ff, tracking their Vdsat)
 XBP1 bp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBP2 ncb VCP bp1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNB ncb ncb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB ncb ncb nq VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRN1 nq rn1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRN3 rn2 tail VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 
-* ---- cascode gate pcb for Mc3..Mc6: one NMOS unit (50 uA) pulls a long pfet_01v8_lvt diode,
-* W/L 4 at 50 uA: pcb = VDD - 1.09 V tt (1.22 ss, 0.96 ff), so M3..M6 sit at VSD = 0.3 V.
-* Tracks VDD, which sets the headroom at X. At ff it leaves Mc3/Mc4 at VSD 0.24 (vdsat 0.37):
-* the first-stage gain falls there (see the bench, rx_ohm at ff).
+* ---- cascode gate pcb for Mc5/Mc6: one NMOS unit (50 uA) pulls a long pfet_01v8_lvt diode,
+* W/L 4 at 50 uA: pcb = VDD - 1.09 V tt (1.21 ss, 0.97 ff), M5/M6 at VSD 0.25 ss, 0.36 ff
 XPB pcb pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPBC pcb VCN pb1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPBB pb1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- PMOS mirror, low-voltage cascode: M3/M4 gates on D1, the drain of Mc3
-* M3, M4: one PMOS unit each (W=20 L=0.5), 100 uA; short to keep D2 small, strong inversion
-* keeps gm3 near a third of gm1
-XM3 n3 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4 n4 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Mc3, Mc4: one cascode unit each (W=30 L=0.75) on pcb, so n3 = n4 = n5 = n6 (equal VSD for
-* M3..M6); L = 0.75 for output resistance, not longer: the n5 pole (gm/Cgs) sits in the loop
-XMC3 d1 pcb n3 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XMC4 d2 pcb n4 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* ---- cascode gate pcb1 for Mc3/Mc4: two Mc3 units as a diode (25 uA each, Mc3's density, so
+* VSG cancels) over five unit resistors (5 kohm tt), pulled by one NMOS unit (50 uA):
+* VSD(M3) = VSD(M4) = 50 uA x 5R less Mc3's body effect, 0.18 V ss, 0.25 V ff
+XPD1A pd1 pd1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPD1B pd1 pd1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRP1 pd1 rp1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRP4 rp3 rp4 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRP5 rp4 pcb1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XPD1C pcb1 VCN pq1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD1S pq1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- X stage: M5 = 5 units of M3 (500 uA, equal density), cascoded by Mc5 = 5 cascode units
-XM5A n5 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5B n5 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5C n5 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5D n5 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5E n5 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- PMOS mirror, low-voltage cascode: M3/M4 gates on D1, the drain of Mc3
+* M3, M4: four regular-Vt units each (W=20 L=0.18, 25 uA each): VSG 1.06 ss, 0.65 ff covers
+* VSD(M4) + VSD(Mc4) at ff and leaves D1 = 0.56 V at ss
+XM3A n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3B n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3C n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM3D n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4A n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4B n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4C n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM4D n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Mc3, Mc4: four lvt cascode units each (W=40 L=1, 25 uA each) on pcb1: Vdsat 0.11 ss, 0.19 ff;
+* L = 1 for gm ro near 70 (tt); n4 carries half the loop signal only (M2 drives D2 directly)
+XMC3A d1 pcb1 n3 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC3B d1 pcb1 n3 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC3C d1 pcb1 n3 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC3D d1 pcb1 n3 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC4A d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC4B d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC4C d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMC4D d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---- X stage: M5 = 20 M3 units (500 uA, M3's density, so D2 = D1), gm5 7.3 mS tt; cascoded
+* by Mc5 = 5 cascode units (W=30 L=0.75, 100 uA each) on pcb
+XM5A n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5B n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5C n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5D n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5E n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5F n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5G n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5H n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5I n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5J n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5K n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5L n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5M n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5N n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5O n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5P n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5Q n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5R n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5S n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5T n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC5A X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMC5B X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMC5C X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMC5D X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMC5E X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* ---- Z stage: M6 the replica of M5 (5 units on D2), Mc6 the replica of Mc5 (5 units on pcb)
-XM6A n6 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6B n6 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6C n6 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6D n6 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6E n6 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- Z stage: M6 the replica of M5 (20 units on D2), Mc6 the replica of Mc5 (5 units on pcb)
+XM6A n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6B n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6C n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6D n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6E n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6F n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6G n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6H n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6I n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6J n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6K n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6L n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6M n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6N n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6O n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6P n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6Q n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6R n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6S n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM6T n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC6A Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMC6B Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XMC6C Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -100,21 +176,30 @@ XMC6D Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd
 XMC6E Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=0.75 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * ---- compensation: Miller Cc from X to D2 through the nulling resistor Rc
-* Cc: MIM 45 x 45 um, 4 pF: common-mode crossover gm1/Cc about 144 MHz tt, below the output pole
-* gm5/(C_X + C_D2) with C_X = 1.5 pF (an estimate until the array is drawn)
+* Cc: MIM 45 x 45 um, 4 pF: follower-loop crossover 65 MHz or less, margin 74 deg or more
 XCC X nc sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-* Rc: one unit resistor (1 kohm, > 1/gm5 = 330 ohm): moves the Miller zero into the left half plane
-XRC nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+* Rc: four unit resistors in parallel, 250 ohm, above 1/gm5 (137 ohm tt, 172 ff) so the zero is
+* in the left half plane, and small enough to keep the loop gain under 1 near 300 MHz
+XRCA nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRCB nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRCC nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRCD nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+* bypass of the PMOS cascode gates to VDD (MIM 30 x 30 um, 1.8 pF each): holds pcb and pcb1
+* (about 7 kohm each) against the Cgs of Mc3..Mc6 above 10 MHz
+XCB0 pcb VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCB1 pcb1 VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* ---- tail: 4 NMOS units, 200 uA (bottom gate VBN, cascode gate VCN)
-XT1B t1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT1C tail VCN t1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT2B t2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT2C tail VCN t2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT3B t3 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT3C tail VCN t3 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT4B t4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XT4C tail VCN t4 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- tail: 5 NMOS units of W=40 L=1 (50 uA each, Vdsat 0.08 ss), no cascode, mirrored from
+* XTD, the same device as a diode, fed by one PMOS unit: 200 uA for the pair and 50 uA for the
+* ncb branch; saturated down to a tail node of 0.13 V (0.15 V at the ss input trough)
+XBQ1 bq1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBQ2 tg VCP bq1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTD tg tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XT1 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XT2 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XT3 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XT4 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XT5 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---- X sink: 10 NMOS units, 500 uA (M5's bias current)
 XX1B x1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -138,7 +223,7 @@ XX9C X VCN x9 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.
 XX10B x10 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XX10C X VCN x10 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- Z sink: M9a, 9 NMOS units on VBN/VCN (450 uA)
+* ---- Z sink: M9a, 8 NMOS units on VBN/VCN (400 uA)
 XZ1B z1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ1C Z VCN z1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ2B z2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -155,10 +240,12 @@ XZ7B z7 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.
 XZ7C Z VCN z7 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ8B z8 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ8C Z VCN z8 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ9B z9 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- Z sink: M9b, the common-mode control units (2 units, 100 uA): bottom gate CMC (CMC up ->
+* more current -> Z down -> outputs down), cascode VCN. Two units, not one: the loop's DC gain
+* scales with gm9b, and CMC's range of 0 to 4 units covers the M6 current against M9a at every
+* corner; their gates are the zload's CMC load (four gates over both conveyors)
+XZ9B z9 CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ9C Z VCN z9 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ---- Z sink: M9b, the common-mode trim unit: bottom gate CMC (CMC up -> more current -> Z down
-* -> outputs down), cascode VCN
 XZ10B z10 CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ10C Z VCN z10 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends ccii

@@ -3,43 +3,47 @@
 * Ports: ZP ZN    the two conveyors' Z nodes (Rz+ and Rz- to the centre ZC)
 *        OUTP OUTN the buffered outputs, sensed for their common mode
 *        VCMREF   output common-mode reference, 1.15 V (1.1 to 1.2 V) from a 1 kohm source
-*        CMC      gate of the diode-connected NMOS unit: drives M9b (one unit) in each conveyor
+*        CMC      the OTA's output: bottom gate of M9b (two units) in each conveyor
 *        VBP      the PMOS unit's bottom gate (tail source), VDD VSS
 *
 * Design:
 * - Rz+ and Rz- are each exactly one project unit resistor (res_high_po_1p41 l=3.14, ~1 kohm), the
 *   same unit the Rx legs are counted in, so 2Rz/Rx is a ratio of unit counts.
 * - ZC floats at DC: the Z common mode is set only by this loop. C_cm from ZC to VSS carries no
-*   differential current (ZC is a virtual ground for vod), so it is the dominant pole of the
-*   common-mode loop alone: per side r_z with C_cm/2. Its series Rz puts a zero at
-*   1/(2 pi Rz C_cm/2), above which the loop gain flattens at gm_eff*Rz < 1: crossover stays
-*   below that zero and gains its phase lead. C_cm = 2 x 30x30 um MIM (3.6 pF): crossover 10 to
-*   22 MHz, 1/10 or less of the CMC, Z and buffer poles (estimated >= 250 MHz).
+*   differential current (ZC is a virtual ground for vod). Per side the Z node sees r_z (67 kohm
+*   at tt, 53 ss, 72 ff: the M6/Mc6 side, ~65 kohm, sets it) at DC and Rz above the zero
+*   1/(2 pi Rz/2 C_cm). With C_cm dominant and CMC at low impedance the loop flattens there at
+*   T0 Rz/r_z, so a crossover before the zero needs T0 <= r_z/(2 Rz), 30 dB: the first cut read
+*   26 dB (cmfb_loop, tt). 40 dB needs gain that falls away before that zero: a second pole.
+* - Loop: CMS -> OTA (gm_ota into CMC) -> M9b (2 units a conveyor, gm9b 0.58 mS a unit) -> Z
+*   (r_z, C_cm) -> outbuf (0.99) -> divider (0.5) -> CMS.
+*   DC: T0 = gm_ota R_o * 4 gm9b * r_z/2 * 0.5 with gm_ota 0.70 mS and R_o, the OTA's output
+*   resistance, 21 kohm at tt (the pair's drains at L = 0.5): A_ota 15, T0 about 56 dB.
+*   Poles and zeros: the OTA's at CMC, 1/(2 pi R_o C_l) (~2 MHz), and C_cm's,
+*   1/(2 pi (r_z + Rz)/2 C_cm) (~0.6 MHz); zeros Rl C_l (42 MHz) and Rz/2 C_cm (42 MHz). Above
+*   them the loop is flat at gm_ota Rl * 4 gm9b Rz/2 * 0.5 ~0.4 (0.7 mS * 1k * 1.15 * 0.5), so it
+*   crosses 0 dB near the zeros, 35 to 42 MHz, before the CMC, Z, buffer (~270 MHz) and OTA
+*   mirror poles.
+*   Figures: cmfb_loop (signoff sim, schematic; the zload side of its break carries replicas of
+*   the four M9b gates) CMFB_FIGURES.
 * - Sense: Rs1 (2 units) from each output to CMS, Rs2 (1 unit) from CMS to VSS, unit =
 *   res_high_po_0p35 l=89.4 (~100 kohm): CMS = 0.5 Vocm, 200 kohm per output for differential
-*   signals, 400 kohm per output in common mode. 0.5, not 0.4: at ff/125 C the lvt pair's VSG
-*   is only ~0.35 V, and with CMS at 0.4 Vocm its drains (at the diode's VGS, 0.71 V) left it
-*   0.14 V of VSD, in triode; at ss/1.62 V 0.5 still leaves the tail Vdsat + 60 mV.
-*   The reference divider is a replica (two strings of 2 units in parallel and 1 unit), so
-*   CMR = 0.5 VCMREF with the same ratio error. Cs1 across each Rs1 compensates the divider
-*   against the pair's gate capacitance on CMS (no pole at CMS).
-* - OTA: pfet_01v8_lvt pair (bodies at their common source), tail the bottoms of 6 PMOS units
-*   (300 uA), NMOS loads of the M9b unit's bottom device (nfet_01v8 W16 L1; no cascode as there
-*   is no VCN port, and a diode's VDS = VGS keeps it saturated), three a side at 50 uA each:
-*   two diodes and one device cross-coupled from the other side. Reference side: CMC, the gate of
-*   the diodes (low impedance, R9). When CMS rises the pair steers current to the reference
-*   side, CMC rises, M9b sinks more and both Z and the outputs fall (negative feedback).
-*   At balance each load unit carries 50 uA, so M9b (one unit) carries its nominal 50 uA.
-* - Loop gain: the steered
-*   current dI = gm_pair*vcms/2 meets a differential load of 2 gm - gm = gm, so CMC moves by
-*   dI/gm and M9b's current by dI: gm_eff = 0.5 * gm_pair/2 per volt of output common mode,
-*   with gm_pair (six fingers at 150 uA, 1.8 mS at tt) three times that of a 50 uA pair. Then
-*   T0 = gm_eff * r_z * A_buf, about 25 dB with the bench's cascoded unit stand-ins (r_z ~57 kohm).
-*   Ceiling with C_cm dominant: gm_eff * Rz must stay below ~0.5 for the crossover to fall
-*   before the Rz*C_cm zero, so T0 <= r_z/(2 Rz), about 29 dB at r_z = 57 kohm; 40 dB needs
-*   r_z >= 200 kohm from the conveyor's Z side.
-* - Current: 300 uA (0.54 mW at 1.8 V) against the 100 uA plan: the price of 3x gm_eff.
-* - Stack at ss/1.62 V: CMS 0.58 V + VSG(pair) ~0.75 V + tail 0.29 V (Vdsat 0.23 V) = 1.62 V.
+*   signals, 400 kohm per output in common mode. The reference divider is a replica (two strings
+*   of 2 units in parallel and 1 unit), so CMR = 0.5 VCMREF with the same ratio error; it draws
+*   5.75 uA, 5.75 mV across the 1 kohm reference source. Cs1 across each Rs1 compensates the
+*   divider against the pair's gate capacitance on CMS (no pole at CMS).
+* - OTA: the five-transistor OTA of the plan, pfet_01v8_lvt pair (4 fingers a side, bodies on
+*   VDD, see the pair), tail 2 PMOS units (100 uA), NMOS mirror of the M9b unit's bottom device.
+*   CMC is its high-impedance output: M9b's current is whatever the Z node needs, so the tail's
+*   CLM and the unit mismatch no longer set the output common mode. The first cut's diode-and-
+*   cross-coupled loads mirrored a fixed 50 uA into M9b; its tail (no cascode) at VSD 1.05 V ff
+*   and 0.29 V ss steered that current off and held the outputs -20 mV (ff) and +31 mV (ss) from
+*   VCMREF whatever the loop gain.
+* - Current: 100 uA (0.18 mW at 1.8 V), the plan's 100 uA.
+* - Stack at ss/-40 C/1.62 V (stack table): CMS 0.57 V + VSG(pair) 0.76 V + tail VSD 0.28 V
+*   (Vdsat 0.23) = 1.62 V; at VCMREF = 1.2 V the tail keeps Vdsat + 38 mV. At ff/125 C/1.98 V the
+*   pair keeps VSD 0.31 V (Vdsat 0.16) with its drain at CMC = 0.69 V.
+* - Area: C_cm 4 and C_l 2 MIM squares of 30 x 30 um (6 x 1.9 pF).
 
 .subckt zload ZP ZN OUTP OUTN VCMREF CMC VBP VDD VSS
 
@@ -47,9 +51,12 @@
 XRZP ZP ZC VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRZN ZN ZC VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 
-* ---- C_cm: common-mode-only cap ZC to VSS, bottom plate (c0, met3) on VSS; 2 x 30x30 um ----
+* ---- C_cm: common-mode-only cap ZC to VSS, bottom plate (c0, met3) on VSS; 4 x 30x30 um ----
+* ---- (7.6 pF): zero Rz/2 * C_cm at 42 MHz, below the 55 to 95 MHz crossover ----
 XCCM1 VSS ZC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCM2 VSS ZC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCM3 VSS ZC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCM4 VSS ZC sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * ---- sense divider: Rs1 = 2 units from each output, Rs2 = 1 unit; unit ~100 kohm ----
 XRSP1 OUTP sp1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
@@ -69,41 +76,38 @@ XRRB1 VCMREF rb1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRRB2 rb1    CMR VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRR2  CMR    VSS VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 
-* ---- OTA tail: the bottom devices of 6 PMOS units (W20 L1 on VBP, 300 uA: 150 uA a side, ----
-* ---- three NMOS load units of 50 uA each). The port list has no VCP, so no cascode: the ----
-* ---- tail's VSD is free to sit anywhere above its Vdsat (0.23 V at ss), which the stack at ----
-* ---- ss needs; its CLM error moves the tail current by a few percent, which the loop absorbs. ----
+* ---- OTA tail: the bottom devices of 2 PMOS units (W20 L1 on VBP, 100 uA, 50 uA a side). No ----
+* ---- cascode (no VCP port): the tail's CLM no longer moves the output (5T OTA, high DC gain). ----
 XTB1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XTB2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTB3 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTB4 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTB5 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTB6 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- pair: 6 fingers of W20 L0.5 a side (W/L = 240 at 150 uA: moderate inversion, gm ~2.5 mS; ----
-* ---- 60 um^2 a side for offset); bodies at TAIL (one n-well) ----
-XPS1 DS CMS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPS2 DS CMS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPS3 DS CMS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPS4 DS CMS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPS5 DS CMS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPS6 DS CMS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR1 CMC CMR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR2 CMC CMR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR3 CMC CMR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR4 CMC CMR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR5 CMC CMR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPR6 CMC CMR TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- pair: 4 fingers of W20 L0.5 a side (12.5 uA a finger: weak inversion, gm ~0.7 mS a side at ----
+* ---- tt; 40 um^2 a side for offset). Bodies on VDD, not TAIL: body effect lifts VSG by about ----
+* ---- 0.15 V at ff/125 C (source-body 1 V) and 0.05 V at ss (0.3 V), which holds the pair out ----
+* ---- of triode at ff (VSD 0.31 V, 0.15 V with bodies at TAIL) and leaves the tail Vdsat + 57 mV ----
+* ---- at ss. CMS side drains to the mirror diode DS, CMR side drains to CMC. ----
+XPS1 DS  CMS TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPS2 DS  CMS TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPS3 DS  CMS TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPS4 DS  CMS TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPR1 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPR2 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPR3 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPR4 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- loads: the M9b unit's bottom device (W16 L1), three a side at 50 uA each: two diodes and ----
-* ---- one cross-coupled device (gate on the other side). Common-mode conductance 3 gm, ----
-* ---- differential 2 gm - gm = gm: the steered current reaches CMC three times over (against ----
-* ---- one diode on 50 uA a side) with no latch, as the diodes outnumber the cross device. ----
-* ---- M9b mirrors one diode unit: 50 uA at balance, as planned. ----
-XND1 CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XND2 CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNX1 CMC DS  VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNS1 DS  DS  VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNS2 DS  DS  VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNX2 DS  CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- mirror load: the M9b unit's bottom device (W16 L1), one diode and one output device. At ----
+* ---- balance CMC sits at the diode's VGS at 50 uA, the VGS M9b's units need for their 50 uA, ----
+* ---- so the systematic offset is small. When CMS rises the CMS side carries less, the mirror ----
+* ---- pulls less from CMC, CMC rises, M9b sinks more and Z and the outputs fall. ----
+XND DS  DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNO CMC DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (2 x 30x30 um, 3.8 pF) to VSS. ----
+* ---- DC: CMC sees the OTA's output resistance (21 kohm tt), A_ota 15; above 1/(2 pi Rl Cl) = ----
+* ---- 42 MHz it sees Rl (gm_ota Rl = 0.7), and with C_cm's zero the loop flattens near 0.4. ----
+* ---- Rl = 2 kohm (plateau near 0.8) crossed at 130 MHz, 41 deg, once the buffer's pole fell to ----
+* ---- 270 MHz with its bootstrapped drain (cmfb_loop tt, see the design notes). ----
+XRL1 CMC CL VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XCL1 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCL2 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends zload

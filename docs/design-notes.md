@@ -33,7 +33,51 @@ that showed it. Schematic view throughout; nothing here is extracted.
   a fifth of the common-mode crossover, and Cc is set by the common-mode case. A smaller Cc
   (1.8 pF) gave 22 MHz but a common-mode margin of 23 deg. Open: see the pending list.
 - **r_x = 18 ohm at ff** (ccii, ff): Mc3/Mc4 in triode (VSD 0.24 V against Vdsat 0.37 V) because
-  VSG(M3) at ff is less than Vdsat(M3) + Vdsat(Mc3). Open: see the pending list.
+  VSG(M3) at ff is less than Vdsat(M3) + Vdsat(Mc3). Fixed by the regular-Vt mirror below
+  (r_x 0.43 ohm at ff); the attempts on the way follow.
+- **pcb raised** (ccii, all corners; diode XPB W = 8 in place of 4): r_x 11.6 ohm ff, 3.8 ss,
+  4.4 tt, common-mode margin 8 deg ff. Cause: the room is VSG(M5) whatever pcb does; Mc4 gained
+  VSD only as M4 and M5 lost it, and M5 in triode cut gm5. Back to W = 4.
+- **Regular-Vt M5/M6 alone** (ccii, ss): r_x 1.0 ohm at ff but v_x/v_y 0.26 and r_x 214 ohm at
+  ss. Cause: VSG(M5) near 1.2 V at -40 C put D2 at 0.42 V, below what Mc2 and M2 need. Fix: the
+  regular-Vt units short (L = 0.18) and wide, and M3/M4 of the same unit (last entries).
+- **Longer M5/M6** (ccii, L = 0.75 and 1 with the lvt units): r_x 2.5 and 2.3 ohm at ff, 1.5 and
+  1.8 at tt, open-case margin down to -3 deg. Cause: more VSG at ff but a lower gm5 and a larger
+  D2; Vdsat rose with VSG. Dropped.
+- **Wide lvt M3/M4** (ccii, ff; 4 units each): VSG(M3) 0.32 V at ff, Mc3 in triode (VSD 0.07 V),
+  M1 and M2 currents 8 to 20 % apart (systematic offset), r_x 3 to 4 ohm. Cause: for lvt at ff,
+  VSG - Vdsat is about Vt - 2 kT/q = 0.15 V whatever the width, under a cascode's Vdsat.
+- **Wide lvt Mc3/Mc4 on a resistor-set pcb1, unit lvt M3/M4** (ccii, ff; 4 to 7 resistors):
+  r_x 4.5 to 6.9 ohm at ff. Cause: M4 still in triode (VSD 0.29 V, Vdsat 0.40 V, gm/gds 2.5),
+  the same Vt limit. Kept pcb1 and the wide Mc3/Mc4 for the fix.
+- **Replica-biased cascode, M3 as a plain diode** (ccii, ss): the replica stack, VSG(M3) +
+  VSG(Mc4) = 1.6 V at ss, left pcb1 at 0.05 V and its NMOS sink starved (half current). Dropped.
+- **pfet_01v8_hvt M3/M4** (ccii): r_x 0.79 ohm ff, but D1 = 0.32 V at ss with M1 in triode
+  (v_x/v_y 3.4). Cause: hvt VSG at -40 C.
+- **Regular-Vt M3/M4 with lvt M5/M6** (ccii, ss and tt; L = 0.5 to 0.18): r_x met, but v_x/v_y
+  1.035 at ss and 1.004 at tt, 1.6 mV offset at ss. Cause: D1 (VDD - VSG(M3)) and D2 (VDD -
+  VSG(M5)) 0.18 V apart, so Mc1 and Mc2 (and M1, M2) sat at different VDS with different gds:
+  the input common mode turned into offset. Liu's cancellation needs D1 = D2. Fix: M5/M6 of the
+  M3 unit at M3's density (20 units each): v_x/v_y 0.9999 at every corner.
+- **Regular-Vt X stage with the old Rc** (ccii and follower_loop, all corners): common-mode and
+  code-0 margins -48 to -90 deg with Rc = 1 kohm. Cause: gm5 rose to 7.3 mS tt, so Rc - 1/gm5
+  put the Miller zero under the crossover. Rc = 500 ohm passed the margin row but the noleg and
+  common-mode loop gains came back above 1 near 300 MHz (|T| 1.6 at ff). Fix: Rc = 250 ohm and
+  pcb/pcb1 held to VDD by 1.8 pF: margin 74 deg or more, gain margin 3.5 dB at ff (noleg).
+  Open: the block bench's open case (XS fed through a 20 kohm stand-in for the no-leg keeper)
+  fell from 40-49 to 30-35 deg; the channel's noleg case, which the row reads, is 79-83 deg.
+- **Operating point not found** (follower_loop, tt and ss, trial values Rc = 333 and 167 ohm):
+  gmin and source stepping failed and the transient op settled at X = 1.73 V, printing a noleg
+  loop gain of 0.007. A numerical fall-back, not a second state (the loop has no latch), but it
+  hides the loop: check every run log for "Transient op started". The committed netlist finds
+  its operating point at tt, ss and ff in the ccii, follower_loop and gain benches.
+- **Pair in triode at the input peak, tail cascode crushed at the trough** (stack, ss): a fixed
+  ncb left M1/M2 at VDS 0.03 V with Y = 1.025 V, and the cascoded tail at 0.15 V with Y =
+  0.775 V (cascode VDS 0.04 V). Fix: ncb rides on the tail (diode over 3 unit resistors), a
+  non-cascoded tail of low-Vdsat units (margin 66 mV at the trough). With M3 units at L = 0.25
+  D1 was 0.49 V and Mc1/Mc2 took the squeeze instead (VDS 0.036 V); L = 0.18 gives D1 = 0.56 V,
+  and Mc1/Mc2 still sit 22 and 36 mV under Vdsat at the ss peak. Open: D1 - tail = 0.17 V there,
+  against about 0.19 V for M1 and Mc1 both saturated.
 
 ## Output buffer (cells/outbuf.spice, bench `outbuf`)
 
@@ -77,6 +121,39 @@ that showed it. Schematic view throughout; nothing here is extracted.
 - **OTA pair in triode at ff** (zload, ff): 13.9 dB and 99 mV. Cause: CMS at 0.4 of 1.15 V plus
   an lvt VSG of 0.35 V against drains at the diode's 0.71 V left the pair 0.14 V. Fix: sense
   ratio 0.5 (20.4 dB, 49 mV at ff with the stand-in).
+- **Common-mode loop gain at its ceiling** (cmfb_loop, tt/ss/ff): 25.9 / 24.8 / 20.9 dB at DC,
+  so the row printed -180 at every corner; ss also sat 30.7 mV off VCMREF. Cause: with C_cm
+  dominant and CMC at low impedance the loop flattens at T0 Rz/r_z above the Rz*C_cm zero, and a
+  crossover before that zero caps T0 near r_z/(2 Rz), 30 dB; r_z is 67 kohm (53 ss, 72 ff), set
+  by the conveyor's M6/Mc6 side. Fix: a five-transistor OTA with CMC as its high-impedance
+  output (A_ota 15), a lag-lead at CMC (2 kohm + 3.8 pF), C_cm 7.6 pF, M9b two units: 55.7 /
+  55.6 / 51.9 dB, +0.3 / +1.3 / -1.0 mV, 103 / 108 / 96 deg.
+- **More M9b units on the old OTA** (cmfb_loop in a scratch copy, tt; 6 and 10 units, C_cm 3.8
+  pF): 41.6 and 46 dB, but the plateau above the C_cm zero rose over 0 dB and the loop crossed at
+  107 to 175 MHz among the CMC and OTA poles: 55 and 42 deg, 29 and 11 deg with CMC's gate load.
+  With C_cm 11 pF it met at tt, but ff stayed at 36.6 dB and -19.6 mV off VCMREF. Cause of the
+  offset: the diode loads mirrored a fixed current into M9b, and the uncascoded tail (VSD 1.05 V
+  at ff, 0.29 V at ss) moved it; the error needed to steer it back does not shrink with loop
+  gain. Fix: the 5T OTA, whose output current is a difference.
+- **Miller cap from ZC to CMC** (cmfb_loop in a scratch copy, tt): 62 dB but an unreadable
+  margin (11 deg, phase rising to +155 deg). Cause: the bench breaks the loop at CMC, and there a
+  second loop CMC -> Cc -> ZC -> Z -> outbuf -> OTA -> CMC is positive feedback: the open loop
+  has a right-half-plane pole. Fix: nothing from the Z side to CMC; C_cm to VSS and the lag-lead
+  at CMC to VSS.
+- **5T OTA pair in triode at ff** (cmfb_loop, ff, pair bodies at TAIL): VSD 0.15 V against Vdsat
+  0.19 V with its drain at CMC = 0.69 V and VSG only 0.28 V: 39.0 dB. Fix: pair bodies on VDD;
+  body effect adds ~0.15 V of VSG at ff and ~0.05 V at ss: VSD 0.31 V at ff, tail Vdsat + 57 mV
+  at ss (stack table): 51.9 dB.
+- **cmfb_loop read the margin high** (cmfb_loop against a scratch copy with replica gates, all
+  corners): the break put M9b's four gates (~0.4 pF) on the injected side, so CMC's real load was
+  missing: 103 / 108 / 96 deg read, 85 / 89 / 78 deg with four replica gates on the zload side.
+  Fix: the bench now carries the four replica gates on the zload side of its break. The same
+  holds for follower_loop: a replica of M1's gate now loads the array side of each break.
+- **Lag-lead too strong for the bootstrapped buffer** (cmfb_loop, tt, with the replica gates):
+  with Rl = 2 kohm the loop above its zeros is flat near 0.8; once the buffer's pole fell from
+  550 to 270 MHz (bootstrapped drain) it crossed at 130 MHz with 41 deg (22 deg at 172 MHz
+  without the replica gates). Fix: Rl = 1 kohm, plateau near 0.4: 64 deg at 40 MHz tt, 68 ss,
+  57 ff.
 
 ## Rx array and decoder (cells/rx_array.spice from scripts/gen_rx_array.py, cells/decoder.spice; benches `rx_array`, `decoder`)
 
