@@ -9,7 +9,10 @@ redfern-vga ccii: block bench of one conveyor core (voltage and current transfer
 * The array around X is modelled as the brief's estimates (not extracted):
 *   C_X = 1.5 pF at X (all eight force gates), 0.1 pF at XS, sense gate 500 ohm from the leg end
 *   to XS; code 0 is 1000 ohm and code 7 89.15 ohm from X to a 0.9 V virtual ground (R_k/2);
-*   open (no leg on) is the weak X-to-XS resistor, 20 kohm, alone.
+*   open (no leg on) is the plan's weak X-to-XS resistor, 20 kohm, alone. The array does not
+*   use it (a keeper gate closes X to XS with no leg on, cells/rx_array.spice); the case stays
+*   as a harsher sense path than the product has. The phase_margin row reads the channel's own
+*   no-leg case (follower_loop, loop_noleg).
 * Loop break at XS: L = 1 GH from X to the sense path, C = 1 F from an AC source into it; the
 * return ratio is T = v(x)/v(xb), negative feedback when T is near -|T| at low frequency.
 *
