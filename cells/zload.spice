@@ -19,10 +19,10 @@
 *   (r_z, C_cm) -> outbuf (0.99) -> divider (0.5) -> CMS.
 *   DC: T0 = gm_ota R_o * 4 gm9b * r_z/2 * 0.5 with gm_ota 0.70 mS and R_o, the OTA's output
 *   resistance, 21 kohm at tt (the pair's drains at L = 0.5): A_ota 15, T0 about 56 dB.
-*   Poles and zeros: the OTA's at CMC, 1/(2 pi R_o C_l) (~2 MHz), and C_cm's,
-*   1/(2 pi (r_z + Rz)/2 C_cm) (~0.6 MHz); zeros Rl C_l (42 MHz) and Rz/2 C_cm (42 MHz). Above
+*   Poles and zeros: the OTA's at CMC, 1/(2 pi R_o C_l) (~1.3 MHz), and C_cm's,
+*   1/(2 pi (r_z + Rz)/2 C_cm) (~0.6 MHz); zeros Rl C_l (28 MHz) and Rz/2 C_cm (42 MHz). Above
 *   them the loop is flat at gm_ota Rl * 4 gm9b Rz/2 * 0.5 ~0.4 (0.7 mS * 1k * 1.15 * 0.5), so it
-*   crosses 0 dB near the zeros, 35 to 42 MHz, before the CMC, Z, buffer (~270 MHz) and OTA
+*   crosses 0 dB near the zeros, 28 to 35 MHz, before the CMC, Z, buffer (~270 MHz) and OTA
 *   mirror poles.
 *   Figures: cmfb_loop (signoff sim, schematic; the zload side of its break carries replicas of
 *   the four M9b gates) CMFB_FIGURES.
@@ -43,7 +43,7 @@
 * - Stack at ss/-40 C/1.62 V (stack table): CMS 0.57 V + VSG(pair) 0.76 V + tail VSD 0.28 V
 *   (Vdsat 0.23) = 1.62 V; at VCMREF = 1.2 V the tail keeps Vdsat + 38 mV. At ff/125 C/1.98 V the
 *   pair keeps VSD 0.31 V (Vdsat 0.16) with its drain at CMC = 0.69 V.
-* - Area: C_cm 4 and C_l 2 MIM squares of 30 x 30 um (6 x 1.9 pF).
+* - Area: C_cm 4 and C_l 3 MIM squares of 30 x 30 um (7 x 1.9 pF).
 
 .subckt zload ZP ZN OUTP OUTN VCMREF CMC VBP VDD VSS
 
@@ -102,12 +102,14 @@ XPR4 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 
 XND DS  DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNO CMC DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (2 x 30x30 um, 3.8 pF) to VSS. ----
+* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (3 x 30x30 um, 5.7 pF) to VSS. ----
 * ---- DC: CMC sees the OTA's output resistance (21 kohm tt), A_ota 15; above 1/(2 pi Rl Cl) = ----
-* ---- 42 MHz it sees Rl (gm_ota Rl = 0.7), and with C_cm's zero the loop flattens near 0.4. ----
+* ---- 28 MHz it sees Rl (gm_ota Rl = 0.7), and with C_cm's zero the loop flattens near 0.4. ----
 * ---- Rl = 2 kohm (plateau near 0.8) crossed at 130 MHz, 41 deg, once the buffer's pole fell to ----
-* ---- 270 MHz with its bootstrapped drain (cmfb_loop tt, see the design notes). ----
+* ---- 270 MHz with its bootstrapped drain; Cl = 3.8 pF left 56 deg at ff once the conveyor's Z ----
+* ---- stage grew to 0.7 mA (cmfb_loop tt and ff, see the design notes). ----
 XRL1 CMC CL VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XCL1 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL2 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCL3 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends zload

@@ -78,6 +78,32 @@ that showed it. Schematic view throughout; nothing here is extracted.
   D1 was 0.49 V and Mc1/Mc2 took the squeeze instead (VDS 0.036 V); L = 0.18 gives D1 = 0.56 V,
   and Mc1/Mc2 still sit 22 and 36 mV under Vdsat at the ss peak. Open: D1 - tail = 0.17 V there,
   against about 0.19 V for M1 and Mc1 both saturated.
+- **Mirror cascodes peaking the follower loop** (follower_loop, tt and ff): the loop gain came
+  back to -1.7 dB at 560 MHz (noleg, tt) and +0.2 dB at 447 MHz (ff) with the phase past -180.
+  Cause: Mc3/Mc4 at W = 40 L = 1 put about 1.3 pF on n3 and n4; the M3 diode through Mc3 then
+  behaves as an active inductor with D1's gates (D1 peaked 10 dB near 550 MHz at ss) and n4 held
+  a pole near 250 MHz in the mirror half of the signal. Fix: Mc3/Mc4 (and the pcb1 diode) at
+  W = 20 L = 0.5: no peak below 1 GHz. W = 20 L = 0.35 gave r_x 1.39 ohm at ff (ccii), too
+  little Rout1; W = 20 L = 0.5 gives 0.63 ohm.
+- **Smaller Cc alone** (follower_loop, gain; ss and ff; Cc 2.4 pF, old X stage): code-7
+  bandwidth 29.7 MHz ss, margin 54.4 deg at ff (cm0). Cause: code 7 crosses at about 0.26 of the
+  common-mode crossover at ss (A7/(1 + A7) with gm5 8.8 mS), so 30 MHz at code 7 asks for a
+  common-mode crossover near 115 MHz, past what the loop's other poles allow. Fix: with the mirror
+  cascodes above, Mc5/Mc6 at L = 0.5 (n5 pole out, +2.5 dB gain margin at ff) and the X stage at
+  700 uA (28 units, gm5 12.4 mS ss): ratio 0.29, 34.1 MHz at ss with 62.7 deg.
+- **No help from an AC-held ncb or a smaller pair** (follower_loop, ss and ff): 1 pF from ncb to
+  VSS changed nothing (under 0.2 deg); the pair at W = 40 (20 um^2) gained under 1 deg at a given
+  crossover and cost gm1. Dropped; the pair stays at 30 um^2 for offset.
+- **Cascode length against gain error** (gain, ff): Mc5/Mc6 at L = 0.5 raise the code-7 gain
+  error at ff from 0.36 dB (L = 0.75) to 0.52 dB (limit 1), while L = 0.75 leaves 4.6 dB of gain
+  margin (noleg, ff) against 7.4 dB. Kept L = 0.5. Open: the code-dependent part of this error
+  was not traced.
+- **Common-mode loop margin with the larger Z stage** (cmfb_loop, ff): 700 uA through Mc6 and
+  14 sink units on Z took the margin from 56.6 to 55.5 deg (row limit 55) and the DC gain from
+  51.4 to 44.2 dB. Mc5/Mc6 at W = 20 in place of 30 gave back 0.6 deg (56.1 deg, 43.9 dB).
+  Open: 1.1 deg above the limit at ff; the zload side is where more margin would come from.
+- **Mc5 near its edge at the ss input peak** (stack, ss): VSD 0.26 V against Vdsat 0.24 V (123
+  uA a unit) for conveyor P. Open: hd3 at ss is -63.7 dBc (limit -50), so no harm is measured.
 
 ## Output buffer (cells/outbuf.spice, bench `outbuf`)
 
@@ -154,6 +180,10 @@ that showed it. Schematic view throughout; nothing here is extracted.
   550 to 270 MHz (bootstrapped drain) it crossed at 130 MHz with 41 deg (22 deg at 172 MHz
   without the replica gates). Fix: Rl = 1 kohm, plateau near 0.4: 64 deg at 40 MHz tt, 68 ss,
   57 ff.
+- **Common-mode margin thin at ff after the X stage grew to 0.7 mA** (cmfb_loop, ff): 56.1 deg
+  (limit 55) and 43.9 dB. Cause: the larger Z stage lowers r_z and adds capacitance on Z. Tried
+  (cmfb_loop ff, scratch copies): C_cm 6 squares 64.1 deg; Cl 3 squares 62.6 deg. Fix: Cl 3
+  squares (one more square than C_cm would need two): 68.7 tt, 71.8 ss, 62.6 ff.
 
 ## Rx array and decoder (cells/rx_array.spice from scripts/gen_rx_array.py, cells/decoder.spice; benches `rx_array`, `decoder`)
 
