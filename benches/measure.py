@@ -176,9 +176,10 @@ def tone(t, v, f, t0, t1, points_per_cycle=200):
     out of the correlation.
     """
     cycles = (t1 - t0) * f
-    if cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+    whole = round(cycles)  # (13e-6 - 12e-6) * 1e6 is 0.9999999999999989: one whole cycle
+    if whole < 1 or abs(cycles - whole) > 1e-6:
         raise MeasureError(f"window holds {cycles} cycles of {f} Hz, not a whole number")
-    n = int(round(cycles)) * points_per_cycle
+    n = whole * points_per_cycle
     x = resample(t, v, t0, t1, n)
     acc = 0j
     for i, s in enumerate(x):

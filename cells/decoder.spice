@@ -6,9 +6,11 @@
 * Structure: each pin feeds one inverter (GiB) and a second inverter (GiT), so a pin sees one
 * small gate; eight NAND3 of GiT/GiB give SB_k directly (low when selected) and an inverter per
 * code gives S_k. The pins are static: a few ns of settling is the target, not speed.
-* Loads: SB_k drives the PMOS gates of leg k (2 x 32 um force, 2 x 4 um sense, ties, the
-* keeper's NAND8 input and the S_k inverter): about 0.15 pF. S_k drives the NMOS gates of leg k,
-* up to 2 x 256 um force plus 2 x 16 um sense at leg 7: about 0.9 pF.
+* Loads: SB_k drives the PMOS gates of leg k (2 x 32 to 2 x 192 um force, 2 x 4 um sense, ties,
+* the keeper's NAND8 input and the S_k inverter): 0.15 pF (legs 5..7) to about 0.65 pF (leg 0).
+* S_k drives the NMOS gates of leg k, up to 2 x 512 um force plus 2 x 16 um sense at leg 7:
+* about 1.8 pF (the array's force gates are sized at ss, see rx_array); bench decoder at ss
+* settles in 3.4 ns with these loads.
 * Static current: none but leakage (every node is at a rail between edges).
 
 .subckt decoder G0 G1 G2 S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 VDD VSS
@@ -34,7 +36,7 @@ XMP02 SB0 g2b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN02 SB0 g2b n0a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN01 n0a g1b n0b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN00 n0b g0b VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP0 S0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP0 S0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON0 S0 SB0 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 1 (G2 G1 G0 = 001): SB1 = NAND3(g2b, g1b, g0t), S1 = not SB1 ----
@@ -44,7 +46,7 @@ XMP12 SB1 g2b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN12 SB1 g2b n1a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN11 n1a g1b n1b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN10 n1b g0t VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP1 S1 SB1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP1 S1 SB1 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON1 S1 SB1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 2 (G2 G1 G0 = 010): SB2 = NAND3(g2b, g1t, g0b), S2 = not SB2 ----
@@ -54,7 +56,7 @@ XMP22 SB2 g2b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN22 SB2 g2b n2a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN21 n2a g1t n2b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN20 n2b g0b VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP2 S2 SB2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP2 S2 SB2 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON2 S2 SB2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 3 (G2 G1 G0 = 011): SB3 = NAND3(g2b, g1t, g0t), S3 = not SB3 ----
@@ -64,7 +66,7 @@ XMP32 SB3 g2b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN32 SB3 g2b n3a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN31 n3a g1t n3b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN30 n3b g0t VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP3 S3 SB3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP3 S3 SB3 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON3 S3 SB3 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 4 (G2 G1 G0 = 100): SB4 = NAND3(g2t, g1b, g0b), S4 = not SB4 ----
@@ -74,7 +76,7 @@ XMP42 SB4 g2t VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN42 SB4 g2t n4a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN41 n4a g1b n4b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN40 n4b g0b VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP4 S4 SB4 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP4 S4 SB4 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON4 S4 SB4 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 5 (G2 G1 G0 = 101): SB5 = NAND3(g2t, g1b, g0t), S5 = not SB5 ----
@@ -84,7 +86,7 @@ XMP52 SB5 g2t VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN52 SB5 g2t n5a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN51 n5a g1b n5b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN50 n5b g0t VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP5 S5 SB5 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP5 S5 SB5 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON5 S5 SB5 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 6 (G2 G1 G0 = 110): SB6 = NAND3(g2t, g1t, g0b), S6 = not SB6 ----
@@ -94,7 +96,7 @@ XMP62 SB6 g2t VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN62 SB6 g2t n6a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN61 n6a g1t n6b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN60 n6b g0b VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP6 S6 SB6 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP6 S6 SB6 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON6 S6 SB6 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 * ---- code 7 (G2 G1 G0 = 111): SB7 = NAND3(g2t, g1t, g0t), S7 = not SB7 ----
@@ -104,7 +106,7 @@ XMP72 SB7 g2t VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMN72 SB7 g2t n7a VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, top: 3 um, three in series pull SB down in about 1 ns
 XMN71 n7a g1t n7b VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, middle
 XMN70 n7b g0t VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NAND3 pull-down, bottom
-XMOP7 S7 SB7 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 0.9 pF in a few ns
+XMOP7 S7 SB7 VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ S inverter: 8 um PMOS raises up to 1.8 pF in a few ns
 XMON7 S7 SB7 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ S inverter: 4 um NMOS
 
 .ends decoder

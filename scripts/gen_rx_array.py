@@ -32,12 +32,19 @@ NETWORKS = [
     "(U|(U|(U|(U|(U|(U+(U|(U+(U|(U+U))))))))))",        # 13/73   +0.094%
 ]
 
-# force gates, per leg: nfet_01v8_lvt width (um), in 8 um fingers.
-# The 5% rule at tt: one gate (NMOS plus the 32 um PMOS) <= 0.05 R_k at the 0.9 V
-# midpoint; measured there NMOS 0.457 mS/um, PMOS 0.039 mS/um (body at the leg end),
-# so W_k ~ (20/R_k - 1.25 mS)/0.457 mS, rounded up to whole 8 um fingers with margin.
-W_FN = [24, 32, 48, 64, 96, 128, 192, 256]
-W_FP = 32      # pfet_01v8, every leg: the ss hard case (see the header)
+# force gates, per leg: nfet_01v8_lvt and pfet_01v8 widths (um), in 8 um fingers.
+# Sized at ss/-40 C/1.62 V at full output (row full_swing_hd3), where every code passes
+# 125 uA peak with its leg end at 0.9 V + 0.125 V x 10^(-3k/20). There (op, one 8 um
+# finger) the NMOS gives 67 uS/um at 0.9 V and 3 uS/um at 1.025 V (457 uS/um at tt, 0.9 V),
+# the PMOS 4 uS/um at 0.9 V and 24 uS/um at 1.025 V: the gate is weakest between 0.93 and
+# 0.99 V, the peaks of codes 1 to 4. Its drop is inside the conveyor loop, but X carries
+# it, and the conveyor's Miller Cc from X turns X's third harmonic into a sense error and
+# a Z current (design notes): the tt 5% rule (24..256 um NMOS, 32 um PMOS) was 30% of R_k
+# at ss, 0.9 V, and 41 to 95% at the peaks; HD3 -47 dBc at code 4. Rule now: one gate at
+# most R_k/3 at its code's peak and R_k/6 at 0.9 V, at ss: NMOS about three times the
+# old widths, PMOS wide on the legs that peak above 0.95 V (legs 0..4).
+W_FN = [72, 96, 144, 192, 256, 320, 384, 512]
+W_FP = [192, 128, 64, 64, 64, 32, 32, 32]
 W_SN = 16      # sense gate NMOS
 W_SP = 4       # sense gate PMOS
 FINGER = 8.0   # um, finger width of the force and sense devices
@@ -104,7 +111,7 @@ def well_estimates(k):
     nf = W_FN[k] / FINGER + W_SN / FINGER
     x = nf * 0.6 + 2.0
     pw = (x * 10.0, 2 * (x + 10.0))
-    xn = (W_FP / FINGER + 1) * 0.6 + 2.5
+    xn = (W_FP[k] / FINGER + 1) * 0.6 + 2.5
     nw = (xn * 10.0, 2 * (xn + 10.0))
     return pw, nw
 
@@ -142,12 +149,14 @@ def main():
     w("* (minimum switches), so the floating leg end can never forward-bias a junction to X; a")
     w("* floating well instead let off leg ends drift to X +/- 0.6 V (see the design notes).")
     w("* Sizes:")
-    w("*  - 5% rule at tt (one force gate <= 0.05 R_k at the 0.9 V midpoint): NMOS width scales")
-    w("*    as 1/R_k, 24 um (leg 0) to 256 um (leg 7), 8 um fingers.")
-    w("*  - Headroom at ss/-40 C/1.62 V, code 0, 0.5 Vppd: the leg end at 1.025 V passes 125 uA")
-    w("*    with X <= VDD - 0.5 V = 1.12 V, a drop <= 95 mV. There the NMOS has VGS = 0.595 V and")
-    w("*    passes about 0.1 uA/um; the PMOS (VSG about 1.1 V, body at the leg end, no body")
-    w("*    effect) passes 4.7 uA/um at 95 mV: 32 um carries it with margin, on every leg.")
+    w("*  - Force gates sized at ss/-40 C/1.62 V, full output: 125 uA peak at every code, the leg")
+    w("*    end up to 0.9 V + 0.125 V x 10^(-3k/20). One gate is at most R_k/3 at its code's peak")
+    w("*    and R_k/6 at 0.9 V (see the script's header for the per-um figures): NMOS 72 um (leg 0)")
+    w("*    to 512 um (leg 7), PMOS 192 um (leg 0), 128 (leg 1), 64 (legs 2..4), 32 (legs 5..7).")
+    w("*    The tt 5% rule left 41 to 95% of R_k at the ss peaks and -47 dBc HD3 (design notes).")
+    w("*  - Headroom at ss, code 0: the leg end at 1.025 V passes 125 uA with X <= VDD - 0.5 V =")
+    w("*    1.12 V; the NMOS is nearly off there (VGS 0.595 V) and the 192 um PMOS (VSG about")
+    w("*    1.0 V, body at the leg end) carries it (row force_gate_headroom).")
     w("*  - Sense gates: 16 um NMOS with 4 um PMOS, about 1 kohm at ss against the gate of M1.")
     w("* No-leg keeper (in place of a weak X-to-XS resistor, see the design notes): when every SB_k is")
     w("* high (no leg on) a NAND8 of SB0..SB7 turns on a small transmission gate from X to XS on")
@@ -184,9 +193,9 @@ def main():
             pw, nw = f"pw{side.lower()}{k}", f"nw{side.lower()}{k}"
             w(f"* leg end {e}: isolated p-well {pw} (NMOS bodies), n-well {nw} (PMOS bodies)")
             w(mos(f"XMF{side}N{k}", x, f"S{k}", e, pw, "nfet_01v8_lvt", wn, nfn)
-              + f"   $ force NMOS: {wn} um for the 5% rule at tt")
-            w(mos(f"XMF{side}P{k}", x, f"SB{k}", e, nw, "pfet_01v8", W_FP, int(W_FP / FINGER))
-              + " $ force PMOS: 125 uA at ss with the leg end at 1.025 V")
+              + f"   $ force NMOS: {wn} um, at most R_k/3 at the ss peak with the PMOS")
+            w(mos(f"XMF{side}P{k}", x, f"SB{k}", e, nw, "pfet_01v8", W_FP[k], int(W_FP[k] / FINGER))
+              + f" $ force PMOS: {W_FP[k]} um, carries the ss peak above 0.95 V")
             w(mos(f"XMS{side}N{k}", xs, f"S{k}", e, pw, "nfet_01v8_lvt", W_SN, int(W_SN / FINGER))
               + " $ sense NMOS: gate current only; about 1 kohm at ss")
             w(mos(f"XMS{side}P{k}", xs, f"SB{k}", e, nw, "pfet_01v8", W_SP, 1)

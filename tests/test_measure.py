@@ -215,6 +215,18 @@ class Tones(unittest.TestCase):
             hd3 = m.harmonic_dbc(t, v, 1e6, 3, 2e-6, 7e-6)
             self.assertAlmostEqual(hd3, 20 * math.log10(a3 / 0.25), delta=0.2)
 
+    def test_one_cycle_window(self):
+        # one whole cycle whose length in floating point is a hair under 1 (0.9999999999999989)
+        t, v = sine_record(1e6, 0.25, a3=0.5e-3, dc=0.9, t_end=20e-6)
+        self.assertLess((13e-6 - 12e-6) * 1e6, 1.0)
+        self.assertAlmostEqual(abs(m.tone(t, v, 1e6, 12e-6, 13e-6)), 0.25, delta=1e-3)
+        self.assertAlmostEqual(m.harmonic_dbc(t, v, 1e6, 3, 12e-6, 13e-6), -54.0, delta=0.2)
+        t, v = sine_record(1e6, -0.25, t_end=20e-6)  # the swapped sign shows as +90 degrees
+        self.assertAlmostEqual(math.degrees(cmath.phase(m.tone(t, v, 1e6, 12e-6, 13e-6))), 90.0, delta=0.5)
+        for a, b in ((12e-6, 12.5e-6), (12e-6, 12e-6)):  # half a cycle and an empty window fail
+            with self.assertRaises(m.MeasureError):
+                m.tone(t, v, 1e6, a, b)
+
     def test_partial_cycle_window_fails(self):
         t, v = sine_record(1e6, 0.25)
         with self.assertRaises(m.MeasureError):

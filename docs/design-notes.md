@@ -196,13 +196,45 @@ that showed it. Schematic view throughout; nothing here is extracted.
   VGS = 0.595 V and passes about 0.1 uA/um, so X must climb into the headroom that M5 and Mc5
   need. Fix: the pfet_01v8 half of each force gate is sized for this case (32 um, body at the
   leg end, 4.7 uA/um at 95 mV), on every leg; the own row `force_gate_headroom` holds it
-  (rx_array, ss: 12 mV of headroom left).
+  (rx_array, ss: 12 mV of headroom left; 24 mV with the ss-sized gates below).
 - **No-leg state**: the plan's weak resistor from X to XS would carry current whenever a leg is
   on (X and XS differ by the force gate's drop), and with the sense gate's ~1 kohm at ss it
   forms a divider that moves XS off the leg end. Chosen instead by this analysis, not after a
   measured failure: a keeper gate from X to XS, on only when no leg is on (NAND8 of SB0..SB7);
   the follower_loop case `loop_noleg` runs with it.
+- **Force gates sized by the tt 5% rule distort at ss** (channel, ss: full_swing_hd3 -47.3 dBc at
+  code 4, per code -49.2 / -60.1 / -64.4 / -52.4 / -47.3 / -52.2 / -57.5 / -59.1). Not settling
+  or a measurement leak: each cycle of each code gives the same HD3 to 0.1 dB from the first
+  cycle after the change, the output's mean stays at 0, code 4 alone for 10 us reads the same
+  -47.3, and reltol 1e-5 with 1 ns steps changes nothing. Probed at code 4 alone (ss): vid clean
+  (-116 dBc), the leg voltage XSP - XSN at -42 dBc, X at -22.5 dBc, Z and the output at -47 dBc,
+  the harmonic near -100 deg from the fundamental (a quadrature error, not a clipped peak).
+  Cause: at ss/-40 C the lvt NMOS gives 67 uS/um at 0.9 V and 3 uS/um at 1.025 V (457 at tt), so
+  the gates sized for 5% of R_k at tt were 30% at 0.9 V and 41 to 95% of R_k at the codes' peaks
+  (the gate is weakest between 0.93 and 0.99 V, where neither half conducts well: codes 1 to 4);
+  at code 4 the P-side drop was 67 mV at the top and 12 mV at the bottom. The loop absorbs the
+  drop, so X carries it, and the conveyor's Miller Cc from X to D2 turns X's third harmonic into
+  a sense error (about j3wCc vX3/gm1, 0.48 mV at code 4) and a Cc current that M6 copies to Z.
+  Codes 1 and 2 read well only because the sense error and the Z current partly cancel there.
+  Fix (scripts/gen_rx_array.py): one gate at most R_k/3 at its code's ss peak and R_k/6 at
+  0.9 V: NMOS 72 to 512 um, PMOS 192 / 128 / 64 / 64 / 64 / 32 / 32 / 32 um. Channel ss:
+  -57.1 / -70.9 / -65.3 / -62.5 / -62.0 / -62.2 / -62.2 / -61.7 dBc; hd3 ss -58.8 to -61.3;
+  force_gate_headroom 12 to 24 mV; bandwidth at ss 18.0 to 20.4 MHz. Cost: X carries 1.77 pF
+  with no leg on (0.84 before); follower-loop margin 77.5 / 72.5 / 71.4 to 73.2 / 71.2 / 66.3
+  deg at tt / ss / ff. Left: code 0 at -57 to -58 dBc even with a 384 um PMOS (-60.7), and codes 5
+  to 7 near -62 whatever the gate: the conveyor (Miller Cc from X; the input stage at Y =
+  1.025 V) and the output side, not the array. The channel bench's default tolerances read code 0
+  1 dB high (-57.1; -58.0 with reltol 1e-4 and 2 ns steps).
 - **Behavioural decoder stand-in** (channel, tt, an early run): a B-source stand-in for the
   decoder gave ngspice "timestep too small" at the code edges; it was also not allowed in the
   IP (no ideal source between blocks). Fix: the transistor decoder in the channel from the
   start; the transient then runs at every corner.
+
+## Measurement (benches/measure.py, tests/test_measure.py)
+
+- **A one-cycle window refused** (a scratch per-cycle analysis of the channel, ss): `tone` tested
+  `cycles < 1` before rounding, and (13e-6 - 12e-6) x 1e6 is 0.9999999999999989 in floating
+  point, so one whole cycle failed as "not a whole number". No row used such a window (the
+  channel analyses 4 cycles, hd3 5). Fix: round first, then require at least one whole cycle;
+  test_one_cycle_window checks the amplitude, a -54 dBc third harmonic, the sign, and that half a
+  cycle and an empty window still fail.

@@ -9,21 +9,21 @@ Nodes (V):
 
 | node | idle | peak |
 |---|---|---|
-| outn | 1.173 | 1.066 |
-| outp | 1.173 | 1.315 |
-| xdut.cmc | 0.794 | 0.803 |
+| outn | 1.144 | 1.016 |
+| outp | 1.144 | 1.272 |
+| xdut.cmc | 0.791 | 0.794 |
 | xdut.xcore.vbn | 0.782 | 0.782 |
 | xdut.xcore.vbp | 0.681 | 0.681 |
 | xdut.xcore.vcn | 0.951 | 0.951 |
 | xdut.xcore.vcp | 0.513 | 0.513 |
-| xdut.xcore.xcn.tail | 0.268 | 0.151 |
-| xdut.xcore.xcp.tail | 0.268 | 0.350 |
+| xdut.xcore.xcn.tail | 0.271 | 0.149 |
+| xdut.xcore.xcp.tail | 0.271 | 0.393 |
 | xdut.xcore.xn | 0.900 | 0.757 |
-| xdut.xcore.xp | 0.900 | 1.117 |
-| xdut.xcore.zn | 0.483 | 0.371 |
-| xdut.xcore.zp | 0.483 | 0.633 |
+| xdut.xcore.xp | 0.900 | 1.118 |
+| xdut.xcore.zn | 0.500 | 0.371 |
+| xdut.xcore.zp | 0.500 | 0.630 |
 | xdut.xsn | 0.900 | 0.775 |
-| xdut.xsp | 0.900 | 1.023 |
+| xdut.xsp | 0.900 | 1.025 |
 
 | point | device | model | Id (uA) | VGS | VDS | Vdsat | margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -33,48 +33,114 @@ Nodes (V):
 | idle | xdut.xcore.xbias.xmp2 | pfet_01v8_lvt | 50.5 | 0.852 | 0.683 | 0.142 | 541 |
 | idle | xdut.xcore.xbias.xmn4 | nfet_01v8 | 50.5 | 0.798 | 0.359 | 0.086 | 274 |
 | idle | xdut.xcore.xbias.xmn3 | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 100.3 | 0.632 | 0.115 | 0.071 | 43 **low** |
-| idle | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 100.3 | 0.632 | 0.115 | 0.071 | 43 **low** |
-| idle | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 100.3 | 0.707 | 0.327 | 0.080 | 247 |
-| idle | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 100.3 | 0.707 | 0.325 | 0.080 | 245 |
-| idle | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 49.6 | 0.938 | 0.238 | 0.227 | 10 **low** |
-| idle | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 49.6 | 0.868 | 0.290 | 0.156 | 134 |
-| idle | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 49.6 | 1.088 | 1.086 | 0.376 | 711 |
+| idle | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 94.5 | 0.629 | 0.118 | 0.070 | 48 **low** |
+| idle | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 94.5 | 0.629 | 0.118 | 0.070 | 48 **low** |
+| idle | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 94.5 | 0.709 | 0.174 | 0.080 | 94 |
+| idle | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 94.5 | 0.709 | 0.175 | 0.080 | 94 |
+| idle | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 49.6 | 0.938 | 0.237 | 0.227 | 10 **low** |
+| idle | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 49.6 | 0.868 | 0.283 | 0.157 | 126 |
+| idle | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 49.6 | 0.703 | 0.703 | 0.077 | 626 |
 | idle | xdut.xcore.xcp.xpb | pfet_01v8_lvt | 50.4 | 1.211 | 1.208 | 0.433 | 775 |
 | idle | xdut.xcore.xcp.xpbc | nfet_01v8 | 50.4 | 0.799 | 0.254 | 0.087 | 168 |
 | idle | xdut.xcore.xcp.xpbb | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 28 **low** |
-| idle | xdut.xcore.xcp.xm3 | pfet_01v8_lvt | 100.3 | 0.909 | 0.250 | 0.225 | 24 **low** |
-| idle | xdut.xcore.xcp.xm4 | pfet_01v8_lvt | 100.3 | 0.909 | 0.250 | 0.225 | 24 **low** |
-| idle | xdut.xcore.xcp.xmc3 | pfet_01v8_lvt | 100.3 | 0.961 | 0.657 | 0.204 | 453 |
-| idle | xdut.xcore.xcp.xmc4 | pfet_01v8_lvt | 100.3 | 0.961 | 0.659 | 0.204 | 455 |
-| idle | xdut.xcore.xcp.xm5a | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcp.xm5b | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcp.xm5c | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcp.xm5d | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcp.xm5e | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcp.xm6a | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcp.xm6b | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcp.xm6c | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcp.xm6d | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcp.xm6e | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcp.xt1b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcp.xt1c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
-| idle | xdut.xcore.xcp.xt2b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcp.xt2c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
-| idle | xdut.xcore.xcp.xt3b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcp.xt3c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
-| idle | xdut.xcore.xcp.xt4b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcp.xt4c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
+| idle | xdut.xcore.xcp.xpd1a | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| idle | xdut.xcore.xcp.xpd1b | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| idle | xdut.xcore.xcp.xpd1c | nfet_01v8 | 50.6 | 0.796 | 0.512 | 0.085 | 427 |
+| idle | xdut.xcore.xcp.xpd1s | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 31 **low** |
+| idle | xdut.xcore.xcp.xm3a | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm3b | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm3c | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm3d | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm4a | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm4b | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm4c | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xm4d | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcp.xmc3a | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc3b | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc3c | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc3d | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc4a | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcp.xm5a | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5b | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5c | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5d | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5e | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5f | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5g | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5h | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5i | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5j | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5k | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5l | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5m | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5n | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5o | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5p | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5q | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5r | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5s | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5t | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5u | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5v | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5w | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5x | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5y | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5z | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5aa | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xm5ab | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcp.xm6a | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6b | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6c | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6d | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6e | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6f | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6g | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6h | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6i | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6j | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6k | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6l | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6m | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6n | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6o | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6p | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6q | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6r | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6s | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6t | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6u | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6v | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6w | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6x | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6y | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6z | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6aa | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xm6ab | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcp.xbq1 | pfet_01v8_lvt | 50.4 | 0.938 | 0.252 | 0.227 | 25 **low** |
+| idle | xdut.xcore.xcp.xbq2 | pfet_01v8_lvt | 50.4 | 0.853 | 0.649 | 0.143 | 506 |
+| idle | xdut.xcore.xcp.xtd | nfet_01v8 | 50.4 | 0.717 | 0.717 | 0.082 | 635 |
+| idle | xdut.xcore.xcp.xt1 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcp.xt2 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcp.xt3 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcp.xt4 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcp.xt5 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
 | idle | xdut.xcore.xcp.xx1b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
 | idle | xdut.xcore.xcp.xx1c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
 | idle | xdut.xcore.xcp.xx2b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
@@ -95,68 +161,150 @@ Nodes (V):
 | idle | xdut.xcore.xcp.xx9c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
 | idle | xdut.xcore.xcp.xx10b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
 | idle | xdut.xcore.xcp.xx10c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
-| idle | xdut.xcore.xcp.xz1b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz1c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz2b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz2c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz3b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz3c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz4b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz4c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz5b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz5c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz6b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz6c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz7b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz7c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz8b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz8c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz9b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcp.xz9c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcp.xz10b | nfet_01v8 | 57.9 | 0.794 | 0.146 | 0.132 | 14 **low** |
-| idle | xdut.xcore.xcp.xz10c | nfet_01v8 | 57.9 | 0.805 | 0.336 | 0.090 | 246 |
-| idle | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 100.3 | 0.632 | 0.115 | 0.071 | 43 **low** |
-| idle | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 100.3 | 0.632 | 0.115 | 0.071 | 43 **low** |
-| idle | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 100.3 | 0.707 | 0.327 | 0.080 | 247 |
-| idle | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 100.3 | 0.707 | 0.325 | 0.080 | 245 |
-| idle | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 49.6 | 0.938 | 0.238 | 0.227 | 10 **low** |
-| idle | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 49.6 | 0.868 | 0.290 | 0.156 | 134 |
-| idle | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 49.6 | 1.088 | 1.086 | 0.376 | 711 |
+| idle | xdut.xcore.xcp.xx11b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcp.xx11c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcp.xx12b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcp.xx12c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcp.xx13b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcp.xx13c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcp.xx14b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcp.xx14c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcp.xz1b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz1c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz2b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz2c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz3b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz3c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz4b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz4c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz5b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz5c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz6b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz6c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz7b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz7c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz8b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz8c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz9b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz9c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz10b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz10c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz11b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz11c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz12b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcp.xz12c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcp.xz13b | nfet_01v8 | 55.7 | 0.790 | 0.148 | 0.129 | 18 **low** |
+| idle | xdut.xcore.xcp.xz13c | nfet_01v8 | 55.7 | 0.802 | 0.351 | 0.089 | 262 |
+| idle | xdut.xcore.xcp.xz14b | nfet_01v8 | 55.7 | 0.790 | 0.148 | 0.129 | 18 **low** |
+| idle | xdut.xcore.xcp.xz14c | nfet_01v8 | 55.7 | 0.802 | 0.351 | 0.089 | 262 |
+| idle | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 94.5 | 0.629 | 0.118 | 0.070 | 48 **low** |
+| idle | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 94.5 | 0.629 | 0.118 | 0.070 | 48 **low** |
+| idle | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 94.5 | 0.709 | 0.174 | 0.080 | 94 |
+| idle | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 94.5 | 0.709 | 0.175 | 0.080 | 94 |
+| idle | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 49.6 | 0.938 | 0.237 | 0.227 | 10 **low** |
+| idle | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 49.6 | 0.868 | 0.283 | 0.157 | 126 |
+| idle | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 49.6 | 0.703 | 0.703 | 0.077 | 626 |
 | idle | xdut.xcore.xcn.xpb | pfet_01v8_lvt | 50.4 | 1.211 | 1.208 | 0.433 | 775 |
 | idle | xdut.xcore.xcn.xpbc | nfet_01v8 | 50.4 | 0.799 | 0.254 | 0.087 | 168 |
 | idle | xdut.xcore.xcn.xpbb | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 28 **low** |
-| idle | xdut.xcore.xcn.xm3 | pfet_01v8_lvt | 100.3 | 0.909 | 0.250 | 0.225 | 24 **low** |
-| idle | xdut.xcore.xcn.xm4 | pfet_01v8_lvt | 100.3 | 0.909 | 0.250 | 0.225 | 24 **low** |
-| idle | xdut.xcore.xcn.xmc3 | pfet_01v8_lvt | 100.3 | 0.961 | 0.657 | 0.204 | 453 |
-| idle | xdut.xcore.xcn.xmc4 | pfet_01v8_lvt | 100.3 | 0.961 | 0.659 | 0.204 | 455 |
-| idle | xdut.xcore.xcn.xm5a | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcn.xm5b | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcn.xm5c | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcn.xm5d | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcn.xm5e | pfet_01v8_lvt | 101.3 | 0.912 | 0.244 | 0.227 | 17 **low** |
-| idle | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 101.3 | 0.967 | 0.472 | 0.209 | 263 |
-| idle | xdut.xcore.xcn.xm6a | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcn.xm6b | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcn.xm6c | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcn.xm6d | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcn.xm6e | pfet_01v8_lvt | 102.5 | 0.911 | 0.252 | 0.227 | 25 **low** |
-| idle | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 102.5 | 0.958 | 0.882 | 0.202 | 680 |
-| idle | xdut.xcore.xcn.xt1b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcn.xt1c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
-| idle | xdut.xcore.xcn.xt2b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcn.xt2c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
-| idle | xdut.xcore.xcn.xt3b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcn.xt3c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
-| idle | xdut.xcore.xcn.xt4b | nfet_01v8 | 50.2 | 0.782 | 0.147 | 0.124 | 23 **low** |
-| idle | xdut.xcore.xcn.xt4c | nfet_01v8 | 50.2 | 0.803 | 0.120 | 0.089 | 30 **low** |
+| idle | xdut.xcore.xcn.xpd1a | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| idle | xdut.xcore.xcn.xpd1b | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| idle | xdut.xcore.xcn.xpd1c | nfet_01v8 | 50.6 | 0.796 | 0.512 | 0.085 | 427 |
+| idle | xdut.xcore.xcn.xpd1s | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 31 **low** |
+| idle | xdut.xcore.xcn.xm3a | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm3b | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm3c | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm3d | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm4a | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm4b | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm4c | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xm4d | pfet_01v8 | 23.6 | 1.056 | 0.183 | 0.089 | 94 |
+| idle | xdut.xcore.xcn.xmc3a | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc3b | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc3c | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc3d | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc4a | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc4b | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc4c | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xmc4d | pfet_01v8_lvt | 23.6 | 0.770 | 0.872 | 0.096 | 776 |
+| idle | xdut.xcore.xcn.xm5a | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5b | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5c | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5d | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5e | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5f | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5g | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5h | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5i | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5j | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5k | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5l | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5m | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5n | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5o | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5p | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5q | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5r | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5s | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5t | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5u | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5v | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5w | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5x | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5y | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5z | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5aa | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xm5ab | pfet_01v8 | 25.3 | 1.056 | 0.272 | 0.090 | 183 |
+| idle | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 101.3 | 0.939 | 0.445 | 0.205 | 239 |
+| idle | xdut.xcore.xcn.xm6a | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6b | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6c | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6d | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6e | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6f | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6g | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6h | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6i | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6j | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6k | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6l | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6m | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6n | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6o | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6p | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6q | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6r | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6s | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6t | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6u | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6v | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6w | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6x | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6y | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6z | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6aa | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xm6ab | pfet_01v8 | 25.6 | 1.056 | 0.287 | 0.090 | 197 |
+| idle | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 102.5 | 0.925 | 0.831 | 0.192 | 639 |
+| idle | xdut.xcore.xcn.xbq1 | pfet_01v8_lvt | 50.4 | 0.938 | 0.252 | 0.227 | 25 **low** |
+| idle | xdut.xcore.xcn.xbq2 | pfet_01v8_lvt | 50.4 | 0.853 | 0.649 | 0.143 | 506 |
+| idle | xdut.xcore.xcn.xtd | nfet_01v8 | 50.4 | 0.717 | 0.717 | 0.082 | 635 |
+| idle | xdut.xcore.xcn.xt1 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcn.xt2 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcn.xt3 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcn.xt4 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
+| idle | xdut.xcore.xcn.xt5 | nfet_01v8 | 47.7 | 0.717 | 0.271 | 0.082 | 188 |
 | idle | xdut.xcore.xcn.xx1b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
 | idle | xdut.xcore.xcn.xx1c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
 | idle | xdut.xcore.xcn.xx2b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
@@ -177,236 +325,442 @@ Nodes (V):
 | idle | xdut.xcore.xcn.xx9c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
 | idle | xdut.xcore.xcn.xx10b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
 | idle | xdut.xcore.xcn.xx10c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
-| idle | xdut.xcore.xcn.xz1b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz1c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz2b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz2c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz3b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz3c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz4b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz4c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz5b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz5c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz6b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz6c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz7b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz7c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz8b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz8c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz9b | nfet_01v8 | 50.5 | 0.782 | 0.152 | 0.124 | 29 **low** |
-| idle | xdut.xcore.xcn.xz9c | nfet_01v8 | 50.5 | 0.798 | 0.329 | 0.086 | 244 |
-| idle | xdut.xcore.xcn.xz10b | nfet_01v8 | 57.9 | 0.794 | 0.146 | 0.132 | 14 **low** |
-| idle | xdut.xcore.xcn.xz10c | nfet_01v8 | 57.9 | 0.805 | 0.336 | 0.090 | 246 |
-| idle | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 51.9 | 0.938 | 0.288 | 0.227 | 61 |
-| idle | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 51.9 | 0.938 | 0.288 | 0.227 | 61 |
-| idle | xdut.xcore.xzl.xtb3 | pfet_01v8_lvt | 51.9 | 0.938 | 0.288 | 0.227 | 61 |
-| idle | xdut.xcore.xzl.xtb4 | pfet_01v8_lvt | 51.9 | 0.938 | 0.288 | 0.227 | 61 |
-| idle | xdut.xcore.xzl.xtb5 | pfet_01v8_lvt | 51.9 | 0.938 | 0.288 | 0.227 | 61 |
-| idle | xdut.xcore.xzl.xtb6 | pfet_01v8_lvt | 51.9 | 0.938 | 0.288 | 0.227 | 61 |
-| idle | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 23.7 | 0.744 | 0.575 | 0.106 | 469 |
-| idle | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 23.7 | 0.744 | 0.575 | 0.106 | 469 |
-| idle | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 23.7 | 0.744 | 0.575 | 0.106 | 469 |
-| idle | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 23.7 | 0.744 | 0.575 | 0.106 | 469 |
-| idle | xdut.xcore.xzl.xps5 | pfet_01v8_lvt | 23.7 | 0.744 | 0.575 | 0.106 | 469 |
-| idle | xdut.xcore.xzl.xps6 | pfet_01v8_lvt | 23.7 | 0.744 | 0.575 | 0.106 | 469 |
-| idle | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 28.3 | 0.760 | 0.536 | 0.116 | 420 |
-| idle | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 28.3 | 0.760 | 0.536 | 0.116 | 420 |
-| idle | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 28.3 | 0.760 | 0.536 | 0.116 | 420 |
-| idle | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 28.3 | 0.760 | 0.536 | 0.116 | 420 |
-| idle | xdut.xcore.xzl.xpr5 | pfet_01v8_lvt | 28.3 | 0.760 | 0.536 | 0.116 | 420 |
-| idle | xdut.xcore.xzl.xpr6 | pfet_01v8_lvt | 28.3 | 0.760 | 0.536 | 0.116 | 420 |
-| idle | xdut.xcore.xzl.xnd1 | nfet_01v8 | 65.6 | 0.794 | 0.794 | 0.132 | 662 |
-| idle | xdut.xcore.xzl.xnd2 | nfet_01v8 | 65.6 | 0.794 | 0.794 | 0.132 | 662 |
-| idle | xdut.xcore.xzl.xnx1 | nfet_01v8 | 38.4 | 0.755 | 0.794 | 0.106 | 688 |
-| idle | xdut.xcore.xzl.xns1 | nfet_01v8 | 38.3 | 0.755 | 0.755 | 0.106 | 649 |
-| idle | xdut.xcore.xzl.xns2 | nfet_01v8 | 38.3 | 0.755 | 0.755 | 0.106 | 649 |
-| idle | xdut.xcore.xzl.xnx2 | nfet_01v8 | 65.4 | 0.794 | 0.755 | 0.132 | 623 |
-| idle | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbp.xpb1 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc1 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb2 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc2 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb3 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc3 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb4 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc4 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb5 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc5 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb6 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc6 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb7 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc7 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb8 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc8 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb9 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc9 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbp.xpb10 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbp.xpc10 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 61.1 | 0.690 | 1.172 | 0.075 | 1098 |
-| idle | xdut.xcore.xbn.xpb1 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc1 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb2 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc2 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb3 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc3 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb4 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc4 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb5 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc5 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb6 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc6 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb7 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc7 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb8 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc8 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb9 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc9 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
-| idle | xdut.xcore.xbn.xpb10 | pfet_01v8_lvt | 49.3 | 0.938 | 0.231 | 0.227 | 4 **low** |
-| idle | xdut.xcore.xbn.xpc10 | pfet_01v8_lvt | 49.3 | 0.874 | 0.214 | 0.162 | 52 |
+| idle | xdut.xcore.xcn.xx11b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcn.xx11c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcn.xx12b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcn.xx12c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcn.xx13b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcn.xx13c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcn.xx14b | nfet_01v8 | 50.7 | 0.782 | 0.156 | 0.124 | 32 **low** |
+| idle | xdut.xcore.xcn.xx14c | nfet_01v8 | 50.7 | 0.794 | 0.743 | 0.084 | 659 |
+| idle | xdut.xcore.xcn.xz1b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz1c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz2b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz2c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz3b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz3c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz4b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz4c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz5b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz5c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz6b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz6c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz7b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz7c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz8b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz8c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz9b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz9c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz10b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz10c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz11b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz11c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz12b | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
+| idle | xdut.xcore.xcn.xz12c | nfet_01v8 | 50.5 | 0.798 | 0.346 | 0.086 | 260 |
+| idle | xdut.xcore.xcn.xz13b | nfet_01v8 | 55.7 | 0.790 | 0.148 | 0.129 | 18 **low** |
+| idle | xdut.xcore.xcn.xz13c | nfet_01v8 | 55.7 | 0.802 | 0.351 | 0.089 | 262 |
+| idle | xdut.xcore.xcn.xz14b | nfet_01v8 | 55.7 | 0.790 | 0.148 | 0.129 | 18 **low** |
+| idle | xdut.xcore.xcn.xz14c | nfet_01v8 | 55.7 | 0.802 | 0.351 | 0.089 | 262 |
+| idle | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
+| idle | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
+| idle | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| idle | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| idle | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| idle | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| idle | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 13.0 | 0.763 | 0.544 | 0.080 | 464 |
+| idle | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 13.0 | 0.763 | 0.544 | 0.080 | 464 |
+| idle | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 13.0 | 0.763 | 0.544 | 0.080 | 464 |
+| idle | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 13.0 | 0.763 | 0.544 | 0.080 | 464 |
+| idle | xdut.xcore.xzl.xnd | nfet_01v8 | 51.8 | 0.776 | 0.776 | 0.120 | 656 |
+| idle | xdut.xcore.xzl.xno | nfet_01v8 | 51.8 | 0.776 | 0.790 | 0.120 | 671 |
+| idle | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf9 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf10 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf11 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf12 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf13 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf14 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf15 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf16 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf17 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf18 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf19 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf20 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf21 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf22 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf23 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf24 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf25 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf26 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf27 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf28 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf29 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf30 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf31 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmf32 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbp.xmc1 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc2 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc3 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc4 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc5 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc6 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc7 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmc8 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbp.xmn3 | nfet_01v8 | 48.3 | 0.804 | 0.804 | 0.107 | 697 |
+| idle | xdut.xcore.xbp.xqb | pfet_01v8_lvt | 50.3 | 0.938 | 0.250 | 0.227 | 23 **low** |
+| idle | xdut.xcore.xbp.xqc | pfet_01v8_lvt | 50.3 | 0.855 | 0.593 | 0.145 | 449 |
+| idle | xdut.xcore.xbp.xnd | nfet_01v8 | 50.3 | 0.774 | 0.774 | 0.118 | 656 |
+| idle | xdut.xcore.xbp.xns | nfet_01v8 | 48.3 | 0.774 | 0.339 | 0.118 | 220 |
+| idle | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf9 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf10 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf11 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf12 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf13 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf14 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf15 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf16 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf17 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf18 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf19 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf20 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf21 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf22 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf23 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf24 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf25 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf26 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf27 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf28 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf29 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf30 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf31 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmf32 | pfet_01v8_lvt | 13.5 | 0.644 | 0.232 | 0.056 | 177 |
+| idle | xdut.xcore.xbn.xmc1 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc2 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc3 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc4 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc5 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc6 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc7 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmc8 | pfet_01v8_lvt | 54.1 | 0.572 | 0.911 | 0.056 | 854 |
+| idle | xdut.xcore.xbn.xmn3 | nfet_01v8 | 48.3 | 0.804 | 0.804 | 0.107 | 697 |
+| idle | xdut.xcore.xbn.xqb | pfet_01v8_lvt | 50.3 | 0.938 | 0.250 | 0.227 | 23 **low** |
+| idle | xdut.xcore.xbn.xqc | pfet_01v8_lvt | 50.3 | 0.855 | 0.593 | 0.145 | 449 |
+| idle | xdut.xcore.xbn.xnd | nfet_01v8 | 50.3 | 0.774 | 0.774 | 0.118 | 656 |
+| idle | xdut.xcore.xbn.xns | nfet_01v8 | 48.3 | 0.774 | 0.339 | 0.118 | 220 |
+| idle | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps4 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps5 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps6 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps7 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps8 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps9 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
+| idle | xdut.xcore.xbn.xps10 | pfet_01v8_lvt | 48.5 | 0.939 | 0.476 | 0.217 | 259 |
 | peak | xdut.xcore.xbias.xmn2 | nfet_01v8 | 50.6 | 0.795 | 0.626 | 0.084 | 542 |
 | peak | xdut.xcore.xbias.xmn1 | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
 | peak | xdut.xcore.xbias.xmp1 | pfet_01v8_lvt | 50.5 | 0.938 | 0.254 | 0.227 | 26 **low** |
 | peak | xdut.xcore.xbias.xmp2 | pfet_01v8_lvt | 50.5 | 0.852 | 0.683 | 0.142 | 541 |
 | peak | xdut.xcore.xbias.xmn4 | nfet_01v8 | 50.5 | 0.798 | 0.359 | 0.086 | 274 |
 | peak | xdut.xcore.xbias.xmn3 | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
-| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 100.7 | 0.672 | 0.032 | 0.093 | -61 **low** |
-| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 100.8 | 0.674 | 0.031 | 0.094 | -64 **low** |
-| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 100.7 | 0.707 | 0.327 | 0.080 | 247 |
-| peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 100.8 | 0.708 | 0.272 | 0.081 | 192 |
-| peak | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 49.6 | 0.938 | 0.238 | 0.227 | 10 **low** |
-| peak | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 49.6 | 0.868 | 0.290 | 0.156 | 134 |
-| peak | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 49.6 | 1.088 | 1.086 | 0.376 | 711 |
+| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 97.2 | 0.632 | 0.101 | 0.071 | 30 **low** |
+| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 97.2 | 0.632 | 0.097 | 0.071 | 26 **low** |
+| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 97.2 | 0.739 | 0.068 | 0.089 | -21 **low** |
+| peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 97.2 | 0.742 | 0.060 | 0.092 | -31 **low** |
+| peak | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 48.7 | 0.938 | 0.223 | 0.227 | -4 **low** |
+| peak | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 48.7 | 0.882 | 0.162 | 0.169 | -8 **low** |
+| peak | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 48.7 | 0.718 | 0.718 | 0.076 | 642 |
 | peak | xdut.xcore.xcp.xpb | pfet_01v8_lvt | 50.4 | 1.211 | 1.208 | 0.433 | 775 |
 | peak | xdut.xcore.xcp.xpbc | nfet_01v8 | 50.4 | 0.799 | 0.254 | 0.087 | 168 |
 | peak | xdut.xcore.xcp.xpbb | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 28 **low** |
-| peak | xdut.xcore.xcp.xm3 | pfet_01v8_lvt | 100.7 | 0.910 | 0.249 | 0.226 | 24 **low** |
-| peak | xdut.xcore.xcp.xm4 | pfet_01v8_lvt | 100.8 | 0.910 | 0.250 | 0.226 | 25 **low** |
-| peak | xdut.xcore.xcp.xmc3 | pfet_01v8_lvt | 100.7 | 0.961 | 0.658 | 0.204 | 453 |
-| peak | xdut.xcore.xcp.xmc4 | pfet_01v8_lvt | 100.8 | 0.960 | 0.712 | 0.203 | 508 |
-| peak | xdut.xcore.xcp.xm5a | pfet_01v8_lvt | 131.2 | 0.964 | 0.206 | 0.266 | -60 **low** |
-| peak | xdut.xcore.xcp.xm5b | pfet_01v8_lvt | 131.2 | 0.964 | 0.206 | 0.266 | -60 **low** |
-| peak | xdut.xcore.xcp.xm5c | pfet_01v8_lvt | 131.2 | 0.964 | 0.206 | 0.266 | -60 **low** |
-| peak | xdut.xcore.xcp.xm5d | pfet_01v8_lvt | 131.2 | 0.964 | 0.206 | 0.266 | -60 **low** |
-| peak | xdut.xcore.xcp.xm5e | pfet_01v8_lvt | 131.2 | 0.964 | 0.206 | 0.266 | -60 **low** |
-| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 131.2 | 1.004 | 0.293 | 0.245 | 48 **low** |
-| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 131.2 | 1.004 | 0.293 | 0.245 | 48 **low** |
-| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 131.2 | 1.004 | 0.293 | 0.245 | 48 **low** |
-| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 131.2 | 1.004 | 0.293 | 0.245 | 48 **low** |
-| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 131.2 | 1.004 | 0.293 | 0.245 | 48 **low** |
-| peak | xdut.xcore.xcp.xm6a | pfet_01v8_lvt | 135.2 | 0.964 | 0.219 | 0.266 | -47 **low** |
-| peak | xdut.xcore.xcp.xm6b | pfet_01v8_lvt | 135.2 | 0.964 | 0.219 | 0.266 | -47 **low** |
-| peak | xdut.xcore.xcp.xm6c | pfet_01v8_lvt | 135.2 | 0.964 | 0.219 | 0.266 | -47 **low** |
-| peak | xdut.xcore.xcp.xm6d | pfet_01v8_lvt | 135.2 | 0.964 | 0.219 | 0.266 | -47 **low** |
-| peak | xdut.xcore.xcp.xm6e | pfet_01v8_lvt | 135.2 | 0.964 | 0.219 | 0.266 | -47 **low** |
-| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 135.2 | 0.991 | 0.764 | 0.232 | 532 |
-| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 135.2 | 0.991 | 0.764 | 0.232 | 532 |
-| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 135.2 | 0.991 | 0.764 | 0.232 | 532 |
-| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 135.2 | 0.991 | 0.764 | 0.232 | 532 |
-| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 135.2 | 0.991 | 0.764 | 0.232 | 532 |
-| peak | xdut.xcore.xcp.xt1b | nfet_01v8 | 50.4 | 0.782 | 0.150 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcp.xt1c | nfet_01v8 | 50.4 | 0.800 | 0.199 | 0.087 | 112 |
-| peak | xdut.xcore.xcp.xt2b | nfet_01v8 | 50.4 | 0.782 | 0.150 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcp.xt2c | nfet_01v8 | 50.4 | 0.800 | 0.199 | 0.087 | 112 |
-| peak | xdut.xcore.xcp.xt3b | nfet_01v8 | 50.4 | 0.782 | 0.150 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcp.xt3c | nfet_01v8 | 50.4 | 0.800 | 0.199 | 0.087 | 112 |
-| peak | xdut.xcore.xcp.xt4b | nfet_01v8 | 50.4 | 0.782 | 0.150 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcp.xt4c | nfet_01v8 | 50.4 | 0.800 | 0.199 | 0.087 | 112 |
+| peak | xdut.xcore.xcp.xpd1a | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| peak | xdut.xcore.xcp.xpd1b | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| peak | xdut.xcore.xcp.xpd1c | nfet_01v8 | 50.6 | 0.796 | 0.512 | 0.085 | 427 |
+| peak | xdut.xcore.xcp.xpd1s | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 31 **low** |
+| peak | xdut.xcore.xcp.xm3a | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 91 |
+| peak | xdut.xcore.xcp.xm3b | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 91 |
+| peak | xdut.xcore.xcp.xm3c | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 91 |
+| peak | xdut.xcore.xcp.xm3d | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 91 |
+| peak | xdut.xcore.xcp.xm4a | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 92 |
+| peak | xdut.xcore.xcp.xm4b | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 92 |
+| peak | xdut.xcore.xcp.xm4c | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 92 |
+| peak | xdut.xcore.xcp.xm4d | pfet_01v8 | 24.3 | 1.058 | 0.181 | 0.090 | 92 |
+| peak | xdut.xcore.xcp.xmc3a | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
+| peak | xdut.xcore.xcp.xmc3b | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
+| peak | xdut.xcore.xcp.xmc3c | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
+| peak | xdut.xcore.xcp.xmc3d | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
+| peak | xdut.xcore.xcp.xmc4a | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
+| peak | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
+| peak | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
+| peak | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
+| peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5d | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5e | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5f | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5g | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5h | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5i | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5j | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5k | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5l | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5m | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5n | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5o | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5p | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5q | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5r | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5s | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5t | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5u | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5v | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5w | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5x | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5y | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5z | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5aa | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xm5ab | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
+| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
+| peak | xdut.xcore.xcp.xm6a | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6b | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6c | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6d | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6e | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6f | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6g | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6h | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6i | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6j | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6k | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6l | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6m | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6n | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6o | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6p | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6q | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6r | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6s | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6t | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6u | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6v | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6w | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6x | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6y | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6z | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6aa | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xm6ab | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
+| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xbq1 | pfet_01v8_lvt | 50.4 | 0.938 | 0.252 | 0.227 | 25 **low** |
+| peak | xdut.xcore.xcp.xbq2 | pfet_01v8_lvt | 50.4 | 0.853 | 0.649 | 0.143 | 506 |
+| peak | xdut.xcore.xcp.xtd | nfet_01v8 | 50.4 | 0.717 | 0.717 | 0.082 | 635 |
+| peak | xdut.xcore.xcp.xt1 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
+| peak | xdut.xcore.xcp.xt2 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
+| peak | xdut.xcore.xcp.xt3 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
+| peak | xdut.xcore.xcp.xt4 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
+| peak | xdut.xcore.xcp.xt5 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
 | peak | xdut.xcore.xcp.xx1b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx2b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx3b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx4b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx5b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx6b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx7b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx8b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx9b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xx10b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 50.7 | 0.793 | 0.959 | 0.083 | 875 |
+| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
+| peak | xdut.xcore.xcp.xx11b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
+| peak | xdut.xcore.xcp.xx11c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
+| peak | xdut.xcore.xcp.xx12b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
+| peak | xdut.xcore.xcp.xx12c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
+| peak | xdut.xcore.xcp.xx13b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
+| peak | xdut.xcore.xcp.xx13c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
+| peak | xdut.xcore.xcp.xx14b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
+| peak | xdut.xcore.xcp.xx14c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
 | peak | xdut.xcore.xcp.xz1b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz2b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz2c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz2c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz3b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz3c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz3c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz4b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz4c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz4c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz5b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz5c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz5c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz6b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz6c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz6c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz7b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz7c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz7c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz8b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz8c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
+| peak | xdut.xcore.xcp.xz8c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
 | peak | xdut.xcore.xcp.xz9b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz9c | nfet_01v8 | 50.6 | 0.796 | 0.478 | 0.085 | 393 |
-| peak | xdut.xcore.xcp.xz10b | nfet_01v8 | 63.7 | 0.803 | 0.142 | 0.138 | 4 **low** |
-| peak | xdut.xcore.xcp.xz10c | nfet_01v8 | 63.7 | 0.808 | 0.489 | 0.093 | 397 |
-| peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 93.4 | 0.624 | 0.235 | 0.068 | 168 |
-| peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 93.3 | 0.624 | 0.236 | 0.067 | 168 |
-| peak | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 93.4 | 0.704 | 0.335 | 0.078 | 257 |
-| peak | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 93.3 | 0.703 | 0.371 | 0.077 | 293 |
-| peak | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 49.6 | 0.938 | 0.238 | 0.227 | 10 **low** |
-| peak | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 49.6 | 0.868 | 0.290 | 0.156 | 134 |
-| peak | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 49.6 | 1.088 | 1.086 | 0.376 | 711 |
+| peak | xdut.xcore.xcp.xz9c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz10b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
+| peak | xdut.xcore.xcp.xz10c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz11b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
+| peak | xdut.xcore.xcp.xz11c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz12b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
+| peak | xdut.xcore.xcp.xz12c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz13b | nfet_01v8 | 57.8 | 0.794 | 0.147 | 0.132 | 16 **low** |
+| peak | xdut.xcore.xcp.xz13c | nfet_01v8 | 57.8 | 0.803 | 0.481 | 0.089 | 392 |
+| peak | xdut.xcore.xcp.xz14b | nfet_01v8 | 57.8 | 0.794 | 0.147 | 0.132 | 16 **low** |
+| peak | xdut.xcore.xcp.xz14c | nfet_01v8 | 57.8 | 0.803 | 0.481 | 0.089 | 392 |
+| peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 90.0 | 0.626 | 0.125 | 0.068 | 56 |
+| peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 89.9 | 0.626 | 0.125 | 0.068 | 56 |
+| peak | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 90.0 | 0.686 | 0.293 | 0.077 | 216 |
+| peak | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 89.9 | 0.686 | 0.305 | 0.077 | 228 |
+| peak | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 50.0 | 0.938 | 0.244 | 0.227 | 16 **low** |
+| peak | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 50.0 | 0.862 | 0.415 | 0.151 | 264 |
+| peak | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 50.0 | 0.686 | 0.686 | 0.077 | 609 |
 | peak | xdut.xcore.xcn.xpb | pfet_01v8_lvt | 50.4 | 1.211 | 1.208 | 0.433 | 775 |
 | peak | xdut.xcore.xcn.xpbc | nfet_01v8 | 50.4 | 0.799 | 0.254 | 0.087 | 168 |
 | peak | xdut.xcore.xcn.xpbb | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 28 **low** |
-| peak | xdut.xcore.xcn.xm3 | pfet_01v8_lvt | 93.4 | 0.898 | 0.256 | 0.217 | 39 **low** |
-| peak | xdut.xcore.xcn.xm4 | pfet_01v8_lvt | 93.3 | 0.898 | 0.256 | 0.217 | 39 **low** |
-| peak | xdut.xcore.xcn.xmc3 | pfet_01v8_lvt | 93.4 | 0.954 | 0.639 | 0.198 | 441 |
-| peak | xdut.xcore.xcn.xmc4 | pfet_01v8_lvt | 93.3 | 0.955 | 0.603 | 0.199 | 405 |
-| peak | xdut.xcore.xcn.xm5a | pfet_01v8_lvt | 71.5 | 0.862 | 0.280 | 0.190 | 90 |
-| peak | xdut.xcore.xcn.xm5b | pfet_01v8_lvt | 71.5 | 0.862 | 0.280 | 0.190 | 90 |
-| peak | xdut.xcore.xcn.xm5c | pfet_01v8_lvt | 71.5 | 0.862 | 0.280 | 0.190 | 90 |
-| peak | xdut.xcore.xcn.xm5d | pfet_01v8_lvt | 71.5 | 0.862 | 0.280 | 0.190 | 90 |
-| peak | xdut.xcore.xcn.xm5e | pfet_01v8_lvt | 71.5 | 0.862 | 0.280 | 0.190 | 90 |
-| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 71.5 | 0.931 | 0.580 | 0.176 | 404 |
-| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 71.5 | 0.931 | 0.580 | 0.176 | 404 |
-| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 71.5 | 0.931 | 0.580 | 0.176 | 404 |
-| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 71.5 | 0.931 | 0.580 | 0.176 | 404 |
-| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 71.5 | 0.931 | 0.580 | 0.176 | 404 |
-| peak | xdut.xcore.xcn.xm6a | pfet_01v8_lvt | 72.0 | 0.862 | 0.287 | 0.190 | 97 |
-| peak | xdut.xcore.xcn.xm6b | pfet_01v8_lvt | 72.0 | 0.862 | 0.287 | 0.190 | 97 |
-| peak | xdut.xcore.xcn.xm6c | pfet_01v8_lvt | 72.0 | 0.862 | 0.287 | 0.190 | 97 |
-| peak | xdut.xcore.xcn.xm6d | pfet_01v8_lvt | 72.0 | 0.862 | 0.287 | 0.190 | 97 |
-| peak | xdut.xcore.xcn.xm6e | pfet_01v8_lvt | 72.0 | 0.862 | 0.287 | 0.190 | 97 |
-| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 72.0 | 0.924 | 0.959 | 0.170 | 790 |
-| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 72.0 | 0.924 | 0.959 | 0.170 | 790 |
-| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 72.0 | 0.924 | 0.959 | 0.170 | 790 |
-| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 72.0 | 0.924 | 0.959 | 0.170 | 790 |
-| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 72.0 | 0.924 | 0.959 | 0.170 | 790 |
-| peak | xdut.xcore.xcn.xt1b | nfet_01v8 | 46.7 | 0.782 | 0.111 | 0.124 | -13 **low** |
-| peak | xdut.xcore.xcn.xt1c | nfet_01v8 | 46.7 | 0.839 | 0.039 | 0.114 | -75 **low** |
-| peak | xdut.xcore.xcn.xt2b | nfet_01v8 | 46.7 | 0.782 | 0.111 | 0.124 | -13 **low** |
-| peak | xdut.xcore.xcn.xt2c | nfet_01v8 | 46.7 | 0.839 | 0.039 | 0.114 | -75 **low** |
-| peak | xdut.xcore.xcn.xt3b | nfet_01v8 | 46.7 | 0.782 | 0.111 | 0.124 | -13 **low** |
-| peak | xdut.xcore.xcn.xt3c | nfet_01v8 | 46.7 | 0.839 | 0.039 | 0.114 | -75 **low** |
-| peak | xdut.xcore.xcn.xt4b | nfet_01v8 | 46.7 | 0.782 | 0.111 | 0.124 | -13 **low** |
-| peak | xdut.xcore.xcn.xt4c | nfet_01v8 | 46.7 | 0.839 | 0.039 | 0.114 | -75 **low** |
+| peak | xdut.xcore.xcn.xpd1a | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| peak | xdut.xcore.xcn.xpd1b | pfet_01v8_lvt | 25.3 | 0.742 | 0.742 | 0.105 | 637 |
+| peak | xdut.xcore.xcn.xpd1c | nfet_01v8 | 50.6 | 0.796 | 0.512 | 0.085 | 427 |
+| peak | xdut.xcore.xcn.xpd1s | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 31 **low** |
+| peak | xdut.xcore.xcn.xm3a | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm3b | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm3c | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm3d | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm4a | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm4b | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm4c | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xm4d | pfet_01v8 | 22.5 | 1.053 | 0.185 | 0.087 | 98 |
+| peak | xdut.xcore.xcn.xmc3a | pfet_01v8_lvt | 22.5 | 0.767 | 0.867 | 0.094 | 773 |
+| peak | xdut.xcore.xcn.xmc3b | pfet_01v8_lvt | 22.5 | 0.767 | 0.867 | 0.094 | 773 |
+| peak | xdut.xcore.xcn.xmc3c | pfet_01v8_lvt | 22.5 | 0.767 | 0.867 | 0.094 | 773 |
+| peak | xdut.xcore.xcn.xmc3d | pfet_01v8_lvt | 22.5 | 0.767 | 0.867 | 0.094 | 773 |
+| peak | xdut.xcore.xcn.xmc4a | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
+| peak | xdut.xcore.xcn.xmc4b | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
+| peak | xdut.xcore.xcn.xmc4c | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
+| peak | xdut.xcore.xcn.xmc4d | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
+| peak | xdut.xcore.xcn.xm5a | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5b | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5c | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5d | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5e | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5f | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5g | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5h | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5i | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5j | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5k | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5l | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5m | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5n | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5o | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5p | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5q | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5r | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5s | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5t | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5u | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5v | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5w | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5x | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5y | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5z | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5aa | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xm5ab | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
+| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
+| peak | xdut.xcore.xcn.xm6a | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6b | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6c | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6d | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6e | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6f | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6g | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6h | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6i | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6j | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6k | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6l | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6m | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6n | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6o | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6p | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6q | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6r | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6s | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6t | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6u | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6v | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6w | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6x | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6y | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6z | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6aa | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xm6ab | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
+| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xbq1 | pfet_01v8_lvt | 50.4 | 0.938 | 0.252 | 0.227 | 25 **low** |
+| peak | xdut.xcore.xcn.xbq2 | pfet_01v8_lvt | 50.4 | 0.853 | 0.649 | 0.143 | 506 |
+| peak | xdut.xcore.xcn.xtd | nfet_01v8 | 50.4 | 0.717 | 0.717 | 0.082 | 635 |
+| peak | xdut.xcore.xcn.xt1 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
+| peak | xdut.xcore.xcn.xt2 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
+| peak | xdut.xcore.xcn.xt3 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
+| peak | xdut.xcore.xcn.xt4 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
+| peak | xdut.xcore.xcn.xt5 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
 | peak | xdut.xcore.xcn.xx1b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
 | peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
 | peak | xdut.xcore.xcn.xx2b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
@@ -427,6 +781,14 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
 | peak | xdut.xcore.xcn.xx10b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
 | peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx11b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
+| peak | xdut.xcore.xcn.xx11c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx12b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
+| peak | xdut.xcore.xcn.xx12c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx13b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
+| peak | xdut.xcore.xcn.xx13c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx14b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
+| peak | xdut.xcore.xcn.xx14c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
 | peak | xdut.xcore.xcn.xz1b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
 | peak | xdut.xcore.xcn.xz1c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
 | peak | xdut.xcore.xcn.xz2b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
@@ -445,90 +807,140 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xz8c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
 | peak | xdut.xcore.xcn.xz9b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
 | peak | xdut.xcore.xcn.xz9c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
-| peak | xdut.xcore.xcn.xz10b | nfet_01v8 | 63.4 | 0.803 | 0.139 | 0.138 | 1 **low** |
-| peak | xdut.xcore.xcn.xz10c | nfet_01v8 | 63.4 | 0.811 | 0.231 | 0.095 | 136 |
+| peak | xdut.xcore.xcn.xz10b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
+| peak | xdut.xcore.xcn.xz10c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz11b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
+| peak | xdut.xcore.xcn.xz11c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz12b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
+| peak | xdut.xcore.xcn.xz12c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz13b | nfet_01v8 | 57.5 | 0.794 | 0.144 | 0.132 | 13 **low** |
+| peak | xdut.xcore.xcn.xz13c | nfet_01v8 | 57.5 | 0.806 | 0.226 | 0.091 | 134 |
+| peak | xdut.xcore.xcn.xz14b | nfet_01v8 | 57.5 | 0.794 | 0.144 | 0.132 | 13 **low** |
+| peak | xdut.xcore.xcn.xz14c | nfet_01v8 | 57.5 | 0.806 | 0.226 | 0.091 | 134 |
 | peak | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
 | peak | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
-| peak | xdut.xcore.xzl.xtb3 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
-| peak | xdut.xcore.xzl.xtb4 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
-| peak | xdut.xcore.xzl.xtb5 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
-| peak | xdut.xcore.xzl.xtb6 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
-| peak | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 22.3 | 0.739 | 0.593 | 0.103 | 490 |
-| peak | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 22.3 | 0.739 | 0.593 | 0.103 | 490 |
-| peak | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 22.3 | 0.739 | 0.593 | 0.103 | 490 |
-| peak | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 22.3 | 0.739 | 0.593 | 0.103 | 490 |
-| peak | xdut.xcore.xzl.xps5 | pfet_01v8_lvt | 22.3 | 0.739 | 0.593 | 0.103 | 490 |
-| peak | xdut.xcore.xzl.xps6 | pfet_01v8_lvt | 22.3 | 0.739 | 0.593 | 0.103 | 490 |
-| peak | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 29.5 | 0.763 | 0.531 | 0.119 | 412 |
-| peak | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 29.5 | 0.763 | 0.531 | 0.119 | 412 |
-| peak | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 29.5 | 0.763 | 0.531 | 0.119 | 412 |
-| peak | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 29.5 | 0.763 | 0.531 | 0.119 | 412 |
-| peak | xdut.xcore.xzl.xpr5 | pfet_01v8_lvt | 29.5 | 0.763 | 0.531 | 0.119 | 412 |
-| peak | xdut.xcore.xzl.xpr6 | pfet_01v8_lvt | 29.5 | 0.763 | 0.531 | 0.119 | 412 |
-| peak | xdut.xcore.xzl.xnd1 | nfet_01v8 | 73.0 | 0.803 | 0.803 | 0.138 | 665 |
-| peak | xdut.xcore.xzl.xnd2 | nfet_01v8 | 73.0 | 0.803 | 0.803 | 0.138 | 665 |
-| peak | xdut.xcore.xzl.xnx1 | nfet_01v8 | 30.8 | 0.741 | 0.803 | 0.097 | 706 |
-| peak | xdut.xcore.xzl.xns1 | nfet_01v8 | 30.6 | 0.741 | 0.741 | 0.097 | 644 |
-| peak | xdut.xcore.xzl.xns2 | nfet_01v8 | 30.6 | 0.741 | 0.741 | 0.097 | 644 |
-| peak | xdut.xcore.xzl.xnx2 | nfet_01v8 | 72.7 | 0.803 | 0.741 | 0.138 | 603 |
-| peak | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 58.1 | 0.682 | 1.314 | 0.071 | 1243 |
-| peak | xdut.xcore.xbp.xpb1 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc1 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb2 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc2 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb3 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc3 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb4 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc4 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb5 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc5 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb6 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc6 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb7 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc7 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb8 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc8 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb9 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc9 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbp.xpb10 | pfet_01v8_lvt | 47.0 | 0.938 | 0.201 | 0.227 | -26 **low** |
-| peak | xdut.xcore.xbp.xpc10 | pfet_01v8_lvt | 47.0 | 0.904 | 0.102 | 0.189 | -87 **low** |
-| peak | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 61.7 | 0.694 | 1.065 | 0.077 | 988 |
-| peak | xdut.xcore.xbn.xpb1 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc1 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb2 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc2 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb3 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc3 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb4 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc4 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb5 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc5 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb6 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc6 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb7 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc7 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb8 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc8 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb9 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc9 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
-| peak | xdut.xcore.xbn.xpb10 | pfet_01v8_lvt | 49.7 | 0.938 | 0.239 | 0.227 | 12 **low** |
-| peak | xdut.xcore.xbn.xpc10 | pfet_01v8_lvt | 49.7 | 0.866 | 0.313 | 0.155 | 158 |
+| peak | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| peak | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| peak | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| peak | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
+| peak | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
+| peak | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
+| peak | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
+| peak | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
+| peak | xdut.xcore.xzl.xnd | nfet_01v8 | 51.8 | 0.776 | 0.776 | 0.120 | 656 |
+| peak | xdut.xcore.xzl.xno | nfet_01v8 | 51.8 | 0.776 | 0.793 | 0.120 | 674 |
+| peak | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf9 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf10 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf11 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf12 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf13 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf14 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf15 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf16 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf17 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf18 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf19 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf20 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf21 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf22 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf23 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf24 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf25 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf26 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf27 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf28 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf29 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf30 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf31 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmf32 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
+| peak | xdut.xcore.xbp.xmc1 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc2 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc3 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc4 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc5 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc6 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc7 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmc8 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xbp.xmn3 | nfet_01v8 | 49.0 | 0.805 | 0.805 | 0.107 | 698 |
+| peak | xdut.xcore.xbp.xqb | pfet_01v8_lvt | 50.3 | 0.938 | 0.250 | 0.227 | 23 **low** |
+| peak | xdut.xcore.xbp.xqc | pfet_01v8_lvt | 50.3 | 0.855 | 0.593 | 0.145 | 449 |
+| peak | xdut.xcore.xbp.xnd | nfet_01v8 | 50.3 | 0.774 | 0.774 | 0.118 | 656 |
+| peak | xdut.xcore.xbp.xns | nfet_01v8 | 49.0 | 0.774 | 0.466 | 0.118 | 347 |
+| peak | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf9 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf10 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf11 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf12 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf13 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf14 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf15 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf16 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf17 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf18 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf19 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf20 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf21 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf22 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf23 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf24 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf25 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf26 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf27 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf28 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf29 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf30 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf31 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmf32 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
+| peak | xdut.xcore.xbn.xmc1 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc2 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc3 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc4 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc5 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc6 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc7 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc8 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmn3 | nfet_01v8 | 47.0 | 0.802 | 0.802 | 0.105 | 696 |
+| peak | xdut.xcore.xbn.xqb | pfet_01v8_lvt | 50.3 | 0.938 | 0.250 | 0.227 | 23 **low** |
+| peak | xdut.xcore.xbn.xqc | pfet_01v8_lvt | 50.3 | 0.855 | 0.593 | 0.145 | 449 |
+| peak | xdut.xcore.xbn.xnd | nfet_01v8 | 50.3 | 0.774 | 0.774 | 0.118 | 656 |
+| peak | xdut.xcore.xbn.xns | nfet_01v8 | 47.0 | 0.774 | 0.213 | 0.118 | 95 |
+| peak | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps4 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps5 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps6 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps7 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps8 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps9 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xps10 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
 
-221 device entries under the 50 mV margin at ss.
+154 device entries under the 50 mV margin at ss.
 
 ## ff, 125 C, 1.98 V, high resistors, low capacitors
 
@@ -536,21 +948,21 @@ Nodes (V):
 
 | node | idle | peak |
 |---|---|---|
-| outn | 1.125 | 1.008 |
-| outp | 1.125 | 1.244 |
-| xdut.cmc | 0.690 | 0.690 |
+| outn | 1.143 | 1.021 |
+| outp | 1.143 | 1.265 |
+| xdut.cmc | 0.685 | 0.684 |
 | xdut.xcore.vbn | 0.690 | 0.690 |
 | xdut.xcore.vbp | 1.394 | 1.394 |
 | xdut.xcore.vcn | 0.934 | 0.934 |
 | xdut.xcore.vcp | 1.149 | 1.149 |
-| xdut.xcore.xcn.tail | 0.403 | 0.285 |
-| xdut.xcore.xcp.tail | 0.403 | 0.509 |
-| xdut.xcore.xn | 0.900 | 0.772 |
-| xdut.xcore.xp | 0.900 | 1.029 |
-| xdut.xcore.zn | 0.900 | 0.778 |
-| xdut.xcore.zp | 0.900 | 1.024 |
-| xdut.xsn | 0.900 | 0.777 |
-| xdut.xsp | 0.900 | 1.023 |
+| xdut.xcore.xcn.tail | 0.402 | 0.279 |
+| xdut.xcore.xcp.tail | 0.402 | 0.526 |
+| xdut.xcore.xn | 0.900 | 0.770 |
+| xdut.xcore.xp | 0.900 | 1.032 |
+| xdut.xcore.zn | 1.031 | 0.907 |
+| xdut.xcore.zp | 1.031 | 1.154 |
+| xdut.xsn | 0.900 | 0.775 |
+| xdut.xsp | 0.900 | 1.025 |
 
 | point | device | model | Id (uA) | VGS | VDS | Vdsat | margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -560,48 +972,114 @@ Nodes (V):
 | idle | xdut.xcore.xbias.xmp2 | pfet_01v8_lvt | 51.1 | 0.489 | 0.243 | 0.293 | -50 **low** |
 | idle | xdut.xcore.xbias.xmn4 | nfet_01v8 | 51.1 | 0.700 | 0.915 | 0.139 | 776 |
 | idle | xdut.xcore.xbias.xmn3 | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| idle | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 101.8 | 0.497 | 0.190 | 0.115 | 75 |
-| idle | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 101.2 | 0.496 | 0.191 | 0.115 | 76 |
-| idle | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 101.8 | 0.603 | 0.838 | 0.127 | 711 |
-| idle | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 101.2 | 0.603 | 0.852 | 0.127 | 725 |
+| idle | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 103.3 | 0.498 | 0.189 | 0.116 | 73 |
+| idle | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 103.2 | 0.498 | 0.189 | 0.115 | 74 |
+| idle | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 103.3 | 0.605 | 0.742 | 0.128 | 613 |
+| idle | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 103.2 | 0.605 | 0.755 | 0.128 | 627 |
 | idle | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 52.0 | 0.585 | 0.362 | 0.357 | 5 **low** |
-| idle | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 52.0 | 0.468 | 0.419 | 0.272 | 146 |
-| idle | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 52.0 | 1.196 | 1.194 | 0.565 | 629 |
+| idle | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 52.0 | 0.468 | 0.420 | 0.272 | 147 |
+| idle | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 52.0 | 0.607 | 0.607 | 0.130 | 477 |
 | idle | xdut.xcore.xcp.xpb | pfet_01v8_lvt | 51.1 | 0.967 | 0.965 | 0.659 | 305 |
 | idle | xdut.xcore.xcp.xpbc | nfet_01v8 | 51.1 | 0.702 | 0.777 | 0.139 | 637 |
 | idle | xdut.xcore.xcp.xpbb | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| idle | xdut.xcore.xcp.xm3 | pfet_01v8_lvt | 101.8 | 0.546 | 0.304 | 0.397 | -93 **low** |
-| idle | xdut.xcore.xcp.xm4 | pfet_01v8_lvt | 101.2 | 0.547 | 0.300 | 0.397 | -97 **low** |
-| idle | xdut.xcore.xcp.xmc3 | pfet_01v8_lvt | 101.8 | 0.663 | 0.240 | 0.382 | -142 **low** |
-| idle | xdut.xcore.xcp.xmc4 | pfet_01v8_lvt | 101.2 | 0.667 | 0.230 | 0.386 | -156 **low** |
-| idle | xdut.xcore.xcp.xm5a | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm5b | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm5c | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm5d | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm5e | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcp.xm6a | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm6b | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm6c | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm6d | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xm6e | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcp.xt1b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcp.xt1c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
-| idle | xdut.xcore.xcp.xt2b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcp.xt2c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
-| idle | xdut.xcore.xcp.xt3b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcp.xt3c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
-| idle | xdut.xcore.xcp.xt4b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcp.xt4c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
+| idle | xdut.xcore.xcp.xpd1a | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| idle | xdut.xcore.xcp.xpd1b | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| idle | xdut.xcore.xcp.xpd1c | nfet_01v8 | 51.1 | 0.699 | 1.124 | 0.138 | 986 |
+| idle | xdut.xcore.xcp.xpd1s | nfet_01v8 | 51.1 | 0.689 | 0.235 | 0.192 | 43 **low** |
+| idle | xdut.xcore.xcp.xm3a | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcp.xm3b | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcp.xm3c | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcp.xm3d | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcp.xm4a | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcp.xm4b | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcp.xm4c | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcp.xm4d | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcp.xmc3a | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcp.xmc3b | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcp.xmc3c | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcp.xmc3d | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcp.xmc4a | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcp.xm5a | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5b | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5c | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5d | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5e | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5f | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5g | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5h | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5i | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5j | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5k | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5l | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5m | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5n | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5o | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5p | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5q | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5r | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5s | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5t | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5u | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5v | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5w | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5x | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5y | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5z | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5aa | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xm5ab | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcp.xm6a | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6b | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6c | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6d | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6e | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6f | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6g | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6h | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6i | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6j | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6k | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6l | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6m | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6n | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6o | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6p | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6q | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6r | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6s | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6t | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6u | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6v | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6w | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6x | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6y | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6z | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6aa | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xm6ab | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcp.xbq1 | pfet_01v8_lvt | 52.7 | 0.585 | 0.384 | 0.357 | 27 **low** |
+| idle | xdut.xcore.xcp.xbq2 | pfet_01v8_lvt | 52.7 | 0.445 | 0.985 | 0.251 | 735 |
+| idle | xdut.xcore.xcp.xtd | nfet_01v8 | 52.7 | 0.608 | 0.608 | 0.132 | 475 |
+| idle | xdut.xcore.xcp.xt1 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcp.xt2 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcp.xt3 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcp.xt4 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcp.xt5 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
 | idle | xdut.xcore.xcp.xx1b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
 | idle | xdut.xcore.xcp.xx1c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
 | idle | xdut.xcore.xcp.xx2b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
@@ -622,68 +1100,150 @@ Nodes (V):
 | idle | xdut.xcore.xcp.xx9c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
 | idle | xdut.xcore.xcp.xx10b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
 | idle | xdut.xcore.xcp.xx10c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz1b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz1c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz2b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz2c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz3b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz3c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz4b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz4c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz5b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz5c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz6b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz6c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz7b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz7c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz8b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz8c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz9b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcp.xz9c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcp.xz10b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 40 **low** |
-| idle | xdut.xcore.xcp.xz10c | nfet_01v8 | 51.0 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 101.8 | 0.497 | 0.190 | 0.115 | 75 |
-| idle | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 101.2 | 0.496 | 0.191 | 0.115 | 76 |
-| idle | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 101.8 | 0.603 | 0.838 | 0.127 | 711 |
-| idle | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 101.2 | 0.603 | 0.852 | 0.127 | 725 |
+| idle | xdut.xcore.xcp.xx11b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcp.xx11c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcp.xx12b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcp.xx12c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcp.xx13b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcp.xx13c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcp.xx14b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcp.xx14c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcp.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz1c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz2c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz3b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz3c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz4b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz4c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz5b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz5c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz6b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz6c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz7b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz7c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz8b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz8c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz9b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz9c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz10b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz10c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz11b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz11c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz12b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcp.xz12c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcp.xz13b | nfet_01v8 | 48.9 | 0.685 | 0.235 | 0.188 | 47 **low** |
+| idle | xdut.xcore.xcp.xz13c | nfet_01v8 | 48.9 | 0.699 | 0.795 | 0.137 | 658 |
+| idle | xdut.xcore.xcp.xz14b | nfet_01v8 | 48.9 | 0.685 | 0.235 | 0.188 | 47 **low** |
+| idle | xdut.xcore.xcp.xz14c | nfet_01v8 | 48.9 | 0.699 | 0.795 | 0.137 | 658 |
+| idle | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 103.3 | 0.498 | 0.189 | 0.116 | 73 |
+| idle | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 103.2 | 0.498 | 0.189 | 0.115 | 74 |
+| idle | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 103.3 | 0.605 | 0.742 | 0.128 | 613 |
+| idle | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 103.2 | 0.605 | 0.755 | 0.128 | 627 |
 | idle | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 52.0 | 0.585 | 0.362 | 0.357 | 5 **low** |
-| idle | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 52.0 | 0.468 | 0.419 | 0.272 | 146 |
-| idle | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 52.0 | 1.196 | 1.194 | 0.565 | 629 |
+| idle | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 52.0 | 0.468 | 0.420 | 0.272 | 147 |
+| idle | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 52.0 | 0.607 | 0.607 | 0.130 | 477 |
 | idle | xdut.xcore.xcn.xpb | pfet_01v8_lvt | 51.1 | 0.967 | 0.965 | 0.659 | 305 |
 | idle | xdut.xcore.xcn.xpbc | nfet_01v8 | 51.1 | 0.702 | 0.777 | 0.139 | 637 |
 | idle | xdut.xcore.xcn.xpbb | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| idle | xdut.xcore.xcn.xm3 | pfet_01v8_lvt | 101.8 | 0.546 | 0.304 | 0.397 | -93 **low** |
-| idle | xdut.xcore.xcn.xm4 | pfet_01v8_lvt | 101.2 | 0.547 | 0.300 | 0.397 | -97 **low** |
-| idle | xdut.xcore.xcn.xmc3 | pfet_01v8_lvt | 101.8 | 0.663 | 0.240 | 0.382 | -142 **low** |
-| idle | xdut.xcore.xcn.xmc4 | pfet_01v8_lvt | 101.2 | 0.667 | 0.230 | 0.386 | -156 **low** |
-| idle | xdut.xcore.xcn.xm5a | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm5b | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm5c | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm5d | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm5e | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 102.1 | 0.614 | 0.722 | 0.335 | 387 |
-| idle | xdut.xcore.xcn.xm6a | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm6b | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm6c | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm6d | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xm6e | pfet_01v8_lvt | 102.1 | 0.532 | 0.354 | 0.386 | -32 **low** |
-| idle | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 102.1 | 0.614 | 0.723 | 0.335 | 388 |
-| idle | xdut.xcore.xcn.xt1b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcn.xt1c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
-| idle | xdut.xcore.xcn.xt2b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcn.xt2c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
-| idle | xdut.xcore.xcn.xt3b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcn.xt3c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
-| idle | xdut.xcore.xcn.xt4b | nfet_01v8 | 50.8 | 0.689 | 0.223 | 0.192 | 31 **low** |
-| idle | xdut.xcore.xcn.xt4c | nfet_01v8 | 50.8 | 0.711 | 0.180 | 0.146 | 34 **low** |
+| idle | xdut.xcore.xcn.xpd1a | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| idle | xdut.xcore.xcn.xpd1b | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| idle | xdut.xcore.xcn.xpd1c | nfet_01v8 | 51.1 | 0.699 | 1.124 | 0.138 | 986 |
+| idle | xdut.xcore.xcn.xpd1s | nfet_01v8 | 51.1 | 0.689 | 0.235 | 0.192 | 43 **low** |
+| idle | xdut.xcore.xcn.xm3a | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcn.xm3b | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcn.xm3c | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcn.xm3d | pfet_01v8 | 25.8 | 0.647 | 0.258 | 0.126 | 132 |
+| idle | xdut.xcore.xcn.xm4a | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcn.xm4b | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcn.xm4c | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcn.xm4d | pfet_01v8 | 25.8 | 0.647 | 0.257 | 0.126 | 131 |
+| idle | xdut.xcore.xcn.xmc3a | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcn.xmc3b | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcn.xmc3c | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcn.xmc3d | pfet_01v8_lvt | 25.8 | 0.361 | 0.388 | 0.206 | 182 |
+| idle | xdut.xcore.xcn.xmc4a | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcn.xmc4b | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcn.xmc4c | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcn.xmc4d | pfet_01v8_lvt | 25.8 | 0.362 | 0.375 | 0.206 | 168 |
+| idle | xdut.xcore.xcn.xm5a | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5b | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5c | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5d | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5e | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5f | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5g | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5h | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5i | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5j | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5k | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5l | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5m | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5n | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5o | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5p | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5q | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5r | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5s | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5t | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5u | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5v | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5w | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5x | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5y | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5z | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5aa | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xm5ab | pfet_01v8 | 25.5 | 0.633 | 0.400 | 0.124 | 276 |
+| idle | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 102.1 | 0.568 | 0.677 | 0.347 | 329 |
+| idle | xdut.xcore.xcn.xm6a | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6b | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6c | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6d | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6e | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6f | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6g | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6h | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6i | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6j | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6k | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6l | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6m | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6n | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6o | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6p | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6q | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6r | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6s | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6t | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6u | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6v | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6w | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6x | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6y | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6z | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6aa | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xm6ab | pfet_01v8 | 25.4 | 0.633 | 0.395 | 0.124 | 271 |
+| idle | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 101.5 | 0.574 | 0.552 | 0.353 | 199 |
+| idle | xdut.xcore.xcn.xbq1 | pfet_01v8_lvt | 52.7 | 0.585 | 0.384 | 0.357 | 27 **low** |
+| idle | xdut.xcore.xcn.xbq2 | pfet_01v8_lvt | 52.7 | 0.445 | 0.985 | 0.251 | 735 |
+| idle | xdut.xcore.xcn.xtd | nfet_01v8 | 52.7 | 0.608 | 0.608 | 0.132 | 475 |
+| idle | xdut.xcore.xcn.xt1 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcn.xt2 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcn.xt3 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcn.xt4 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
+| idle | xdut.xcore.xcn.xt5 | nfet_01v8 | 51.7 | 0.608 | 0.402 | 0.132 | 269 |
 | idle | xdut.xcore.xcn.xx1b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
 | idle | xdut.xcore.xcn.xx1c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
 | idle | xdut.xcore.xcn.xx2b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
@@ -704,356 +1264,620 @@ Nodes (V):
 | idle | xdut.xcore.xcn.xx9c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
 | idle | xdut.xcore.xcn.xx10b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
 | idle | xdut.xcore.xcn.xx10c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz1b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz1c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz2b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz2c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz3b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz3c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz4b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz4c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz5b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz5c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz6b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz6c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz7b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz7c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz8b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz8c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz9b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
-| idle | xdut.xcore.xcn.xz9c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xcn.xz10b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 40 **low** |
-| idle | xdut.xcore.xcn.xz10c | nfet_01v8 | 51.0 | 0.702 | 0.668 | 0.140 | 528 |
-| idle | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| idle | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| idle | xdut.xcore.xzl.xtb3 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| idle | xdut.xcore.xzl.xtb4 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| idle | xdut.xcore.xzl.xtb5 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| idle | xdut.xcore.xzl.xtb6 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| idle | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 29.9 | 0.351 | 0.210 | 0.242 | -32 **low** |
-| idle | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 29.9 | 0.351 | 0.210 | 0.242 | -32 **low** |
-| idle | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 29.9 | 0.351 | 0.210 | 0.242 | -32 **low** |
-| idle | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 29.9 | 0.351 | 0.210 | 0.242 | -32 **low** |
-| idle | xdut.xcore.xzl.xps5 | pfet_01v8_lvt | 29.9 | 0.351 | 0.210 | 0.242 | -32 **low** |
-| idle | xdut.xcore.xzl.xps6 | pfet_01v8_lvt | 29.9 | 0.351 | 0.210 | 0.242 | -32 **low** |
-| idle | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -11 **low** |
-| idle | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -11 **low** |
-| idle | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -11 **low** |
-| idle | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -11 **low** |
-| idle | xdut.xcore.xzl.xpr5 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -11 **low** |
-| idle | xdut.xcore.xzl.xpr6 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -11 **low** |
-| idle | xdut.xcore.xzl.xnd1 | nfet_01v8 | 54.7 | 0.689 | 0.689 | 0.192 | 497 |
-| idle | xdut.xcore.xzl.xnd2 | nfet_01v8 | 54.7 | 0.689 | 0.689 | 0.192 | 497 |
-| idle | xdut.xcore.xzl.xnx1 | nfet_01v8 | 62.2 | 0.703 | 0.689 | 0.202 | 487 |
-| idle | xdut.xcore.xzl.xns1 | nfet_01v8 | 62.2 | 0.703 | 0.702 | 0.202 | 500 |
-| idle | xdut.xcore.xzl.xns2 | nfet_01v8 | 62.2 | 0.703 | 0.702 | 0.202 | 500 |
-| idle | xdut.xcore.xzl.xnx2 | nfet_01v8 | 54.7 | 0.689 | 0.703 | 0.192 | 511 |
-| idle | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbp.xpb1 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc1 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb2 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc2 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb3 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc3 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb4 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc4 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb5 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc5 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb6 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc6 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb7 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc7 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb8 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc8 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb9 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc9 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbp.xpb10 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbp.xpc10 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 64.8 | 0.225 | 1.125 | 0.150 | 975 |
-| idle | xdut.xcore.xbn.xpb1 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc1 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb2 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc2 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb3 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc3 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb4 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc4 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb5 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc5 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb6 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc6 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb7 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc7 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb8 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc8 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb9 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc9 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
-| idle | xdut.xcore.xbn.xpb10 | pfet_01v8_lvt | 52.1 | 0.585 | 0.365 | 0.357 | 8 **low** |
-| idle | xdut.xcore.xbn.xpc10 | pfet_01v8_lvt | 52.1 | 0.464 | 0.487 | 0.269 | 218 |
+| idle | xdut.xcore.xcn.xx11b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcn.xx11c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcn.xx12b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcn.xx12c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcn.xx13b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcn.xx13c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcn.xx14b | nfet_01v8 | 51.0 | 0.689 | 0.231 | 0.192 | 39 **low** |
+| idle | xdut.xcore.xcn.xx14c | nfet_01v8 | 51.1 | 0.702 | 0.668 | 0.140 | 528 |
+| idle | xdut.xcore.xcn.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz1c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz2c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz3b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz3c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz4b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz4c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz5b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz5c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz6b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz6c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz7b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz7c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz8b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz8c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz9b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz9c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz10b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz10c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz11b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz11c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz12b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| idle | xdut.xcore.xcn.xz12c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 658 |
+| idle | xdut.xcore.xcn.xz13b | nfet_01v8 | 48.9 | 0.685 | 0.235 | 0.188 | 47 **low** |
+| idle | xdut.xcore.xcn.xz13c | nfet_01v8 | 48.9 | 0.699 | 0.795 | 0.137 | 658 |
+| idle | xdut.xcore.xcn.xz14b | nfet_01v8 | 48.9 | 0.685 | 0.235 | 0.188 | 47 **low** |
+| idle | xdut.xcore.xcn.xz14c | nfet_01v8 | 48.9 | 0.699 | 0.795 | 0.137 | 658 |
+| idle | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 58.1 | 0.585 | 0.974 | 0.357 | 617 |
+| idle | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 58.1 | 0.585 | 0.974 | 0.357 | 617 |
+| idle | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| idle | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| idle | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| idle | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| idle | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 14.5 | 0.432 | 0.319 | 0.157 | 162 |
+| idle | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 14.5 | 0.432 | 0.319 | 0.157 | 162 |
+| idle | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 14.5 | 0.432 | 0.319 | 0.157 | 162 |
+| idle | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 14.5 | 0.432 | 0.319 | 0.157 | 162 |
+| idle | xdut.xcore.xzl.xnd | nfet_01v8 | 58.1 | 0.696 | 0.695 | 0.197 | 499 |
+| idle | xdut.xcore.xzl.xno | nfet_01v8 | 58.0 | 0.696 | 0.685 | 0.197 | 488 |
+| idle | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf9 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf10 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf11 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf12 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf13 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf14 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf15 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf16 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf17 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf18 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf19 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf20 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf21 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf22 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf23 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf24 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf25 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf26 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf27 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf28 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf29 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf30 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf31 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmf32 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbp.xmc1 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc2 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc3 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc4 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc5 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc6 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc7 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmc8 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbp.xmn3 | nfet_01v8 | 51.5 | 0.718 | 0.718 | 0.180 | 538 |
+| idle | xdut.xcore.xbp.xqb | pfet_01v8_lvt | 52.6 | 0.585 | 0.382 | 0.357 | 25 **low** |
+| idle | xdut.xcore.xbp.xqc | pfet_01v8_lvt | 52.6 | 0.448 | 0.910 | 0.253 | 657 |
+| idle | xdut.xcore.xbp.xnd | nfet_01v8 | 52.6 | 0.686 | 0.685 | 0.189 | 496 |
+| idle | xdut.xcore.xbp.xns | nfet_01v8 | 51.5 | 0.686 | 0.424 | 0.189 | 235 |
+| idle | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf9 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf10 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf11 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf12 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf13 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf14 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf15 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf16 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf17 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf18 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf19 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf20 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf21 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf22 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf23 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf24 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf25 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf26 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf27 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf28 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf29 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf30 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf31 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmf32 | pfet_01v8_lvt | 13.4 | 0.112 | 0.628 | 0.091 | 537 |
+| idle | xdut.xcore.xbn.xmc1 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc2 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc3 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc4 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc5 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc6 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc7 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmc8 | pfet_01v8_lvt | 53.8 | 0.091 | 0.515 | 0.123 | 392 |
+| idle | xdut.xcore.xbn.xmn3 | nfet_01v8 | 51.5 | 0.718 | 0.718 | 0.180 | 538 |
+| idle | xdut.xcore.xbn.xqb | pfet_01v8_lvt | 52.6 | 0.585 | 0.382 | 0.357 | 25 **low** |
+| idle | xdut.xcore.xbn.xqc | pfet_01v8_lvt | 52.6 | 0.448 | 0.910 | 0.253 | 657 |
+| idle | xdut.xcore.xbn.xnd | nfet_01v8 | 52.6 | 0.686 | 0.685 | 0.189 | 496 |
+| idle | xdut.xcore.xbn.xns | nfet_01v8 | 51.5 | 0.686 | 0.424 | 0.189 | 235 |
+| idle | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps4 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps5 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps6 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps7 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps8 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps9 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
+| idle | xdut.xcore.xbn.xps10 | pfet_01v8_lvt | 48.4 | 0.586 | 0.836 | 0.346 | 490 |
 | peak | xdut.xcore.xbias.xmn2 | nfet_01v8 | 51.0 | 0.704 | 0.459 | 0.141 | 318 |
 | peak | xdut.xcore.xbias.xmn1 | nfet_01v8 | 51.0 | 0.689 | 0.229 | 0.192 | 37 **low** |
 | peak | xdut.xcore.xbias.xmp1 | pfet_01v8_lvt | 51.1 | 0.585 | 0.341 | 0.357 | -16 **low** |
 | peak | xdut.xcore.xbias.xmp2 | pfet_01v8_lvt | 51.1 | 0.489 | 0.243 | 0.293 | -50 **low** |
 | peak | xdut.xcore.xbias.xmn4 | nfet_01v8 | 51.1 | 0.700 | 0.915 | 0.139 | 776 |
 | peak | xdut.xcore.xbias.xmn3 | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 101.0 | 0.514 | 0.085 | 0.125 | -40 **low** |
-| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 102.6 | 0.516 | 0.084 | 0.126 | -42 **low** |
-| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 101.0 | 0.603 | 0.840 | 0.127 | 713 |
-| peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 102.6 | 0.604 | 0.799 | 0.128 | 672 |
-| peak | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 52.0 | 0.585 | 0.362 | 0.357 | 5 **low** |
-| peak | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 52.0 | 0.468 | 0.419 | 0.272 | 146 |
-| peak | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 52.0 | 1.196 | 1.194 | 0.565 | 629 |
+| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 105.1 | 0.499 | 0.184 | 0.116 | 68 |
+| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 105.1 | 0.499 | 0.184 | 0.116 | 68 |
+| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 105.1 | 0.624 | 0.621 | 0.130 | 491 |
+| peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 105.1 | 0.624 | 0.622 | 0.130 | 492 |
+| peak | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 51.5 | 0.585 | 0.350 | 0.357 | -7 **low** |
+| peak | xdut.xcore.xcp.xbp2 | pfet_01v8_lvt | 51.5 | 0.479 | 0.294 | 0.283 | 11 **low** |
+| peak | xdut.xcore.xcp.xnb | nfet_01v8_lvt | 51.5 | 0.622 | 0.622 | 0.130 | 493 |
 | peak | xdut.xcore.xcp.xpb | pfet_01v8_lvt | 51.1 | 0.967 | 0.965 | 0.659 | 305 |
 | peak | xdut.xcore.xcp.xpbc | nfet_01v8 | 51.1 | 0.702 | 0.777 | 0.139 | 637 |
 | peak | xdut.xcore.xcp.xpbb | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xm3 | pfet_01v8_lvt | 101.0 | 0.544 | 0.305 | 0.395 | -90 **low** |
-| peak | xdut.xcore.xcp.xm4 | pfet_01v8_lvt | 102.6 | 0.544 | 0.315 | 0.395 | -80 **low** |
-| peak | xdut.xcore.xcp.xmc3 | pfet_01v8_lvt | 101.0 | 0.663 | 0.237 | 0.382 | -145 **low** |
-| peak | xdut.xcore.xcp.xmc4 | pfet_01v8_lvt | 102.6 | 0.652 | 0.269 | 0.372 | -103 **low** |
-| peak | xdut.xcore.xcp.xm5a | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm5b | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm5c | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm5d | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm5e | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 122.6 | 0.645 | 0.625 | 0.365 | 260 |
-| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 122.6 | 0.645 | 0.625 | 0.365 | 260 |
-| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 122.6 | 0.645 | 0.625 | 0.365 | 260 |
-| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 122.6 | 0.645 | 0.625 | 0.365 | 260 |
-| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 122.6 | 0.645 | 0.625 | 0.365 | 260 |
-| peak | xdut.xcore.xcp.xm6a | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm6b | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm6c | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm6d | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xm6e | pfet_01v8_lvt | 122.6 | 0.586 | 0.322 | 0.428 | -106 **low** |
-| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 122.6 | 0.645 | 0.630 | 0.365 | 266 |
-| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 122.6 | 0.645 | 0.630 | 0.365 | 266 |
-| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 122.6 | 0.645 | 0.630 | 0.365 | 266 |
-| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 122.6 | 0.645 | 0.630 | 0.365 | 266 |
-| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 122.6 | 0.645 | 0.630 | 0.365 | 266 |
-| peak | xdut.xcore.xcp.xt1b | nfet_01v8 | 50.9 | 0.689 | 0.227 | 0.192 | 35 **low** |
-| peak | xdut.xcore.xcp.xt1c | nfet_01v8 | 50.9 | 0.707 | 0.282 | 0.143 | 138 |
-| peak | xdut.xcore.xcp.xt2b | nfet_01v8 | 50.9 | 0.689 | 0.227 | 0.192 | 35 **low** |
-| peak | xdut.xcore.xcp.xt2c | nfet_01v8 | 50.9 | 0.707 | 0.282 | 0.143 | 138 |
-| peak | xdut.xcore.xcp.xt3b | nfet_01v8 | 50.9 | 0.689 | 0.227 | 0.192 | 35 **low** |
-| peak | xdut.xcore.xcp.xt3c | nfet_01v8 | 50.9 | 0.707 | 0.282 | 0.143 | 138 |
-| peak | xdut.xcore.xcp.xt4b | nfet_01v8 | 50.9 | 0.689 | 0.227 | 0.192 | 35 **low** |
-| peak | xdut.xcore.xcp.xt4c | nfet_01v8 | 50.9 | 0.707 | 0.282 | 0.143 | 138 |
+| peak | xdut.xcore.xcp.xpd1a | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| peak | xdut.xcore.xcp.xpd1b | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| peak | xdut.xcore.xcp.xpd1c | nfet_01v8 | 51.1 | 0.699 | 1.124 | 0.138 | 986 |
+| peak | xdut.xcore.xcp.xpd1s | nfet_01v8 | 51.1 | 0.689 | 0.235 | 0.192 | 43 **low** |
+| peak | xdut.xcore.xcp.xm3a | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm3b | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm3c | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm3d | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm4a | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm4b | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm4c | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xm4d | pfet_01v8 | 26.3 | 0.648 | 0.257 | 0.127 | 130 |
+| peak | xdut.xcore.xcp.xmc3a | pfet_01v8_lvt | 26.3 | 0.363 | 0.391 | 0.207 | 184 |
+| peak | xdut.xcore.xcp.xmc3b | pfet_01v8_lvt | 26.3 | 0.363 | 0.391 | 0.207 | 184 |
+| peak | xdut.xcore.xcp.xmc3c | pfet_01v8_lvt | 26.3 | 0.363 | 0.391 | 0.207 | 184 |
+| peak | xdut.xcore.xcp.xmc3d | pfet_01v8_lvt | 26.3 | 0.363 | 0.391 | 0.207 | 184 |
+| peak | xdut.xcore.xcp.xmc4a | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
+| peak | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
+| peak | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
+| peak | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
+| peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5d | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5e | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5f | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5g | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5h | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5i | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5j | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5k | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5l | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5m | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5n | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5o | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5p | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5q | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5r | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5s | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5t | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5u | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5v | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5w | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5x | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5y | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5z | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5aa | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5ab | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xm6a | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6b | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6c | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6d | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6e | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6f | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6g | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6h | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6i | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6j | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6k | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6l | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6m | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6n | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6o | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6p | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6q | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6r | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6s | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6t | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6u | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6v | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6w | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6x | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6y | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6z | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6aa | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xm6ab | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
+| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xbq1 | pfet_01v8_lvt | 52.7 | 0.585 | 0.384 | 0.357 | 27 **low** |
+| peak | xdut.xcore.xcp.xbq2 | pfet_01v8_lvt | 52.7 | 0.445 | 0.985 | 0.251 | 735 |
+| peak | xdut.xcore.xcp.xtd | nfet_01v8 | 52.7 | 0.608 | 0.608 | 0.132 | 475 |
+| peak | xdut.xcore.xcp.xt1 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
+| peak | xdut.xcore.xcp.xt2 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
+| peak | xdut.xcore.xcp.xt3 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
+| peak | xdut.xcore.xcp.xt4 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
+| peak | xdut.xcore.xcp.xt5 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
 | peak | xdut.xcore.xcp.xx1b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx2b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx3b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx4b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx5b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx6b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx7b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx8b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx9b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
+| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
 | peak | xdut.xcore.xcp.xx10b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 51.1 | 0.701 | 0.796 | 0.139 | 657 |
-| peak | xdut.xcore.xcp.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz2c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz3b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz3c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz4b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz4c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz5b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz5c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz6b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz6c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz7b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz7c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz8b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz8c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz9b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz9c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcp.xz10b | nfet_01v8 | 51.1 | 0.690 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcp.xz10c | nfet_01v8 | 51.1 | 0.701 | 0.790 | 0.139 | 651 |
-| peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 101.0 | 0.493 | 0.310 | 0.113 | 197 |
-| peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 97.6 | 0.490 | 0.312 | 0.111 | 201 |
-| peak | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 101.0 | 0.603 | 0.840 | 0.127 | 713 |
-| peak | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 97.6 | 0.600 | 0.902 | 0.125 | 777 |
-| peak | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 52.0 | 0.585 | 0.362 | 0.357 | 5 **low** |
-| peak | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 52.0 | 0.468 | 0.419 | 0.272 | 146 |
-| peak | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 52.0 | 1.196 | 1.194 | 0.565 | 629 |
+| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
+| peak | xdut.xcore.xcp.xx11b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xx11c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
+| peak | xdut.xcore.xcp.xx12b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xx12c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
+| peak | xdut.xcore.xcp.xx13b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xx13c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
+| peak | xdut.xcore.xcp.xx14b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xx14c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
+| peak | xdut.xcore.xcp.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz2c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz3b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz3c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz4b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz4c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz5b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz5c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz6b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz6c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz7b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz7c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz8b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz8c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz9b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz9c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz10b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz10c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz11b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz11c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz12b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
+| peak | xdut.xcore.xcp.xz12c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
+| peak | xdut.xcore.xcp.xz13b | nfet_01v8 | 48.6 | 0.684 | 0.237 | 0.188 | 49 **low** |
+| peak | xdut.xcore.xcp.xz13c | nfet_01v8 | 48.6 | 0.697 | 0.917 | 0.136 | 780 |
+| peak | xdut.xcore.xcp.xz14b | nfet_01v8 | 48.6 | 0.684 | 0.237 | 0.188 | 49 **low** |
+| peak | xdut.xcore.xcp.xz14c | nfet_01v8 | 48.6 | 0.697 | 0.917 | 0.136 | 780 |
+| peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 100.9 | 0.496 | 0.193 | 0.115 | 79 |
+| peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 100.7 | 0.496 | 0.193 | 0.114 | 79 |
+| peak | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 100.9 | 0.585 | 0.863 | 0.126 | 737 |
+| peak | xdut.xcore.xcn.xmc2 | nfet_01v8_lvt | 100.7 | 0.585 | 0.890 | 0.126 | 765 |
+| peak | xdut.xcore.xcn.xbp1 | pfet_01v8_lvt | 52.2 | 0.585 | 0.368 | 0.357 | 11 **low** |
+| peak | xdut.xcore.xcn.xbp2 | pfet_01v8_lvt | 52.2 | 0.461 | 0.552 | 0.266 | 286 |
+| peak | xdut.xcore.xcn.xnb | nfet_01v8_lvt | 52.2 | 0.591 | 0.591 | 0.130 | 461 |
 | peak | xdut.xcore.xcn.xpb | pfet_01v8_lvt | 51.1 | 0.967 | 0.965 | 0.659 | 305 |
 | peak | xdut.xcore.xcn.xpbc | nfet_01v8 | 51.1 | 0.702 | 0.777 | 0.139 | 637 |
 | peak | xdut.xcore.xcn.xpbb | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
-| peak | xdut.xcore.xcn.xm3 | pfet_01v8_lvt | 101.0 | 0.544 | 0.305 | 0.395 | -90 **low** |
-| peak | xdut.xcore.xcn.xm4 | pfet_01v8_lvt | 97.6 | 0.544 | 0.284 | 0.395 | -111 **low** |
-| peak | xdut.xcore.xcn.xmc3 | pfet_01v8_lvt | 101.0 | 0.663 | 0.237 | 0.382 | -145 **low** |
-| peak | xdut.xcore.xcn.xmc4 | pfet_01v8_lvt | 97.6 | 0.684 | 0.193 | 0.402 | -208 **low** |
-| peak | xdut.xcore.xcn.xm5a | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm5b | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm5c | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm5d | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm5e | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 81.6 | 0.579 | 0.817 | 0.302 | 515 |
-| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 81.6 | 0.579 | 0.817 | 0.302 | 515 |
-| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 81.6 | 0.579 | 0.817 | 0.302 | 515 |
-| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 81.6 | 0.579 | 0.817 | 0.302 | 515 |
-| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 81.6 | 0.579 | 0.817 | 0.302 | 515 |
-| peak | xdut.xcore.xcn.xm6a | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm6b | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm6c | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm6d | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xm6e | pfet_01v8_lvt | 81.6 | 0.480 | 0.388 | 0.344 | 44 **low** |
-| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 81.6 | 0.580 | 0.811 | 0.302 | 509 |
-| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 81.6 | 0.580 | 0.811 | 0.302 | 509 |
-| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 81.6 | 0.580 | 0.811 | 0.302 | 509 |
-| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 81.6 | 0.580 | 0.811 | 0.302 | 509 |
-| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 81.6 | 0.580 | 0.811 | 0.302 | 509 |
-| peak | xdut.xcore.xcn.xt1b | nfet_01v8 | 49.6 | 0.689 | 0.198 | 0.192 | 6 **low** |
-| peak | xdut.xcore.xcn.xt1c | nfet_01v8 | 49.6 | 0.736 | 0.086 | 0.166 | -80 **low** |
-| peak | xdut.xcore.xcn.xt2b | nfet_01v8 | 49.6 | 0.689 | 0.198 | 0.192 | 6 **low** |
-| peak | xdut.xcore.xcn.xt2c | nfet_01v8 | 49.6 | 0.736 | 0.086 | 0.166 | -80 **low** |
-| peak | xdut.xcore.xcn.xt3b | nfet_01v8 | 49.6 | 0.689 | 0.198 | 0.192 | 6 **low** |
-| peak | xdut.xcore.xcn.xt3c | nfet_01v8 | 49.6 | 0.736 | 0.086 | 0.166 | -80 **low** |
-| peak | xdut.xcore.xcn.xt4b | nfet_01v8 | 49.6 | 0.689 | 0.198 | 0.192 | 6 **low** |
-| peak | xdut.xcore.xcn.xt4c | nfet_01v8 | 49.6 | 0.736 | 0.086 | 0.166 | -80 **low** |
+| peak | xdut.xcore.xcn.xpd1a | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| peak | xdut.xcore.xcn.xpd1b | pfet_01v8_lvt | 25.6 | 0.313 | 0.313 | 0.213 | 99 |
+| peak | xdut.xcore.xcn.xpd1c | nfet_01v8 | 51.1 | 0.699 | 1.124 | 0.138 | 986 |
+| peak | xdut.xcore.xcn.xpd1s | nfet_01v8 | 51.1 | 0.689 | 0.235 | 0.192 | 43 **low** |
+| peak | xdut.xcore.xcn.xm3a | pfet_01v8 | 25.2 | 0.644 | 0.260 | 0.125 | 135 |
+| peak | xdut.xcore.xcn.xm3b | pfet_01v8 | 25.2 | 0.644 | 0.260 | 0.125 | 135 |
+| peak | xdut.xcore.xcn.xm3c | pfet_01v8 | 25.2 | 0.644 | 0.260 | 0.125 | 135 |
+| peak | xdut.xcore.xcn.xm3d | pfet_01v8 | 25.2 | 0.644 | 0.260 | 0.125 | 135 |
+| peak | xdut.xcore.xcn.xm4a | pfet_01v8 | 25.2 | 0.644 | 0.259 | 0.125 | 134 |
+| peak | xdut.xcore.xcn.xm4b | pfet_01v8 | 25.2 | 0.644 | 0.259 | 0.125 | 134 |
+| peak | xdut.xcore.xcn.xm4c | pfet_01v8 | 25.2 | 0.644 | 0.259 | 0.125 | 134 |
+| peak | xdut.xcore.xcn.xm4d | pfet_01v8 | 25.2 | 0.644 | 0.259 | 0.125 | 134 |
+| peak | xdut.xcore.xcn.xmc3a | pfet_01v8_lvt | 25.2 | 0.359 | 0.383 | 0.204 | 180 |
+| peak | xdut.xcore.xcn.xmc3b | pfet_01v8_lvt | 25.2 | 0.359 | 0.383 | 0.204 | 180 |
+| peak | xdut.xcore.xcn.xmc3c | pfet_01v8_lvt | 25.2 | 0.359 | 0.383 | 0.204 | 180 |
+| peak | xdut.xcore.xcn.xmc3d | pfet_01v8_lvt | 25.2 | 0.359 | 0.383 | 0.204 | 180 |
+| peak | xdut.xcore.xcn.xmc4a | pfet_01v8_lvt | 25.2 | 0.361 | 0.357 | 0.205 | 152 |
+| peak | xdut.xcore.xcn.xmc4b | pfet_01v8_lvt | 25.2 | 0.361 | 0.357 | 0.205 | 152 |
+| peak | xdut.xcore.xcn.xmc4c | pfet_01v8_lvt | 25.2 | 0.361 | 0.357 | 0.205 | 152 |
+| peak | xdut.xcore.xcn.xmc4d | pfet_01v8_lvt | 25.2 | 0.361 | 0.357 | 0.205 | 152 |
+| peak | xdut.xcore.xcn.xm5a | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5b | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5c | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5d | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5e | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5f | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5g | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5h | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5i | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5j | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5k | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5l | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5m | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5n | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5o | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5p | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5q | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5r | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5s | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5t | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5u | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5v | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5w | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5x | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5y | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5z | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5aa | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xm5ab | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
+| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
+| peak | xdut.xcore.xcn.xm6a | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6b | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6c | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6d | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6e | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6f | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6g | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6h | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6i | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6j | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6k | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6l | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6m | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6n | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6o | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6p | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6q | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6r | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6s | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6t | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6u | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6v | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6w | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6x | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6y | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6z | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6aa | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xm6ab | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
+| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xbq1 | pfet_01v8_lvt | 52.7 | 0.585 | 0.384 | 0.357 | 27 **low** |
+| peak | xdut.xcore.xcn.xbq2 | pfet_01v8_lvt | 52.7 | 0.445 | 0.985 | 0.251 | 735 |
+| peak | xdut.xcore.xcn.xtd | nfet_01v8 | 52.7 | 0.608 | 0.608 | 0.132 | 475 |
+| peak | xdut.xcore.xcn.xt1 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
+| peak | xdut.xcore.xcn.xt2 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
+| peak | xdut.xcore.xcn.xt3 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
+| peak | xdut.xcore.xcn.xt4 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
+| peak | xdut.xcore.xcn.xt5 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
 | peak | xdut.xcore.xcn.xx1b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx2b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx2c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx2c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx3b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx3c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx3c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx4b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx4c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx4c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx5b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx5c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx5c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx6b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx6c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx6c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx7b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx7c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx7c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx8b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx8c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx8c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx9b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
+| peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
 | peak | xdut.xcore.xcn.xx10b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 51.0 | 0.704 | 0.541 | 0.141 | 400 |
-| peak | xdut.xcore.xcn.xz1b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz1c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz2b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz2c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz3b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz3c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz4b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz4c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz5b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz5c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz6b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz6c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz7b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz7c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz8b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz8c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz9b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz9c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xcn.xz10b | nfet_01v8 | 51.0 | 0.690 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xz10c | nfet_01v8 | 51.0 | 0.704 | 0.547 | 0.141 | 406 |
-| peak | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| peak | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| peak | xdut.xcore.xzl.xtb3 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| peak | xdut.xcore.xzl.xtb4 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| peak | xdut.xcore.xzl.xtb5 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| peak | xdut.xcore.xzl.xtb6 | pfet_01v8_lvt | 58.5 | 0.585 | 1.065 | 0.357 | 708 |
-| peak | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 29.9 | 0.350 | 0.210 | 0.242 | -32 **low** |
-| peak | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 29.9 | 0.350 | 0.210 | 0.242 | -32 **low** |
-| peak | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 29.9 | 0.350 | 0.210 | 0.242 | -32 **low** |
-| peak | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 29.9 | 0.350 | 0.210 | 0.242 | -32 **low** |
-| peak | xdut.xcore.xzl.xps5 | pfet_01v8_lvt | 29.9 | 0.350 | 0.210 | 0.242 | -32 **low** |
-| peak | xdut.xcore.xzl.xps6 | pfet_01v8_lvt | 29.9 | 0.350 | 0.210 | 0.242 | -32 **low** |
-| peak | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -12 **low** |
-| peak | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -12 **low** |
-| peak | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -12 **low** |
-| peak | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -12 **low** |
-| peak | xdut.xcore.xzl.xpr5 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -12 **low** |
-| peak | xdut.xcore.xzl.xpr6 | pfet_01v8_lvt | 28.6 | 0.341 | 0.223 | 0.235 | -12 **low** |
-| peak | xdut.xcore.xzl.xnd1 | nfet_01v8 | 54.7 | 0.690 | 0.689 | 0.192 | 497 |
-| peak | xdut.xcore.xzl.xnd2 | nfet_01v8 | 54.7 | 0.690 | 0.689 | 0.192 | 497 |
-| peak | xdut.xcore.xzl.xnx1 | nfet_01v8 | 62.1 | 0.703 | 0.689 | 0.202 | 487 |
-| peak | xdut.xcore.xzl.xns1 | nfet_01v8 | 62.2 | 0.703 | 0.702 | 0.202 | 500 |
-| peak | xdut.xcore.xzl.xns2 | nfet_01v8 | 62.2 | 0.703 | 0.702 | 0.202 | 500 |
-| peak | xdut.xcore.xzl.xnx2 | nfet_01v8 | 54.8 | 0.690 | 0.702 | 0.192 | 510 |
-| peak | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 64.4 | 0.220 | 1.243 | 0.146 | 1097 |
-| peak | xdut.xcore.xbp.xpb1 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc1 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb2 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc2 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb3 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc3 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb4 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc4 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb5 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc5 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb6 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc6 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb7 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc7 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb8 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc8 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb9 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc9 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbp.xpb10 | pfet_01v8_lvt | 51.8 | 0.585 | 0.359 | 0.357 | 2 **low** |
-| peak | xdut.xcore.xbp.xpc10 | pfet_01v8_lvt | 51.8 | 0.471 | 0.376 | 0.275 | 100 |
-| peak | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 65.1 | 0.230 | 1.007 | 0.153 | 855 |
-| peak | xdut.xcore.xbn.xpb1 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc1 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb2 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc2 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb3 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc3 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb4 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc4 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb5 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc5 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb6 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc6 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb7 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc7 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb8 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc8 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb9 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc9 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
-| peak | xdut.xcore.xbn.xpb10 | pfet_01v8_lvt | 52.3 | 0.585 | 0.370 | 0.357 | 13 **low** |
-| peak | xdut.xcore.xbn.xpc10 | pfet_01v8_lvt | 52.3 | 0.459 | 0.600 | 0.264 | 336 |
+| peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx11b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
+| peak | xdut.xcore.xcn.xx11c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx12b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
+| peak | xdut.xcore.xcn.xx12c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx13b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
+| peak | xdut.xcore.xcn.xx13c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx14b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
+| peak | xdut.xcore.xcn.xx14c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz1c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz2c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz3b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz3c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz4b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz4c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz5b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz5c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz6b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz6c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz7b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz7c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz8b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz8c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz9b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz9c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz10b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz10c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz11b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz11c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz12b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcn.xz12c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
+| peak | xdut.xcore.xcn.xz13b | nfet_01v8 | 48.6 | 0.684 | 0.235 | 0.188 | 47 **low** |
+| peak | xdut.xcore.xcn.xz13c | nfet_01v8 | 48.6 | 0.699 | 0.672 | 0.137 | 534 |
+| peak | xdut.xcore.xcn.xz14b | nfet_01v8 | 48.6 | 0.684 | 0.235 | 0.188 | 47 **low** |
+| peak | xdut.xcore.xcn.xz14c | nfet_01v8 | 48.6 | 0.699 | 0.672 | 0.137 | 534 |
+| peak | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 58.1 | 0.585 | 0.974 | 0.357 | 617 |
+| peak | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 58.1 | 0.585 | 0.974 | 0.357 | 617 |
+| peak | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| peak | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| peak | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| peak | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
+| peak | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 14.5 | 0.432 | 0.320 | 0.157 | 163 |
+| peak | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 14.5 | 0.432 | 0.320 | 0.157 | 163 |
+| peak | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 14.5 | 0.432 | 0.320 | 0.157 | 163 |
+| peak | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 14.5 | 0.432 | 0.320 | 0.157 | 163 |
+| peak | xdut.xcore.xzl.xnd | nfet_01v8 | 58.1 | 0.696 | 0.695 | 0.197 | 499 |
+| peak | xdut.xcore.xzl.xno | nfet_01v8 | 58.0 | 0.696 | 0.684 | 0.197 | 487 |
+| peak | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf9 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf10 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf11 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf12 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf13 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf14 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf15 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf16 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf17 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf18 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf19 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf20 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf21 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf22 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf23 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf24 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf25 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf26 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf27 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf28 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf29 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf30 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf31 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmf32 | pfet_01v8_lvt | 13.3 | 0.111 | 0.639 | 0.091 | 549 |
+| peak | xdut.xcore.xbp.xmc1 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc2 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc3 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc4 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc5 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc6 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc7 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmc8 | pfet_01v8_lvt | 53.4 | 0.080 | 0.625 | 0.117 | 508 |
+| peak | xdut.xcore.xbp.xmn3 | nfet_01v8 | 52.1 | 0.720 | 0.719 | 0.181 | 538 |
+| peak | xdut.xcore.xbp.xqb | pfet_01v8_lvt | 52.6 | 0.585 | 0.382 | 0.357 | 25 **low** |
+| peak | xdut.xcore.xbp.xqc | pfet_01v8_lvt | 52.6 | 0.448 | 0.910 | 0.253 | 657 |
+| peak | xdut.xcore.xbp.xnd | nfet_01v8 | 52.6 | 0.686 | 0.685 | 0.189 | 496 |
+| peak | xdut.xcore.xbp.xns | nfet_01v8 | 52.1 | 0.686 | 0.545 | 0.189 | 356 |
+| peak | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf4 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf5 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf6 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf7 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf8 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf9 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf10 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf11 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf12 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf13 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf14 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf15 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf16 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf17 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf18 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf19 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf20 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf21 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf22 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf23 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf24 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf25 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf26 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf27 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf28 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf29 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf30 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf31 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmf32 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
+| peak | xdut.xcore.xbn.xmc1 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc2 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc3 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc4 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc5 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc6 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc7 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmc8 | pfet_01v8_lvt | 54.2 | 0.102 | 0.406 | 0.129 | 277 |
+| peak | xdut.xcore.xbn.xmn3 | nfet_01v8 | 50.5 | 0.717 | 0.716 | 0.179 | 537 |
+| peak | xdut.xcore.xbn.xqb | pfet_01v8_lvt | 52.6 | 0.585 | 0.382 | 0.357 | 25 **low** |
+| peak | xdut.xcore.xbn.xqc | pfet_01v8_lvt | 52.6 | 0.448 | 0.910 | 0.253 | 657 |
+| peak | xdut.xcore.xbn.xnd | nfet_01v8 | 52.6 | 0.686 | 0.685 | 0.189 | 496 |
+| peak | xdut.xcore.xbn.xns | nfet_01v8 | 50.5 | 0.686 | 0.303 | 0.189 | 114 |
+| peak | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps4 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps5 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps6 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps7 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps8 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps9 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
+| peak | xdut.xcore.xbn.xps10 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
 
-246 device entries under the 50 mV margin at ff.
+141 device entries under the 50 mV margin at ff.
 
