@@ -18,14 +18,16 @@
 * - Loop: CMS -> OTA (gm_ota into CMC) -> M9b (2 units a conveyor, gm9b 0.58 mS a unit) -> Z
 *   (r_z, C_cm) -> outbuf (0.99) -> divider (0.5) -> CMS.
 *   DC: T0 = gm_ota R_o * 4 gm9b * r_z/2 * 0.5 with gm_ota 0.70 mS and R_o, the OTA's output
-*   resistance, 21 kohm at tt (the pair's drains at L = 0.5): A_ota 15, T0 about 56 dB.
+*   resistance, 21 kohm at tt (the pair's drains at L = 0.5): A_ota 15; T0 51 dB tt, 53 ss, 44 ff
+*   (the 0.7 mA Z stage of the conveyor sets r_z).
 *   Poles and zeros: the OTA's at CMC, 1/(2 pi R_o C_l) (~1.3 MHz), and C_cm's,
 *   1/(2 pi (r_z + Rz)/2 C_cm) (~0.6 MHz); zeros Rl C_l (28 MHz) and Rz/2 C_cm (42 MHz). Above
 *   them the loop is flat at gm_ota Rl * 4 gm9b Rz/2 * 0.5 ~0.4 (0.7 mS * 1k * 1.15 * 0.5), so it
 *   crosses 0 dB near the zeros, 28 to 35 MHz, before the CMC, Z, buffer (~270 MHz) and OTA
 *   mirror poles.
 *   Figures: cmfb_loop (signoff sim, schematic; the zload side of its break carries replicas of
-*   the four M9b gates) CMFB_FIGURES.
+*   the four M9b gates), from the sign-off run: 51.2 / 53.1 / 43.9 dB at DC, +0.4 / +1.5 / -1.7 mV
+*   from VCMREF, 68.7 / 71.8 / 62.5 deg at tt / ss / ff.
 * - Sense: Rs1 (2 units) from each output to CMS, Rs2 (1 unit) from CMS to VSS, unit =
 *   res_high_po_0p35 l=89.4 (~100 kohm): CMS = 0.5 Vocm, 200 kohm per output for differential
 *   signals, 400 kohm per output in common mode. The reference divider is a replica (two strings

@@ -43,7 +43,46 @@ are in `docs/design-notes.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic view (hand-written cells with estimated wire loads; nothing
+is drawn or extracted yet) and from one run: `signoff run signoff/redfern_vga.toml` on the cells
+of commit 7c980ad, the run that CI makes (`make test`). Corners: tt 27 C 1.8 V; ss -40 C 1.62 V;
+ff 125 C 1.98 V. Worst corner first where a row holds at all three.
+
+| row (the specification, Acceptance) | limit | worst | tt / ss / ff | status |
+|---|---|---|---|---|
+| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.52 dB (ff) | 0.26 / 0.19 / 0.52 | met |
+| step between codes, smallest | >= 2.7 dB | 2.90 dB (ff) | 2.92 / 2.92 / 2.90 | met |
+| step between codes, largest | <= 3.3 dB | 2.99 dB (tt) | 2.99 / 2.99 / 2.98 | met |
+| -3 dB bandwidth at 21 dB | >= 30 MHz | 40.2 MHz (ss) | 46.6 / 40.2 / 45.8 | met (stretch 60 MHz: missed) |
+| HD3, 0.5 Vppd, 1 MHz, 21 dB | <= -50 dBc | -65.4 dBc (ss) | ss only | met (stretch -60: met) |
+| input offset sigma, 21 dB, 30 mismatch samples | <= 4 mV | 3.21 mV (tt) | tt only | met |
+| follower-loop phase margin, every code, both modes, no leg | >= 55 deg | 59.3 deg (ff) | 65.7 / 62.0 / 59.3 | met |
+| supply power | <= 10 mW | 8.85 mW (tt) | tt only | met |
+| whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.54 dB (ff) | 0.26 / 0.20 / 0.54 | met at tt (function_tt) and every corner |
+| common-mode loop phase margin (DC gain >= 40 dB, on VCMREF) | >= 55 deg | 62.5 deg (ff) | 68.7 / 71.8 / 62.5 | met |
+| model against transistors | <= 0.2 dB | - | - | not built (signoff/pending) |
+| decoder logic bench, reset test, flow slack and violations | 0 / 0 / >= 0 / 0 | - | - | not built (signoff/pending) |
+
+The project's own rows (block budgets and review cases, same run):
+
+| row | limit | tt / ss / ff |
+|---|---|---|
+| r_x (ccii) | <= 1.5 ohm | 0.29 / 0.31 / 0.63 |
+| Rz/R_k error (rx_array, also at -40 C and 125 C) | <= 1 % | 0.24 / 0.24 / 0.23 |
+| force-gate headroom at code 0, full output (rx_array) | >= 0 mV | 271 / 24 / 453 |
+| HD3 at 0.5 Vppd, every code (channel transient) | <= -50 dBc | -73.1 / -57.0 / -61.3 |
+| output buffer gain (outbuf) | >= 0.985 | 0.991 / 0.989 / 0.991 |
+| decoder outputs wrong at mid-code (decoder) | 0 | 0 / 0 / 0 |
+
+Gain at each code at typical (dB; nominal 3k), from the same run:
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| channel transient (channel, tt) | -0.01 | 2.91 | 5.88 | 8.82 | 11.79 | 14.77 | 17.75 | 20.74 |
+| AC at 1 MHz (gain, tt) | -0.01 | 2.91 | 5.88 | 8.82 | 11.80 | 14.77 | 17.75 | 20.74 |
+
+The run ends `SIGNOFF OPEN`: every row that fails is a part not built yet, listed in
+`signoff/pending`; the planted fault of review R1 is caught (faults: 1 of 1).
 
 ## Commands
 

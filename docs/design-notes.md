@@ -31,7 +31,8 @@ that showed it. Schematic view throughout; nothing here is extracted.
   closed-loop bandwidth at code 7 of 9 to 12 MHz (limit 30 MHz). Cause: Miller compensation
   with gm5 = 3.0 mS gives A7 = gm5 R_7/2 = 0.27, so code 7 crosses near A7/(1 + A7) gm1/Cc,
   a fifth of the common-mode crossover, and Cc is set by the common-mode case. A smaller Cc
-  (1.8 pF) gave 22 MHz but a common-mode margin of 23 deg. Open: see the pending list.
+  (1.8 pF) gave 22 MHz but a common-mode margin of 23 deg. Fixed later (entry "Smaller Cc
+  alone" below): 46.6 / 40.2 / 45.8 MHz at tt / ss / ff in the final netlist (gain).
 - **r_x = 18 ohm at ff** (ccii, ff): Mc3/Mc4 in triode (VSD 0.24 V against Vdsat 0.37 V) because
   VSG(M3) at ff is less than Vdsat(M3) + Vdsat(Mc3). Fixed by the regular-Vt mirror below
   (r_x 0.43 ohm at ff); the attempts on the way follow.
@@ -101,7 +102,7 @@ that showed it. Schematic view throughout; nothing here is extracted.
 - **Common-mode loop margin with the larger Z stage** (cmfb_loop, ff): 700 uA through Mc6 and
   14 sink units on Z took the margin from 56.6 to 55.5 deg (row limit 55) and the DC gain from
   51.4 to 44.2 dB. Mc5/Mc6 at W = 20 in place of 30 gave back 0.6 deg (56.1 deg, 43.9 dB).
-  Open: 1.1 deg above the limit at ff; the zload side is where more margin would come from.
+  Fixed on the zload side (Cl 3 squares, see the common-mode loop): 62.6 deg at ff.
 - **Mc5 near its edge at the ss input peak** (stack, ss): VSD 0.26 V against Vdsat 0.24 V (123
   uA a unit) for conveyor P. Open: hd3 at ss is -63.7 dBc (limit -50), so no harm is measured.
 
@@ -184,6 +185,13 @@ that showed it. Schematic view throughout; nothing here is extracted.
   (limit 55) and 43.9 dB. Cause: the larger Z stage lowers r_z and adds capacitance on Z. Tried
   (cmfb_loop ff, scratch copies): C_cm 6 squares 64.1 deg; Cl 3 squares 62.6 deg. Fix: Cl 3
   squares (one more square than C_cm would need two): 68.7 tt, 71.8 ss, 62.6 ff.
+- **Block bench and channel bench disagree on the margin** (zload and cmfb_loop, tt and ff, after
+  the Z side grew to 0.7 mA): zload reads 53.4 / 49.5 deg at tt / ff, cmfb_loop 68.7 / 62.5 deg.
+  Compared point by point (ff): the zload bench's DC loop gain is 47.6 dB against 43.9 dB, and
+  at 3 MHz its phase is -133 deg against -112 deg; above 30 MHz the two curves agree within 3 dB.
+  Cause: the bench's stand-in Z side (cascoded bias units) has a higher output resistance than
+  the conveyor's (M6 at L = 0.18 under Mc6), so the C_cm pole sits lower, next to the OTA's.
+  Not changed: the row reads the real channel (cmfb_loop); the bench says so in its header.
 
 ## Rx array and decoder (cells/rx_array.spice from scripts/gen_rx_array.py, cells/decoder.spice; benches `rx_array`, `decoder`)
 
@@ -224,7 +232,9 @@ that showed it. Schematic view throughout; nothing here is extracted.
   deg at tt / ss / ff. Left: code 0 at -57 to -58 dBc even with a 384 um PMOS (-60.7), and codes 5
   to 7 near -62 whatever the gate: the conveyor (Miller Cc from X; the input stage at Y =
   1.025 V) and the output side, not the array. The channel bench's default tolerances read code 0
-  1 dB high (-57.1; -58.0 with reltol 1e-4 and 2 ns steps).
+  1 dB high (-57.1; -58.0 with reltol 1e-4 and 2 ns steps). With the conveyor's 0.7 mA X stage
+  and Cc = 2.4 pF (merged after this change): follower-loop margin 65.7 / 62.0 / 59.3 deg and
+  code-7 bandwidth 46.6 / 40.2 / 45.8 MHz at tt / ss / ff (follower_loop, gain).
 - **Behavioural decoder stand-in** (channel, tt, an early run): a B-source stand-in for the
   decoder gave ngspice "timestep too small" at the code edges; it was also not allowed in the
   IP (no ideal source between blocks). Fix: the transistor decoder in the channel from the

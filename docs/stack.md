@@ -9,19 +9,19 @@ Nodes (V):
 
 | node | idle | peak |
 |---|---|---|
-| outn | 1.144 | 1.016 |
-| outp | 1.144 | 1.272 |
-| xdut.cmc | 0.791 | 0.794 |
+| outn | 1.144 | 1.018 |
+| outp | 1.144 | 1.269 |
+| xdut.cmc | 0.791 | 0.792 |
 | xdut.xcore.vbn | 0.782 | 0.782 |
 | xdut.xcore.vbp | 0.681 | 0.681 |
 | xdut.xcore.vcn | 0.951 | 0.951 |
 | xdut.xcore.vcp | 0.513 | 0.513 |
 | xdut.xcore.xcn.tail | 0.271 | 0.149 |
 | xdut.xcore.xcp.tail | 0.271 | 0.393 |
-| xdut.xcore.xn | 0.900 | 0.757 |
-| xdut.xcore.xp | 0.900 | 1.118 |
-| xdut.xcore.zn | 0.500 | 0.371 |
-| xdut.xcore.zp | 0.500 | 0.630 |
+| xdut.xcore.xn | 0.900 | 0.769 |
+| xdut.xcore.xp | 0.900 | 1.050 |
+| xdut.xcore.zn | 0.500 | 0.373 |
+| xdut.xcore.zp | 0.500 | 0.627 |
 | xdut.xsn | 0.900 | 0.775 |
 | xdut.xsp | 0.900 | 1.025 |
 
@@ -490,7 +490,7 @@ Nodes (V):
 | peak | xdut.xcore.xbias.xmn4 | nfet_01v8 | 50.5 | 0.798 | 0.359 | 0.086 | 274 |
 | peak | xdut.xcore.xbias.xmn3 | nfet_01v8 | 50.5 | 0.782 | 0.153 | 0.124 | 29 **low** |
 | peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 97.2 | 0.632 | 0.101 | 0.071 | 30 **low** |
-| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 97.2 | 0.632 | 0.097 | 0.071 | 26 **low** |
+| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 97.2 | 0.632 | 0.098 | 0.071 | 26 **low** |
 | peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 97.2 | 0.739 | 0.068 | 0.089 | -21 **low** |
 | peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 97.2 | 0.742 | 0.060 | 0.092 | -31 **low** |
 | peak | xdut.xcore.xcp.xbp1 | pfet_01v8_lvt | 48.7 | 0.938 | 0.223 | 0.227 | -4 **low** |
@@ -515,80 +515,80 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xmc3b | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
 | peak | xdut.xcore.xcp.xmc3c | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
 | peak | xdut.xcore.xcp.xmc3d | pfet_01v8_lvt | 24.3 | 0.771 | 0.876 | 0.097 | 778 |
-| peak | xdut.xcore.xcp.xmc4a | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
-| peak | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
-| peak | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
-| peak | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 24.3 | 0.771 | 0.887 | 0.097 | 790 |
-| peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5d | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5e | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5f | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5g | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5h | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5i | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5j | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5k | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5l | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5m | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5n | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5o | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5p | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5q | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5r | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5s | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5t | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5u | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5v | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5w | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5x | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5y | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5z | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5aa | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xm5ab | pfet_01v8 | 30.7 | 1.069 | 0.235 | 0.097 | 138 |
-| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 122.9 | 0.977 | 0.264 | 0.239 | 24 **low** |
-| peak | xdut.xcore.xcp.xm6a | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6b | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6c | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6d | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6e | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6f | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6g | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6h | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6i | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6j | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6k | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6l | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6m | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6n | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6o | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6p | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6q | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6r | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6s | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6t | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6u | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6v | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6w | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6x | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6y | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6z | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6aa | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xm6ab | pfet_01v8 | 31.3 | 1.069 | 0.261 | 0.097 | 164 |
-| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
-| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
-| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
-| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
-| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
-| peak | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
-| peak | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 125.4 | 0.950 | 0.726 | 0.215 | 511 |
+| peak | xdut.xcore.xcp.xmc4a | pfet_01v8_lvt | 24.3 | 0.771 | 0.886 | 0.097 | 789 |
+| peak | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 24.3 | 0.771 | 0.886 | 0.097 | 789 |
+| peak | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 24.3 | 0.771 | 0.886 | 0.097 | 789 |
+| peak | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 24.3 | 0.771 | 0.886 | 0.097 | 789 |
+| peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5d | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5e | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5f | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5g | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5h | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5i | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5j | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5k | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5l | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5m | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5n | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5o | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5p | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5q | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5r | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5s | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5t | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5u | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5v | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5w | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5x | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5y | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5z | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5aa | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xm5ab | pfet_01v8 | 30.7 | 1.068 | 0.243 | 0.097 | 146 |
+| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 122.8 | 0.969 | 0.324 | 0.232 | 92 |
+| peak | xdut.xcore.xcp.xm6a | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6b | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6c | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6d | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6e | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6f | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6g | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6h | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6i | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6j | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6k | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6l | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6m | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6n | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6o | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6p | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6q | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6r | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6s | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6t | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6u | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6v | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6w | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6x | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6y | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6z | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6aa | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xm6ab | pfet_01v8 | 31.2 | 1.068 | 0.262 | 0.097 | 165 |
+| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
+| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
+| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
+| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
+| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
+| peak | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
+| peak | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 124.7 | 0.950 | 0.728 | 0.215 | 513 |
 | peak | xdut.xcore.xcp.xbq1 | pfet_01v8_lvt | 50.4 | 0.938 | 0.252 | 0.227 | 25 **low** |
 | peak | xdut.xcore.xcp.xbq2 | pfet_01v8_lvt | 50.4 | 0.853 | 0.649 | 0.143 | 506 |
 | peak | xdut.xcore.xcp.xtd | nfet_01v8 | 50.4 | 0.717 | 0.717 | 0.082 | 635 |
@@ -597,62 +597,62 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xt3 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
 | peak | xdut.xcore.xcp.xt4 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
 | peak | xdut.xcore.xcp.xt5 | nfet_01v8 | 48.6 | 0.717 | 0.393 | 0.082 | 310 |
-| peak | xdut.xcore.xcp.xx1b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx2b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx3b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx4b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx5b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx6b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx7b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx8b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx9b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx10b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx11b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx11c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx12b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx12c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx13b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx13c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
-| peak | xdut.xcore.xcp.xx14b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 34 **low** |
-| peak | xdut.xcore.xcp.xx14c | nfet_01v8 | 50.7 | 0.793 | 0.960 | 0.083 | 877 |
+| peak | xdut.xcore.xcp.xx1b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx2b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx3b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx4b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx5b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx6b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx7b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx8b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx9b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx10b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx11b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx11c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx12b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx12c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx13b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx13c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
+| peak | xdut.xcore.xcp.xx14b | nfet_01v8 | 50.7 | 0.782 | 0.157 | 0.124 | 33 **low** |
+| peak | xdut.xcore.xcp.xx14c | nfet_01v8 | 50.7 | 0.793 | 0.892 | 0.083 | 809 |
 | peak | xdut.xcore.xcp.xz1b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz2b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz2c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz2c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz3b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz3c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz3c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz4b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz4c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz4c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz5b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz5c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz5c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz6b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz6c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz6c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz7b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz7c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz7c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz8b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz8c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz8c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz9b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz9c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz9c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz10b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz10c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz10c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz11b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz11c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
+| peak | xdut.xcore.xcp.xz11c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
 | peak | xdut.xcore.xcp.xz12b | nfet_01v8 | 50.6 | 0.782 | 0.154 | 0.124 | 30 **low** |
-| peak | xdut.xcore.xcp.xz12c | nfet_01v8 | 50.6 | 0.796 | 0.475 | 0.085 | 390 |
-| peak | xdut.xcore.xcp.xz13b | nfet_01v8 | 57.8 | 0.794 | 0.147 | 0.132 | 16 **low** |
-| peak | xdut.xcore.xcp.xz13c | nfet_01v8 | 57.8 | 0.803 | 0.481 | 0.089 | 392 |
-| peak | xdut.xcore.xcp.xz14b | nfet_01v8 | 57.8 | 0.794 | 0.147 | 0.132 | 16 **low** |
-| peak | xdut.xcore.xcp.xz14c | nfet_01v8 | 57.8 | 0.803 | 0.481 | 0.089 | 392 |
+| peak | xdut.xcore.xcp.xz12c | nfet_01v8 | 50.6 | 0.796 | 0.472 | 0.085 | 387 |
+| peak | xdut.xcore.xcp.xz13b | nfet_01v8 | 56.5 | 0.792 | 0.148 | 0.130 | 18 **low** |
+| peak | xdut.xcore.xcp.xz13c | nfet_01v8 | 56.5 | 0.802 | 0.478 | 0.089 | 389 |
+| peak | xdut.xcore.xcp.xz14b | nfet_01v8 | 56.5 | 0.792 | 0.148 | 0.130 | 18 **low** |
+| peak | xdut.xcore.xcp.xz14c | nfet_01v8 | 56.5 | 0.802 | 0.478 | 0.089 | 389 |
 | peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 90.0 | 0.626 | 0.125 | 0.068 | 56 |
 | peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 89.9 | 0.626 | 0.125 | 0.068 | 56 |
 | peak | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 90.0 | 0.686 | 0.293 | 0.077 | 216 |
@@ -683,76 +683,76 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xmc4b | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
 | peak | xdut.xcore.xcn.xmc4c | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
 | peak | xdut.xcore.xcn.xmc4d | pfet_01v8_lvt | 22.5 | 0.767 | 0.855 | 0.094 | 761 |
-| peak | xdut.xcore.xcn.xm5a | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5b | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5c | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5d | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5e | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5f | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5g | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5h | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5i | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5j | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5k | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5l | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5m | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5n | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5o | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5p | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5q | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5r | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5s | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5t | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5u | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5v | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5w | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5x | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5y | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5z | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5aa | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xm5ab | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 220 |
-| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 79.8 | 0.911 | 0.559 | 0.179 | 380 |
-| peak | xdut.xcore.xcn.xm6a | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6b | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6c | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6d | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6e | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6f | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6g | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6h | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6i | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6j | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6k | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6l | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6m | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6n | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6o | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6p | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6q | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6r | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6s | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6t | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6u | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6v | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6w | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6x | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6y | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6z | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6aa | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xm6ab | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 233 |
-| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
-| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
-| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
-| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
-| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
-| peak | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
-| peak | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 80.6 | 0.898 | 0.933 | 0.167 | 765 |
+| peak | xdut.xcore.xcn.xm5a | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5b | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5c | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5d | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5e | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5f | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5g | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5h | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5i | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5j | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5k | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5l | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5m | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5n | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5o | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5p | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5q | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5r | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5s | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5t | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5u | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5v | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5w | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5x | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5y | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5z | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5aa | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xm5ab | pfet_01v8 | 20.0 | 1.041 | 0.301 | 0.082 | 219 |
+| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 79.8 | 0.911 | 0.548 | 0.180 | 368 |
+| peak | xdut.xcore.xcn.xm6a | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6b | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6c | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6d | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6e | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6f | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6g | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6h | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6i | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6j | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6k | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6l | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6m | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6n | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6o | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6p | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6q | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6r | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6s | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6t | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6u | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6v | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6w | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6x | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6y | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6z | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6aa | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xm6ab | pfet_01v8 | 20.2 | 1.041 | 0.314 | 0.082 | 232 |
+| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
+| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
+| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
+| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
+| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
+| peak | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
+| peak | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 80.6 | 0.898 | 0.931 | 0.168 | 763 |
 | peak | xdut.xcore.xcn.xbq1 | pfet_01v8_lvt | 50.4 | 0.938 | 0.252 | 0.227 | 25 **low** |
 | peak | xdut.xcore.xcn.xbq2 | pfet_01v8_lvt | 50.4 | 0.853 | 0.649 | 0.143 | 506 |
 | peak | xdut.xcore.xcn.xtd | nfet_01v8 | 50.4 | 0.717 | 0.717 | 0.082 | 635 |
@@ -762,128 +762,128 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xt4 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
 | peak | xdut.xcore.xcn.xt5 | nfet_01v8 | 46.0 | 0.717 | 0.149 | 0.082 | 66 |
 | peak | xdut.xcore.xcn.xx1b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx2b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx2c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx2c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx3b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx3c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx3c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx4b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx4c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx4c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx5b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx5c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx5c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx6b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx6c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx6c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx7b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx7c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx7c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx8b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx8c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx8c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx9b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx10b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx11b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx11c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx11c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx12b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx12c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx12c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx13b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx13c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx13c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xx14b | nfet_01v8 | 50.6 | 0.782 | 0.155 | 0.124 | 31 **low** |
-| peak | xdut.xcore.xcn.xx14c | nfet_01v8 | 50.6 | 0.795 | 0.602 | 0.085 | 517 |
+| peak | xdut.xcore.xcn.xx14c | nfet_01v8 | 50.6 | 0.795 | 0.613 | 0.084 | 529 |
 | peak | xdut.xcore.xcn.xz1b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz1c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz1c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz2b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz2c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz2c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz3b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz3c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz3c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz4b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz4c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz4c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz5b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz5c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz5c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz6b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz6c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz6c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz7b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz7c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz7c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz8b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz8c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz8c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz9b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz9c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz9c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz10b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz10c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz10c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz11b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz11c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
+| peak | xdut.xcore.xcn.xz11c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
 | peak | xdut.xcore.xcn.xz12b | nfet_01v8 | 50.4 | 0.782 | 0.151 | 0.124 | 27 **low** |
-| peak | xdut.xcore.xcn.xz12c | nfet_01v8 | 50.4 | 0.800 | 0.219 | 0.087 | 132 |
-| peak | xdut.xcore.xcn.xz13b | nfet_01v8 | 57.5 | 0.794 | 0.144 | 0.132 | 13 **low** |
-| peak | xdut.xcore.xcn.xz13c | nfet_01v8 | 57.5 | 0.806 | 0.226 | 0.091 | 134 |
-| peak | xdut.xcore.xcn.xz14b | nfet_01v8 | 57.5 | 0.794 | 0.144 | 0.132 | 13 **low** |
-| peak | xdut.xcore.xcn.xz14c | nfet_01v8 | 57.5 | 0.806 | 0.226 | 0.091 | 134 |
+| peak | xdut.xcore.xcn.xz12c | nfet_01v8 | 50.4 | 0.800 | 0.221 | 0.087 | 134 |
+| peak | xdut.xcore.xcn.xz13b | nfet_01v8 | 56.3 | 0.792 | 0.145 | 0.130 | 15 **low** |
+| peak | xdut.xcore.xcn.xz13c | nfet_01v8 | 56.3 | 0.805 | 0.226 | 0.091 | 136 |
+| peak | xdut.xcore.xcn.xz14b | nfet_01v8 | 56.3 | 0.792 | 0.145 | 0.130 | 15 **low** |
+| peak | xdut.xcore.xcn.xz14c | nfet_01v8 | 56.3 | 0.805 | 0.226 | 0.091 | 136 |
 | peak | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
 | peak | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 51.8 | 0.938 | 0.284 | 0.227 | 57 |
 | peak | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
 | peak | xdut.xcore.xzl.xps2 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
 | peak | xdut.xcore.xzl.xps3 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
 | peak | xdut.xcore.xzl.xps4 | pfet_01v8_lvt | 12.9 | 0.763 | 0.558 | 0.080 | 479 |
-| peak | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
-| peak | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
-| peak | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
-| peak | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 13.0 | 0.763 | 0.541 | 0.080 | 460 |
+| peak | xdut.xcore.xzl.xpr1 | pfet_01v8_lvt | 13.0 | 0.763 | 0.542 | 0.080 | 462 |
+| peak | xdut.xcore.xzl.xpr2 | pfet_01v8_lvt | 13.0 | 0.763 | 0.542 | 0.080 | 462 |
+| peak | xdut.xcore.xzl.xpr3 | pfet_01v8_lvt | 13.0 | 0.763 | 0.542 | 0.080 | 462 |
+| peak | xdut.xcore.xzl.xpr4 | pfet_01v8_lvt | 13.0 | 0.763 | 0.542 | 0.080 | 462 |
 | peak | xdut.xcore.xzl.xnd | nfet_01v8 | 51.8 | 0.776 | 0.776 | 0.120 | 656 |
-| peak | xdut.xcore.xzl.xno | nfet_01v8 | 51.8 | 0.776 | 0.793 | 0.120 | 674 |
-| peak | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf9 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf10 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf11 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf12 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf13 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf14 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf15 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf16 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf17 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf18 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf19 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf20 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf21 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf22 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf23 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf24 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf25 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf26 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf27 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf28 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf29 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf30 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf31 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmf32 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 186 |
-| peak | xdut.xcore.xbp.xmc1 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc2 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc3 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc4 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc5 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc6 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc7 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
-| peak | xdut.xcore.xbp.xmc8 | pfet_01v8_lvt | 53.0 | 0.565 | 1.031 | 0.054 | 976 |
+| peak | xdut.xcore.xzl.xno | nfet_01v8 | 51.8 | 0.776 | 0.791 | 0.120 | 672 |
+| peak | xdut.xcore.xbp.xmf1 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf2 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf3 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf4 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf5 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf6 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf7 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf8 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf9 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf10 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf11 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf12 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf13 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf14 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf15 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf16 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf17 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf18 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf19 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf20 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf21 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf22 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf23 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf24 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf25 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf26 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf27 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf28 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf29 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf30 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf31 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmf32 | pfet_01v8_lvt | 13.3 | 0.642 | 0.241 | 0.055 | 185 |
+| peak | xdut.xcore.xbp.xmc1 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc2 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc3 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc4 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc5 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc6 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc7 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
+| peak | xdut.xcore.xbp.xmc8 | pfet_01v8_lvt | 53.1 | 0.565 | 1.028 | 0.054 | 974 |
 | peak | xdut.xcore.xbp.xmn3 | nfet_01v8 | 49.0 | 0.805 | 0.805 | 0.107 | 698 |
 | peak | xdut.xcore.xbp.xqb | pfet_01v8_lvt | 50.3 | 0.938 | 0.250 | 0.227 | 23 **low** |
 | peak | xdut.xcore.xbp.xqc | pfet_01v8_lvt | 50.3 | 0.855 | 0.593 | 0.145 | 449 |
 | peak | xdut.xcore.xbp.xnd | nfet_01v8 | 50.3 | 0.774 | 0.774 | 0.118 | 656 |
-| peak | xdut.xcore.xbp.xns | nfet_01v8 | 49.0 | 0.774 | 0.466 | 0.118 | 347 |
-| peak | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
-| peak | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 47.8 | 0.939 | 0.348 | 0.217 | 130 |
+| peak | xdut.xcore.xbp.xns | nfet_01v8 | 49.0 | 0.774 | 0.463 | 0.118 | 345 |
+| peak | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
+| peak | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 47.8 | 0.939 | 0.350 | 0.217 | 133 |
 | peak | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
 | peak | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
 | peak | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
@@ -916,31 +916,31 @@ Nodes (V):
 | peak | xdut.xcore.xbn.xmf30 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
 | peak | xdut.xcore.xbn.xmf31 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
 | peak | xdut.xcore.xbn.xmf32 | pfet_01v8_lvt | 13.7 | 0.645 | 0.223 | 0.056 | 167 |
-| peak | xdut.xcore.xbn.xmc1 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc2 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc3 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc4 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc5 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc6 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc7 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
-| peak | xdut.xcore.xbn.xmc8 | pfet_01v8_lvt | 54.8 | 0.579 | 0.793 | 0.059 | 734 |
+| peak | xdut.xcore.xbn.xmc1 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc2 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc3 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc4 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc5 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc6 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc7 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
+| peak | xdut.xcore.xbn.xmc8 | pfet_01v8_lvt | 54.8 | 0.579 | 0.794 | 0.059 | 735 |
 | peak | xdut.xcore.xbn.xmn3 | nfet_01v8 | 47.0 | 0.802 | 0.802 | 0.105 | 696 |
 | peak | xdut.xcore.xbn.xqb | pfet_01v8_lvt | 50.3 | 0.938 | 0.250 | 0.227 | 23 **low** |
 | peak | xdut.xcore.xbn.xqc | pfet_01v8_lvt | 50.3 | 0.855 | 0.593 | 0.145 | 449 |
 | peak | xdut.xcore.xbn.xnd | nfet_01v8 | 50.3 | 0.774 | 0.774 | 0.118 | 656 |
-| peak | xdut.xcore.xbn.xns | nfet_01v8 | 47.0 | 0.774 | 0.213 | 0.118 | 95 |
-| peak | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps4 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps5 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps6 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps7 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps8 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps9 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
-| peak | xdut.xcore.xbn.xps10 | pfet_01v8_lvt | 48.8 | 0.939 | 0.604 | 0.217 | 386 |
+| peak | xdut.xcore.xbn.xns | nfet_01v8 | 47.0 | 0.774 | 0.215 | 0.118 | 97 |
+| peak | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps4 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps5 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps6 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps7 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps8 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps9 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
+| peak | xdut.xcore.xbn.xps10 | pfet_01v8_lvt | 48.8 | 0.939 | 0.602 | 0.217 | 384 |
 
-154 device entries under the 50 mV margin at ss.
+147 device entries under the 50 mV margin at ss.
 
 ## ff, 125 C, 1.98 V, high resistors, low capacitors
 
@@ -957,9 +957,9 @@ Nodes (V):
 | xdut.xcore.vcp | 1.149 | 1.149 |
 | xdut.xcore.xcn.tail | 0.402 | 0.279 |
 | xdut.xcore.xcp.tail | 0.402 | 0.526 |
-| xdut.xcore.xn | 0.900 | 0.770 |
-| xdut.xcore.xp | 0.900 | 1.032 |
-| xdut.xcore.zn | 1.031 | 0.907 |
+| xdut.xcore.xn | 0.900 | 0.774 |
+| xdut.xcore.xp | 0.900 | 1.027 |
+| xdut.xcore.zn | 1.031 | 0.908 |
 | xdut.xcore.zp | 1.031 | 1.154 |
 | xdut.xsn | 0.900 | 0.775 |
 | xdut.xsp | 0.900 | 1.025 |
@@ -1458,41 +1458,41 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xmc4b | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
 | peak | xdut.xcore.xcp.xmc4c | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
 | peak | xdut.xcore.xcp.xmc4d | pfet_01v8_lvt | 26.3 | 0.363 | 0.390 | 0.207 | 183 |
-| peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5d | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5e | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5f | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5g | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5h | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5i | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5j | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5k | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5l | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5m | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5n | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5o | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5p | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5q | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5r | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5s | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5t | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5u | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5v | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5w | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5x | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5y | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5z | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5aa | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xm5ab | pfet_01v8 | 29.3 | 0.647 | 0.372 | 0.130 | 242 |
-| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
-| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
-| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
-| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
-| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
-| peak | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
-| peak | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 117.0 | 0.596 | 0.573 | 0.374 | 199 |
+| peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5d | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5e | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5f | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5g | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5h | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5i | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5j | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5k | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5l | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5m | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5n | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5o | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5p | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5q | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5r | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5s | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5t | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5u | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5v | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5w | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5x | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5y | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5z | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5aa | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xm5ab | pfet_01v8 | 29.3 | 0.647 | 0.373 | 0.130 | 242 |
+| peak | xdut.xcore.xcp.xmc5a | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
+| peak | xdut.xcore.xcp.xmc5b | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
+| peak | xdut.xcore.xcp.xmc5c | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
+| peak | xdut.xcore.xcp.xmc5d | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
+| peak | xdut.xcore.xcp.xmc5e | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
+| peak | xdut.xcore.xcp.xmc5f | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
+| peak | xdut.xcore.xcp.xmc5g | pfet_01v8_lvt | 117.0 | 0.596 | 0.578 | 0.374 | 204 |
 | peak | xdut.xcore.xcp.xm6a | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
 | peak | xdut.xcore.xcp.xm6b | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
 | peak | xdut.xcore.xcp.xm6c | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
@@ -1521,13 +1521,13 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xm6z | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
 | peak | xdut.xcore.xcp.xm6aa | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
 | peak | xdut.xcore.xcp.xm6ab | pfet_01v8 | 29.0 | 0.647 | 0.365 | 0.130 | 235 |
-| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
-| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
-| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
-| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
-| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
-| peak | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
-| peak | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.382 | 77 |
+| peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
+| peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
+| peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
+| peak | xdut.xcore.xcp.xmc6d | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
+| peak | xdut.xcore.xcp.xmc6e | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
+| peak | xdut.xcore.xcp.xmc6f | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
+| peak | xdut.xcore.xcp.xmc6g | pfet_01v8_lvt | 116.2 | 0.604 | 0.458 | 0.381 | 77 |
 | peak | xdut.xcore.xcp.xbq1 | pfet_01v8_lvt | 52.7 | 0.585 | 0.384 | 0.357 | 27 **low** |
 | peak | xdut.xcore.xcp.xbq2 | pfet_01v8_lvt | 52.7 | 0.445 | 0.985 | 0.251 | 735 |
 | peak | xdut.xcore.xcp.xtd | nfet_01v8 | 52.7 | 0.608 | 0.608 | 0.132 | 475 |
@@ -1536,34 +1536,34 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xt3 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
 | peak | xdut.xcore.xcp.xt4 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
 | peak | xdut.xcore.xcp.xt5 | nfet_01v8 | 52.3 | 0.608 | 0.525 | 0.132 | 393 |
-| peak | xdut.xcore.xcp.xx1b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx2b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx3b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx4b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx5b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx6b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx7b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx8b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx9b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx10b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx11b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx11c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx12b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx12c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx13b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx13c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
-| peak | xdut.xcore.xcp.xx14b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
-| peak | xdut.xcore.xcp.xx14c | nfet_01v8 | 51.1 | 0.701 | 0.798 | 0.139 | 659 |
+| peak | xdut.xcore.xcp.xx1b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx1c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx2b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx2c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx3b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx3c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx4b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx4c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx5b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx5c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx6b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx6c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx7b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx7c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx8b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx8c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx9b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx9c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx10b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx10c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx11b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx11c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx12b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx12c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx13b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx13c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
+| peak | xdut.xcore.xcp.xx14b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
+| peak | xdut.xcore.xcp.xx14c | nfet_01v8 | 51.1 | 0.701 | 0.793 | 0.139 | 654 |
 | peak | xdut.xcore.xcp.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
 | peak | xdut.xcore.xcp.xz1c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
 | peak | xdut.xcore.xcp.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
@@ -1589,9 +1589,9 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xz12b | nfet_01v8 | 51.1 | 0.689 | 0.233 | 0.192 | 41 **low** |
 | peak | xdut.xcore.xcp.xz12c | nfet_01v8 | 51.1 | 0.700 | 0.920 | 0.139 | 781 |
 | peak | xdut.xcore.xcp.xz13b | nfet_01v8 | 48.6 | 0.684 | 0.237 | 0.188 | 49 **low** |
-| peak | xdut.xcore.xcp.xz13c | nfet_01v8 | 48.6 | 0.697 | 0.917 | 0.136 | 780 |
+| peak | xdut.xcore.xcp.xz13c | nfet_01v8 | 48.6 | 0.697 | 0.916 | 0.136 | 780 |
 | peak | xdut.xcore.xcp.xz14b | nfet_01v8 | 48.6 | 0.684 | 0.237 | 0.188 | 49 **low** |
-| peak | xdut.xcore.xcp.xz14c | nfet_01v8 | 48.6 | 0.697 | 0.917 | 0.136 | 780 |
+| peak | xdut.xcore.xcp.xz14c | nfet_01v8 | 48.6 | 0.697 | 0.916 | 0.136 | 780 |
 | peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 100.9 | 0.496 | 0.193 | 0.115 | 79 |
 | peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 100.7 | 0.496 | 0.193 | 0.114 | 79 |
 | peak | xdut.xcore.xcn.xmc1 | nfet_01v8_lvt | 100.9 | 0.585 | 0.863 | 0.126 | 737 |
@@ -1650,48 +1650,48 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xm5z | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
 | peak | xdut.xcore.xcn.xm5aa | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
 | peak | xdut.xcore.xcn.xm5ab | pfet_01v8 | 21.8 | 0.617 | 0.429 | 0.118 | 311 |
-| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 87.2 | 0.540 | 0.779 | 0.320 | 459 |
-| peak | xdut.xcore.xcn.xm6a | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6b | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6c | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6d | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6e | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6f | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6g | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6h | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6i | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6j | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6k | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6l | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6m | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6n | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6o | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6p | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6q | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6r | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6s | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6t | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6u | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6v | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6w | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6x | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6y | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6z | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6aa | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xm6ab | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 307 |
-| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
-| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
-| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
-| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
-| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
-| peak | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
-| peak | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 322 |
+| peak | xdut.xcore.xcn.xmc5a | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xmc5b | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xmc5c | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xmc5d | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xmc5e | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xmc5f | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xmc5g | pfet_01v8_lvt | 87.2 | 0.540 | 0.775 | 0.320 | 455 |
+| peak | xdut.xcore.xcn.xm6a | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6b | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6c | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6d | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6e | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6f | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6g | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6h | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6i | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6j | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6k | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6l | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6m | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6n | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6o | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6p | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6q | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6r | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6s | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6t | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6u | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6v | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6w | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6x | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6y | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6z | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6aa | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xm6ab | pfet_01v8 | 21.7 | 0.617 | 0.424 | 0.118 | 306 |
+| peak | xdut.xcore.xcn.xmc6a | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
+| peak | xdut.xcore.xcn.xmc6b | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
+| peak | xdut.xcore.xcn.xmc6c | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
+| peak | xdut.xcore.xcn.xmc6d | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
+| peak | xdut.xcore.xcn.xmc6e | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
+| peak | xdut.xcore.xcn.xmc6f | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
+| peak | xdut.xcore.xcn.xmc6g | pfet_01v8_lvt | 86.7 | 0.545 | 0.646 | 0.325 | 321 |
 | peak | xdut.xcore.xcn.xbq1 | pfet_01v8_lvt | 52.7 | 0.585 | 0.384 | 0.357 | 27 **low** |
 | peak | xdut.xcore.xcn.xbq2 | pfet_01v8_lvt | 52.7 | 0.445 | 0.985 | 0.251 | 735 |
 | peak | xdut.xcore.xcn.xtd | nfet_01v8 | 52.7 | 0.608 | 0.608 | 0.132 | 475 |
@@ -1701,33 +1701,33 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xt4 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
 | peak | xdut.xcore.xcn.xt5 | nfet_01v8 | 50.8 | 0.608 | 0.279 | 0.132 | 146 |
 | peak | xdut.xcore.xcn.xx1b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx1c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx2b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx2c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx2c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx3b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx3c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx3c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx4b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx4c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx4c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx5b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx5c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx5c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx6b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx6c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx6c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx7b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx7c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx7c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx8b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx8c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx8c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx9b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx9c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx10b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx10c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx11b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx11c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx11c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx12b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx12c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx12c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx13b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx13c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx13c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xx14b | nfet_01v8 | 51.0 | 0.689 | 0.230 | 0.192 | 38 **low** |
-| peak | xdut.xcore.xcn.xx14c | nfet_01v8 | 51.0 | 0.704 | 0.539 | 0.141 | 398 |
+| peak | xdut.xcore.xcn.xx14c | nfet_01v8 | 51.0 | 0.704 | 0.542 | 0.141 | 402 |
 | peak | xdut.xcore.xcn.xz1b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
 | peak | xdut.xcore.xcn.xz1c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
 | peak | xdut.xcore.xcn.xz2b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
@@ -1753,9 +1753,9 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xz12b | nfet_01v8 | 51.1 | 0.689 | 0.232 | 0.192 | 40 **low** |
 | peak | xdut.xcore.xcn.xz12c | nfet_01v8 | 51.1 | 0.702 | 0.675 | 0.140 | 535 |
 | peak | xdut.xcore.xcn.xz13b | nfet_01v8 | 48.6 | 0.684 | 0.235 | 0.188 | 47 **low** |
-| peak | xdut.xcore.xcn.xz13c | nfet_01v8 | 48.6 | 0.699 | 0.672 | 0.137 | 534 |
+| peak | xdut.xcore.xcn.xz13c | nfet_01v8 | 48.6 | 0.699 | 0.672 | 0.137 | 535 |
 | peak | xdut.xcore.xcn.xz14b | nfet_01v8 | 48.6 | 0.684 | 0.235 | 0.188 | 47 **low** |
-| peak | xdut.xcore.xcn.xz14c | nfet_01v8 | 48.6 | 0.699 | 0.672 | 0.137 | 534 |
+| peak | xdut.xcore.xcn.xz14c | nfet_01v8 | 48.6 | 0.699 | 0.672 | 0.137 | 535 |
 | peak | xdut.xcore.xzl.xtb1 | pfet_01v8_lvt | 58.1 | 0.585 | 0.974 | 0.357 | 617 |
 | peak | xdut.xcore.xzl.xtb2 | pfet_01v8_lvt | 58.1 | 0.585 | 0.974 | 0.357 | 617 |
 | peak | xdut.xcore.xzl.xps1 | pfet_01v8_lvt | 14.5 | 0.433 | 0.309 | 0.158 | 151 |
@@ -1813,16 +1813,16 @@ Nodes (V):
 | peak | xdut.xcore.xbp.xqc | pfet_01v8_lvt | 52.6 | 0.448 | 0.910 | 0.253 | 657 |
 | peak | xdut.xcore.xbp.xnd | nfet_01v8 | 52.6 | 0.686 | 0.685 | 0.189 | 496 |
 | peak | xdut.xcore.xbp.xns | nfet_01v8 | 52.1 | 0.686 | 0.545 | 0.189 | 356 |
-| peak | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
-| peak | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 48.2 | 0.586 | 0.714 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps1 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps2 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps3 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps4 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps5 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps6 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps7 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps8 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps9 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
+| peak | xdut.xcore.xbp.xps10 | pfet_01v8_lvt | 48.2 | 0.586 | 0.715 | 0.346 | 368 |
 | peak | xdut.xcore.xbn.xmf1 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
 | peak | xdut.xcore.xbn.xmf2 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
 | peak | xdut.xcore.xbn.xmf3 | pfet_01v8_lvt | 13.5 | 0.113 | 0.615 | 0.091 | 523 |
@@ -1867,7 +1867,7 @@ Nodes (V):
 | peak | xdut.xcore.xbn.xqb | pfet_01v8_lvt | 52.6 | 0.585 | 0.382 | 0.357 | 25 **low** |
 | peak | xdut.xcore.xbn.xqc | pfet_01v8_lvt | 52.6 | 0.448 | 0.910 | 0.253 | 657 |
 | peak | xdut.xcore.xbn.xnd | nfet_01v8 | 52.6 | 0.686 | 0.685 | 0.189 | 496 |
-| peak | xdut.xcore.xbn.xns | nfet_01v8 | 50.5 | 0.686 | 0.303 | 0.189 | 114 |
+| peak | xdut.xcore.xbn.xns | nfet_01v8 | 50.5 | 0.686 | 0.304 | 0.189 | 115 |
 | peak | xdut.xcore.xbn.xps1 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
 | peak | xdut.xcore.xbn.xps2 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
 | peak | xdut.xcore.xbn.xps3 | pfet_01v8_lvt | 48.6 | 0.586 | 0.959 | 0.346 | 612 |
