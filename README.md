@@ -6,8 +6,9 @@ amplifier for the receive path of a low-IF 2.4 GHz radio, 0 to 21 dB of differen
 2Rz/Rx, carried by two CCII+ current conveyors in Liu's long-tail-pair form ("Long Tail Pair
 Based Positive CMOS Current Conveyors: A Review", section 2). Two things set the design apart.
 Each conveyor uses Liu's offset cancellation: the mirror device M3 and the X and Z output
-devices M5 and M6 are the same PMOS unit at the same current density and, through a shared
-cascode gate, the same VSD, so the pair's drains sit equal at zero X current. And every Rx leg
+devices M5 and M6 are built of one PMOS unit at one current density (4, 28 and 28 units), so
+the pair's drains sit equal at zero X current (systematic offset within 0.15 mV from -125 to
++125 uA of X current, in the conveyor's block bench at every corner). And every Rx leg
 is Kelvin-switched: force gates at both ends of the leg sit inside the conveyor's follower
 loop, and separate sense gates take the leg's ends back to the conveyors' sense inputs, so the
 switches' resistance, which grows about sevenfold from typical to slow, cold, low supply,
@@ -46,7 +47,7 @@ are in `docs/design-notes.md`.
 All figures are from the schematic view (hand-written cells with estimated wire loads; nothing
 is drawn or extracted yet) and from one run: `signoff run signoff/redfern_vga.toml` on the cells
 of commit 7c980ad, the run that CI makes (`make test`). Corners: tt 27 C 1.8 V; ss -40 C 1.62 V;
-ff 125 C 1.98 V. Worst corner first where a row holds at all three.
+ff 125 C 1.98 V. The worst figure names its corner.
 
 | row (the specification, Acceptance) | limit | worst | tt / ss / ff | status |
 |---|---|---|---|---|
