@@ -17,7 +17,7 @@ Corners: tt (27 C, 1.8 V), ss (-40 C, 1.62 V), ff (125 C, 1.98 V), as locked in
 | R4 off legs' gate capacitance loads X | Miller Cc (2.4 pF, 250 ohm) sized for the common-mode and no-leg cases, with the X stage at 0.7 mA so that code 7 crosses at 0.29 of the common-mode crossover; follower_loop at every code, both modes and no leg, with M1's gate replicated on the array side of the break | follower_loop tt/ss/ff; gain bw_mhz | worst margin 65.7 / 62.0 / 59.3 deg at tt / ss / ff (common mode, code 0; no leg 71.0 / 67.7 / 64.6); bw_mhz 46.6 / 40.2 / 45.8 | mended |
 | R5 current-transfer error | M5/M6 cascoded, Mc5/Mc6 on one gate; Z sink of cascoded units | ccii, tt/ss/ff (i_z/i_x at codes 0 and 7) | i_z/i_x 1.008 / 1.010 / 1.007 at code 7 (0.09 dB worst), 1.034 / 1.037 / 1.035 at code 0 (0.32 dB) | mended at code 7 (plan 0.15 dB); the code-0 term, 0.32 dB at ss, is over the plan's share, though the gain row holds (0.52 dB worst, ff) |
 | R6 r_x near 5 ohm | cascoded first stage with tracking cascode gates (ncb on the tail, pcb1 from a diode of the mirror's density) | ccii, tt/ss/ff (own row r_x <= 1.5 ohm) | r_x 0.29 / 0.31 / 0.63 ohm at tt / ss / ff | mended |
-| R7 unit counts no unit divides | one 50 uA unit: tail, X sink 10, Z sink 8 + 2 on CMC, OTA tail 2, buffer source 10 | power, tt; stack table (docs/stack.md) | power 8.85 mW at tt (limit 10) | mended |
+| R7 unit counts no unit divides | one 50 uA unit: IREF 1; per conveyor X sink 14, Z sink 12 + 2 on CMC, the tail 5 (its own low-Vdsat NMOS unit, mirrored from a diode fed by one PMOS unit), one unit each for the cascode gates; OTA tail 2; buffer source 10 (single devices) | power, tt; stack table (docs/stack.md) | power 8.85 mW at tt (limit 10) | mended |
 | R8 buffer term under-budgeted | PMOS follower with a bootstrapped drain (its VSD held fixed, no DIBL loss), 0.5 mA | outbuf, tt/ss/ff (own row buffer_gain >= 0.985) | gain 0.991 / 0.989 / 0.991 at tt / ss / ff | mended |
 | R9 common-mode loop poles | C_cm at ZC the low-frequency pole, five-transistor OTA with a lag-lead at CMC; cmfb_loop with replica M9b gates on the zload side of its break | cmfb_loop, tt/ss/ff | margin 68.7 / 71.8 / 62.5 deg at tt / ss / ff | mended |
 | R10 resistor heads spoil Rz/Rx | Rz and every leg from counts of one unit resistor (scripts/gen_rx_array.py) | rx_array, tt/ss/ff, at -40 C and 125 C (own row rz_rk_ratio <= 1%) | largest Rz/R_k error 0.24% (0.24% at -40 C, 0.59% at 125 C, ss) | mended |
