@@ -187,9 +187,13 @@ def tone(t, v, f, t0, t1, points_per_cycle=200):
     return 2.0 * acc / n
 
 
-def harmonic_dbc(t, v, f0, k, t0, t1):
-    """Level of harmonic k against the fundamental, in dBc."""
-    a1 = abs(tone(t, v, f0, t0, t1))
+def harmonic_dbc(t, v, f0, k, t0, t1, a1=None):
+    """Level of harmonic k against the fundamental, in dBc.
+
+    a1 is the fundamental's peak amplitude over the same window, where the caller has it already.
+    """
+    if a1 is None:
+        a1 = abs(tone(t, v, f0, t0, t1))
     ak = abs(tone(t, v, k * f0, t0, t1, points_per_cycle=max(40, 200 // k) * k))
     if a1 <= 0:
         raise MeasureError("no fundamental")
@@ -260,13 +264,16 @@ def loop_files(d, prefix):
 
 
 def bench_loop(d, prefix, expected):
-    """Every loop-gain file PREFIX*.txt holds H = v(return)/v(injected); the worst margin is the figure."""
+    """Every loop-gain file PREFIX*.txt holds H = v(return)/v(injected); the worst margin is the figure.
+
+    Returns the worst margin and each case's H, as read.
+    """
     names = loop_files(d, prefix)
     got = {n[len(prefix):-4] for n in names}
     missing = sorted(set(expected) - got)
     if missing:
         raise MeasureError(f"loop cases missing: {missing}")
-    pms = {}
+    pms, curves = {}, {}
     for n in names:
         path = os.path.join(d, n)
         f, tab = read_complex(path)
@@ -274,30 +281,30 @@ def bench_loop(d, prefix, expected):
         pm, fc = phase_margin(f, [-x for x in h])
         case = n[len(prefix):-4]
         pms[case] = pm
+        curves[case] = h
         emit(f"pm_{case}_deg", pm)
         if not math.isnan(fc):
             emit(f"fc_{case}_mhz", fc / 1e6)
     case, pm = worst(pms)
     print(f"# worst case: {case}")
-    return pm
+    return pm, curves
 
 
 def bench_follower_loop(d):
     expected = [f"{m}{k}" for m in ("dm", "cm") for k in CODES] + ["noleg"]
-    emit("pm_deg", bench_loop(d, "loop_", expected))
+    pm, _ = bench_loop(d, "loop_", expected)
+    emit("pm_deg", pm)
 
 
 def bench_cmfb_loop(d):
-    pm = bench_loop(d, "cmloop_", ["main"])
+    pm, curves = bench_loop(d, "cmloop_", ["main"])
     _, op = read_real(os.path.join(d, "cm_op.txt"))
     try:
         vocm = (op["v(outp)"][0] + op["v(outn)"][0]) / 2
         vref = op["v(vcmref)"][0]
     except KeyError as e:
         raise MeasureError(f"cm_op.txt lacks {e}") from None
-    f, tab = read_complex(os.path.join(d, "cmloop_main.txt"))
-    h = one_vector(tab, "cmloop_main.txt")
-    dc_db = db(h[0])
+    dc_db = db(curves["main"][0])
     err_mv = (vocm - vref) * 1e3
     emit("dc_gain_db", dc_db)
     emit("vocm_err_mv", err_mv)
@@ -334,8 +341,8 @@ def bench_hd3(d):
     t0 = t1 - 5 / f0
     a1 = abs(tone(t, vod, f0, t0, t1))
     emit("vod_ppd", 2 * a1)
-    emit("hd3_dbc", harmonic_dbc(t, vod, f0, 3, t0, t1))
-    emit("hd2_dbc", harmonic_dbc(t, vod, f0, 2, t0, t1))
+    emit("hd3_dbc", harmonic_dbc(t, vod, f0, 3, t0, t1, a1))
+    emit("hd2_dbc", harmonic_dbc(t, vod, f0, 2, t0, t1, a1))
 
 
 def channel_windows(t_start, t_code, t_settle, f0):
@@ -362,7 +369,7 @@ def bench_channel(d):
         vo = tone(t, vod, f0, a, b)
         vi = tone(t, vid, f0, a, b)
         gains.append(db(vo / vi))
-        hd3.append(harmonic_dbc(t, vod, f0, 3, a, b))
+        hd3.append(harmonic_dbc(t, vod, f0, 3, a, b, abs(vo)))
         emit(f"g{k}_db", gains[-1])
         emit(f"vod{k}_ppd", 2 * abs(vo))
         emit(f"hd3_c{k}_dbc", hd3[-1])

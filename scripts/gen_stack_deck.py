@@ -7,6 +7,7 @@ truncates the deep instance names. Run: python3 scripts/gen_stack_deck.py --out 
 (`make build` checks that the committed deck equals its output).
 """
 import argparse
+import functools
 import re
 import sys
 
@@ -46,6 +47,7 @@ set num_threads=1
 """
 
 
+@functools.lru_cache(maxsize=None)  # each cell is read once, though it has several copies and points
 def devices(cell):
     out = []
     in_sub = False
@@ -61,7 +63,7 @@ def devices(cell):
                 out.append((m.group(1).lower(), m.group(6).lower()))
     if not out:
         sys.exit(f"gen_stack_deck: no MOS found in cells/{cell}.spice")
-    return out
+    return tuple(out)
 
 
 def point(name):

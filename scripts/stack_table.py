@@ -13,6 +13,8 @@ def run(corner):
     r = subprocess.run(["signoff", "sim", "signoff/redfern_vga.toml", "stack", "--corner", corner,
                         "--schematic"], capture_output=True, text=True)
     log = f"build/signoff/redfern_vga.sim.stack/spec/stack/{corner}/run.log"
+    if r.returncode != 0:  # a log left by an earlier run must not stand in for this one
+        sys.exit(f"stack_table: signoff sim failed at {corner} (exit {r.returncode}):\n{r.stdout}\n{r.stderr}")
     try:
         text = open(log).read()
     except OSError:
