@@ -266,6 +266,8 @@ def loop_files(d, prefix):
 def bench_loop(d, prefix, expected):
     """Every loop-gain file PREFIX*.txt holds H = v(return)/v(injected); the worst margin is the figure.
 
+    The files must be exactly the expected cases: a missing case fails, and so does one that is
+    not expected (a stale file or a renamed case would otherwise enter the worst unseen).
     Returns the worst margin and each case's H, as read.
     """
     names = loop_files(d, prefix)
@@ -273,6 +275,9 @@ def bench_loop(d, prefix, expected):
     missing = sorted(set(expected) - got)
     if missing:
         raise MeasureError(f"loop cases missing: {missing}")
+    extra = sorted(got - set(expected))
+    if extra:
+        raise MeasureError(f"loop cases not expected: {extra}")
     pms, curves = {}, {}
     for n in names:
         path = os.path.join(d, n)
@@ -285,14 +290,22 @@ def bench_loop(d, prefix, expected):
         emit(f"pm_{case}_deg", pm)
         if not math.isnan(fc):
             emit(f"fc_{case}_mhz", fc / 1e6)
+        print(f"# {case}: |T| = {abs(h[0]):.4g} at {f[0]:.4g} Hz")
     case, pm = worst(pms)
     print(f"# worst case: {case}")
     return pm, curves
 
 
+# The follower-loop cases (benches/follower_loop.sp): every code in differential and common mode,
+# no leg on in both modes, and code 0 held at full output with one conveyor's loop broken at a
+# time (P, then N), the broken conveyor's input at its peak and at its trough.
+FOLLOWER_CASES = ([f"{m}{k}" for m in ("dm", "cm") for k in CODES]
+                  + ["noleg_dm", "noleg_cm"]
+                  + [f"held{c}_{s}" for c in ("p", "n") for s in ("peak", "trough")])
+
+
 def bench_follower_loop(d):
-    expected = [f"{m}{k}" for m in ("dm", "cm") for k in CODES] + ["noleg"]
-    pm, _ = bench_loop(d, "loop_", expected)
+    pm, _ = bench_loop(d, "loop_", FOLLOWER_CASES)
     emit("pm_deg", pm)
 
 

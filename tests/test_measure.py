@@ -171,23 +171,85 @@ class PhaseMargin(unittest.TestCase):
         self.assertEqual(m.worst({"b": 50.0, "a": 70.0}), ("b", 50.0))
         self.assertEqual(m.worst({"a": 50.0, "b": 70.0}), ("a", 50.0))
 
+    def test_follower_case_list(self):
+        # every code in both modes, no leg in both modes, each conveyor held at peak and trough
+        cases = m.FOLLOWER_CASES
+        self.assertEqual(len(cases), len(set(cases)))
+        self.assertEqual(set(cases), {f"{mo}{k}" for mo in ("dm", "cm") for k in range(8)}
+                         | {"noleg_dm", "noleg_cm", "heldp_peak", "heldp_trough",
+                            "heldn_peak", "heldn_trough"})
+
+    def write_loops(self, d, f, narrow):
+        """Every follower-loop case as a healthy loop, those in `narrow` with their own second pole."""
+        for c in m.FOLLOWER_CASES:
+            loop = two_pole_loop(1000, 100e3, narrow.get(c, 100e6))
+            # the deck writes H = v(return)/v(injected) = -T
+            write_ac(os.path.join(d, f"loop_{c}.txt"), f, [-loop(x) for x in f])
+
     def test_loop_bench_files(self):
         f = logspace(1e2, 1e11, 40)
         with tempfile.TemporaryDirectory() as d:
-            good = two_pole_loop(1000, 100e3, 100e6)
-            narrow = two_pole_loop(1000, 100e3, 20e6)
-            cases = [f"{mo}{k}" for mo in ("dm", "cm") for k in range(8)] + ["noleg"]
-            for c in cases:
-                loop = narrow if c == "cm3" else good
-                # the deck writes H = v(return)/v(injected) = -T
-                write_ac(os.path.join(d, f"loop_{c}.txt"), f, [-loop(x) for x in f])
+            self.write_loops(d, f, {"cm3": 20e6})
             figs = run_bench("follower_loop", d)
             self.assertAlmostEqual(figs["pm_deg"], analytic_pm(1000, 100e3, 20e6)[0], delta=0.5)
+            self.assertAlmostEqual(figs["pm_cm3_deg"], figs["pm_deg"])
+            self.assertIn("pm_heldn_trough_deg", figs)
+            self.assertIn("fc_noleg_cm_mhz", figs)
             # the same files with one loop reversed must fail the row
             rev = two_pole_loop(1000, 100e3, 100e6, sign=-1)
             write_ac(os.path.join(d, "loop_dm0.txt"), f, [-rev(x) for x in f])
             self.assertEqual(run_bench("follower_loop", d)["pm_deg"], -180.0)
-            os.remove(os.path.join(d, "loop_noleg.txt"))
+            os.remove(os.path.join(d, "loop_noleg_cm.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("follower_loop", d)
+
+    def test_held_and_noleg_cases_enter_the_worst(self):
+        # two narrowed cases with unequal margins, in both orders: the worse one is the figure
+        f = logspace(1e2, 1e11, 40)
+        worse, better = analytic_pm(1000, 100e3, 20e6)[0], analytic_pm(1000, 100e3, 40e6)[0]
+        for narrow, expect in (({"heldp_peak": 20e6, "noleg_cm": 40e6}, ("heldp_peak", "noleg_cm")),
+                               ({"heldp_peak": 40e6, "noleg_cm": 20e6}, ("noleg_cm", "heldp_peak")),
+                               ({"heldn_trough": 20e6, "dm7": 40e6}, ("heldn_trough", "dm7"))):
+            with tempfile.TemporaryDirectory() as d:
+                self.write_loops(d, f, narrow)
+                figs = run_bench("follower_loop", d)
+            self.assertAlmostEqual(figs["pm_deg"], worse, delta=0.5, msg=narrow)
+            self.assertAlmostEqual(figs[f"pm_{expect[0]}_deg"], worse, delta=0.5, msg=narrow)
+            self.assertAlmostEqual(figs[f"pm_{expect[1]}_deg"], better, delta=0.5, msg=narrow)
+
+    def test_held_loop_reversed_fails_the_row(self):
+        f = logspace(1e2, 1e11, 40)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_loops(d, f, {})
+            rev = two_pole_loop(1000, 100e3, 100e6, sign=-1)
+            write_ac(os.path.join(d, "loop_heldn_peak.txt"), f, [-rev(x) for x in f])
+            figs = run_bench("follower_loop", d)
+        self.assertEqual(figs["pm_heldn_peak_deg"], -180.0)
+        self.assertEqual(figs["pm_deg"], -180.0)
+
+    def test_loop_case_sets_must_match(self):
+        f = logspace(1e2, 1e11, 40)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_loops(d, f, {})
+            # a file of the old case list (or any stale case) is not read silently
+            write_ac(os.path.join(d, "loop_noleg.txt"), f, [-two_pole_loop(1000, 100e3, 1e6)(x) for x in f])
+            with self.assertRaises(m.MeasureError):
+                run_bench("follower_loop", d)
+        for case in ("heldp_trough", "heldn_peak"):  # a missing held case fails
+            with tempfile.TemporaryDirectory() as d:
+                self.write_loops(d, f, {})
+                os.remove(os.path.join(d, f"loop_{case}.txt"))
+                with self.assertRaises(m.MeasureError, msg=case):
+                    run_bench("follower_loop", d)
+
+    def test_garbled_loop_file_fails(self):
+        f = logspace(1e2, 1e11, 40)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_loops(d, f, {})
+            with open(os.path.join(CASES, "garbled_ac.txt")) as src:
+                text = src.read()
+            with open(os.path.join(d, "loop_heldp_peak.txt"), "w") as dst:
+                dst.write(text)
             with self.assertRaises(m.MeasureError):
                 run_bench("follower_loop", d)
 

@@ -248,3 +248,17 @@ that showed it. Schematic view throughout; nothing here is extracted.
   channel analyses 4 cycles, hd3 5). Fix: round first, then require at least one whole cycle;
   test_one_cycle_window checks the amplitude, a -54 dBc third harmonic, the sign, and that half a
   cycle and an empty window still fail.
+- **Follower-loop bench read single-ended, with stand-in gate drivers** (follower_loop; review
+  R16): v(xsp)/v(xspc) picks up common-mode leakage once the halves differ under mismatch (-180
+  in 4 of 10 samples at ff in the review), the legs' gates came from 1 kohm sources, no leg was
+  run in differential mode alone, and code 0 at full output was not run at all (review R14).
+  Fix (benches/follower_loop.sp): dm probed as a difference and cm as a sum; the real decoder
+  from its pins through 100 ohm with 20 fF on each line; no leg in both modes on a second core
+  whose lines are tied to the rails (the decoder never holds that state; the deck says why);
+  code 0 held at 1.025 V / 0.775 V with one conveyor's loop broken at a time. The measurement
+  now fails on a case it does not expect as well as on one missing. Run at tt and ss: code 7
+  common mode read 67.2 deg with the stand-ins and 64.9 deg with the decoder (tt); no leg in dm
+  is unchanged (71.0 deg tt), since in dm each S line drives both halves' gates in opposite
+  phase and sits at a virtual ground whatever drives it; the held peak reads 38.9 deg at ss
+  (row phase_margin, pending). The bench takes 50 to 70 s a corner (KLU; 83 s with Sparse)
+  against 17 s before.
