@@ -107,6 +107,37 @@ def bandwidth_3db(freq, h):
     raise MeasureError("the response never falls 3 dB inside the swept range")
 
 
+def peaking_db(freq, h, f_ref=1e6):
+    """Largest rise of |h| above its own value at f_ref over the whole sweep: (rise in dB, Hz).
+
+    The rise at f_ref itself is 0, so the figure is never negative. A maximum between swept points
+    is placed by a parabola through the highest point and its two neighbours (dB against log f).
+    A response still rising at the sweep's last point has its peak outside the data: undecided,
+    it raises.
+    """
+    ref = gain_db_at(freq, h, f_ref)
+    g = [db(x) for x in h]
+    i = max(range(len(g)), key=g.__getitem__)
+    if i == len(g) - 1 and g[i] > ref:
+        raise MeasureError("|h| still rising at the end of the sweep: its peak is outside the data")
+    if g[i] <= ref:
+        return 0.0, f_ref
+    top, f_top = g[i], freq[i]
+    if 0 < i < len(g) - 1:
+        x = [math.log(freq[j]) for j in (i - 1, i, i + 1)]
+        y = g[i - 1:i + 2]
+        # parabola through three points: y = a (x - x1)^2 + b (x - x1) + y1
+        d0, d2 = x[0] - x[1], x[2] - x[1]
+        s0, s2 = (y[0] - y[1]) / d0, (y[2] - y[1]) / d2
+        a = (s2 - s0) / (d2 - d0)
+        b = s0 - a * d0
+        if a < 0:
+            xv = -b / (2 * a)
+            top = y[1] + b * xv + a * xv * xv
+            f_top = math.exp(x[1] + xv)
+    return top - ref, f_top
+
+
 def code_gain_figures(gains_db, step_db=3.0):
     """Largest |g_k - 3k|, and the smallest and largest step between adjacent codes."""
     if len(gains_db) < 2:
@@ -238,13 +269,14 @@ def emit(name, value):
 
 
 def bench_gain(d):
-    gains = []
+    gains, peaks = [], []
     h7 = f7 = None
     for k in CODES:
         path = os.path.join(d, f"gain_c{k}.txt")
         f, tab = read_complex(path)
         h = one_vector(tab, path)
         gains.append(gain_db_at(f, h, 1e6))
+        peaks.append(peaking_db(f, h, 1e6))
         if k == 7:
             f7, h7 = f, h
     err, smin, smax = code_gain_figures(gains)
@@ -254,6 +286,14 @@ def bench_gain(d):
     emit("step_min_db", smin)
     emit("step_max_db", smax)
     emit("bw_mhz", bandwidth_3db(f7, h7) / 1e6)
+    # peaking (review R15): the largest rise of |H| above its own 1 MHz value, any code, any
+    # frequency of the sweep; the code and frequency where it occurs
+    for k, (rise, fp) in enumerate(peaks):
+        emit(f"peak_c{k}_db", rise)
+    code = max(CODES, key=lambda k: peaks[k][0])
+    emit("peak_db", peaks[code][0])
+    emit("peak_code", code)
+    emit("peak_mhz", peaks[code][1] / 1e6)
 
 
 def loop_files(d, prefix):

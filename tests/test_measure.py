@@ -25,6 +25,11 @@ def one_pole(g, fp):
     return lambda f: g / (1 + 1j * f / fp)
 
 
+def resonance(g, q, f0):
+    """Second-order low-pass of DC gain g, quality factor q and natural frequency f0."""
+    return lambda f: g / (1 - (f / f0) ** 2 + 1j * f / (q * f0))
+
+
 def write_ac(path, freq, h, name="h"):
     with open(path, "w") as fh:
         fh.write(f" frequency {name} {name}\n")
@@ -113,6 +118,69 @@ class FrequencyResponse(unittest.TestCase):
         self.assertAlmostEqual(figs["step_max_db"], 3 + 20 * math.log10(1.05), delta=0.01)
         self.assertAlmostEqual(figs["step_min_db"], 3 - 20 * math.log10(1.05), delta=0.01)
         self.assertAlmostEqual(figs["bw_mhz"], 40.0, delta=0.5)
+
+    def test_peaking_known_answer(self):
+        # second-order low-pass: peak Q/sqrt(1 - 1/(4Q^2)) at f0 sqrt(1 - 1/(2Q^2)); doubling Q
+        # must show, and so must a peak read against the wrong reference
+        f = logspace(1e4, 1e10, 20)
+        for q, f0 in ((1.0, 150e6), (2.0, 150e6), (1.0, 30e6)):
+            h = [resonance(3.0, q, f0)(x) for x in f]
+            rise, fp = m.peaking_db(f, h)
+            self.assertAlmostEqual(rise, 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q))), delta=0.05)
+            self.assertAlmostEqual(fp / (f0 * math.sqrt(1 - 1 / (2 * q * q))), 1.0, delta=0.02)
+
+    def test_peaking_none(self):
+        f = logspace(1e4, 1e10, 20)
+        # a falling response rises only towards the sweep's low end: 0.0027 dB at 10 kHz over
+        # 1 MHz for a pole at 40 MHz; never negative
+        pole = one_pole(11.2, 40e6)
+        want = 20 * math.log10(abs(pole(1e4)) / abs(pole(1e6)))
+        self.assertAlmostEqual(m.peaking_db(f, [pole(x) for x in f])[0], want, delta=1e-5)
+        # one that has fallen below its 1 MHz value everywhere else reads exactly 0
+        unit = one_pole(1.0, 40e6)
+        self.assertEqual(m.peaking_db(f, [1.0 + 0j if x <= 1e6 else unit(x) for x in f])[0], 0.0)
+        # a critically damped pair (Q = 0.5) has none either
+        rise, _ = m.peaking_db(f, [resonance(1.0, 0.5, 100e6)(x) for x in f])
+        self.assertAlmostEqual(rise, 0.0, delta=1e-3)
+
+    def test_peaking_still_rising_fails(self):
+        f = logspace(1e4, 1e9, 20)
+        h = [resonance(1.0, 2.0, 5e9)(x) for x in f]  # the peak lies beyond the sweep
+        with self.assertRaises(m.MeasureError):
+            m.peaking_db(f, h)
+
+    def test_gain_bench_peaking_worst_code(self):
+        # code 0 peaks with Q = 2 (6.3 dB), code 5 with Q = 1 (1.25 dB), code 7 has the highest
+        # absolute |H| but only Q = 0.8 (0.21 dB): the rise is against each code's own 1 MHz value.
+        # Then codes 0 and 5 swap: the figure follows the code.
+        f = logspace(1e4, 1e10, 20)
+        q2, q1 = 20 * math.log10(2 / math.sqrt(1 - 1 / 16)), 20 * math.log10(1 / math.sqrt(0.75))
+        for qs, code, want in (({0: 2.0, 5: 1.0}, 0, q2), ({0: 1.0, 5: 2.0}, 5, q2)):
+            with tempfile.TemporaryDirectory() as d:
+                for k in range(8):
+                    g = 10 ** (3 * k / 20)
+                    q = qs.get(k, 0.8 if k == 7 else 0.5)
+                    write_ac(os.path.join(d, f"gain_c{k}.txt"), f, [resonance(g, q, 150e6)(x) for x in f])
+                figs = run_bench("gain", d)
+            self.assertAlmostEqual(figs["peak_db"], want, delta=0.05)
+            self.assertEqual(figs["peak_code"], code)
+            self.assertAlmostEqual(figs["peak_mhz"], 150 * math.sqrt(1 - 1 / 8), delta=3)
+            other = 5 if code == 0 else 0
+            self.assertAlmostEqual(figs[f"peak_c{other}_db"], q1, delta=0.05)
+            self.assertAlmostEqual(figs["peak_c7_db"], 0.213, delta=0.02)
+            self.assertAlmostEqual(figs["g7_db"], 21.0, delta=0.01)
+
+    def test_gain_bench_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            f = logspace(1e4, 1e10, 20)
+            for k in range(8):
+                write_ac(os.path.join(d, f"gain_c{k}.txt"), f, [one_pole(1, 40e6)(x) for x in f])
+            with open(os.path.join(CASES, "garbled_ac.txt")) as src:
+                text = src.read()
+            with open(os.path.join(d, "gain_c3.txt"), "w") as dst:
+                dst.write(text)
+            with self.assertRaises(m.MeasureError):
+                run_bench("gain", d)
 
     def test_gain_bench_missing_code_fails(self):
         with tempfile.TemporaryDirectory() as d:
