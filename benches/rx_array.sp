@@ -6,7 +6,8 @@ redfern-vga rx_array: leg resistances, Rz/R_k ratio, force and sense gates, head
 *  B: the hard case: 125 uA forced into XP, XN driven by a high-gain bench loop that holds the
 *     sense node XSP (so the leg end a_k) at 1.025 V: the force gate's drop XP - a_k.
 *  C1: XP with an AC source, XN AC grounded (no leg on); C2: XP and XN driven together.
-* R_unit: one unit resistor (the value of Rz) at the same corner and temperature.
+* R_unit: one unit resistor (the value of Rz) at the same corner and temperature; the generator
+* (scripts/gen_rx_array.py) refuses to type out the array unless XRU and Rz are its unit.
 * {vdd} is the corner's supply (supplied by signoff).
 
 VDD vdd 0 {vdd}
@@ -59,7 +60,7 @@ XC2 xpc2 xnc2 xspc2 xsnc2 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb
 * one unit resistor, 0.1 V across at a 0.9 V mean
 VU1 u1 0 0.95
 VU2 u2 0 0.85
-XRU u1 u2 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+XRU u1 u2 0 sky130_fd_pr__res_high_po_5p73 l=16.35
 
 .control
 set num_threads=1

@@ -7,8 +7,10 @@
 *        VBP      the PMOS unit's bottom gate (tail source), VDD VSS
 *
 * Design:
-* - Rz+ and Rz- are each exactly one project unit resistor (res_high_po_1p41 l=3.14, ~1 kohm), the
-*   same unit the Rx legs are counted in, so 2Rz/Rx is a ratio of unit counts.
+* - Rz+ and Rz- are each exactly one project unit resistor (res_high_po_5p73 l=16.35, 1 kohm), the
+*   same unit the Rx legs are counted in, so 2Rz/Rx is a ratio of unit counts. The unit is the
+*   kit's widest res_high_po for matching (mismatch sigma 0.25% against 1.40% for the first
+*   unit, res_high_po_1p41 l=3.14; see scripts/gen_rx_array.py); it puts 5.6 fF of poly on Z.
 * - ZC floats at DC: the Z common mode is set only by this loop. C_cm from ZC to VSS carries no
 *   differential current (ZC is a virtual ground for vod). Per side the Z node sees r_z (67 kohm
 *   at tt, 53 ss, 72 ff: the M6/Mc6 side, ~65 kohm, sets it) at DC and Rz above the zero
@@ -49,9 +51,9 @@
 
 .subckt zload ZP ZN OUTP OUTN VCMREF CMC VBP VDD VSS
 
-* ---- Rz pair: one unit resistor each ----
-XRZP ZP ZC VSS sky130_fd_pr__res_high_po_1p41 l=3.14
-XRZN ZN ZC VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+* ---- Rz pair: one unit resistor each (the Rx legs' unit, 1 kohm, 94 um^2 of body for matching) ----
+XRZP ZP ZC VSS sky130_fd_pr__res_high_po_5p73 l=16.35
+XRZN ZN ZC VSS sky130_fd_pr__res_high_po_5p73 l=16.35
 
 * ---- C_cm: common-mode-only cap ZC to VSS, bottom plate (c0, met3) on VSS; 4 x 30x30 um ----
 * ---- (7.6 pF): zero Rz/2 * C_cm at 42 MHz, below the 55 to 95 MHz crossover ----

@@ -2,20 +2,33 @@
 """Type out cells/rx_array.spice, the Kelvin-switched Rx array of redfern-vga.
 
 Leg k is R_k = 2 kohm x 10^(-3k/20), built from the project's unit resistor
-(res_high_po_1p41, l = 3.14, about 1 kohm; Rz is exactly one unit). Each leg is a
+(res_high_po_5p73, l = 16.35, about 1 kohm; Rz is exactly one unit). Each leg is a
 series-parallel network of units, written below as an expression: U is one unit,
 (A+B) is A in series with B, (A|B) is A in parallel with B. The networks are the
 smallest ones (at most 12 units) whose value in units is within 0.1% of
 2 x 10^(-3k/20) (leg 2: the single unit, 0.24%), found by enumerating every
 series-parallel network of up to 12 units. Since every leg and Rz are the same
 unit, the gain 2Rz/R_k is a ratio of unit counts: head share and temperature
-coefficient cancel.
+coefficient cancel. The counts are in units, so they stand whatever the unit's
+value, as long as Rz is one unit.
+
+The unit is sized for matching (review R17). The kit's model (libs.tech/combined,
+continuous models_resistors.spice: res_high_po_WpXX calls res_high_po with w) draws
+the body's sheet resistance with sigma 0.0206/sqrt(w l) and the heads' with sigma
+0.063/sqrt(w) (models_global.spice: sw_mm_sky130_fd_pr__res_high_po,
+sw_mm_sky130_fd_pr__res_generic_po_head), so the head, which depends on width alone,
+set most of the old unit's mismatch. At 1 kohm the widest device (5.73 um, the kit's
+widest res_high_po) is the best unit; its length is what makes 1 kohm at typical.
+The figures below are typed in from those files and are evaluated by unit_figures().
+A checked unit: the Rz lines of cells/zload.spice and the reference unit of
+benches/rx_array.sp must name the same device and length (main() refuses otherwise).
 
 Usage: python3 scripts/gen_rx_array.py --out cells/rx_array.spice
 (--print-target prints the committed output's path, for make build)
 """
 
 import argparse
+import math
 from fractions import Fraction
 
 TARGET = "cells/rx_array.spice"
@@ -49,7 +62,39 @@ W_SN = 16      # sense gate NMOS
 W_SP = 4       # sense gate PMOS
 FINGER = 8.0   # um, finger width of the force and sense devices
 
-UNIT = "sky130_fd_pr__res_high_po_1p41 l=3.14"
+# The unit resistor, the same device and length as Rz (cells/zload.spice). Review R17: the
+# first unit, res_high_po_1p41 l = 3.14 (4.4 um^2 of body), had a sigma of 1.40%, 1.17% of it
+# from its heads, which gave steps with sigmas of 0.07 to 0.15 dB (gain, ss, 20 samples:
+# smallest step 2.715 dB on one draw and 2.634 dB on another, limit 2.7). The 5.73 um device
+# at 1 kohm has 94 um^2 of body and a sigma of 0.25% (unit_figures), for steps of 0.013 to
+# 0.027 dB from the resistors. Cost: 11.2 fF of poly to substrate a unit at typical (13.3 fF
+# with high capacitance) against 0.78 fF, half at each end: 22 fF (leg 0) to 134 fF (legs 4
+# and 6) on the selected leg's nodes, X and the leg ends, and 5.6 fF more on each Z node.
+UNIT_DEVICE = "sky130_fd_pr__res_high_po_5p73"
+UNIT_W = 5.73       # um, fixed by the device: the kit's widest res_high_po
+UNIT_L = 16.35      # um: 1000 ohm at typical (body 941.5 ohm, heads 58.8 ohm)
+UNIT = f"{UNIT_DEVICE} l={UNIT_L:g}"
+FIRST_UNIT = (1.41, 3.14)   # the first unit's w and l, for the figures in the header
+
+# Kit figures at typical (libs.tech/combined/continuous: models_resistors.spice,
+# models_global.spice, parameters_res_nom.spice; the capacitor model cap_p2ps).
+RSH = 325.0             # ohm/sq, body sheet resistance (sw_sky130_fd_pr__res_high_po_rs)
+RHEAD = 345.8312        # ohm um, both heads as one element of width w_eff + 0.1558 um
+DW, DL = -0.001, 0.247  # um: w_eff = w + DW, l_eff = l + DL (body)
+MM_BODY = 0.0206        # body sheet mismatch: sigma = MM_BODY / sqrt(w l), w and l in um
+MM_HEAD = 0.063         # head mismatch: sigma = MM_HEAD / sqrt(w)
+C_POLY = 0.106          # fF/um^2 of poly over field on (l + 2.08) x w_eff, half at each end
+
+
+def unit_figures(w, l):
+    """A unit's resistance (ohm), relative sigma under mismatch, and poly capacitance (fF)."""
+    weff = w + DW
+    rbody = RSH * (l + DL) / weff
+    rhead = RHEAD / (weff + 0.1558)
+    s_body = rbody * MM_BODY / (w * l) ** 0.5
+    s_head = rhead * MM_HEAD / w ** 0.5
+    r = rbody + rhead
+    return r, (s_body ** 2 + s_head ** 2) ** 0.5 / r, C_POLY * (l + 2.08) * weff
 
 
 def parse(s, i=0):
@@ -74,6 +119,38 @@ def value(t):
 
 def count(t):
     return 1 if t == "U" else count(t[1]) + count(t[2])
+
+
+def sensitivities(t):
+    """The network's value and d ln R / d ln R_i for each of its units, in order."""
+    if t == "U":
+        return 1.0, [1.0]
+    op, a, b = t
+    va, sa = sensitivities(a)
+    vb, sb = sensitivities(b)
+    if op == "+":
+        return va + vb, [x * va / (va + vb) for x in sa] + [x * vb / (va + vb) for x in sb]
+    return va * vb / (va + vb), [x * vb / (va + vb) for x in sa] + [x * va / (va + vb) for x in sb]
+
+
+def mismatch_factor(t):
+    """A leg's relative sigma over one unit's, for independent units: sqrt(sum S_i^2)."""
+    return sum(x * x for x in sensitivities(t)[1]) ** 0.5
+
+
+def check_unit(paths=("cells/zload.spice", "benches/rx_array.sp"),
+               names=("XRZP", "XRZN", "XRU")):
+    """Rz (cells/zload.spice) and the bench's reference unit must be this unit: fail if not."""
+    found = {}
+    for path in paths:
+        with open(path) as fh:
+            for line in fh:
+                f = line.split()
+                if f and f[0] in names:
+                    found[f[0]] = " ".join(f[4:])
+    for n in names:
+        if found.get(n) != UNIT:
+            raise SystemExit(f"gen_rx_array: {n} is '{found.get(n)}', not the unit '{UNIT}'")
 
 
 class Net:
@@ -139,7 +216,7 @@ def main():
     w("*")
     w("* Leg k:  XP -Tf- a_k -[R_k]- b_k -Tf- XN,   a_k -Ts- XSP,   b_k -Ts- XSN.")
     w("* R_k = 2 kohm x 10^(-3k/20) from series-parallel counts of the unit resistor")
-    w("* (res_high_po_1p41 l=3.14, the same unit as Rz, so 2Rz/R_k is a ratio of unit counts).")
+    w(f"* ({UNIT_DEVICE[14:]} l={UNIT_L:g}, the same unit as Rz, so 2Rz/R_k is a ratio of unit counts).")
     w("* The force gates Tf sit inside the conveyor's loop and the sense gates Ts carry only")
     w("* gate current, so neither adds to R_k in the gain (Kelvin connection).")
     w("* Force gate: nfet_01v8_lvt (gate S_k) with pfet_01v8 (gate SB_k). While the leg is on both")
@@ -166,7 +243,19 @@ def main():
     w("* DNW and n-well to substrate junctions, as fixed capacitors from the kit's junction")
     w("* figures; the kit's well-diode devices are not instanced in this first cut.")
     w("*")
-    w("* Legs (value in units, rounding against 2 x 10^(-3k/20)):")
+    r_u, s_u, c_u = unit_figures(UNIT_W, UNIT_L)
+    r_1, s_1, c_1 = unit_figures(*FIRST_UNIT)
+    w(f"* Unit, sized for matching (review R17): {UNIT_DEVICE[14:]} l={UNIT_L:g}, "
+      f"{UNIT_W * UNIT_L:.0f} um^2 of body, {r_u:.0f} ohm,")
+    w(f"* mismatch sigma {100 * s_u:.2f}% and {c_u:.1f} fF of poly to substrate at typical "
+      f"(half at each end;")
+    w("* +19% with high capacitance), from the kit's model figures typed into the script. The")
+    w(f"* first unit (res_high_po_1p41 l=3.14) had {100 * s_1:.2f}% and {c_1:.2f} fF; its heads "
+      f"set most of its")
+    w("* mismatch. Estimated from the model's figures, not simulated: the runs are in the design notes.")
+    w("*")
+    w("* Legs (value in units, rounding against 2 x 10^(-3k/20); sigma of R_k under mismatch from")
+    w("* the units' sensitivities; poly capacitance of the leg at typical):")
     trees = []
     for k, e in enumerate(NETWORKS):
         t, _ = parse(e)
@@ -174,7 +263,11 @@ def main():
         v = value(t)
         tgt = 2 * 10 ** (-3 * k / 20)
         w(f"*  leg {k}: {count(t):2d} units, {str(v):>7s} = {float(v):.5f} "
-          f"(target {tgt:.5f}, {100 * (float(v) / tgt - 1):+.3f}%)   {e}")
+          f"(target {tgt:.5f}, {100 * (float(v) / tgt - 1):+.3f}%), "
+          f"sigma {100 * s_u * mismatch_factor(t):.2f}%, {count(t) * c_u:3.0f} fF   {e}")
+    w("* Step k to k+1 from the resistors alone, sigma in dB: " + ", ".join(
+        f"{20 / math.log(10) * s_u * math.hypot(mismatch_factor(a), mismatch_factor(b)):.3f}"
+        for a, b in zip(trees, trees[1:])) + ".")
     w("")
     ports = ("XP XN XSP XSN " + " ".join(f"S{k}" for k in range(8)) + " "
              + " ".join(f"SB{k}" for k in range(8)) + " VDD VSS")
@@ -244,5 +337,7 @@ if __name__ == "__main__":
     if a.print_target:
         print(TARGET)
     else:
+        check_unit()
+        text = main()
         with open(a.out, "w") as fh:
-            fh.write(main())
+            fh.write(text)
