@@ -235,6 +235,30 @@ that showed it. Schematic view throughout; nothing here is extracted.
   1 dB high (-57.1; -58.0 with reltol 1e-4 and 2 ns steps). With the conveyor's 0.7 mA X stage
   and Cc = 2.4 pF (merged after this change): follower-loop margin 65.7 / 62.0 / 59.3 deg and
   code-7 bandwidth 46.6 / 40.2 / 45.8 MHz at tt / ss / ff (follower_loop, gain).
+- **Gain steps thin under mismatch** (gain, ss, 20 mismatch samples, `--samples 20` on the
+  default draw and on `--seed 1`; review R17): the smallest step read 2.715 and 2.634 dB (limit
+  2.7), each step's sigma 0.070 to 0.116 and 0.074 to 0.153 dB. Cause: the unit resistor,
+  res_high_po_1p41 l = 3.14. In the kit's simulated model (libs.tech/combined, continuous) the
+  body varies with sigma 0.0206/sqrt(w l) and the heads with 0.063/sqrt(w), a figure of width
+  alone: 1.40% a unit, 1.17% of it from the heads (221 of its 1002 ohm). The legs' sensitivities
+  to their units then give steps of 0.07 to 0.15 dB from the resistors alone, as measured; the
+  conveyors add little. Fix (scripts/gen_rx_array.py, the Rz lines of cells/zload.spice, the
+  reference unit of benches/rx_array.sp): the unit is res_high_po_5p73 l = 16.35, the kit's
+  widest res_high_po at 1 kohm (1000 ohm at typical, 94 um^2 of body, 0.25%); the counts stand,
+  since Rz is still one unit. The generator refuses to type out the array unless Rz and the
+  bench's unit are its unit. After, same draws: smallest step 2.894 and 2.856 dB, each step's
+  sigma 0.012 to 0.024 and 0.014 to 0.026 dB (0.013 to 0.027 dB predicted from the resistors);
+  gain error under mismatch at most 0.300 and 0.274 dB (0.406 and 0.398 before). Unchanged:
+  rz_rk_ratio 0.237 / 0.237 / 0.230 % and force_gate_headroom 271 / 24 / 453 mV at tt / ss / ff
+  (rx_array); nominal gains at tt within 0.001 dB (gain). Cost: 11.2 fF of poly a unit at
+  typical (0.78 fF before), half at each end: 22 fF (leg 0) to 134 fF (legs 4, 6) on the
+  selected leg, 5.6 fF more on each Z node; X with leg 7 on reads 2.324 pF against 2.283 at tt
+  (rx_array cx_c7_pf; 2.330 against 2.276 at ss). Code-7 bandwidth 46.56 to 46.46 MHz at tt,
+  40.21 to 40.00 ss, 45.82 to 46.13 ff, 21.12 to 21.30 ss_hot (gain, still under 30 at ss_hot,
+  review R13); follower-loop margin 65.68 / 61.97 / 59.31 to 65.65 / 61.88 / 59.25 deg at tt /
+  ss / ff (follower_loop); cmfb_loop 68.5 / 62.6 / 53.7 deg at tt / ff / ss_hot after (not run
+  before). Poly area about 6,900 um^2 for the 65 units (about 480 before), before spacing and
+  dummies. Not run: offset and hd3 with the new unit, and the whole sign-off run.
 - **Behavioural decoder stand-in** (channel, tt, an early run): a B-source stand-in for the
   decoder gave ngspice "timestep too small" at the code edges; it was also not allowed in the
   IP (no ideal source between blocks). Fix: the transistor decoder in the channel from the
