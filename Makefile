@@ -2,6 +2,8 @@
 #   make channel   the whole channel at typical: gain at each code from the supply-ramp transient
 #   make test      the project's own tests, then signoff run on every configuration in signoff/
 #   make stack     the stack table (docs/stack.md) at ss/-40 C/1.62 V and ff/125 C/1.98 V
+#   make crossings each block's shortest bench at every crossing of crossings/crossings.toml
+#                  (outside CI, about 20 minutes): docs/crossings.md
 #   make bench B=NAME C=CORNER   one bench at one corner while designing
 
 PYTHON ?= python3
@@ -10,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 B ?= gain
 C ?= tt
 
-.PHONY: all build unit test signoff channel stack bench pending clean
+.PHONY: all build unit test signoff channel stack crossings bench pending clean
 
 all: build
 
@@ -39,6 +41,11 @@ channel:
 
 stack:
 	$(PYTHON) scripts/stack_table.py > docs/stack.md
+
+# Outside CI: the corners beyond the locked five, one run of each bench; fails if a run
+# failed or a binding row was missed, after writing the record.
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 bench:
 	$(SIGNOFF) sim signoff/redfern_vga.toml $(B) --corner $(C)

@@ -90,7 +90,9 @@ The run ends `SIGNOFF OPEN`: every row that fails is a part not built yet, liste
     make channel    # the whole channel at typical: supply ramp, codes 0..7 on the pins, gain at each code
     make test       # build, the project's own tests, then signoff run on every configuration in signoff/
 
-`make bench B=NAME C=CORNER` runs one bench at one corner; `make stack` writes `docs/stack.md`.
+`make bench B=NAME C=CORNER` runs one bench at one corner; `make stack` writes `docs/stack.md`;
+`make crossings` (outside CI, about 20 minutes) runs each block's bench once at the crossings of
+`crossings/crossings.toml` and writes `docs/crossings.md`.
 CI (`.ci/run`) runs `make test`, prints `signoff/pending` and ends with one summary line.
 
 ## Tools

@@ -9,4 +9,15 @@ and `wr_vecnames`; a complex vector is a re, im column pair under one name):
 - `short_row.txt`: a row shorter than its header; must fail.
 - `unpaired_ac.txt`: an AC file whose columns are not re/im pairs; must fail.
 
+What `signoff sim` printed and the run's log, for the tests of `scripts/crossings.py`
+(`tests/test_crossings.py`), captured from runs on this project:
+
+- `crossings_rx_array_tt.out`, `crossings_rx_array_tt.log`: rx_array at tt (30 figures shown
+  of 39, its two row lines) and its run.log. The tests derive the garbled line, the missing
+  figure and the disagreeing log from these.
+- `crossings_decoder_sf_typ.out`, `crossings_decoder_sf_typ.log`: decoder at sf_typ, whose meas
+  lines repeat names (shown as lo..hi) and carry `from= .. to= ..`.
+- `crossings_broken.out`: a deck that calls a subcircuit that does not exist; must fail.
+- `crossings_silent.out`: a deck that prints no figure; signoff exits 0, and it must fail.
+
 The known-answer signals of `tests/test_measure.py` are built in the test itself from formulas.
