@@ -21,7 +21,8 @@ set most of the old unit's mismatch. At 1 kohm the widest device (5.73 um, the k
 widest res_high_po) is the best unit; its length is what makes 1 kohm at typical.
 The figures below are typed in from those files and are evaluated by unit_figures().
 A checked unit: the Rz lines of cells/zload.spice and the reference unit of
-benches/rx_array.sp must name the same device and length (main() refuses otherwise).
+benches/rx_array.sp must name the same device and length (check_unit(); the script
+refuses to type out the array otherwise, so make build fails).
 
 Usage: python3 scripts/gen_rx_array.py --out cells/rx_array.spice
 (--print-target prints the committed output's path, for make build)
@@ -67,7 +68,9 @@ FINGER = 8.0   # um, finger width of the force and sense devices
 # from its heads, which gave steps with sigmas of 0.07 to 0.15 dB (gain, ss, 20 samples:
 # smallest step 2.715 dB on one draw and 2.634 dB on another, limit 2.7). The 5.73 um device
 # at 1 kohm has 94 um^2 of body and a sigma of 0.25% (unit_figures), for steps of 0.013 to
-# 0.027 dB from the resistors. Cost: 11.2 fF of poly to substrate a unit at typical (13.3 fF
+# 0.027 dB from the resistors; measured on the same two draws (signoff sim gain --corner ss
+# --samples 20, and --seed 1; schematic): 0.012 to 0.026 dB, smallest step 2.894 and
+# 2.856 dB. Unchanged: rz_rk_ratio and force_gate_headroom (rx_array, tt/ss/ff). Cost: 11.2 fF of poly to substrate a unit at typical (13.3 fF
 # with high capacitance) against 0.78 fF, half at each end: 22 fF (leg 0) to 134 fF (legs 4
 # and 6) on the selected leg's nodes, X and the leg ends, and 5.6 fF more on each Z node.
 UNIT_DEVICE = "sky130_fd_pr__res_high_po_5p73"
