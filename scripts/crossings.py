@@ -48,6 +48,7 @@ LOG_FIGURE = re.compile(rf"^\s*({NAME})\s*=\s*(\S+)(?:\s+[a-z]+=\s*\S+)*\s*$")
 ROW_LINE = re.compile(
     rf"^row ({NAME}), (met|missed)(?: on the [a-z ]+?)?: (\S+)(?: [^()]*?)? "
     rf"\((at least|at most) ({NUMBER})\) at ({NAME})(?:;.*)?$")
+ROW_NOT_MEASURED = re.compile(rf"^row ({NAME}), not measured: .*?\bat ({NAME})[,;]")
 
 
 class ParseError(Exception):
@@ -145,7 +146,13 @@ def parse_summary(line, bench, corner):
 
 
 def parse_row_line(line):
-    """signoff's verdict line for a row: (row, met, value, 'at least'|'at most', limit, corner)."""
+    """signoff's verdict line for a row: (row, met, value, 'at least'|'at most', limit, corner).
+
+    A row that signoff could not measure ("row NAME, not measured: ... at CORNER, reason")
+    gives (row, False, None, None, None, corner)."""
+    m = ROW_NOT_MEASURED.match(line.rstrip())
+    if m:
+        return m.group(1), False, None, None, None, m.group(2)
     m = ROW_LINE.match(line.rstrip())
     if not m:
         raise ParseError(f"unreadable row line: {line.strip()}")

@@ -69,6 +69,9 @@ class RxArrayRun(unittest.TestCase):
             "row gain, missed on the schematic: 2.24241 dB (at most 1) at ff_lowv; "
             "3 values from 0.43506 to 2.2424, 1 outside")
         self.assertEqual((name, met, value, corner), ("gain", False, 2.24241, "ff_lowv"))
+        line = ("row r_x, not measured: 1 of 1 runs gave no value: at ss_rh_hot, ngspice: exit "
+                "code -9; see build/crossings/ss_rh_hot/ccii/spec/ccii/ss_rh_hot/run.log")
+        self.assertEqual(x.parse_row_line(line), ("r_x", False, None, None, None, "ss_rh_hot"))
 
     def test_garbled_line_fails(self):
         bad = self.out.replace("r2_ohm=998.86", "r2_ohm=998.8x6", 1)
