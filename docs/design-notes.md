@@ -272,3 +272,25 @@ that showed it. Schematic view throughout; nothing here is extracted.
   channel analyses 4 cycles, hd3 5). Fix: round first, then require at least one whole cycle;
   test_one_cycle_window checks the amplitude, a -54 dBc third harmonic, the sign, and that half a
   cycle and an empty window still fail.
+
+## Crossings (crossings/crossings.toml, `make crossings`, docs/crossings.md)
+
+The first record (schematic of the cells at 3066d32, one run of each bench at each crossing) holds
+nine binding misses, none mended yet; each is listed here with what is known of its cause:
+- **ff_rl_lowv** (ff, 1.62 V, 125 C, low resistors, high capacitors): gain 1.85 dB and function
+  1.89 dB (limit 1), buffer_gain 0.980, common-mode loop DC gain 26.0 dB (cmfb_loop prints
+  -180 deg), code-7 bandwidth 21.7 MHz. The locked ff_lowv misses the same rows (review R12:
+  the Z replica's cascode out of saturation; outbuf VSG 0.11 V there).
+- **ff_rl_hot** (ff, 1.98 V, 125 C, low resistors, high capacitors): code-7 bandwidth 24.1 MHz
+  (limit 30; 46.1 MHz at the locked ff with high resistors and low capacitors). Not traced; the
+  likely part is the one of review R13: a smaller R_7 lowers the code-7 loop gain gm5 R_7/2 and
+  with it the crossover, and high capacitors lower the poles.
+- **ss_rh_cold** (ss, 1.62 V, -40 C, high resistors, low capacitors): follower-loop margin
+  54.4 deg (limit 55). Not traced. Here and at ff_cold_hiv the code-7 response falls 2.2 to
+  2.5 dB by 100 MHz, rises to a bump near 150 MHz and then drops, so bw_mhz reads 172 and
+  174 MHz (gain_c7.txt of those runs); at tt_cold_hiv it crosses -3 dB at 66 MHz, before the
+  bump.
+- **ss_rh_hot** (ss, 1.62 V, 125 C, high resistors, low capacitors): buffer_gain 0.983 (limit
+  0.985). Not traced.
+- **sf_cold_lowv** (sf, 1.62 V, -40 C, low resistors, high capacitors): full_swing_hd3
+  -49.5 dBc (limit -50). Not traced.
