@@ -258,7 +258,8 @@ that showed it. Schematic view throughout; nothing here is extracted.
   review R13); follower-loop margin 65.68 / 61.97 / 59.31 to 65.65 / 61.88 / 59.25 deg at tt /
   ss / ff (follower_loop); cmfb_loop 68.5 / 62.6 / 53.7 deg at tt / ff / ss_hot after (not run
   before). Poly area about 6,900 um^2 for the 65 units (about 480 before), before spacing and
-  dummies. Not run: offset and hd3 with the new unit, and the whole sign-off run.
+  dummies. hd3 after: -65.4 dBc at ss, -52.3 dBc at ss_hot (hd3, not run before). Not run:
+  offset with the new unit, and the whole sign-off run.
 - **Behavioural decoder stand-in** (channel, tt, an early run): a B-source stand-in for the
   decoder gave ngspice "timestep too small" at the code edges; it was also not allowed in the
   IP (no ideal source between blocks). Fix: the transistor decoder in the channel from the
