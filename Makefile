@@ -1,7 +1,8 @@
 # redfern-vga: build, tests and sign-off.
 #   make channel   the whole channel at typical: gain at each code from the supply-ramp transient
 #   make test      the project's own tests, then signoff run on every configuration in signoff/
-#   make stack     the stack table (docs/stack.md) at ss/-40 C/1.62 V and ff/125 C/1.98 V
+#   make stack     the stack table at ss, ff, ss_hot and ff_lowv: docs/stack.md (near the edge),
+#                  build/stack_full.md (every device)
 #   make crossings each block's shortest bench at every crossing of crossings/crossings.toml
 #                  (outside CI, about 20 minutes): docs/crossings.md
 #   make bench B=NAME C=CORNER   one bench at one corner while designing
@@ -40,7 +41,8 @@ channel:
 	$(SIGNOFF) sim signoff/redfern_vga.toml channel --corner tt
 
 stack:
-	$(PYTHON) scripts/stack_table.py > docs/stack.md
+	@mkdir -p build
+	$(PYTHON) scripts/stack_table.py > build/stack.md.tmp && mv build/stack.md.tmp docs/stack.md
 
 # Outside CI: the corners beyond the locked five, one run of each bench; fails if a run
 # failed or a binding row was missed, after writing the record.

@@ -16,7 +16,7 @@ Xdut inp inn outp outn xsp xsn xsp xsn cmcc cmcz s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1
 LB cmcz cmcc 1G
 CB cmcc inj 1
 VINJ inj 0 dc 0 ac 1
-* CMC's own load on the zload side of the break: replicas of the four M9b bottom devices (two a
+* CMC's own load on the zload side of the break: replicas of the six M9b bottom devices (three a
 * conveyor, nfet_01v8 W16 L1 as in cells/ccii.spice), gates on cmcz, drains held at 0.2 V (their
 * drain node sits near 0.15 to 0.3 V in the stack table, saturated), so the zload output is
 * loaded as in the closed channel; the injected side keeps the real ones.
@@ -25,6 +25,8 @@ XRL1 drl cmcz 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58
 XRL2 drl cmcz 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRL3 drl cmcz 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRL4 drl cmcz 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRL5 drl cmcz 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRL6 drl cmcz 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * code 7: leg 7 on, the others off
 VS s7_s 0 dc {vdd}
 RS7 s7_s s7 1k

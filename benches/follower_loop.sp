@@ -30,9 +30,9 @@ redfern-vga follower_loop: phase margin of the conveyors' follower loops (row ph
 * Legs' gates: the decoder's pins from DC sources through 100 ohm (as benches/pins_env.inc), its
 * outputs to the array with the wire estimates that vga_channel carries (20 fF on each S and SB).
 *
-* Replica of M1's gate on the array side of each break: nfet_01v8_lvt W60 L0.5, as M1 in
-* cells/ccii.spice (keep the two equal), source and body held at 0.3 V and drain at 0.6 V (near
-* the tail and the cascode source in the stack table), so that the sense gate drives the load it
+* Replica of M1's gate on the array side of each break: nfet_01v8_lvt W120 L0.5, as M1 in
+* cells/ccii.spice (keep the two equal), body at VSS as M1's, source held at 0.3 V and drain at
+* 0.6 V (near the tail and the cascode source in the stack table), so that the sense gate drives the load it
 * drives in the closed channel; the conveyor side keeps the real M1. Each replica reaches its
 * node through 1 mohm; where a break is closed (held cases) that resistor is set to 1 Tohm, so
 * the closed side carries the real M1 alone, as in vga_channel.
@@ -84,8 +84,8 @@ VRTS rts 0 dc 0.3
 VRTD rtd 0 dc 0.6
 RRGP xsp rgp 1m
 RRGN xsn rgn 1m
-XRGP rtd rgp rts rts sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRGN rtd rgn rts rts sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRGP rtd rgp rts 0 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XRGN rtd rgn rts 0 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * ---- no leg on: a second core, Xnl ----
 * With no leg on, every S_k is low and every SB_k high; the array's keeper (NAND8 of SB0..SB7)
@@ -117,8 +117,8 @@ VNLJP nl_injp 0 dc 0 ac 1
 LNLN nl_xsn nl_xsnc 1G
 CNLN nl_xsnc nl_injn 1
 VNLJN nl_injn 0 dc 0 ac 1 180
-XRGPNL rtd nl_xsp rts rts sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRGNNL rtd nl_xsn rts rts sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XRGPNL rtd nl_xsp rts 0 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XRGNNL rtd nl_xsn rts 0 sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 .control
 set num_threads=1

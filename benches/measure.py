@@ -165,8 +165,10 @@ def phase_margin(freq, t):
     t is the return ratio: for negative feedback it is real and positive at low frequency
     (the deck writes H = v(return)/v(injected) and passes t = -H). A loop whose low-frequency
     t is not positive real above 1 is not a negative-feedback amplifier: -180 is returned as
-    its margin, with no crossover. A loop that never falls to 1 inside the sweep is undecided
-    and raises.
+    its margin, with no crossover. Every downward crossing of |t| = 1 is a crossover: a loop
+    whose gain comes back above 1 (a resonance above the first crossover) is judged at each,
+    and the smallest margin is returned with its frequency. A loop that never falls to 1, or
+    ends the sweep above 1, is undecided and raises.
     """
     if len(freq) < 3:
         raise MeasureError("too few frequency points")
@@ -174,14 +176,19 @@ def phase_margin(freq, t):
     if abs(t0) <= 1.0 or t0.real <= 0 or abs(math.degrees(cmath.phase(t0))) > 90.0:
         return -180.0, float("nan")
     ph = unwrap_deg([math.degrees(cmath.phase(x)) for x in t])
+    found = []
     for i in range(1, len(freq)):
         m1, m2 = abs(t[i - 1]), abs(t[i])
         if m1 >= 1.0 > m2:
             a = (0.0 - 20 * math.log10(m1)) / (20 * math.log10(m2) - 20 * math.log10(m1))
             fc = math.exp(math.log(freq[i - 1]) + a * (math.log(freq[i]) - math.log(freq[i - 1])))
             phc = ph[i - 1] + a * (ph[i] - ph[i - 1])
-            return 180.0 + phc, fc
-    raise MeasureError("the loop gain never falls to 1 inside the swept range")
+            found.append((180.0 + phc, fc))
+    if not found:
+        raise MeasureError("the loop gain never falls to 1 inside the swept range")
+    if abs(t[-1]) >= 1.0:
+        raise MeasureError("the loop gain ends the swept range above 1")
+    return min(found)
 
 
 def worst(values):

@@ -1,6 +1,6 @@
 redfern-vga outbuf: follower gain, VSG, pole and source headroom
 * The bias cell feeds one outbuf. IN comes from a source whose DC level is found per corner by a
-* DC sweep (OUT = 1.15 V, 1.025 V and 1.275 V: the bias point and the two ends of +/-0.125 V).
+* DC sweep (OUT = 1.1 V, 0.975 V and 1.225 V: the bias point and the two ends of +/-0.125 V).
 * OUT carries 1 pF and 200 kohm (the stand-in for the sense divider). The outbuf has its own VDD
 * source, so that i_vdd_ua is the cell's own supply current: its 10 source devices and the
 * 50 uA bias branch of its drain bootstrap.
@@ -10,7 +10,7 @@ VDDB vddb 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1Meg
 Xb iref vbn vcn vbp vcp vdd 0 bias
-Xdut in out vbp vcp vddb 0 outbuf
+Xdut in out vbn vcn vbp vcp vddb 0 outbuf
 VIN vin 0 dc 0.5 ac 1
 VMI vin in 0
 COUT out 0 1p
@@ -18,15 +18,15 @@ RL out 0 200k
 
 .control
 set num_threads=1
-* -- find the input levels for OUT = 1.15, 1.025 and 1.275 V --
+* -- find the input levels for OUT = 1.1, 0.975 and 1.225 V --
 dc VIN 0 1.4 0.002
-meas dc vin_mid when v(out)=1.15
-meas dc vin_lo when v(out)=1.025
-meas dc vin_hi when v(out)=1.275
+meas dc vin_mid when v(out)=1.1
+meas dc vin_lo when v(out)=0.975
+meas dc vin_hi when v(out)=1.225
 set vmid = $&vin_mid
 set vlo = $&vin_lo
 set vhi = $&vin_hi
-* -- bias point at OUT = 1.15 V --
+* -- bias point at OUT = 1.1 V --
 alter VIN dc = $vmid
 op
 let vsg = v(out) - v(in)

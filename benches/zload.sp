@@ -1,8 +1,11 @@
 redfern-vga zload: output common-mode loop and the Rz pair
 * The bias cell, one zload, the two real outbufs, and for each conveyor a stand-in of its Z side
 * built from kit units: 14 PMOS units into Z (M6's 0.7 mA), 12 NMOS units out of Z (M9a, gates
-* VBN/VCN) and 2 NMOS units M9b (bottom gate CMC, cascode VCN). VCMREF = 1.15 V through 1 kohm;
+* VBN/VCN) and 2 NMOS units M9b (bottom gate CMC, cascode VCN). VCMREF = 1.1 V through 1 kohm;
 * 1 pF on each output.
+* The stand-in follows the conveyor's first cut (a 0.7 mA Z stage, two M9b units), not the present
+* one (0.5 mA, three M9b units): no row reads this bench; the row cmfb_phase_margin reads cmfb_loop,
+* which runs the real conveyors.
 * The common-mode loop is broken at CMC between the zload and the two M9b gates: L = 1 GH closes it
 * at DC, C = 1 F injects the AC source on the M9b side. The zload side keeps its real load: four
 * replica M9b units whose bottom gates are on the zload side (drains to a 0.5 V source).
@@ -19,11 +22,11 @@ IREF vdd iref 50u
 RREF vdd iref 1Meg
 Xb iref vbn vcn vbp vcp vdd 0 bias
 
-VREF vref0 0 1.15
+VREF vref0 0 1.1
 RREFS vref0 vcmref 1k
 Xdut zp zn outp outn vcmref cmc_z vbp vdd 0 zload
-XOP zp outp vbp vcp vdd 0 outbuf
-XON zn outn vbp vcp vdd 0 outbuf
+XOP zp outp vbn vcn vbp vcp vdd 0 outbuf
+XON zn outn vbn vcn vbp vcp vdd 0 outbuf
 COP outp 0 1p
 CON outn 0 1p
 
@@ -167,7 +170,7 @@ VM9N zn znb 0
 set num_threads=1
 op
 let vocm = (v(outp) + v(outn))/2
-let err = (vocm - 1.15)*1000
+let err = (vocm - 1.1)*1000
 let vcmc = v(cmc_z)
 * i_m9b_ua: both M9b units of one conveyor (100 uA nominal)
 let i9b = (i(vm9p) + i(vm9n))/2*1e6

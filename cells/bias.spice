@@ -25,12 +25,15 @@
 .subckt bias IREF VBN VCN VBP VCP VDD VSS
 
 * ---- NMOS reference: IREF -> VCN -> RN -> VBN (cascode drain, bottom gate) ----
-* RN: 4 unit resistors in series, about 4 kohm at tt: 0.2 V of level shift, which with
-* VGS(bottom) - VGS(cascode, shorter) puts the bottom near Vdsat + 0.1 V.
+* RN: 5 unit resistors in series, about 5 kohm at tt: 0.25 V of level shift, which with
+* VGS(bottom) - VGS(cascode, shorter) puts the bottom near Vdsat + 0.1 V (4 units left the Z
+* sinks' bottom devices 39 mV above Vdsat at ff, 125 C, 1.62 V, and the Z node's resistance,
+* which sets the common-mode loop's DC gain, fell with it).
 XRN1 VCN rn1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN3 rn2 rn3 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
-XRN4 rn3 VBN VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRN4 rn3 rn4 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XRN5 rn4 VBN VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 * IREF enters one unit resistor above VCN (the pin and VCN are two nets; 50 mV of headroom).
 XRN0 IREF VCN VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 * reference cascode: the unit cascode, gate VCN (copied by every unit sink)

@@ -4,100 +4,98 @@
 *        X   low-impedance output that follows Y (drives the Rx array's force gates)
 *        XS  sense input (gate of M1), the Kelvin sense of the selected leg's end
 *        Z   current output, i_z = i_x (the matched replica of the X stage), into Rz
-*        CMC common-mode control from the zload OTA: gate of M9b, the Z sink's two trim units
+*        CMC common-mode control from the zload OTA: gate of M9b, the Z sink's three trim units
 *        VBN VCN VBP VCP  unit bias gates from the bias cell; VDD VSS
 *
 * Signal path: XS up -> M1 draws more -> D1 falls -> M4 (mirror of M3) sources more -> D2 rises
 * -> M5 sources less -> X falls: the loop through XS is negative feedback and forces XS = Y.
 * M6, the replica of M5 on the same gate D2, conveys the X current to Z.
 *
-* Design reasoning:
-* - First stage: nfet_01v8_lvt pair (30 um^2 each, for offset), bodies at the tail (isolated
-*   p-well in deep n-well), NMOS cascodes Mc1/Mc2 and a PMOS low-voltage cascode mirror:
-*   r_x = 1/(gm1 Rout1 gm5).
-* - The headroom of the PMOS side is VSG(M5) (D2 = VDD - VSG(M5)): it must hold M4 and Mc4
-*   saturated. The lvt unit (W=20 L=0.5, 100 uA) gives 0.55 V at ff against Vdsat(M4) +
-*   Vdsat(Mc4) = 0.40 + 0.38 V: M4 and Mc4 fell into triode and r_x was 17.9 ohm at ff.
-*   M3..M6 are now wide regular-Vt units (pfet_01v8 W=20 L=0.18, 25 uA each): Vt is higher
-*   (VSG 0.65 V ff, 1.06 V ss) and Vdsat lower (0.13 ff, 0.09 ss), and L = 0.18 keeps D1 = D2 =
-*   0.56 V at ss for the NMOS side (L = 0.25 left 0.49 V, Mc1/Mc2 in triode at the input peak).
-* - Liu's offset cancellation: M3 (4 units, 100 uA) and M5, M6 (28 units each, 700 uA) share
-*   one current density and, with cascodes on matched gates, one VSD: D1 = D2 at zero X current.
-* - Mirror offset share: gm3/gm1 = 0.80 tt (1.40 mS / 1.75 mS); offset_sigma (bench offset, tt)
-*   went from 2.45 to 3.05 mV with it (limit 4 mV); 3.21 mV with the present sizes.
-* - Mc3/Mc4: 4 units each of pfet_01v8_lvt W=20 L=0.5 (25 uA each): Vdsat 0.10 ss, 0.21 ff.
-*   Small on purpose: the earlier W=40 L=1 units put about 1.3 pF on n3 and n4, so the M3
-*   diode through Mc3 peaked D1 near 550 MHz and n4 held a pole near 250 MHz in half the loop
-*   signal; the follower loop's gain came back to 1 there (ff). L = 0.35 cost too much
-*   Rout1 (r_x 1.39 ohm ff). Their gate pcb1 comes from two units of the same density as a
-*   diode (its VSG cancels Mc3's) over five unit resistors: VSD(M3) = VSD(M4) = 50 uA x 5R less
-*   Mc3's body effect, 0.18 V ss, 0.25 ff; Mc4 keeps VSD 0.38 V at ff.
-* - Mc5/Mc6: 7 units each of pfet_01v8_lvt W=20 L=0.5 (100 uA each) on pcb (one NMOS unit into
-*   a pfet_01v8_lvt diode W/L 4): M5 at VSD 0.27 ss, 0.40 ff; Mc5 Vdsat 0.21 ss, 0.35 ff.
-*   L = 0.5 (not 0.75) moves the n5 pole (gm 4.8 mS tt) out and raised the ff gain margin by
-*   2.5 dB; W = 20 (not 30) trims Z for the common-mode loop (cmfb_loop ff 55.5 -> 56.1 deg).
-* - ncb tracks the tail: one PMOS unit into an nfet_01v8_lvt diode of Mc1's density over three
-*   unit resistors to the tail, so m1 = m2 = tail + 50 uA x 3R: M1/M2 at VDS 0.12 V ss, 0.15 tt,
-*   0.19 ff whatever the input level (a fixed ncb left M1/M2 at VDS 0.03 V at the ss input
-*   peak). The branch's 50 uA returns through the tail sink.
-* - Tail: 5 non-cascoded units (nfet_01v8 W=40 L=1, 50 uA, Vdsat 0.08 ss) mirrored from a local
-*   diode fed by one PMOS unit: 200 uA for the pair and 50 uA for the ncb branch. A cascoded
-*   unit needs 0.26 V; the tail node falls to 0.15 V at the ss input trough (Y = 0.775 V).
-* - Sinks: every 50 uA is one NMOS unit (nfet_01v8 W=16 L=1 under W=16 L=0.5, gates VBN/VCN),
-*   its own two instances: X sink 14, Z sink 12 (M9a) + 2 on CMC (M9b), one unit each for pcb
-*   and pcb1. PMOS units (VBP/VCP) feed ncb and the tail diode.
-* - X stage current 700 uA (28 units), for the code-7 bandwidth: code 7 crosses near
-*   A7/(1 + A7) gm1/Cc with A7 = gm5 R_7/2, so gm5 (10.2 mS tt, 12.4 ss, 8.0 ff) sets the ratio
-*   of the code-7 crossover to the common-mode one (0.26 at ss with 500 uA, 0.29 with 700 uA),
-*   and Cc is then sized by the common-mode margin. Costs 1.5 mW (bench power, tt: 8.85 mW).
-* - Compensation: Miller Cc (MIM 35 x 35 um, 2.4 pF) from X to D2 through Rc = 250 ohm (four
-*   unit resistors in parallel), above 1/gm5 (98 ohm tt, 124 ff): 1 kohm put the zero under the
-*   crossover (margins below zero) and 500 ohm let the loop gain come back above 1 near 300 MHz.
-*   Above the crossover the loop flattens at about gm1 (Rc - 1/gm5) times the Miller split, so
-*   Rc is kept near 2/gm5. pcb and pcb1 are held to VDD by 1.8 pF MIM each: without them the
-*   gates of Mc3..Mc6 (about 7 kohm) follow their sources above 10 MHz (6 deg lost at ff).
-* - Follower loop (bench follower_loop; worst of codes 0..7 dm/cm and no leg): margin 70.5 tt,
-*   62.7 ss, 65.0 ff deg, common-mode crossover 100 to 110 MHz; gain margin 8.2 / 10.7 / 7.4 dB
-*   (smallest |T| wherever the phase is past -180). Code-7 bandwidth (bench gain): 44.0 tt,
-*   34.1 ss, 43.2 ff MHz. The block bench's open case (XS through a 20 kohm stand-in, not a row)
-*   reads 20 to 24 deg.
+* Design reasoning (figures: signoff sim signoff/redfern_vga.toml BENCH --corner C on these
+* cells, schematic view; the review table docs/design-review.md names each run):
+* - First stage: nfet_01v8_lvt pair, W120 L0.5 (60 um^2 each, for offset: offset_sigma at tt read
+*   3.24 mV over 100 samples with 30 um^2, 2.62 mV with 60 um^2), weakly inverted at 100 uA a
+*   side. Bodies at VSS (in the substrate, no isolated p-well): the body effect lowers the tail
+*   by about 40 mV at the slow corner's input peak, where the first stage's NMOS side had no
+*   room (review R14), and leaves the trough (Y = 0.775 V) 45 mV above the tail units' Vdsat.
+*   NMOS cascodes Mc1/Mc2 and a PMOS low-voltage cascode mirror: r_x = 1/(gm1 Rout1 gm5).
+* - Liu's offset cancellation: M3 (3 units, 100 uA) and M5, M6 (15 units each, 500 uA) share one
+*   PMOS unit (pfet_01v8 W20 L0.18, 33 uA) and, with cascodes on matched gates, one VSD: D1 = D2
+*   at zero X current. Three units, not four or two: D2's capacitance (the gates of M5 and M6)
+*   costs loop margin, the mirror's area costs offset, and its density costs D1 at ss and the X/Z
+*   copy's linearity (HD3 at ss_hot, hd3 bench: -49.5 dBc with 4:20 units, -51.3 with 3:15,
+*   -52.2 with 2:10; offset sigma at tt over 100 samples 2.62 / 2.58 / 3.40 mV). The unit is regular-Vt: its VSG (about 1.08 V ss, 0.65 V ff) covers VSD(M4)
+*   + VSD(Mc4) at ff; D1 = VDD - VSG(M3) is then the slow corner's limit for the NMOS side. A
+*   pfet_01v8_lvt unit (L 0.35) put Mc3/Mc4 out of saturation hot and halved the margins (notes).
+* - Output stages at 500 uA (the specification's "near 0.5 mA"; 700 uA before): the current sets
+*   gm5 and the code-7 return gain A7 = gm5 R_7/2, but the loop's margins are set by D2's
+*   capacitance, which grows with M5 and M6: in a Miller-only trial 700 uA gave the same code-7
+*   crossover at ss_hot as 500 uA (18.9 MHz, follower loop) and less margin.
+* - Z headroom (review R12): Z sits at VCMREF - VSG(buffer), up to 1.11 V at ff, 125 C, 1.62 V,
+*   so M6 and Mc6 have 0.5 V there. Mc5/Mc6 are 10 wide lvt units (W28 L0.35, 50 uA each, Vdsat
+*   0.20 V at ff_lowv where 7 units of W20 L0.5 had 0.36 V), and pcb comes from a replica of the
+*   X/Z stack: 12 M5 units (an eighth of M5's density) under one Mc unit as a diode, 50 uA. Then
+*   VSD(M6) = VSG(M5 unit at 1/8 density) - VSG(Mc6): the regular-Vt against lvt threshold
+*   difference, which falls hot as the buffer's VSG does (0.27 V at ff_lowv, 0.26 V at ss,
+*   against 0.40 V ff and 0.27 V ss with the fixed diode). See the stack table (docs/stack.md).
+* - ncb rides on the tail through XNB, a diode at twice Mc1's density (W10 at 50 uA), and three
+*   unit resistors: VDS(M1) = 50 uA x 3R + VGS(XNB) - VGS(Mc1). The density step adds a term that
+*   grows with temperature (n kT/q ln 2 in weak inversion): M1 needs more VDS hot (its
+*   saturation voltage goes as kT/q), while the resistors are low at ss_hot. With XNB at Mc1's
+*   density the code-7 bandwidth at ss_hot read 31 MHz, with W10 36 MHz (gain bench, on the cut
+*   with the 30 um^2 pair).
+* - Compensation, two capacitors from X (review R13): Cm (MIM 27 x 27 um, 1.4 pF) is a Miller
+*   capacitor to D2 through Rc (one unit resistor, about 1 kohm), and Ca (MIM 28 x 28 um, 1.5 pF)
+*   goes to m2, the source of the cascode Mc2 (a low-impedance node that passes its current to
+*   D2). A Miller capacitor loads D2 by C(1 + A) where A is the X stage's gain, and at code 7
+*   A7 = gm5 (R_7/2) is about 0.5 (ss_hot): most of its capacitance then only slows D2, and the
+*   code-7 crossover fell to a fifth of the common-mode one. The cascode path feeds back the X
+*   current without loading D2 (C A, no 1), so code 7 keeps more of the loop. Ca alone (no Cm)
+*   left an undamped loop X - Ca - m2 - Mc2 - D2 - M5 - X: the loop gain came back above 1 near
+*   300 MHz (-23 deg at that second crossover, tt, first trial with 2.4 pF); Cm with Rc damps
+*   it. Rc above 1/gm5 puts the Miller zero in the left half plane.
+* - pcb and pcb1 are held to VDD by 1.8 pF MIM each: without them the gates of Mc3..Mc6 follow
+*   their sources above 10 MHz.
 *
-* Stack, channel at code 0 (bench stack; margins |VDS| - Vdsat):
-*   ss idle: tail 0.27 V; M1 VDS 0.12 (Vdsat 0.07); Mc1 0.17 (0.08); D1 = D2 = 0.56 V; M3/M4 VSD
-*     0.18 (0.09); Mc3/Mc4 0.87 (0.10); M5 VSD 0.27 (0.09); Mc5 0.45 (0.21); tail units VDS 0.27.
-*   ss input peak, conveyor P: Mc5 VSD 0.26 against Vdsat 0.24 (123 uA in each unit).
-*   ss input trough (conveyor N, Y = 0.775 V): tail 0.15 V, tail units 67 mV above Vdsat.
-*   ss input peak (conveyor P, Y = 1.025 V): tail 0.39 V; M1 VDS 0.10 (0.07); Mc1 0.07 (0.09),
-*     short of saturation with Mc2 (0.06, 0.09): D1 = 0.56 V at ss leaves 0.17 V for M1 and
-*     Mc1. ncb is 1.21 V there and the ncb unit's cascode XBP2 sits 7 mV under its Vdsat.
-*   ff idle: M1 VDS 0.19 (0.12); M3/M4 VSD 0.25 (0.13); Mc3/Mc4 0.38 (0.21); M5 0.40 (0.12);
-*     Mc5 0.68 (0.35), Mc6 0.55 (0.35).
-*
-* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) on every device.
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) on every device. The pair sits in the
+* substrate (bodies at VSS): it has no well junction of its own (review R18).
 
 .subckt ccii Y X XS Z CMC VBN VCN VBP VCP VDD VSS
 
-* ---- input pair: 30 um^2 each (offset); W/L 120 at 100 uA keeps it weakly inverted, gm1 1.75 mS;
-* body at the tail (own p-well): no body effect
-XM1 m1 XS tail tail sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2 m2 Y tail tail sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* ---- input pair: 60 um^2 each (offset); W/L 240 at 100 uA keeps it weakly inverted; bodies at
+* VSS (body effect lowers the tail at the slow peak)
+XM1 m1 XS tail VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2 m2 Y tail VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * ---- NMOS cascodes on ncb: wide lvt, 2.5 uA/um
 XMC1 d1 ncb m1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMC2 d2 ncb m2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- cascode gate ncb, riding on the tail: one PMOS unit (50 uA) into XNB, a diode at Mc1's
-* density (W=20 at 50 uA) whose source sits where Mc1's does, then three unit resistors
-* (3 kohm tt) to the tail: M1/M2 VDS = 50 uA x 3R (0.12 ss, 0.19 ff, tracking their Vdsat)
+* ---- cascode gate ncb, riding on the tail: one PMOS unit (50 uA) into XNB, a diode at twice
+* Mc1's density (W=10 at 50 uA), then three unit resistors (3 kohm tt) to the tail:
+* M1/M2 VDS = 50 uA x 3R + VGS(XNB) - VGS(Mc1), the density step growing hot with kT/q
 XBP1 bp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBP2 ncb VCP bp1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNB ncb ncb nq VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNB ncb ncb nq VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRN1 nq rn1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN3 rn2 tail VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 
-* ---- cascode gate pcb for Mc5/Mc6: one NMOS unit (50 uA) pulls a long pfet_01v8_lvt diode,
-* W/L 4 at 50 uA: pcb = VDD - 1.09 V tt (1.21 ss, 0.97 ff), M5/M6 at VSD 0.27 ss, 0.40 ff
-XPB pcb pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- cascode gate pcb for Mc5/Mc6, a replica of the X/Z stack: 12 M5 units (gate pcb, an eighth
+* of M5's density) under one Mc5 unit as a diode, pulled by one NMOS unit (50 uA):
+* VSD(M5) = VSD(M6) = VSG(M5 unit, 1/8 density) - VSG(Mc5), the regular-Vt/lvt step (R12)
+XPBMA nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMB nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMC nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMD nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBME nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMF nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMG nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMH nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMI nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMJ nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBMK nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBML nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPBC1 pcb pcb nb VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XPBC pcb VCN pb1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPBB pb1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -115,16 +113,14 @@ XPD1C pcb1 VCN pq1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 p
 XPD1S pq1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- PMOS mirror, low-voltage cascode: M3/M4 gates on D1, the drain of Mc3
-* M3, M4: four regular-Vt units each (W=20 L=0.18, 25 uA each): VSG 1.06 ss, 0.65 ff covers
-* VSD(M4) + VSD(Mc4) at ff and leaves D1 = 0.56 V at ss
+* M3, M4: three regular-Vt units each (W=20 L=0.18, 33 uA each): VSG about 1.08 ss, 0.65 ff
+* covers VSD(M4) + VSD(Mc4) at ff and leaves D1 near 0.54 V at ss
 XM3A n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM3B n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM3C n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM3D n3 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4A n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4B n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM4C n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM4D n4 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Mc3, Mc4: four lvt cascode units each (W=20 L=0.5, 25 uA each) on pcb1: Vdsat 0.10 ss, 0.21 ff;
 * small Cgs on n3/n4 (no peaking at D1 below 1 GHz), gm ro enough for r_x 0.63 ohm at ff
 XMC3A d1 pcb1 n3 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -136,8 +132,8 @@ XMC4B d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 p
 XMC4C d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC4D d2 pcb1 n4 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---- X stage: M5 = 28 M3 units (700 uA, M3's density, so D2 = D1), gm5 10.2 mS tt; cascoded
-* by Mc5 = 7 cascode units (W=20 L=0.5, 100 uA each) on pcb
+* ---- X stage: M5 = 15 M3 units (500 uA, M3's density, so D2 = D1); cascoded by Mc5 = 10 wide
+* lvt units (W=28 L=0.35, 50 uA each: Vdsat 0.20 V at ff, 125 C) on pcb
 XM5A n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5B n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5C n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -153,28 +149,18 @@ XM5L n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.
 XM5M n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5N n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5O n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5P n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5Q n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5R n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5S n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5T n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5U n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5V n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5W n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5X n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5Y n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5Z n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5AA n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM5AB n5 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5A X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5B X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5C X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5D X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5E X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5F X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC5G X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC5A X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5B X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5C X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5D X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5E X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5F X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5G X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5H X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5I X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC5J X pcb n5 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* ---- Z stage: M6 the replica of M5 (28 units on D2), Mc6 the replica of Mc5 (7 units on pcb)
+* ---- Z stage: M6 the replica of M5 (15 units on D2), Mc6 the replica of Mc5 (10 units on pcb)
 XM6A n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM6B n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM6C n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -190,37 +176,25 @@ XM6L n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.
 XM6M n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM6N n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM6O n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6P n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6Q n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6R n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6S n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6T n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6U n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6V n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6W n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6X n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6Y n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6Z n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6AA n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6AB n6 d2 VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6A Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6B Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6C Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6D Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6E Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6F Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC6G Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC6A Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6B Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6C Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6D Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6E Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6F Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6G Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6H Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6I Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMC6J Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* ---- compensation: Miller Cc from X to D2 through the nulling resistor Rc
-* Cc: MIM 35 x 35 um, 2.4 pF: common-mode crossover 100 to 110 MHz, margin 62.7 deg or more;
-* code-7 crossover 29 MHz ss (bandwidth 34 MHz)
-XCC X nc sky130_fd_pr__cap_mim_m3_1 W=35 L=35
-* Rc: four unit resistors in parallel, 250 ohm, above 1/gm5 (98 ohm tt, 124 ff) so the zero is
-* in the left half plane, and small enough to keep the loop gain under 1 near 400 MHz
-XRCA nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
-XRCB nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
-XRCC nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
-XRCD nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+* ---- compensation: Cm (Miller, X to D2 through Rc) and Ca (X to m2, Mc2's source)
+* Cm: MIM 27 x 27 um, 1.4 pF; Ca: MIM 28 x 28 um, 1.5 pF; sized together for the follower loop's
+* margin at the slow peak and the common mode at ff against the code-7 bandwidth at ss_hot
+XCC X nc sky130_fd_pr__cap_mim_m3_1 W=27 L=27
+XCA X m2 sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+* Rc: one unit resistor (about 1 kohm): above 1/gm5, and it damps the loop through Ca
+* (250 ohm left 54 to 56 deg at ff, ff_lowv and ss_hot in common mode)
+XRC nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 * bypass of the PMOS cascode gates to VDD (MIM 30 x 30 um, 1.8 pF each): holds pcb and pcb1
 * (about 7 kohm each) against the Cgs of Mc3..Mc6 above 10 MHz
 XCB0 pcb VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -238,7 +212,7 @@ XT3 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.
 XT4 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XT5 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- X sink: 14 NMOS units, 700 uA (M5's bias current)
+* ---- X sink: 10 NMOS units, 500 uA (M5's bias current)
 XX1B x1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XX1C X VCN x1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XX2B x2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -259,16 +233,8 @@ XX9B x9 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.
 XX9C X VCN x9 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XX10B x10 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XX10C X VCN x10 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX11B x11 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX11C X VCN x11 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX12B x12 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX12C X VCN x12 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX13B x13 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX13C X VCN x13 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX14B x14 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XX14C X VCN x14 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- Z sink: M9a, 12 NMOS units on VBN/VCN (600 uA)
+* ---- Z sink: M9a, 7 NMOS units on VBN/VCN (350 uA)
 XZ1B z1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ1C Z VCN z1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ2B z2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -283,22 +249,14 @@ XZ6B z6 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.
 XZ6C Z VCN z6 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ7B z7 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ7C Z VCN z7 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ8B z8 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ8C Z VCN z8 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ9B z9 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ9C Z VCN z9 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ10B z10 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ10C Z VCN z10 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ11B z11 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ11C Z VCN z11 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ12B z12 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XZ12C Z VCN z12 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* ---- Z sink: M9b, the common-mode control units (2 units, 100 uA): bottom gate CMC (CMC up ->
-* more current -> Z down -> outputs down), cascode VCN. Two units, not one: the loop's DC gain
-* scales with gm9b, and CMC's range of 0 to 4 units covers the M6 current against M9a at every
-* corner; their gates are the zload's CMC load (four gates over both conveyors)
+* ---- Z sink: M9b, the common-mode control units (3 units, about 150 uA): bottom gate CMC (CMC
+* up -> more current -> Z down -> outputs down), cascode VCN. Three units: the loop's DC gain
+* scales with gm9b (two units left 38 dB at ff_lowv against the 40 dB the loop needs); their
+* gates are the zload's CMC load (six gates over both conveyors)
 XZ13B z13 CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ13C Z VCN z13 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ14B z14 CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XZ14C Z VCN z14 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XZ15B z15 CMC VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XZ15C Z VCN z15 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends ccii

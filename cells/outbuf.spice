@@ -2,7 +2,7 @@
 * drain (R8)
 *
 * Ports: IN   the conveyor's Z node (0.45 V at ss/-40 C up to 1.0 V at ff/125 C, +/-0.125 V)
-*        OUT  the channel output, IN + VSG, held near VCMREF = 1.15 V by the common-mode loop;
+*        OUT  the channel output, IN + VSG, held near VCMREF = 1.1 V by the common-mode loop;
 *             load 1 pF plus the sense divider of zload (>= 200 kohm)
 *        VBP VCP  gates of the PMOS unit source (from bias), VDD VSS supplies
 *
@@ -29,24 +29,29 @@
 * - M2: 8 x 80 um at L = 0.35 um, short for a low VSG2 (so G has headroom) and a small gate: G is
 *   driven from 1/gm3 (about 1.5 kohm), and the bootstrap gives up above that node's pole. The
 *   bench's -3 dB pole falls from 470-650 MHz to 222-333 MHz, still ten times the loops' 10-22 MHz.
-* - Source: 10 single PMOS devices on VBP, W = 60 um L = 3 um (the unit's W/L of 20, three times
-*   longer for a lower gds), 0.47 to 0.49 mA. No cascode: at ss/1.62 V the top of the swing leaves
-*   VDD - 1.275 V = 0.345 V, against 0.41 V + 50 mV for the cascoded unit; a single device has a
-*   Vdsat of 0.22 V there (VBP sets it), 0.12 V under its VSD.
+* - Source: 20 single PMOS devices W = 100 um L = 5 um on their own gate PG, 25 uA each (0.5 mA),
+*   mirrored from two of the same devices as a diode fed by one NMOS unit (50 uA): half the
+*   unit's current density, so their Vdsat is about 0.7 of VBP's, and L = 5 um for a low gds.
+*   No cascode: at 1.62 V the top of the swing (OUT = VCMREF + 0.125 V = 1.225 V) leaves 0.395 V.
+*   On VBP (10 devices W60 L3) the source had Vdsat 0.35 V at ff, 125 C, 1.62 V, and the gain
+*   read 0.981 there; W100 L5 on VBP 0.987; and on PG the gain at the top of the swing at ss_hot
+*   rose from 0.976 to 0.985, which took 1.3 dB off the channel's HD3 there (notes).
 * - Sink bias: one PMOS unit (VBP, VCP) into an NMOS diode Nd, copied by Ns (the bias cell's NMOS
 *   unit, nfet_01v8 W16 L1): 50 uA from VDD in Nd, and 50 uA taken from OUT through Mn3 and Ns.
-*   VDD current of the cell: about 0.52 to 0.54 mA (0.47 to 0.49 mA source, 50 uA bias branch).
+*   VDD current of the cell: about 0.6 mA (0.5 mA source, 50 uA for PG, 50 uA sink bias branch).
 *
-* Figures, bench outbuf (signoff sim signoff/redfern_vga.toml outbuf --corner C), schematic:
-*   corner  gain_1mhz  gain_lo  gain_hi  vsg_v  pole_mhz  cin_10mhz_ff
-*   tt      0.991      0.990    0.990    0.401  271       35.7
-*   ss      0.989      0.989    0.983    0.644  333       37.3
-*   ff      0.991      0.989    0.991    0.112  222       40.6
-*   (before: gain_1mhz 0.960 / 0.960 / 0.959, VSG 0.480 / 0.691 / 0.223 V, gain_hi at ss 0.941)
-*   Stack table at ss (benches/stack.sp): Z 0.527 V idle and 0.413 V at the trough (0.483 V and
-*   0.371 V before); source 86 mV above Vdsat at the channel's ss peak, OUT = 1.316 V.
+* Figures, bench outbuf (signoff sim signoff/redfern_vga.toml outbuf --corner C), schematic,
+* OUT held at 1.1 V (gain_lo/gain_hi at 0.975 / 1.225 V):
+*   corner   gain_1mhz  vsg_v  pole_mhz  i_vdd_ua
+*   tt       0.991      0.407  252       610
+*   ss       0.991      0.646  299       602
+*   ff       0.991      0.118  205       619
+*   ss_hot   0.990      0.310  201       607
+*   ff_lowv  0.989      0.116  201       609
+*   (first cut, drain at VSS: 0.960 at tt; bootstrapped with its source on VBP: 0.981 at ff_lowv)
 
-.subckt outbuf IN OUT VBP VCP VDD VSS
+* Ports VBN VCN: the NMOS unit's gates, for the sink that sets PG.
+.subckt outbuf IN OUT VBN VCN VBP VCP VDD VSS
 * ---- M1, follower: 32 fingers of W = 80 um, L = 0.5 um (2560 um); body at OUT, drain at D ----
 XMF1 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMF2 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -100,16 +105,37 @@ XQC NG VCP nq VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=4
 XND NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNS G NG VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- source: 10 single PMOS devices on VBP, W = 60 um L = 3 um (unit W/L, 3x longer), ----
-* ---- about 48 uA each; no cascode, so it stays saturated up to OUT = 1.275 V at ss ----
-XPS1 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS3 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS4 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS5 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS7 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS8 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS9 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XPS10 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=3 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* ---- source: 20 PMOS devices W = 100 um L = 5 um on PG, 25 uA each (half the unit's density) ----
+XPS1 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS2 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS3 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS4 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS5 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS6 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS7 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS8 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS9 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS10 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS11 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS12 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS13 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS14 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS15 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS16 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS17 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS18 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS19 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPS20 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* ---- PG: two source devices as a diode, fed by one NMOS unit (VBN/VCN), 50 uA ----
+XPGA PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPGB PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XPGC PG VCN pgn VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPGS pgn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- estimated well junctions (not in the MOS models; to be replaced by extraction), the
+* ---- same estimate as the Rx array's wells: n-well to substrate, 0.7 x (0.1 fF/um^2 x area
+* ---- + 0.82 fF/um x perimeter) at about 1 V of reverse bias
+* M1's n-well at OUT: 2560 um as 320 fingers of 8 um at 0.6 um pitch, 194.5 x 10 um
+CNWF OUT VSS 371f
+* M2's n-well at D: 640 um as 80 fingers, 50.5 x 10 um
+CNWB D VSS 105f
 .ends outbuf

@@ -10,6 +10,8 @@
 * conveyors' X nodes, its ends sensed at XSP/XSN; the conveyed currents leave Z into Rz (zload);
 * the Z nodes drive the PMOS followers, whose outputs the common-mode loop senses (zload -> CMC ->
 * M9b of both conveyors). Gain vod/vid = 2 Rz / R_k.
+* zcap puts a switched capacitor per code across ZP/ZN (leg selects S0..S7), so that the current
+* the Z stages copy into X's capacitance gives no peak (review R15).
 *
 * Two subcircuits, both wiring only: vga_core is everything but the decoder, with the two places
 * where the row benches break a loop brought out as pairs of ports (XSPC/XSNC the conveyors' sense
@@ -30,8 +32,9 @@ XcN INN XN XSNC ZN CMCC VBN VCN VBP VCP VDD VSS ccii
 Xrx XP XN XSP XSN S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 VDD VSS rx_array
 
 Xzl ZP ZN OUTP OUTN VCMREF CMCZ VBP VDD VSS zload
-XbP ZP OUTP VBP VCP VDD VSS outbuf
-XbN ZN OUTN VBP VCP VDD VSS outbuf
+Xzc ZP ZN S0 S1 S2 S3 S4 S5 S6 S7 VSS zcap
+XbP ZP OUTP VBN VCN VBP VCP VDD VSS outbuf
+XbN ZN OUTN VBN VCN VBP VCP VDD VSS outbuf
 * estimated wire capacitance (not extracted)
 * X: conveyor output to the array, about 100 um each
 CwXP XP VSS 20f

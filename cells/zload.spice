@@ -2,8 +2,8 @@
 *
 * Ports: ZP ZN    the two conveyors' Z nodes (Rz+ and Rz- to the centre ZC)
 *        OUTP OUTN the buffered outputs, sensed for their common mode
-*        VCMREF   output common-mode reference, 1.15 V (1.1 to 1.2 V) from a 1 kohm source
-*        CMC      the OTA's output: bottom gate of M9b (two units) in each conveyor
+*        VCMREF   output common-mode reference, 1.1 V (1.1 to 1.2 V allowed) from a 1 kohm source
+*        CMC      the OTA's output: bottom gate of M9b (three units) in each conveyor
 *        VBP      the PMOS unit's bottom gate (tail source), VDD VSS
 *
 * Design:
@@ -17,19 +17,19 @@
 *   1/(2 pi Rz/2 C_cm). With C_cm dominant and CMC at low impedance the loop flattens there at
 *   T0 Rz/r_z, so a crossover before the zero needs T0 <= r_z/(2 Rz), 30 dB: the first cut read
 *   26 dB (cmfb_loop, tt). 40 dB needs gain that falls away before that zero: a second pole.
-* - Loop: CMS -> OTA (gm_ota into CMC) -> M9b (2 units a conveyor, gm9b 0.58 mS a unit) -> Z
+* - Loop: CMS -> OTA (gm_ota into CMC) -> M9b (3 units a conveyor, gm9b 0.58 mS a unit) -> Z
 *   (r_z, C_cm) -> outbuf (0.99) -> divider (0.5) -> CMS.
 *   DC: T0 = gm_ota R_o * 4 gm9b * r_z/2 * 0.5 with gm_ota 0.70 mS and R_o, the OTA's output
 *   resistance, 21 kohm at tt (the pair's drains at L = 0.5): A_ota 15; T0 51 dB tt, 53 ss, 44 ff
-*   (the 0.7 mA Z stage of the conveyor sets r_z).
+*   (the Z stage of the conveyor sets r_z).
 *   Poles and zeros: the OTA's at CMC, 1/(2 pi R_o C_l) (~1.3 MHz), and C_cm's,
 *   1/(2 pi (r_z + Rz)/2 C_cm) (~0.6 MHz); zeros Rl C_l (28 MHz) and Rz/2 C_cm (42 MHz). Above
 *   them the loop is flat at gm_ota Rl * 4 gm9b Rz/2 * 0.5 ~0.4 (0.7 mS * 1k * 1.15 * 0.5), so it
 *   crosses 0 dB near the zeros, 28 to 35 MHz, before the CMC, Z, buffer (~270 MHz) and OTA
 *   mirror poles.
 *   Figures: cmfb_loop (signoff sim, schematic; the zload side of its break carries replicas of
-*   the four M9b gates), from the sign-off run: 51.2 / 53.1 / 43.9 dB at DC, +0.4 / +1.5 / -1.7 mV
-*   from VCMREF, 68.7 / 71.8 / 62.5 deg at tt / ss / ff.
+*   the six M9b gates), below; output common mode +0.1 / +0.9 / -1.7 / +0.1 / -1.8 mV from
+*   VCMREF at tt / ss / ff / ss_hot / ff_lowv.
 * - Sense: Rs1 (2 units) from each output to CMS, Rs2 (1 unit) from CMS to VSS, unit =
 *   res_high_po_0p35 l=89.4 (~100 kohm): CMS = 0.5 Vocm, 200 kohm per output for differential
 *   signals, 400 kohm per output in common mode. The reference divider is a replica (two strings
@@ -47,7 +47,11 @@
 * - Stack at ss/-40 C/1.62 V (stack table): CMS 0.57 V + VSG(pair) 0.76 V + tail VSD 0.28 V
 *   (Vdsat 0.23) = 1.62 V; at VCMREF = 1.2 V the tail keeps Vdsat + 38 mV. At ff/125 C/1.98 V the
 *   pair keeps VSD 0.31 V (Vdsat 0.16) with its drain at CMC = 0.69 V.
-* - Area: C_cm 4 and C_l 3 MIM squares of 30 x 30 um (7 x 1.9 pF).
+* - Area: C_cm 4 and C_l 4 MIM squares of 30 x 30 um (8 x 1.9 pF).
+* - With the conveyor's 500 uA Z stage and three M9b units a conveyor (cmfb_loop, schematic, these
+*   cells): DC gain 55.2 / 58.8 / 48.1 / 48.5 / 42.7 dB and margin 71.7 / 77.1 / 64.4 / 59.5 /
+*   63.5 deg at tt / ss / ff / ss_hot / ff_lowv. On the cut before the final pair and buffer
+*   sizes, C_l of 3 squares left 55.0 deg at ss_hot, 4 squares 60.8, 2 squares 47.5.
 
 .subckt zload ZP ZN OUTP OUTN VCMREF CMC VBP VDD VSS
 
@@ -106,7 +110,7 @@ XPR4 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 
 XND DS  DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNO CMC DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (3 x 30x30 um, 5.7 pF) to VSS. ----
+* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (4 x 30x30 um, 7.6 pF) to VSS. ----
 * ---- DC: CMC sees the OTA's output resistance (21 kohm tt), A_ota 15; above 1/(2 pi Rl Cl) = ----
 * ---- 28 MHz it sees Rl (gm_ota Rl = 0.7), and with C_cm's zero the loop flattens near 0.4. ----
 * ---- Rl = 2 kohm (plateau near 0.8) crossed at 130 MHz, 41 deg, once the buffer's pole fell to ----
@@ -116,4 +120,5 @@ XRL1 CMC CL VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XCL1 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL2 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL3 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCL4 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends zload

@@ -60,7 +60,13 @@ NETWORKS = [
 W_FN = [72, 96, 144, 192, 256, 320, 384, 512]
 W_FP = [192, 128, 64, 64, 64, 32, 32, 32]
 W_SN = 16      # sense gate NMOS
-W_SP = 4       # sense gate PMOS
+W_SP = [96, 48, 24, 8, 4, 4, 4, 4]  # sense gate PMOS per leg: at the ss peak (leg end
+               # 0.9 V + 0.125 V x 10^(-3k/20)) it carries the sense node of the low codes
+               # alone; at 4 um on leg 0 its resistance into M1's gate cost the follower loop
+               # 20 deg there (review R14; design notes). The high codes' ends stay near
+               # 0.9 V, where the NMOS carries them: their PMOS stays small, since every
+               # sense PMOS's drain loads XS
+W_SK = 4       # keeper PMOS (no leg on: X and XS near 0.9 V)
 FINGER = 8.0   # um, finger width of the force and sense devices
 
 # The unit resistor, the same device and length as Rz (cells/zload.spice). Review R17: the
@@ -191,7 +197,7 @@ def well_estimates(k):
     nf = W_FN[k] / FINGER + W_SN / FINGER
     x = nf * 0.6 + 2.0
     pw = (x * 10.0, 2 * (x + 10.0))
-    xn = (W_FP[k] / FINGER + 1) * 0.6 + 2.5
+    xn = (W_FP[k] / FINGER + max(1, int(W_SP[k] / FINGER))) * 0.6 + 2.5
     nw = (xn * 10.0, 2 * (xn + 10.0))
     return pw, nw
 
@@ -237,7 +243,8 @@ def main():
     w("*  - Headroom at ss, code 0: the leg end at 1.025 V passes 125 uA with X <= VDD - 0.5 V =")
     w("*    1.12 V; the NMOS is nearly off there (VGS 0.595 V) and the 192 um PMOS (VSG about")
     w("*    1.0 V, body at the leg end) carries it (row force_gate_headroom).")
-    w("*  - Sense gates: 16 um NMOS with 4 um PMOS, about 1 kohm at ss against the gate of M1.")
+    w("*  - Sense gates: 16 um NMOS; PMOS 40 um on legs 0 and 1, 24 um on leg 2, 8 um on leg 3, 4 um above:"
+      "\n*    the PMOS carries the sense node at the ss peak of the low codes.")
     w("* No-leg keeper (in place of a weak X-to-XS resistor, see the design notes): when every SB_k is")
     w("* high (no leg on) a NAND8 of SB0..SB7 turns on a small transmission gate from X to XS on")
     w("* each side, so the loop stays closed with no leg on; while a leg is on it is off and")
@@ -294,8 +301,8 @@ def main():
               + f" $ force PMOS: {W_FP[k]} um, carries the ss peak above 0.95 V")
             w(mos(f"XMS{side}N{k}", xs, f"S{k}", e, pw, "nfet_01v8_lvt", W_SN, int(W_SN / FINGER))
               + " $ sense NMOS: gate current only; about 1 kohm at ss")
-            w(mos(f"XMS{side}P{k}", xs, f"SB{k}", e, nw, "pfet_01v8", W_SP, 1)
-              + "       $ sense PMOS: conducts near the top of the swing")
+            w(mos(f"XMS{side}P{k}", xs, f"SB{k}", e, nw, "pfet_01v8", W_SP[k], max(1, int(W_SP[k] / FINGER)))
+              + f" $ sense PMOS: {W_SP[k]} um, carries the sense node near the top of the swing")
             w(mos(f"XMT{side}N{k}", pw, f"S{k}", e, pw, "nfet_01v8_lvt", 0.42, 1)
               + " $ p-well tie to the leg end while on (in the well: no body effect); minimum")
             w(mos(f"XMD{side}N{k}", pw, f"SB{k}", "VSS", "VSS", "nfet_01v8", 0.42, 1)
@@ -323,7 +330,7 @@ def main():
     for side, x, xs in (("P", "XP", "XSP"), ("N", "XN", "XSN")):
         w(mos(f"XMK{side}N", xs, "K", x, x, "nfet_01v8_lvt", W_SN, int(W_SN / FINGER))
           + " $ keeper NMOS: as a sense gate; closes X to XS with no leg on; body at X (p-well in DNW)")
-        w(mos(f"XMK{side}P", xs, "KB", x, x, "pfet_01v8", W_SP, 1)
+        w(mos(f"XMK{side}P", xs, "KB", x, x, "pfet_01v8", W_SK, 1)
           + " $ keeper PMOS: body at X (own n-well)")
         w(f"CKW{side} {x} VDD {cap_pw(30, 22) + cap_nw(20, 18):.0f}f "
           f"$ estimate: keeper p-well to DNW and n-well to substrate")

@@ -220,7 +220,8 @@ class Judging(unittest.TestCase):
         for b in x.BENCHES:
             self.assertIn(b, benches)
         rows = {r["name"] for r in x.rows_of(specs, "gain")}
-        self.assertEqual(rows, {"gain", "step_min", "step_max", "bandwidth", "bandwidth_stretch"})
+        self.assertEqual(rows, {"gain", "step_min", "step_max", "bandwidth", "bandwidth_stretch", "peaking",
+                                "step_min_mismatch"})
         self.assertEqual({r["name"] for r in x.rows_of(specs, "rx_array")},
                          {"rz_rk_ratio", "force_gate_headroom"})
         self.assertEqual(x.rows_of(specs, "bias"), [])

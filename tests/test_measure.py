@@ -16,6 +16,12 @@ import measure as m  # noqa: E402
 CASES = os.path.join(HERE, "cases")
 
 
+def copy_case(name, dest):
+    """Copy one of the project's own inputs (tests/cases/NAME) to DEST."""
+    with open(os.path.join(CASES, name)) as src, open(dest, "w") as dst:
+        dst.write(src.read())
+
+
 def logspace(f1, f2, per_dec):
     n = int(round(math.log10(f2 / f1) * per_dec))
     return [f1 * 10 ** (i / per_dec) for i in range(n + 1)]
@@ -175,10 +181,7 @@ class FrequencyResponse(unittest.TestCase):
             f = logspace(1e4, 1e10, 20)
             for k in range(8):
                 write_ac(os.path.join(d, f"gain_c{k}.txt"), f, [one_pole(1, 40e6)(x) for x in f])
-            with open(os.path.join(CASES, "garbled_ac.txt")) as src:
-                text = src.read()
-            with open(os.path.join(d, "gain_c3.txt"), "w") as dst:
-                dst.write(text)
+            copy_case("garbled_ac.txt", os.path.join(d, "gain_c3.txt"))
             with self.assertRaises(m.MeasureError):
                 run_bench("gain", d)
 
@@ -233,6 +236,31 @@ class PhaseMargin(unittest.TestCase):
         loop = two_pole_loop(1000, 1e9, 2e9)
         with self.assertRaises(m.MeasureError):
             m.phase_margin(f, [loop(x) for x in f])
+
+    def test_gain_back_above_one_is_judged(self):
+        # the two-pole loop crosses once near 100 MHz with 84 deg; a resonance at 300 MHz
+        # (pole pair Q 5 over zero pair Q 0.5, +20 dB) lifts |t| back above 1 and it falls
+        # through 1 again near 380 MHz with far less margin: that crossing is the figure
+        f = logspace(1e2, 1e11, 40)
+        base = two_pole_loop(1000, 100e3, 1e9)
+
+        def bump(x, w=300e6, qz=0.5, qp=5.0):
+            s = 1j * x / w
+            return (1 + s / qz + s * s) / (1 + s / qp + s * s)
+
+        pm0, fc0 = m.phase_margin(f, [base(x) for x in f])
+        self.assertAlmostEqual(pm0, 84.4, delta=0.5)
+        self.assertAlmostEqual(fc0 / 99.5e6, 1.0, delta=0.02)
+        pm, fc = m.phase_margin(f, [base(x) * bump(x) for x in f])
+        self.assertAlmostEqual(pm, 15.7, delta=1.0)
+        self.assertAlmostEqual(fc / 378e6, 1.0, delta=0.03)
+
+    def test_loop_ending_above_one_raises(self):
+        f = logspace(1e2, 1e9, 40)
+        base = two_pole_loop(1000, 100e3, 1e9)
+        t = [base(x) * (1 + 1j * x / 3e7) for x in f]  # a zero lifts it back above 1
+        with self.assertRaises(m.MeasureError):
+            m.phase_margin(f, t)
 
     def test_worst_both_orders(self):
         self.assertEqual(m.worst({"a": 70.0, "b": 50.0}), ("b", 50.0))
@@ -314,10 +342,7 @@ class PhaseMargin(unittest.TestCase):
         f = logspace(1e2, 1e11, 40)
         with tempfile.TemporaryDirectory() as d:
             self.write_loops(d, f, {})
-            with open(os.path.join(CASES, "garbled_ac.txt")) as src:
-                text = src.read()
-            with open(os.path.join(d, "loop_heldp_peak.txt"), "w") as dst:
-                dst.write(text)
+            copy_case("garbled_ac.txt", os.path.join(d, "loop_heldp_peak.txt"))
             with self.assertRaises(m.MeasureError):
                 run_bench("follower_loop", d)
 

@@ -310,3 +310,85 @@ nine binding misses, none mended yet; each is listed here with what is known of 
   0.985). Not traced.
 - **sf_cold_lowv** (sf, 1.62 V, -40 C, low resistors, high capacitors): full_swing_hd3
   -49.5 dBc (limit -50). Not traced.
+
+## Corners and mismatch over the whole range (review R12 to R18; locked corners ss_hot, ff_lowv)
+
+Runs: `signoff sim signoff/redfern_vga.toml BENCH --corner C`, schematic, on intermediate cuts of
+the cells (not committed) unless the entry names the final cells; the final figures are in the
+review table (docs/design-review.md).
+
+- **Z replica's cascode out of saturation hot at low supply** (R12; gain, channel, cmfb_loop,
+  ff_lowv): gain error 2.24 dB, outputs 0.38 to 0.43 Vppd, common-mode loop DC gain 26.6 dB.
+  Cause: Z sits at VCMREF - VSG(buffer), 1.15 - 0.11 V there, while pcb (a fixed lvt diode)
+  put M6 at VSD 0.39 V and left Mc6 (7 units of W20 L0.5, 100 uA each, Vdsat 0.36 V) 0.20 V.
+  Fix: pcb from a replica of the stack (M5 units at a quarter density under an Mc5 unit as a
+  diode), so VSD(M6) is a regular-Vt/lvt threshold step (0.27 V at ff_lowv); Mc5/Mc6 as 10
+  wide units (W28 L0.35, Vdsat 0.20 V); VCMREF 1.1 V (the architecture's low end), which takes
+  Z 50 mV lower. The output stage back to 500 uA (20 units) took another 0.03 V of Vdsat.
+  Gain error at ff_lowv then 0.68 dB (final cells).
+- **Buffer gain at low supply, hot** (outbuf, ff_lowv): 0.981 (own row 0.985). Cause: the source
+  devices (W60 L3, VBP's Vdsat 0.35 V hot) at VSD 0.47 V are near their edge and their gds is
+  70 uS against a follower gm of 5.7 mS. Fix: VCMREF 1.1 V (VSD 0.52 V) and W100 L5 sources:
+  0.987. (W80 L4: 0.986.)
+- **Low codes peak far above the band** (R15; gain, every corner): +15 to +16 dB at code 0 near
+  130 to 160 MHz. Cause: M6 copies the X stage's current into X's capacitance. Fix: cells/zcap
+  (a switched differential capacitor per code at Z, C_Z,k = C_X / G_k). C_X was chosen from the
+  bench: 3.0 pF left +1.5 dB at code 0 (ff), 3.6 pF +0.3 dB, 4.4 pF under 0.2 dB at every code
+  and corner (final cells). A fixed pole at Z was not taken: at code 7 it would sit at
+  1/(2 pi Rz C_X), inside the band for any C_X near 4 pF.
+- **Code-7 bandwidth hot** (R13; gain, ss_hot): 21.1 MHz with the Miller Cc, 16.5 MHz with the
+  output stage at 500 uA. Cause: the Miller capacitor loads D2 by Cc (1 + A7) and at code 7 the
+  X stage's gain A7 = gm5 (R_7/2 + R_f) is about 0.5 (ss_hot), so the code-7 crossover is a fifth
+  of the common-mode one; the pair's gm falls hot (weakly inverted, fixed current). Tried and
+  left: (1) 700 uA in the X stage: the same code-7 crossover at ss_hot (18.9 MHz), less margin
+  (D2's capacitance grows); (2) cross-coupled capacitors from the other X to D2: in differential
+  mode they subtract from the Miller action but add to D2's loading, so code 7 fell (39.5 to
+  33.7 MHz, tt); (3) a resistor between the X stage and the force gates (to raise A7): common-
+  mode margin fell 10 deg and code 7 to 9.5 MHz at ss_hot; (4) pfet_01v8_lvt M3..M6 (L 0.35,
+  for D1 headroom): Mc3/Mc4 out of saturation hot, margins 28 to 44 deg; (5) Ca alone to m2
+  (the cascode-node feedback, no D2 loading): code 6 crossed at 65 MHz at tt (39 before) with
+  79 deg at the first crossover, but the loop X - Ca - m2 - Mc2 - D2 - M5 - X has two
+  integrators above gm(Mc2)/Ca and its gain came back above 1 near 300 MHz, -23 deg at that
+  second crossover (tt); the margin measurement then read only the first crossover (see the
+  measurement entry). Fix: Ca (X to m2) with Cm (Miller, X to D2 through Rc of one unit,
+  1 kohm): Cm damps the inner loop, Rc at 1 kohm (not 250 ohm) gave the common mode 10 to
+  15 deg more at the same crossover. With D2's capacitance halved (two M3 units of 50 uA) the
+  margins rose 6 deg, but the mirror's offset share grew (offset sigma 4.24 mV at tt, 30
+  samples) and D1 fell 43 mV at ss: four units kept.
+- **Follower loop at the slow corner's full-output peak** (R14; follower_loop held cases, ss):
+  38.9 deg, |T| 486 at low frequency against 6497 at the trough. Two causes. (a) The sense
+  gate: at the ss peak (leg end 1.025 V, VGS of the lvt NMOS 0.6 V) only the 4 um PMOS carries
+  the sense node into M1's gate; an ideal 20 ohm across leg 0's sense gate took the case from
+  37 to 70 deg. Fix: sense PMOS 96 / 48 / 24 / 8 um on legs 0 to 3 (4 um above, where the leg
+  ends stay near 0.9 V and every sense PMOS's drain loads XS): 60.6 deg at that cut. A uniform
+  40 um on every leg gained less (XS's capacitance). (b) Mc1/Mc2 under Vdsat (D1 = VDD -
+  VSG(M3) = 0.52 to 0.56 V at ss): the pair's bodies at VSS lower the tail 40 mV at the peak
+  (|T| 486 to 1335 at that cut).
+- **M1's drain voltage hot** (gain, ss_hot): with ncb from XNB at Mc1's density over two unit
+  resistors, code 7 fell to 21.7 MHz at ss_hot (31.3 MHz with three): M1 needs VDS of a few
+  kT/q, which grows hot, while the resistors are low at ss_hot. Fix: XNB at twice Mc1's density
+  (a step of n kT/q ln 2 in weak inversion) over three resistors: 36 MHz at that cut. At four
+  times (W5) or in strong inversion (W10 L2) the held ss peak lost 6 to 13 deg (Mc1 squeezed).
+- **Offset** (R17; offset, 30 and 100 samples): with the pair at 30 um^2 the tt sigma read 3.24
+  mV over 100 samples (3.78 to 4.24 mV over 30 on intermediate cuts, limit 4); the 30-sample
+  figure also moves by some 15% whenever an instance is added, since each device's draw moves.
+  Fix: the pair at 60 um^2 (W120 L0.5): 2.62 mV over 100 samples at tt; the compensation grew
+  (Ca 1.5 pF, Cm 1.4 pF) to keep the margins with the pair's larger gm.
+- **Common-mode loop, DC gain and margin** (cmfb_loop, ff_lowv and ss_hot): DC gain 38.4 dB at
+  ff_lowv (the measurement requires 40 dB), 50.8 deg at ss_hot. Tried: the OTA pair at L = 1
+  (+9 dB, but 31.7 deg at ss_hot); the OTA mirror at L = 2 (no gain, 3 to 5 mV more output
+  common-mode error). Fix: three M9b units a conveyor (M9a 7), the bias cell's level shift RN
+  at five units (the Z sinks' bottom devices had 39 mV over Vdsat at ff_lowv), C_l of four
+  squares: 42.6 dB at ff_lowv, 60.8 deg at ss_hot.
+- **Well junctions** (R18): the pair now sits in the substrate (bodies at VSS), so it has no well
+  of its own; the buffer's n-wells are estimated as the array's are (cells/outbuf.spice: 371 fF
+  at OUT, 105 fF at D) until extraction.
+
+## Measurement: every crossover
+
+- **A loop whose gain comes back above 1** (follower_loop, tt, Ca-only trial): the margin was
+  taken at the first downward crossing only, 79 deg, while the loop gain rose above 1 again near
+  300 MHz with the phase past -180 (the gain bench showed a resonance there, +28 dB at code 1).
+  Fix: benches/measure.py judges every downward crossing and returns the smallest margin; a
+  loop that ends the sweep above 1 is undecided and fails (tests: a two-pole loop with a
+  resonant bump, known answer 15.7 deg at 378 MHz; a loop lifted by a zero).
