@@ -23,8 +23,9 @@
 *   PMOS unit (pfet_01v8 W20 L0.18, 33 uA) and, with cascodes on matched gates, one VSD: D1 = D2
 *   at zero X current. Three units, not four or two: D2's capacitance (the gates of M5 and M6)
 *   costs loop margin, the mirror's area costs offset, and its density costs D1 at ss and the X/Z
-*   copy's linearity (HD3 at ss_hot, hd3 bench: -49.5 dBc with 4:20 units, -51.3 with 3:15,
-*   -52.2 with 2:10; offset sigma at tt over 100 samples 2.62 / 2.58 / 3.40 mV). The unit is regular-Vt: its VSG (about 1.08 V ss, 0.65 V ff) covers VSD(M4)
+*   copy's linearity (HD3 at ss_hot, hd3 bench, pcb replica at an eighth density: -49.5 dBc with
+*   4:20 units, -51.3 with 3:15, -52.2 with 2:10; offset sigma at tt over 100 samples 2.62 /
+*   2.58 / 3.40 mV). The unit is regular-Vt: its VSG (about 1.08 V ss, 0.65 V ff) covers VSD(M4)
 *   + VSD(Mc4) at ff; D1 = VDD - VSG(M3) is then the slow corner's limit for the NMOS side. A
 *   pfet_01v8_lvt unit (L 0.35) put Mc3/Mc4 out of saturation hot and halved the margins (notes).
 * - Output stages at 500 uA (the specification's "near 0.5 mA"; 700 uA before): the current sets
@@ -34,10 +35,12 @@
 * - Z headroom (review R12): Z sits at VCMREF - VSG(buffer), up to 1.11 V at ff, 125 C, 1.62 V,
 *   so M6 and Mc6 have 0.5 V there. Mc5/Mc6 are 10 wide lvt units (W28 L0.35, 50 uA each, Vdsat
 *   0.20 V at ff_lowv where 7 units of W20 L0.5 had 0.36 V), and pcb comes from a replica of the
-*   X/Z stack: 12 M5 units (an eighth of M5's density) under one Mc unit as a diode, 50 uA. Then
-*   VSD(M6) = VSG(M5 unit at 1/8 density) - VSG(Mc6): the regular-Vt against lvt threshold
-*   difference, which falls hot as the buffer's VSG does (0.27 V at ff_lowv, 0.26 V at ss,
-*   against 0.40 V ff and 0.27 V ss with the fixed diode). See the stack table (docs/stack.md).
+*   X/Z stack: 6 M5 units (a quarter of M5's density) under one Mc unit as a diode, 50 uA. Then
+*   VSD(M6) = VSG(M5 unit at 1/4 density) - VSG(Mc6): the regular-Vt against lvt threshold
+*   difference, which falls hot as the buffer's VSG does (0.29 V at ff_lowv, 0.22 V at ss_hot,
+*   against 0.40 V ff and 0.27 V ss with the fixed diode). At an eighth of the density M6 left
+*   its edge at ss_hot's peak (-16 mV) and HD3 there read -51.3 dBc; at a quarter -57.9 dBc,
+*   with Mc6 36 mV over its edge at ff_lowv's peak. See the stack table (docs/stack.md).
 * - ncb rides on the tail through XNB, a diode at twice Mc1's density (W10 at 50 uA), and three
 *   unit resistors: VDS(M1) = 50 uA x 3R + VGS(XNB) - VGS(Mc1). The density step adds a term that
 *   grows with temperature (n kT/q ln 2 in weak inversion): M1 needs more VDS hot (its
@@ -80,21 +83,15 @@ XRN1 nq rn1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN3 rn2 tail VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 
-* ---- cascode gate pcb for Mc5/Mc6, a replica of the X/Z stack: 12 M5 units (gate pcb, an eighth
+* ---- cascode gate pcb for Mc5/Mc6, a replica of the X/Z stack: 6 M5 units (gate pcb, a quarter
 * of M5's density) under one Mc5 unit as a diode, pulled by one NMOS unit (50 uA):
-* VSD(M5) = VSD(M6) = VSG(M5 unit, 1/8 density) - VSG(Mc5), the regular-Vt/lvt step (R12)
+* VSD(M5) = VSD(M6) = VSG(M5 unit, 1/4 density) - VSG(Mc5), the regular-Vt/lvt step (R12)
 XPBMA nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBMB nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBMC nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBMD nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBME nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBMF nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPBMG nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPBMH nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPBMI nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPBMJ nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPBMK nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPBML nb pcb VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBC1 pcb pcb nb VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XPBC pcb VCN pb1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPBB pb1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
