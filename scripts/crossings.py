@@ -5,7 +5,7 @@ The crossings are the [[corner]] entries of crossings/crossings.toml itself (the
 the specification's ranges allow beyond the five locked ones, which it includes). For each
 crossing and each bench of BENCHES this script runs
 
-    signoff sim crossings/crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/...
+    signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/...
 
 two at a time at most, reads what each run printed, and holds every figure that a row reads to
 that row's limit, read from the configuration's files (signoff/redfern_vga.limits.toml and the
@@ -344,7 +344,9 @@ def verdicts(run, rows):
 
 def sim(bench, corner, config, out):
     d = os.path.join(out, corner, bench)
-    cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", d]
+    # --samples 0: the nominal circuit alone; a row sampled at a locked corner (step_min_mismatch)
+    # would otherwise draw its samples at every crossing, which this record does not cover
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", d]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
@@ -396,9 +398,7 @@ def write_doc(path, corners, runs, rows_by_bench, benches, commit):
       "crossings/crossings.toml, the")
     w("corners that the specification's ranges allow beyond the five locked ones. Outside CI. "
       f"From the schematic of the cells at {commit}")
-    w("(hand-written cells with estimated wire loads; nothing drawn or extracted). The conveyor "
-      "(cells/ccii.spice) is")
-    w("being redesigned: these figures will be regenerated.")
+    w("(hand-written cells with estimated wire loads; nothing drawn or extracted).")
     w("")
     w("Every figure is the run's own (its logs, checked against signoff's printed line). Each row "
       "that reads the bench")
