@@ -22,10 +22,10 @@ redfern-vga follower_loop: phase margin of the conveyors' follower loops (row ph
 *     conveyor's own input Y at 1.025 V (125 uA through leg 0 out of its X), "trough" at 0.775 V.
 *     The slow corner's peak is the thin spot of the first stage (review R14: Mc1/Mc2 under Vdsat).
 *
-* Run (schematic, signoff sim signoff/redfern_vga.toml follower_loop --corner C, this deck on
-* the cells of commit 0704d11): worst tt 64.9 deg (cm7), ss 38.9 deg (heldp_peak and heldn_peak,
-* |T| 486 at 1 kHz against 6497 at the trough); ff, ss_hot and ff_lowv not run with it yet, nor
-* any mismatch sample.
+* Run (schematic, signoff run signoff/redfern_vga.toml on the cells of commit b093554, the run CI
+* makes): worst 67.3 / 57.3 / 62.9 / 59.9 / 62.4 deg at tt / ss / ff / ss_hot / ff_lowv; the
+* slow corner's worst is the held peak (heldp_peak, heldn_peak), the others the common mode at
+* code 7 or the held trough. Not run under mismatch samples.
 *
 * Legs' gates: the decoder's pins from DC sources through 100 ohm (as benches/pins_env.inc), its
 * outputs to the array with the wire estimates that vga_channel carries (20 fF on each S and SB).

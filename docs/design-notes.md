@@ -291,25 +291,22 @@ that showed it. Schematic view throughout; nothing here is extracted.
 
 ## Crossings (crossings/crossings.toml, `make crossings`, docs/crossings.md)
 
-The first record (schematic of the cells at 3066d32, one run of each bench at each crossing) holds
-nine binding misses, none mended yet; each is listed here with what is known of its cause:
-- **ff_rl_lowv** (ff, 1.62 V, 125 C, low resistors, high capacitors): gain 1.85 dB and function
-  1.89 dB (limit 1), buffer_gain 0.980, common-mode loop DC gain 26.0 dB (cmfb_loop prints
-  -180 deg), code-7 bandwidth 21.7 MHz. The locked ff_lowv misses the same rows (review R12:
-  the Z replica's cascode out of saturation; outbuf VSG 0.11 V there).
-- **ff_rl_hot** (ff, 1.98 V, 125 C, low resistors, high capacitors): code-7 bandwidth 24.1 MHz
-  (limit 30; 46.1 MHz at the locked ff with high resistors and low capacitors). Not traced; the
-  likely part is the one of review R13: a smaller R_7 lowers the code-7 loop gain gm5 R_7/2 and
-  with it the crossover, and high capacitors lower the poles.
-- **ss_rh_cold** (ss, 1.62 V, -40 C, high resistors, low capacitors): follower-loop margin
-  54.4 deg (limit 55). Not traced. Here and at ff_cold_hiv the code-7 response falls 2.2 to
-  2.5 dB by 100 MHz, rises to a bump near 150 MHz and then drops, so bw_mhz reads 172 and
-  174 MHz (gain_c7.txt of those runs); at tt_cold_hiv it crosses -3 dB at 66 MHz, before the
-  bump.
-- **ss_rh_hot** (ss, 1.62 V, 125 C, high resistors, low capacitors): buffer_gain 0.983 (limit
-  0.985). Not traced.
-- **sf_cold_lowv** (sf, 1.62 V, -40 C, low resistors, high capacitors): full_swing_hd3
-  -49.5 dBc (limit -50). Not traced.
+The first record (cells at 3066d32, before the redesign for the whole range) held nine binding
+misses; the family at ff with low resistors and low supply (R12) and the buffer at ss_rh_hot are
+mended with the locked corners. The record of the cells at 8887220 holds seven, none mended:
+- **ff_cold_hiv** (ff, 1.98 V, -40 C, high resistors, low capacitors): the follower loop's
+  no-leg differential case 22.9 deg (every code case 71 deg or more) and the common-mode loop
+  32.3 deg. Not traced. Cold, the pair's gm is at its highest (weakly inverted on a fixed
+  current, gm goes as 1/T) and low capacitors raise every pole and crossover; the no-leg case
+  has only the keeper between X and XS.
+- **ss_rh_cold** (ss, 1.62 V, -40 C, high resistors, low capacitors): the follower loop at the
+  held peak 46.4 deg (57.3 at the locked ss with low resistors and high capacitors), the common-
+  mode loop 46.4 deg, peaking 1.20 dB. Not traced; the same direction: cold with low capacitors.
+- **sf_cold_lowv** (sf, 1.62 V, -40 C, low resistors, high capacitors): r_x 1.67 ohm (own row
+  1.5) and full-swing HD3 -49.4 dBc (own row -50). Not traced; slow PMOS at low supply, cold, is
+  where D1 = VDD - VSG(M3) is lowest, the first stage's thin spot (R14).
+A constant-gm bias for the pair (gm set by a resistor, not by a fixed current) would hold the
+crossovers still over temperature; it is not built.
 
 ## Corners and mismatch over the whole range (review R12 to R18; locked corners ss_hot, ff_lowv)
 
@@ -392,3 +389,13 @@ review table (docs/design-review.md).
   Fix: benches/measure.py judges every downward crossing and returns the smallest margin; a
   loop that ends the sweep above 1 is undecided and fails (tests: a two-pole loop with a
   resonant bump, known answer 15.7 deg at 378 MHz; a loop lifted by a zero).
+- **M6 out of saturation at the slow, hot peak** (stack and hd3, ss_hot, cells of 875f074): the
+  pcb replica at an eighth of M5's density left M5/M6 26 to 33 mV over their edge idle and 16 to
+  23 mV under it at the peak (Mc5/Mc6 had 250 to 500 mV to spare there): HD3 -51.3 dBc at
+  ss_hot. Fix: the replica at a quarter density (6 units): -57.9 dBc, with Mc6 36 mV over its
+  edge at ff_lowv's peak (hd3, gain, follower_loop, cmfb_loop at ss, ss_hot and ff_lowv rerun).
+- **Crossings record unreadable** (make crossings, every crossing): the gain bench's run failed
+  the record at all eleven crossings, because the own row step_min_mismatch (sampled at ss) is
+  judged at every corner passed, so each crossing drew 20 samples and signoff printed a
+  "mismatch:" line the record's reader does not take. Fix: scripts/crossings.py runs the
+  nominal circuit alone (--samples 0), as its record says.

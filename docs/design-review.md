@@ -1,28 +1,37 @@
 # Design review table
 
 The architecture plan's review found eleven faults (R1 to R11); a second review of the plan added
-cases of its own (S1 below). Each row names the run that shows the fault mended, with its figure,
-or what is still open. All figures are from the schematic view (estimated wire loads, nothing
-extracted) and come from `signoff run signoff/redfern_vga.toml` on the cells of commit 7c980ad, the run that CI makes
-(each bench's printout is in its run folder under build/signoff/redfern_vga/spec/), unless the row names another
-run; `signoff sim signoff/redfern_vga.toml BENCH --corner C` repeats one bench at one corner.
-Corners: tt (27 C, 1.8 V), ss (-40 C, 1.62 V), ff (125 C, 1.98 V), as locked in
-`signoff/corners.toml`.
+cases of its own (S1 below); the review of the channel as first built found seven more (R12 to
+R18, with the corners ss_hot and ff_lowv added to the lock). Each row names the run that shows
+the fault mended, with its figure, or what is still open. All figures are from the schematic view
+(estimated wire loads, nothing extracted) and come from `signoff run signoff/redfern_vga.toml` on
+the cells of commit b093554, the run that CI makes (each bench's printout is in its run folder under
+build/signoff/redfern_vga/spec/), unless the row names another run; `signoff sim
+signoff/redfern_vga.toml BENCH --corner C` repeats one bench at one corner. Corners: tt (27 C,
+1.8 V), ss (-40 C, 1.62 V), ff (125 C, 1.98 V), ss_hot (ss, 125 C, 1.62 V), ff_lowv (ff, 125 C,
+1.62 V), as locked in `signoff/corners.toml`; figures are given in that order.
 
 | finding | what was done | run (bench, corner) | figure | status |
 |---|---|---|---|---|
-| R1 follower loop closed with the wrong sign | XS on M1 (the diode side), Y on M2; follower_loop credits no margin unless the loop is negative feedback above 1 at low frequency; planted fault `tests/faults/r1_swap_pair_gates.patch` swaps the gates | faults check of the signoff run (row phase_margin at every corner, patched copy) | faults: 1 of 1 caught (the patched copy's phase_margin prints -180 at every corner; 59.3 deg worst without it) | mended; the fault is caught |
-| R2 common-mode OTA without headroom | sense through a 0.5 divider (same divider on VCMREF), pfet_01v8_lvt pair, OTA in the stack table | cmfb_loop, ss | DC loop gain 53.1 dB, output common mode +1.5 mV from VCMREF at ss (51.2 dB tt, 43.9 dB ff; limit 40 dB) | mended |
-| R3 series switch collapses at the slow corner | Kelvin legs: force gates inside the loop, sense gates to XS; force gates with bodies at the leg end | rx_array ss (gate resistance per code); gain ss | force gate 187 ohm (code 0) to 30 ohm (code 7) at ss, 25 to 4.3 ohm at tt; gain error 0.19 dB at ss (gain), 0.20 dB from the channel transient at ss | mended |
-| R4 off legs' gate capacitance loads X | Miller Cc (2.4 pF, 250 ohm) sized for the common-mode and no-leg cases, with the X stage at 0.7 mA so that code 7 crosses at 0.29 of the common-mode crossover; follower_loop at every code, both modes and no leg, with M1's gate replicated on the array side of the break | follower_loop tt/ss/ff; gain bw_mhz | worst margin 65.7 / 62.0 / 59.3 deg at tt / ss / ff (common mode, code 0; no leg 71.0 / 67.7 / 64.6); bw_mhz 46.6 / 40.2 / 45.8 | mended |
-| R5 current-transfer error | M5/M6 cascoded, Mc5/Mc6 on one gate; Z sink of cascoded units | ccii, tt/ss/ff (i_z/i_x at codes 0 and 7) | i_z/i_x 1.008 / 1.010 / 1.007 at code 7 (0.09 dB worst), 1.034 / 1.037 / 1.035 at code 0 (0.32 dB) | mended at code 7 (plan 0.15 dB); the code-0 term, 0.32 dB at ss, is over the plan's share, though the gain row holds (0.52 dB worst, ff) |
-| R6 r_x near 5 ohm | cascoded first stage with tracking cascode gates (ncb on the tail, pcb1 from a diode of the mirror's density) | ccii, tt/ss/ff (own row r_x <= 1.5 ohm) | r_x 0.29 / 0.31 / 0.63 ohm at tt / ss / ff | mended |
-| R7 unit counts no unit divides | one 50 uA unit: IREF 1; per conveyor X sink 14, Z sink 12 + 2 on CMC, the tail 5 (its own low-Vdsat NMOS unit, mirrored from a diode fed by one PMOS unit), one unit each for the cascode gates; OTA tail 2; buffer source 10 (single devices) | power, tt; stack table (docs/stack.md) | power 8.85 mW at tt (limit 10) | mended |
-| R8 buffer term under-budgeted | PMOS follower with a bootstrapped drain (its VSD held fixed, no DIBL loss), 0.5 mA | outbuf, tt/ss/ff (own row buffer_gain >= 0.985) | gain 0.991 / 0.989 / 0.991 at tt / ss / ff | mended |
-| R9 common-mode loop poles | C_cm at ZC the low-frequency pole, five-transistor OTA with a lag-lead at CMC; cmfb_loop with replica M9b gates on the zload side of its break | cmfb_loop, tt/ss/ff | margin 68.7 / 71.8 / 62.5 deg at tt / ss / ff | mended |
-| R10 resistor heads spoil Rz/Rx | Rz and every leg from counts of one unit resistor (scripts/gen_rx_array.py) | rx_array, tt/ss/ff, at -40 C and 125 C (own row rz_rk_ratio <= 1%) | largest Rz/R_k error 0.24% (0.24% at -40 C, 0.59% at 125 C, ss) | mended |
-| R11 mirror area swells D2 | the mirror's offset share held by gm3/gm1, M3..M6 sized by the loop | offset, tt, 30 mismatch samples | offset sigma 3.21 mV (limit 4) | mended |
-| S1 low-gain codes can't pass full output at ss/-40 C/1.62 V | force gates (lvt NMOS and PMOS, bodies at the leg end) sized at the slow corner: at most R_k/3 at the code's ss peak and R_k/6 at 0.9 V, so 125 uA passes at a leg end of 1.025 V within X's headroom; the channel bench drives 0.5 Vppd output at every code | rx_array ss (own row force_gate_headroom); channel ss (own row full_swing_hd3) | headroom 24 mV at ss (leg end 1.025 V, 125 uA); HD3 at 0.5 Vppd, worst code: -57.0 dBc ss, -73.1 tt, -61.3 ff | mended |
+| R1 follower loop closed with the wrong sign | XS on M1 (the diode side), Y on M2; follower_loop credits no margin unless the loop is negative feedback above 1 at low frequency; planted fault `tests/faults/r1_swap_pair_gates.patch` swaps the gates | faults check of the signoff run (row phase_margin at every corner, patched copy) | faults: 1 of 1 caught (PASS faults in the run) | mended; the fault is caught |
+| R2 common-mode OTA without headroom | sense through a 0.5 divider (same divider on VCMREF), pfet_01v8_lvt pair, OTA in the stack table | cmfb_loop, every corner (signoff sim) | DC loop gain 55.2 / 58.8 / 48.1 / 48.5 / 42.7 dB (limit 40 dB) on the cells of 875f074; output common mode within 1.9 mV of VCMREF | mended |
+| R3 series switch collapses at the slow corner | Kelvin legs: force gates inside the loop, sense gates to XS; force gates with bodies at the leg end | rx_array ss (gate resistance per code); gain | force gate 187 ohm (code 0) to 30 ohm (code 7) at ss; gain error 0.20 / 0.15 / 0.47 / 0.25 / 0.65 dB | mended |
+| R4 off legs' gate capacitance loads X | compensation for the common-mode and no-leg cases (now Ca and Cm, see R13); follower_loop at every code, both modes, no leg and the held cases | follower_loop | worst margin 67.3 / 57.3 / 62.9 / 59.9 / 62.4 deg | mended |
+| R5 current-transfer error | M5/M6 cascoded, Mc5/Mc6 on one gate from a replica of the stack; Z sink of cascoded units | ccii (i_z/i_x at codes 0 and 7), signoff sim on the cells of 875f074 | i_z/i_x at code 7 1.012 / 1.014 / 1.010 / 1.047 / 1.023, at code 0 1.038 / 1.039 / 1.039 / 1.088 / 1.063 | open at ss_hot: the code-0 term reaches 0.73 dB there, over the plan's share, though the gain row holds (0.65 (ff_lowv)) |
+| R6 r_x near 5 ohm | cascoded first stage with tracking cascode gates (ncb on the tail through a density step, pcb1 from a diode of the mirror's density) | ccii (own row r_x <= 1.5 ohm) | r_x 0.32 / 0.37 / 0.65 / 0.55 / 0.71 ohm | mended |
+| R7 unit counts no unit divides | one 50 uA unit: IREF 1; per conveyor X sink 10, Z sink 7 + 3 on CMC, the tail 5, one unit each for the cascode gates; OTA tail 2; buffer source 20 devices on their own gate | power, tt; stack table (docs/stack.md) | power 7.69 mW at tt (limit 10) | mended |
+| R8 buffer term under-budgeted | PMOS follower with a bootstrapped drain, 0.5 mA; its source on a gate of half the unit's density | outbuf (own row buffer_gain >= 0.985) | gain 0.991 / 0.991 / 0.991 / 0.990 / 0.989 | mended |
+| R9 common-mode loop poles | C_cm at ZC the low-frequency pole, five-transistor OTA with a lag-lead at CMC (C_l of four squares); cmfb_loop with replica M9b gates on the zload side of its break | cmfb_loop | margin 71.7 / 77.0 / 64.4 / 58.6 / 63.5 deg | mended |
+| R10 resistor heads spoil Rz/Rx | Rz and every leg from counts of one unit resistor (scripts/gen_rx_array.py), now res_high_po_5p73 l = 16.35 (R17) | rx_array, at -40 C and 125 C (own row rz_rk_ratio <= 1%) | largest Rz/R_k error 0.24 / 0.24 / 0.20 / 0.58 / 0.24 % | mended |
+| R11 mirror area swells D2 | the mirror's offset share held by gm3/gm1; M3 three units (see R17) | offset, 30 mismatch samples at every corner | offset sigma 2.47 / 2.61 / 2.32 / 2.30 / 2.33 mV (limit 4) | mended |
+| S1 low-gain codes can't pass full output at ss/-40 C/1.62 V | force gates sized at the slow corner; the channel bench drives 0.5 Vppd output at every code | rx_array (own row force_gate_headroom); channel (own row full_swing_hd3) | headroom 271 / 24 / 453 / 83 / 89 mV; HD3 at 0.5 Vppd, worst code: -71.9 / -54.0 / -71.9 / -59.0 / -56.2 dBc | mended |
+| R12 Z replica out of headroom fast, hot, at low supply | pcb from a replica of the X/Z stack (M5 units at a quarter density under an Mc unit), Mc5/Mc6 as ten wide lvt units, VCMREF 1.1 V, output stages at 0.5 mA; stack table at ss_hot and ff_lowv | gain, function, cmfb_loop, outbuf at ff_lowv; stack (make stack) | gain error 0.65 dB and channel 0.69 dB at ff_lowv (2.24 and 2.28 before); common-mode loop margin 63.5 deg there; Mc6 36 mV over its edge at ff_lowv's peak (docs/stack.md) | mended |
+| R13 code-7 bandwidth falls hot | compensation re-founded: Ca from X to m2 (Mc2's source: feeds back without loading D2) with a Miller Cm to D2 through one unit resistor; D2's capacitance cut (M3 three units); XNB at twice Mc1's density so M1's VDS grows hot | gain (bandwidth) | 93.7 / 67.6 / 92.0 / 36.6 / 84.6 MHz (21.1 at ss_hot before; aim 36 at the worst corner: 36.6 (ss_hot)) | mended |
+| R14 follower loop collapses at the slow corner's full-output peak | sense PMOS per leg (96 / 48 / 24 / 8 um on legs 0 to 3): its resistance into M1's gate was the main cause; pair bodies at VSS (the tail 40 mV lower at the peak); follower_loop holds code 0 at the peak and trough of each conveyor | follower_loop (held cases in the row) | worst margin 67.3 / 57.3 / 62.9 / 59.9 / 62.4 deg, the ss held peak the worst case (38.9 deg before); aim 60 deg: missed there | mended (row); aim missed at ss |
+| R15 low codes peak far above the band | cells/zcap.spice: a switched differential capacitor per code at Z, C_Z,k = C_X / G_k; own row peaking | gain (own row peaking <= 1 dB) | largest rise 0.02 / 0.33 / 0.20 / 0.02 / 0.32 dB (+15 to +16 dB before) | mended |
+| R16 follower-loop bench single-ended, stand-in drivers | dm probed as the difference, cm as the sum; the legs' gates from the real decoder; no leg in both modes; the margin taken at every crossover of the loop gain | follower_loop; follower_loop at ss with 10 mismatch samples (signoff sim --samples 10, cells of 28a4efc) | as R4; under mismatch at ss the worst sample reads 55.7 deg (57.3 nominal) | mended; thin at ss under mismatch (limit 55) |
+| R17 matching margins thin | pair 60 um^2 (offset), unit resistor res_high_po_5p73 (steps); offset sampled at every corner; own row on the smallest step under 20 samples at ss | offset; gain with samples (own row step_min_mismatch); second draw by signoff sim --seed 1 | offset sigma 2.47 / 2.61 / 2.32 / 2.30 / 2.33 mV (second draw 2.72 / 2.85 / 2.60 / 2.63 / 2.61 mV, signoff sim --seed 1 on the cells of 28a4efc); smallest step 2.848 dB (second draw 2.889) | mended |
+| R18 well junctions missing | the pair now sits in the substrate (no well of its own); the buffer's n-wells estimated as the array's are (371 fF at OUT, 105 fF at D) | every bench (in the netlist) | - | mended until extraction |
 
 S1, the second review's case, in brief: at code 0 each leg end swings 0.9 +/- 0.125 V and the
 leg carries 125 uA; a force gate of nfet_01v8_lvt alone, sized by the 5% rule, has VGS = 0.595 V
