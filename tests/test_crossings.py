@@ -24,17 +24,23 @@ def case(name):
         return fh.read()
 
 
-class RxArrayRun(unittest.TestCase):
-    """A known run: rx_array at tt, its printed lines and its run.log."""
+class KnownRun(unittest.TestCase):
+    """A recorded run: its run.log (tests/cases/NAME.log) copied into a run folder of its own,
+    and what signoff printed for it (NAME.out)."""
+    NAME = None
 
     def setUp(self):
         self.d = tempfile.mkdtemp()
-        shutil.copy(os.path.join(CASES, "crossings_rx_array_tt.log"),
-                    os.path.join(self.d, "run.log"))
-        self.out = case("crossings_rx_array_tt.out")
+        shutil.copy(os.path.join(CASES, self.NAME + ".log"), os.path.join(self.d, "run.log"))
+        self.out = case(self.NAME + ".out")
 
     def tearDown(self):
         shutil.rmtree(self.d)
+
+
+class RxArrayRun(KnownRun):
+    """A known run: rx_array at tt, its printed lines and its run.log."""
+    NAME = "crossings_rx_array_tt"
 
     def test_known_line(self):
         kind, figs, more = x.parse_summary(self.out.splitlines()[0], "rx_array", "tt")
@@ -148,17 +154,9 @@ class FailedRuns(unittest.TestCase):
         self.assertEqual(x.judge({"max": 1}, []), (False, "no value"))
 
 
-class RepeatedFigures(unittest.TestCase):
+class RepeatedFigures(KnownRun):
     """The decoder bench prints meas results under one name per code: signoff shows lo..hi."""
-
-    def setUp(self):
-        self.d = tempfile.mkdtemp()
-        shutil.copy(os.path.join(CASES, "crossings_decoder_sf_typ.log"),
-                    os.path.join(self.d, "run.log"))
-        self.out = case("crossings_decoder_sf_typ.out")
-
-    def tearDown(self):
-        shutil.rmtree(self.d)
+    NAME = "crossings_decoder_sf_typ"
 
     def test_known_run(self):
         kind, figs, more = x.parse_summary(self.out.splitlines()[0], "decoder", "sf_typ")
