@@ -50,7 +50,8 @@ are in `docs/design-notes.md`.
 
 All figures are from the schematic view (hand-written cells with estimated wire loads; nothing
 is drawn or extracted yet) and from one run: `signoff run signoff/redfern_vga.toml` on the cells
-of commit b093554, the run that CI makes (`make test`, from a clean clone). Corners (locked in
+of commit b093554, the run that CI makes (`make test`, from a clean clone); the CI run on commit
+e9fabea (same cells) printed the same figures. Corners (locked in
 `signoff/corners.toml`): tt 27 C 1.8 V; ss -40 C 1.62 V (low resistors, high capacitors); ff
 125 C 1.98 V (high resistors, low capacitors); ss_hot 125 C 1.62 V (ss, low resistors, high
 capacitors); ff_lowv 125 C 1.62 V (ff, high resistors, low capacitors). The worst figure names

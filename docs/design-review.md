@@ -5,7 +5,8 @@ cases of its own (S1 below); the review of the channel as first built found seve
 R18, with the corners ss_hot and ff_lowv added to the lock). Each row names the run that shows
 the fault mended, with its figure, or what is still open. All figures are from the schematic view
 (estimated wire loads, nothing extracted) and come from `signoff run signoff/redfern_vga.toml` on
-the cells of commit b093554, the run that CI makes (each bench's printout is in its run folder under
+the cells of commit b093554, the run that CI makes (the CI run on e9fabea, same cells, printed the
+same figures) (each bench's printout is in its run folder under
 build/signoff/redfern_vga/spec/), unless the row names another run; `signoff sim
 signoff/redfern_vga.toml BENCH --corner C` repeats one bench at one corner. Corners: tt (27 C,
 1.8 V), ss (-40 C, 1.62 V), ff (125 C, 1.98 V), ss_hot (ss, 125 C, 1.62 V), ff_lowv (ff, 125 C,
