@@ -5,10 +5,11 @@
 // names are those of the transistor cell, without VDD and VSS. The pins are static: nothing here
 // is clocked and nothing is stored.
 //
-// Unknown pins: a code bit at X or Z makes every output X (the assignments below propagate it),
-// as the transistor cell's outputs are then undefined; a pin the cell sees at a rail gives the
-// same outputs here. benches/decoder_view.py holds this view equal to the transistor cell at
-// every code; logic/ holds it against the model.
+// Unknown pins: a pin at X or Z makes X every output of a code that the other pins still allow
+// (the assignments below carry it), as a floating pin leaves those legs undefined in the
+// transistor cell too; the outputs of the codes the known pins rule out stay S = 0, SB = 1.
+// benches/decoder_view.py holds this view equal to the transistor cell at every code;
+// logic/logic_tb.sv checks it, driving the model, and logic/reset_tb.sv from unknown pins.
 `timescale 1ns/1ps
 module decoder (
   input  logic G0,   // gain pins, G0 the LSB
