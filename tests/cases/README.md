@@ -28,3 +28,15 @@ Netlists in the form Magic's extraction takes, for `scripts/merge_fingers.py`
 - `merge_fingers_in.spice`: three fingers of one transistor (one drawn source for drain), and
   one each of another gate, another L and another bulk, a resistor and a wiring capacitor.
 - `merge_fingers_garbled.spice`: a parameter that is not a number; must fail.
+
+The decoder's logic view and its stock flow, captured from runs on this project (paths shortened
+to /project):
+
+- `decoder_view_icarus.log`: what Icarus printed for the view's truth table
+  (benches/decoder_view_tb.sv), for `tests/test_decoder_view.py`; the tests derive the unknown
+  bit, the missing code and the garbled lines from it, and build the transistor levels in the test.
+- `flow_route.log`: the detailed-route log (5_2_route.log) of flow/run_flow.sh, one
+  `DRT-0199` line and the `ANT-0002` lines, for `tests/test_flow_figures.py`.
+- `flow_slack_slow.log`, `flow_slack_fast.log`: what flow/slack.tcl printed on that run's
+  6_final.odb with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty. The
+  tests derive the missing, repeated, swapped and garbled variants from these three.
