@@ -97,3 +97,18 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- logic: the gain decoder's logic view (rtl/decoder.sv), by hand into build/ ----
+#   make logic   the self-checking bench and the reset test in Icarus around the view and the
+#                model (logic/run_logic.sh, in build/logic): failures, unknown_outputs
+#   make flow    the view through the kit's stock OpenROAD flow, sky130hd, slow and fast corners
+#                with a 5% derate (flow/run_flow.sh, into build/flow, under a minute on two
+#                cores): slack_slow_ns, slack_fast_ns, violations
+# signoff runs both as command benches (logic, flow) into its own run folders.
+.PHONY: logic flow
+
+logic:
+	env -u SIGNOFF_DIR bash logic/run_logic.sh
+
+flow:
+	bash flow/run_flow.sh build/flow
