@@ -152,6 +152,35 @@ tracks, its NMOS force and sense gates in an isolated p-well (one deep n-well a 
 strips between the p-wells), its PMOS gates in an n-well of their own, the off-state switches,
 and its gate lines S_k/SB_k on metal4 crossing to the mirror slice; the keeper is at the right.
 
+## Logic: the decoder's view, its benches and its stock flow
+
+`rtl/decoder.sv` is the gain decoder's synthesisable SystemVerilog view, with the ports of
+`cells/decoder.spice` (no supplies). Three command benches hold it (`signoff/redfern_vga.toml`):
+
+- `decoder_view` (every corner): the view's truth table in Icarus against the transistor
+  decoder in ngspice, codes 0..7 and back to 0 through 100 ohm with 1 ns edges, each output
+  loaded by kit gates of the array's widths, read 19 ns into each code. `view_mismatches`: 0 of
+  144 at tt, ss and ff_lowv (`signoff sim signoff/redfern_vga.toml decoder_view --corner C`,
+  schematic decoder, commit 73dddd5).
+- `logic` (no corners): `logic/logic_tb.sv`, the self-checking bench of the view driving the
+  model (every code, every change of code, a floating pin, gain at 1 MHz within 0.1 dB of 3k dB),
+  and `logic/reset_tb.sv`, the reset test from unknown pins (`make logic` by hand). It needs
+  `model/vga_model.sv`, which is not in the project yet: until then the bench fails on the
+  missing file (rows logic_bench and logic_reset pending).
+- `flow` (no corners): `flow/run_flow.sh` takes the view through the kit's stock
+  OpenROAD-flow-scripts (sky130hd; `flow/config.mk`, `flow/constraint.sdc`: a virtual clock of
+  10 ns, 2 ns input and output delays, corners slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+  1.95 V), 5% derate on cells and nets), then reads its figures (`flow/flow_figures.py`;
+  slack from `flow/slack.tcl`, an OpenROAD session on 6_final.odb a corner with OpenRCX
+  parasitics). `signoff sim signoff/redfern_vga.toml flow --corner tt` (commit 73dddd5, 40 s):
+  slack_slow_ns 4.26 (setup), slack_fast_ns 4.28 (hold), violations 0 (routing 0, antenna 0).
+  `make flow` runs it into build/flow. The stock-flow decoder is a check of the view, not part
+  of the IP: the channel uses the transistor decoder.
+
+The planted logic fault `tests/faults/logic_pin_order_reversed.patch` (pins read in the reverse
+bit order) gives logic.failures = 232 and decoder_view.view_mismatches = 16 (tt and ss), run on
+a patched copy of commit 73dddd5.
+
 ## Commands
 
     make channel    # the whole channel at typical: supply ramp, codes 0..7 on the pins, gain at each code
@@ -172,6 +201,8 @@ CI (`.ci/run`) runs `make test`, prints `signoff/pending` and ends with one summ
 - ngspice 45 (batch mode) and the SKY130 kit under `$PDK_ROOT` (`sky130A`).
 - Magic 8.3 (the layout scripts and the extraction) and netgen (signoff's LVS); KLayout's
   Python module (`$PYTHON_EXE`, `make png` alone).
+- Icarus Verilog 13 (`iverilog -g2012`), and OpenROAD-flow-scripts at `$FLOW_HOME` with its
+  yosys and OpenROAD (the decoder's view and its flow).
 - GNU make and python3 (the measurement script `benches/measure.py` needs nothing beyond the
   standard library).
 
