@@ -178,8 +178,8 @@ and its gate lines S_k/SB_k on metal4 crossing to the mirror slice; the keeper i
   of the IP: the channel uses the transistor decoder.
 
 The planted logic fault `tests/faults/logic_pin_order_reversed.patch` (pins read in the reverse
-bit order) gives logic.failures = 232 and decoder_view.view_mismatches = 16 (tt and ss), run on
-a patched copy of commit 73dddd5.
+bit order) gives decoder_view.view_mismatches = 16 at tt and at ss, run on a patched copy of
+commit 73dddd5; the logic bench's figure under it waits for the model.
 
 ## Commands
 
