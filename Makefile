@@ -97,3 +97,23 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- the real-number model (model/vga_model.sv) ----
+#   make model-test     its self-checking Icarus bench (model/tb_vga_model.sv), nominal
+#                       parameters and a hand-written parameter file; fails on any failed check;
+#                       run by unit (and so by make test)
+#   make model-records  records too long for CI, from the model (docs/model-records.md)
+IVERILOG ?= iverilog
+VVP ?= vvp
+.PHONY: model-test model-records
+unit: model-test
+
+model-test:
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -o build/model/tb_vga_model model/vga_model.sv model/tb_vga_model.sv
+	@$(VVP) -n build/model/tb_vga_model +expect=nominal > build/model/tb_nominal.log 2>&1; rc=$$?; \
+	  cat build/model/tb_nominal.log; \
+	  [ $$rc -eq 0 ] && grep -q "failures = 0$$" build/model/tb_nominal.log || { echo "model-test: nominal run failed"; exit 1; }
+	@$(VVP) -n build/model/tb_vga_model +expect=case +model_params=tests/cases/model_params_check.txt > build/model/tb_case.log 2>&1; rc=$$?; \
+	  cat build/model/tb_case.log; \
+	  [ $$rc -eq 0 ] && grep -q "failures = 0$$" build/model/tb_case.log || { echo "model-test: case run failed"; exit 1; }

@@ -1,0 +1,197 @@
+// tb_vga_model: self-checking bench of the real-number model (model/vga_model.sv)
+//
+// Two runs (make model-test):
+//   +expect=nominal  no parameter file: the model's nominal parameters
+//   +expect=case     +model_params=tests/cases/model_params_check.txt, unequal values chosen so
+//                    that every term shows (alpha 0.98, r_x 10 ohm, b0 1.02, g_x 20 uS, R_z 990
+//                    ohm, A_buf 0.95, fp 20 MHz, vos 2 mV, k3 -0.5 /V^2, vclip 0.2 V, vocm 1.0 V,
+//                    R_k 2000 1400 1000 700 500 350 250 180 ohm, R_f 20 18 16 14 12 10 8 6 ohm)
+// Each check compares a figure measured on the model's outputs with a known answer worked out
+// by hand from the parameters (the arithmetic is in the comments); the tolerances are far under
+// a factor of 2 (6 dB) and a sign. Every check is printed; the bench ends with the count of
+// failures and $fatal when it is not zero.
+`timescale 1ns/1ps
+module tb_vga_model;
+  real vinp, vinn, voutp, voutn;
+  logic [7:0] s;
+  vga_model dut (.vinp(vinp), .vinn(vinn), .s(s), .voutp(voutp), .voutn(voutn));
+
+  localparam real PI = 3.14159265358979;
+  localparam real TS = 0.05;   // the model's step, ns
+
+  integer failures = 0, checks = 0;
+  reg [8*16-1:0] mode;
+
+  task automatic check(input string what, input real got, input real want, input real tol);
+    begin
+      checks = checks + 1;
+      if (!(got == got) || $abs(got - want) > tol) begin
+        failures = failures + 1;
+        $display("FAIL %0s: %.6f, expected %.6f +/- %.6f", what, got, want, tol);
+      end else
+        $display("ok   %0s: %.6f, expected %.6f +/- %.6f", what, got, want, tol);
+    end
+  endtask
+
+  // one tone: 0.9 V +/- amp/2 sin(w t) a side; returns the gain (dB) and phase (deg) of v_od
+  // against v_id at f, HD3 (dBc) and the phase of the third harmonic against three times the
+  // fundamental's (deg, wrapped to +/-180: 0 when the cubic compresses, 180 when it expands)
+  task automatic tone(input [7:0] sel, input real amp, input real freq, input integer settle,
+                      input integer cycles, output real g_db, output real ph_deg,
+                      output real hd3_dbc, output real ph3_deg);
+    real w, t, vod, vid, o1c, o1s, o3c, o3s, i1c, i1s, a1, ai, a3, p1, pi1, p3;
+    integer i, n, npts;
+    begin
+      s = sel;
+      w = 2.0 * PI * freq * 1.0e-9;
+      npts = $rtoi(cycles / (freq * 1.0e-9) / TS + 0.5);
+      n = $rtoi(settle / (freq * 1.0e-9) / TS + 0.5);
+      o1c = 0; o1s = 0; o3c = 0; o3s = 0; i1c = 0; i1s = 0;
+      for (i = 0; i < n + npts; i = i + 1) begin
+        t = i * TS;
+        vinp = 0.9 + amp / 2.0 * $sin(w * t);
+        vinn = 0.9 - amp / 2.0 * $sin(w * t);
+        #(TS);
+        if (i >= n) begin
+          vod = voutp - voutn;
+          vid = vinp - vinn;
+          o1c = o1c + vod * $cos(w * t);     o1s = o1s + vod * $sin(w * t);
+          o3c = o3c + vod * $cos(3.0 * w * t); o3s = o3s + vod * $sin(3.0 * w * t);
+          i1c = i1c + vid * $cos(w * t);     i1s = i1s + vid * $sin(w * t);
+        end
+      end
+      a1 = $sqrt(o1c * o1c + o1s * o1s);
+      ai = $sqrt(i1c * i1c + i1s * i1s);
+      a3 = $sqrt(o3c * o3c + o3s * o3s);
+      p1 = $atan2(o1c, o1s); pi1 = $atan2(i1c, i1s); p3 = $atan2(o3c, o3s);
+      g_db    = 20.0 * $log10(a1 / ai);
+      ph_deg  = (p1 - pi1) * 180.0 / PI;
+      hd3_dbc = 20.0 * $log10((a3 > 1.0e-30 ? a3 : 1.0e-30) / a1);
+      ph3_deg = (p3 - 3.0 * p1) * 180.0 / PI;
+      while (ph3_deg > 180.0) ph3_deg = ph3_deg - 360.0;
+      while (ph3_deg < -180.0) ph3_deg = ph3_deg + 360.0;
+    end
+  endtask
+
+  // a DC input held for 200 ns (over 20 time constants of either pole): v_od at the end
+  task automatic dc(input [7:0] sel, input real vp, input real vn, output real vod);
+    begin
+      s = sel; vinp = vp; vinn = vn;
+      #(200.0);
+      vod = voutp - voutn;
+    end
+  endtask
+
+  real g, ph, h3, p3, vod, vcm, gnom;
+  integer k;
+  real want_db [0:7];
+
+  initial begin
+    if (!$value$plusargs("expect=%s", mode)) $fatal(1, "tb_vga_model: needs +expect=nominal|case");
+    vinp = 0.9; vinn = 0.9; s = 8'b0;
+    #(TS / 2.0);  // drive between the model's ticks
+
+    if (mode == "nominal") begin
+      // ---- gain per code: G_k = 2 Rz / R_k = 10^(3k/20), 3k dB; 10 mV at 1 MHz, where the
+      // ---- 70 MHz pole takes 10 log10(1 + (1/70)^2) = 0.00089 dB (and the cubic, at code 7,
+      // ---- u = 0.056 V: 3/4 k3 u^2 = -7e-5, 0.0006 dB)
+      for (k = 0; k < 8; k = k + 1) begin
+        tone(8'b1 << k, 0.01, 1.0e6, 1, 1, g, ph, h3, p3);
+        check($sformatf("nominal gain, code %0d (dB)", k), g, 3.0 * k - 0.00089, 0.005);
+      end
+      // ---- the pole: at fp = 70 MHz, |H| = 1/sqrt(2), -3.0103 dB, and -45 deg (the step's
+      // ---- half-sample delay moves the phase by 0.63 deg there); code 0, 10 mV
+      tone(8'b1, 0.01, 70.0e6, 5, 7, g, ph, h3, p3);
+      check("nominal pole: gain at 70 MHz (dB)", g, -3.0103, 0.02);
+      check("nominal pole: phase at 70 MHz (deg)", ph, -45.0, 1.0);
+      // ---- clipping: code 0, v_id = +1 V (each side 0.5 V off 0.9 V): both leg ends stop at
+      // ---- +/- vclip = 0.4 V, Z differential 2 x 0.4 = 0.8 V, per side u = 0.4 V, buffer
+      // ---- u + k3 u^3 = 0.4 - 0.03 x 0.064 = 0.39808: v_od = 0.79616 V; and -0.79616 V
+      dc(8'b1, 1.4, 0.4, vod);
+      check("nominal clip, code 0, +1 V in (V)", vod, 0.79616, 0.0005);
+      dc(8'b1, 0.4, 1.4, vod);
+      check("nominal clip, code 0, -1 V in (V)", vod, -0.79616, 0.0005);
+      // ---- HD3 of the cubic: code 7, u = 0.125 V a side (0.5 Vppd out): input 2 u / G_7 =
+      // ---- 0.25 / 11.2202 = 0.022281 V; HD3 = |k3| u^2/4 / (1 + 3 k3 u^2/4) = 1.17188e-4 /
+      // ---- 0.999648 = -78.619 dBc (the pole, before the cubic, takes 1e-4 off u at 1 MHz:
+      // ---- 0.0009 dB); k3 < 0 compresses: the harmonic's phase is 0
+      tone(8'b1 << 7, 0.022281, 1.0e6, 1, 1, g, ph, h3, p3);
+      check("nominal HD3, code 7, 0.5 Vppd (dBc)", h3, -78.619, 0.05);
+      check("nominal HD3 phase, compressive (deg)", p3, 0.0, 2.0);
+      // ---- no leg: zero gain, v_od = 0 with 0.1 V in; common mode at vocm = 1.1 V
+      dc(8'b0, 0.95, 0.85, vod);
+      check("nominal, no leg: v_od (V)", vod, 0.0, 1.0e-12);
+      vcm = (voutp + voutn) / 2.0;
+      check("nominal output common mode (V)", vcm, 1.1, 1.0e-9);
+      // ---- two legs, 0 and 7: conductances add, G = 1 + 11.2202 = 12.2202 (21.7414 dB, less
+      // ---- the pole's 0.0009 dB at 1 MHz)
+      tone(8'b1000_0001, 0.01, 1.0e6, 1, 1, g, ph, h3, p3);
+      check("nominal, legs 0 and 7 (dB)", g, 21.7405, 0.005);
+      // ---- a select line unknown: NaN outputs
+      s = 8'b0000_000x; #(1.0);
+      checks = checks + 1;
+      if (voutp == voutp) begin
+        failures = failures + 1;
+        $display("FAIL nominal, select unknown: output %.6f is a number", voutp);
+      end else
+        $display("ok   nominal, select unknown: output is NaN");
+    end else if (mode == "case") begin
+      // ---- gain per code: beta_k = b0 + g_x (R_k/2 + R_f,k), G_k = alpha beta_k 2 R_z A_buf /
+      // ---- (R_k + 2 r_x), at 1 MHz less 10 log10(1 + (1/20)^2) = 0.010826 dB of the 20 MHz
+      // ---- pole:
+      // ----   code 0: beta 1.02 + 2e-5 x 1020 = 1.0404; G 0.98 x 1.0404 x 1980 x 0.95 / 2020
+      // ----           = 0.949432, -0.450723 dB, at 1 MHz -0.461549 dB
+      // ----   code 1: beta 1.03436, G 1.342760, 2.549139   code 2: 1.03032, 1.862031, 5.388911
+      // ----   code 3: beta 1.02728, G 2.630094, 8.388598   code 4: 1.02524, 3.634436, 11.197915
+      // ----   code 5: beta 1.02370, G 5.100184, 14.140891  code 6: 1.02266, 6.982041, 16.868822
+      // ----   code 7: beta 1.02192, G 9.418934, 19.469209
+      // ---- (the 2 mV offset puts u_dc = -G_k/A_buf vos/2 at the cubic, which moves the
+      // ---- fundamental by 3 k3 u_dc^2: -0.0013 dB at code 7, under the tolerance)
+      want_db[0] = -0.461549; want_db[1] = 2.549139; want_db[2] = 5.388911;
+      want_db[3] = 8.388598; want_db[4] = 11.197915; want_db[5] = 14.140891;
+      want_db[6] = 16.868822; want_db[7] = 19.469209;
+      for (k = 0; k < 8; k = k + 1) begin
+        tone(8'b1 << k, 0.001, 1.0e6, 1, 1, g, ph, h3, p3);
+        check($sformatf("case gain, code %0d (dB)", k), g, want_db[k], 0.005);
+      end
+      // ---- the pole: -3.0103 dB and -45 deg at 20 MHz, relative to the code-3 gain G_3,
+      // ---- 8.399424 dB
+      tone(8'b1 << 3, 0.001, 20.0e6, 5, 7, g, ph, h3, p3);
+      check("case pole: gain at 20 MHz less G_3 (dB)", g - 8.399424, -3.0103, 0.02);
+      check("case pole: phase at 20 MHz (deg)", ph, -45.0, 1.0);
+      // ---- offset: v_id = 0 at code 3: Z differential x = -G_3/A_buf vos = -2.768520 x 0.002 =
+      // ---- -5.53704 mV, u = -2.76852 mV, v_od = 2 x 0.95 (u + k3 u^3) = -5.26017 mV
+      dc(8'b1 << 3, 0.9, 0.9, vod);
+      check("case offset, code 3, no input (mV)", vod * 1.0e3, -5.26017, 0.001);
+      // ---- clipping at vclip = 0.2 V, code 0: +1 V in: x = G_0/A_buf (0.4 - 0.002) =
+      // ---- 0.999402 x 0.398 = 0.397762, u = 0.198881, v_od = 1.9 (u - 0.5 u^3) = 0.370401 V;
+      // ---- -1 V in: x = 0.999402 x (-0.402) = -0.401760, v_od = -0.373971 V
+      dc(8'b1, 1.4, 0.4, vod);
+      check("case clip, code 0, +1 V in (V)", vod, 0.370401, 0.0005);
+      dc(8'b1, 0.4, 1.4, vod);
+      check("case clip, code 0, -1 V in (V)", vod, -0.373971, 0.0005);
+      // ---- HD3: code 7, u = 0.1 V a side: input 2 u A_buf / G_7 = 0.2 x 0.95 / 9.418934 =
+      // ---- 0.0201721 V (offset 2 mV adds DC only, and even terms cancel);
+      // ---- at 1 MHz the 20 MHz pole, before the cubic, leaves u = 0.1 x 0.998752 = 0.0998752:
+      // ---- HD3 = 0.5 u^2 / 4 / (1 - 0.5 x 0.75 u^2) = 1.24688e-3 / 0.996259 = -58.051 dBc
+      // ---- (the offset's DC at u, -9.9 mV, adds DC and second-harmonic terms and moves the
+      // ---- fundamental by 3 k3 u_dc^2 = -1.5e-4 of itself; the third harmonic stays k3 u^3/4)
+      tone(8'b1 << 7, 0.0201721, 1.0e6, 1, 1, g, ph, h3, p3);
+      check("case HD3, code 7, u = 0.1 V (dBc)", h3, -58.051, 0.05);
+      check("case HD3 phase, compressive (deg)", p3, 0.0, 2.0);
+      // ---- two legs, 0 and 1: G = 0.949432 + 1.342760 = 2.292192, 7.205018 dB, at 1 MHz
+      // ---- 7.194192 dB
+      tone(8'b0000_0011, 0.001, 1.0e6, 1, 1, g, ph, h3, p3);
+      check("case, legs 0 and 1 (dB)", g, 7.194192, 0.005);
+      // ---- output common mode vocm = 1.0 V, no leg
+      dc(8'b0, 0.9, 0.9, vod);
+      vcm = (voutp + voutn) / 2.0;
+      check("case output common mode (V)", vcm, 1.0, 1.0e-9);
+    end else
+      $fatal(1, "tb_vga_model: +expect=%0s is neither nominal nor case", mode);
+
+    $display("tb_vga_model %0s: %0d checks, failures = %0d", mode, checks, failures);
+    if (failures != 0) $fatal(1, "tb_vga_model: %0d of %0d checks failed", failures, checks);
+    $finish;
+  end
+endmodule

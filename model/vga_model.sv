@@ -1,0 +1,219 @@
+// vga_model: real-number model of one redfern-vga channel (behavioural, not synthesisable)
+//
+// Compiled with iverilog -g2012. Gain per code, one pole, an input-referred offset, a cubic term
+// and clipping, each term named after the block that makes it and the block bench that measures
+// it (model/model_bench.py derives the parameter file from those benches at one corner).
+//
+// The circuit, per side (cells/vga_channel.spice):
+//   INP -> Y of conveyor P; the conveyor's loop holds its sense input XS (through the sense gate,
+//   which carries only gate current) at Y, and XS sits on the selected leg's end a_k, so the
+//   leg end follows the input:  v_a = alpha v_y - r_x i_x.
+//   alpha is the conveyor's voltage transfer (ccii bench, vxvy_open), r_x its X resistance as
+//   the loop leaves it (ccii bench, rx_ohm). The force gates between X and the leg ends sit
+//   inside the loop, so they drop out; the loop holds the resistance between the sensed leg
+//   ends, R_k (rx_array bench, rK_ohm: a_k to b_k, the Kelvin-sensed resistance).
+//   With the two sides in antiphase (v_aP - v_aN = alpha v_id - 2 r_x i_x) the leg carries
+//       i_x = alpha v_id / (R_k + 2 r_x).
+//   The X stage M5 sources i_x plus what X's own conductance g_x (the X sink and M5's stack)
+//   draws as X swings by v_x = R_k i_x / 2 + R_f,k i_x (R_f,k the force gate), and the Z stage
+//   M6, M5's replica on the same gate, copies the lot:
+//       i_z = beta_k i_x,   beta_k = b + g_x (R_k/2 + R_f,k)
+//   (b and g_x from the ccii bench's izix_c0 and izix_c7, two loads on X).
+//   i_z flows into the Z load, Rz from Z to the zload's centre (a virtual ground for the
+//   differential signal) in parallel with the Z side's own output resistance: R_z, as the
+//   zload bench sees it (rz_diff_ohm / (2 A_buf)). The PMOS follower adds its gain A_buf
+//   (outbuf bench, gain_1mhz):
+//       v_od = 2 A_buf R_z i_z = G_k v_id,   G_k = alpha beta_k 2 R_z A_buf / (R_k + 2 r_x)
+//   Nominal: alpha = beta_k = A_buf = 1, r_x = 0, R_z = 1 kohm, R_k = 2 kohm 10^(-3k/20):
+//   G_k = 10^(3k/20), 3k dB.
+//
+// The model's chain, per time step DT (the equations in the body below):
+//   1. clipping: each leg end follows its input only within +/- vclip of the 0.9 V common mode
+//      (the room X has above the leg end before M5 and Mc5 leave saturation: rx_array bench,
+//      xhead_mv, at code 0 and full current), e_p = clip(v_inp - 0.9), e_n = clip(v_inn - 0.9);
+//   2. offset and gain: x = G_k / A_buf (e_p - e_n - vos), the differential Z voltage; with no
+//      leg selected x = 0, with two legs their conductances add (G = sum of their G_k);
+//   3. one pole at fp: dy/dt = 2 pi fp (x - y), integrated exactly over each step;
+//   4. the buffer's cubic, per side: u = y / 2, v_out = A_buf (u + k3 u^3); the two sides are in
+//      antiphase, so the cubic stays and even terms cancel: v_outp = vocm + v_out,
+//      v_outn = vocm - v_out. HD3 = |k3| u^2 / 4 / (1 + 3 k3 u^2 / 4) at a per-side Z amplitude u.
+//   A select line at X or Z gives NaN outputs: an unknown gain is never a number.
+`timescale 1ns/1ps
+module vga_model (
+  input  real        vinp,   // input voltages, V (0.9 V common mode)
+  input  real        vinn,
+  input  logic [7:0] s,      // leg select from the decoder, s[k] = S_k (one-hot)
+  output real        voutp,  // output voltages, V
+  output real        voutn
+);
+// With no parameter file given, the model holds nominal parameters: gain per code
+// 10^(3k/20) (k = the set bit), a pole near the channel's, zero offset, a small cubic term,
+// clipping near the channel's swing. A plusarg +model_params=FILE loads derived ones.
+// No leg selected gives zero differential gain; two legs give the sum of their conductances.
+
+  localparam real VICM = 0.9;    // input common mode of the benches, V
+  localparam real DT   = 0.05;   // time step, ns (a fiftieth of the period at 400 MHz)
+  localparam real PI   = 3.14159265358979;
+
+  // ---- parameters, nominal values (a parameter file replaces every one of them) ----
+  real alpha;      // conveyor voltage transfer v_x / v_y
+  real r_x;        // conveyor X resistance, ohm
+  real rk [0:7];   // Kelvin-sensed leg resistance R_k, ohm
+  real rf [0:7];   // force-gate resistance R_f,k, ohm (enters through beta_k only)
+  real b0;         // current transfer i_z / i_x with X at AC ground (no X swing)
+  real gx;         // X node's own conductance (X sink and M5's stack), S
+  real rz;         // Z load per side as the Z node sees it, ohm
+  real abuf;       // output buffer gain
+  real fp;         // the pole, Hz
+  real vos;        // input-referred differential offset, V
+  real k3;         // buffer cubic coefficient, 1/V^2, against the per-side Z excursion
+  real vclip;      // leg-end excursion limit per side, V
+  real vocm;       // output common mode, V
+
+  integer k;
+  initial begin
+    alpha = 1.0;
+    r_x   = 0.0;
+    for (k = 0; k < 8; k = k + 1) begin
+      rk[k] = 2000.0 * 10.0 ** (-3.0 * k / 20.0);
+      rf[k] = 0.0;
+    end
+    b0    = 1.0;
+    gx    = 0.0;
+    rz    = 1000.0;
+    abuf  = 1.0;
+    fp    = 70.0e6;    // the channel's code-7 bandwidth is 72.6 MHz at tt (gain bench)
+    vos   = 0.0;
+    k3    = -0.03;     // the buffer's curvature at tt: HD3 -78 dBc at 0.125 V a side
+    vclip = 0.4;       // the leg ends' room at tt, about 0.4 V a side
+    vocm  = 1.1;       // VCMREF
+    load_params();
+  end
+
+  // ---- parameter file: one "name value" a line; "#" starts a comment line. Every parameter
+  // ---- must appear exactly once; an unknown name, a garbled line or a missing parameter is fatal.
+  localparam integer NPAR = 27;
+  task automatic load_params;
+    reg [8*1024-1:0] fname;
+    reg [8*256-1:0]  line;
+    reg [8*64-1:0]   name;
+    reg [8*64-1:0]   extra;
+    real             v;
+    integer          fd, n, lineno, idx, j;
+    integer          seen [0:NPAR-1];
+    begin
+      if ($value$plusargs("model_params=%s", fname)) begin
+        for (j = 0; j < NPAR; j = j + 1) seen[j] = 0;
+        fd = $fopen(fname, "r");
+        if (fd == 0) $fatal(1, "vga_model: cannot open parameter file %0s", fname);
+        lineno = 0;
+        while ($fgets(line, fd)) begin
+          lineno = lineno + 1;
+          name = 0;
+          n = $sscanf(line, "%s %g %s", name, v, extra);
+          if (n <= 0 || first_char(name) == "#") continue;
+          if (n != 2) $fatal(1, "vga_model: %0s:%0d: expected \"name value\"", fname, lineno);
+          if (v != v) $fatal(1, "vga_model: %0s:%0d: %0s is not a number", fname, lineno, name);
+          idx = -1;
+          case (name)
+            "alpha":     begin idx = 0;  alpha = v; end
+            "r_x_ohm":   begin idx = 1;  r_x   = v; end
+            "b0":        begin idx = 2;  b0    = v; end
+            "gx_s":      begin idx = 3;  gx    = v; end
+            "rz_ohm":    begin idx = 4;  rz    = v; end
+            "abuf":      begin idx = 5;  abuf  = v; end
+            "fp_hz":     begin idx = 6;  fp    = v; end
+            "vos_v":     begin idx = 7;  vos   = v; end
+            "k3_per_v2": begin idx = 8;  k3    = v; end
+            "vclip_v":   begin idx = 9;  vclip = v; end
+            "vocm_v":    begin idx = 10; vocm  = v; end
+            "rk0_ohm": begin idx = 11; rk[0] = v; end
+            "rk1_ohm": begin idx = 12; rk[1] = v; end
+            "rk2_ohm": begin idx = 13; rk[2] = v; end
+            "rk3_ohm": begin idx = 14; rk[3] = v; end
+            "rk4_ohm": begin idx = 15; rk[4] = v; end
+            "rk5_ohm": begin idx = 16; rk[5] = v; end
+            "rk6_ohm": begin idx = 17; rk[6] = v; end
+            "rk7_ohm": begin idx = 18; rk[7] = v; end
+            "rf0_ohm": begin idx = 19; rf[0] = v; end
+            "rf1_ohm": begin idx = 20; rf[1] = v; end
+            "rf2_ohm": begin idx = 21; rf[2] = v; end
+            "rf3_ohm": begin idx = 22; rf[3] = v; end
+            "rf4_ohm": begin idx = 23; rf[4] = v; end
+            "rf5_ohm": begin idx = 24; rf[5] = v; end
+            "rf6_ohm": begin idx = 25; rf[6] = v; end
+            "rf7_ohm": begin idx = 26; rf[7] = v; end
+            default: $fatal(1, "vga_model: %0s:%0d: unknown parameter %0s", fname, lineno, name);
+          endcase
+          if (seen[idx]) $fatal(1, "vga_model: %0s:%0d: %0s given twice", fname, lineno, name);
+          seen[idx] = 1;
+        end
+        $fclose(fd);
+        for (j = 0; j < NPAR; j = j + 1)
+          if (!seen[j]) $fatal(1, "vga_model: %0s lacks parameter number %0d", fname, j);
+        if (fp <= 0.0 || rz <= 0.0 || vclip <= 0.0)
+          $fatal(1, "vga_model: %0s: fp_hz, rz_ohm and vclip_v must be positive", fname);
+      end
+    end
+  endtask
+
+  // the first character of a %s field (right-justified in its vector)
+  function automatic [7:0] first_char(input [8*64-1:0] w);
+    integer i;
+    begin
+      first_char = 8'd0;
+      for (i = 0; i < 64; i = i + 1)
+        if (w[8*i +: 8] != 8'd0) first_char = w[8*i +: 8];
+    end
+  endfunction
+
+  function automatic real clip(input real v, input real lim);
+    clip = (v > lim) ? lim : ((v < -lim) ? -lim : v);
+  endfunction
+
+  // G_k / A_buf: the differential Z voltage per volt of v_id through leg k
+  function automatic real z_gain(input integer kk);
+    real beta;
+    begin
+      beta   = b0 + gx * (rk[kk] / 2.0 + rf[kk]);
+      z_gain = alpha * beta * 2.0 * rz / (rk[kk] + 2.0 * r_x);
+    end
+  endfunction
+
+  // ---- the time steps ----
+  real ep, en, g, x, y, u, vo, a_pole;
+  logic unknown;
+  initial begin
+    y = 0.0;
+    #0;
+    a_pole = 1.0 - $exp(-2.0 * PI * fp * DT * 1.0e-9);
+    voutp = vocm;
+    voutn = vocm;
+    forever begin
+      #(DT);
+      // 1. the leg ends follow the inputs within +/- vclip
+      ep = clip(vinp - VICM, vclip);
+      en = clip(vinn - VICM, vclip);
+      // 2. offset and gain, summed over the selected legs
+      g = 0.0;
+      unknown = 1'b0;
+      for (k = 0; k < 8; k = k + 1) begin
+        if (s[k] === 1'b1) g = g + z_gain(k);
+        else if (s[k] !== 1'b0) unknown = 1'b1;
+      end
+      x = g * (ep - en - vos);
+      // 3. one pole
+      y = y + a_pole * (x - y);
+      // 4. the buffer with its cubic, the two sides in antiphase
+      u  = y / 2.0;
+      vo = abuf * (u + k3 * u * u * u);
+      if (unknown) begin
+        voutp = $sqrt(-1.0);
+        voutn = $sqrt(-1.0);
+      end else begin
+        voutp = vocm + vo;
+        voutn = vocm - vo;
+      end
+    end
+  end
+endmodule

@@ -28,3 +28,15 @@ Netlists in the form Magic's extraction takes, for `scripts/merge_fingers.py`
 - `merge_fingers_in.spice`: three fingers of one transistor (one drawn source for drain), and
   one each of another gate, another L and another bulk, a resistor and a wiring capacitor.
 - `merge_fingers_garbled.spice`: a parameter that is not a number; must fail.
+
+For the model's command bench (`model/model_bench.py`, `tests/test_model_params.py`):
+
+- `model_ccii_tt.log`, `model_rx_array_tt.log`, `model_zload_tt.log`, `model_outbuf_tt.log`:
+  the ngspice output of the block benches at tt (`signoff sim signoff/redfern_vga.toml BENCH
+  --corner tt`, conveyor core and Rx array extracted, cells of 9bc3bb4), from which the tests
+  derive the model's parameters against answers worked out by hand.
+- `model_garbled.log`: a figure that is not a number ("equals what?"); must fail.
+- `model_deck_cell.spice`, `model_deck_top.spice`: a leaf cell (dropped from a deck, since the
+  run's netlist has it) and a wiring cell (kept, with its path made absolute).
+- `model_params_check.txt`: the parameter file of the model's self-checking bench
+  (`model/tb_vga_model.sv`, `+expect=case`), unequal values written by hand.
