@@ -102,10 +102,9 @@ clean:
 #   make model-test     its self-checking Icarus bench (model/tb_vga_model.sv), nominal
 #                       parameters and a hand-written parameter file; fails on any failed check;
 #                       run by unit (and so by make test)
-#   make model-records  records too long for CI, from the model (docs/model-records.md)
 IVERILOG ?= iverilog
 VVP ?= vvp
-.PHONY: model-test model-records
+.PHONY: model-test
 unit: model-test
 
 model-test:

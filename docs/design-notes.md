@@ -471,3 +471,15 @@ named in the README.
   nets as wiring (X-nc 66 fF, X-m2 70 fF, pcb-VDD 100 fF, pcb1-VDD 89 fF), on top of the MIM
   model, so Cm and Ca act about 4.5% larger in the extracted core than drawn; D2 carries 87 fF
   of wiring (49 fF on D1), most of it the M5/M6 gates' coupling to their source contacts.
+
+## Model (model/vga_model.sv, model/model_bench.py; docs/model.md)
+
+- **A gain term common to the codes, 0.1 to 0.16 dB, at ss, ff and ff_lowv** (model, every
+  corner, extracted core and array): model against transistors 0.023 / 0.108 / 0.175 / 0.008 /
+  0.158 dB at tt / ss / ff / ss_hot / ff_lowv (row 0.2 dB), the difference within 0.05 dB of
+  itself over the codes of a corner. Cause, as far as traced: the model's Z load comes from the
+  zload bench, whose Z side is a stand-in of the conveyor's first cut; its output resistance
+  (49, 39, 13 kohm at tt, ss, ff_lowv) is not the present Z stage's (about 46, 95, 17 kohm,
+  worked back from the transistors). The X side's conductance as the Z side's replica was tried
+  and left ff_lowv at +0.26 dB. Not mended: no block bench prints the present Z stage's output
+  resistance at the channel's Z level.
