@@ -40,3 +40,15 @@ to /project):
 - `flow_slack_slow.log`, `flow_slack_fast.log`: what flow/slack.tcl printed on that run's
   6_final.odb with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty. The
   tests derive the missing, repeated, swapped and garbled variants from these three.
+
+For the model's command bench (`model/model_bench.py`, `tests/test_model_params.py`):
+
+- `model_ccii_tt.log`, `model_rx_array_tt.log`, `model_zload_tt.log`, `model_outbuf_tt.log`:
+  the ngspice output of the block benches at tt (`signoff sim signoff/redfern_vga.toml BENCH
+  --corner tt`, conveyor core and Rx array extracted, cells of 9bc3bb4), from which the tests
+  derive the model's parameters against answers worked out by hand.
+- `model_garbled.log`: a figure that is not a number ("equals what?"); must fail.
+- `model_deck_cell.spice`, `model_deck_top.spice`: a leaf cell (dropped from a deck, since the
+  run's netlist has it) and a wiring cell (kept, with its path made absolute).
+- `model_params_check.txt`: the parameter file of the model's self-checking bench
+  (`model/tb_vga_model.sv`, `+expect=case`), unequal values written by hand.
