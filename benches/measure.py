@@ -390,19 +390,54 @@ def bench_power(d):
     emit("i_vdd_ma", average(t, i, t0, t1) * 1e3)
 
 
-def bench_hd3(d):
-    t, tab = read_real(os.path.join(d, "hd3.txt"))
+def hd3_record(path, f0=1e6):
+    """Output level and harmonics of a 1 MHz record (vod): the last five whole cycles.
+
+    Returns (vod_ppd, hd3_dbc, hd2_dbc).
+    """
+    t, tab = read_real(path)
     try:
         vod = tab["vod"]
     except KeyError:
-        raise MeasureError("hd3.txt lacks vod") from None
-    f0 = 1e6
+        raise MeasureError(f"{path} lacks vod") from None
     t1 = math.floor(t[-1] * f0 + 1e-6) / f0
     t0 = t1 - 5 / f0
     a1 = abs(tone(t, vod, f0, t0, t1))
-    emit("vod_ppd", 2 * a1)
-    emit("hd3_dbc", harmonic_dbc(t, vod, f0, 3, t0, t1, a1))
-    emit("hd2_dbc", harmonic_dbc(t, vod, f0, 2, t0, t1, a1))
+    return 2 * a1, harmonic_dbc(t, vod, f0, 3, t0, t1, a1), harmonic_dbc(t, vod, f0, 2, t0, t1, a1)
+
+
+def bench_hd3(d):
+    vpp, hd3, hd2 = hd3_record(os.path.join(d, "hd3.txt"))
+    emit("vod_ppd", vpp)
+    emit("hd3_dbc", hd3)
+    emit("hd2_dbc", hd2)
+
+
+# The output levels of benches/hd3_sweep.sp, mVppd differential (its foreach list).
+HD3_LEVELS = (100, 200, 300, 500, 700, 1000)
+
+
+def bench_hd3_sweep(d):
+    """HD3 against output level: one record hd3_sweep_<mV>.txt a level, exactly HD3_LEVELS.
+
+    Each level's output must come within 10% of its target (the deck sets the input from the
+    AC gain), or the curve would be drawn against the wrong level.
+    """
+    names = sorted(x for x in os.listdir(d) if x.startswith("hd3_sweep_") and x.endswith(".txt"))
+    got = {x[len("hd3_sweep_"):-4] for x in names}
+    want = {str(v) for v in HD3_LEVELS}
+    if got != want:
+        raise MeasureError(f"hd3_sweep levels: missing {sorted(want - got)}, not expected {sorted(got - want)}")
+    worst_hd3 = None
+    for lev in HD3_LEVELS:
+        vpp, hd3, hd2 = hd3_record(os.path.join(d, f"hd3_sweep_{lev}.txt"))
+        if abs(vpp / (lev * 1e-3) - 1) > 0.1:
+            raise MeasureError(f"level {lev} mVppd reached {vpp * 1e3:.1f} mVppd")
+        emit(f"vod_{lev}_ppd", vpp)
+        emit(f"hd3_{lev}_dbc", hd3)
+        emit(f"hd2_{lev}_dbc", hd2)
+        worst_hd3 = hd3 if worst_hd3 is None else max(worst_hd3, hd3)
+    emit("hd3_worst_dbc", worst_hd3)
 
 
 def channel_windows(t_start, t_code, t_settle, f0):
@@ -455,6 +490,326 @@ def bench_offset(d):
     emit("offset_mv", vod / g * 1e3)
 
 
+# ---------------------------------------------------------------- step response
+
+def step_figures(t, v, t_step, t_edge, tol=(0.01, 0.001)):
+    """Figures of a step response v(t) whose input edge starts at t_step and lasts t_edge.
+
+    Initial level: the mean over the record before t_step. Final level: the mean over the last
+    10% of the record. Returns a dict: v0, v1, step (v1 - v0, signed), rise_ns (10% to 90% of the
+    step), overshoot_pct (largest excursion past v1 against the step, 0 for none), and for each
+    tolerance e in tol settle_<e>_ns: the time from the edge's middle after which v stays within
+    e x |step| of v1. A step that never leaves its initial level, or a response still outside a
+    band in the final window, raises.
+    """
+    if t_step <= t[0] or t_step >= t[-1]:
+        raise MeasureError(f"step time {t_step} outside the record {t[0]}..{t[-1]}")
+    t_end = t[-1]
+    t_fin = t_end - 0.1 * (t_end - t_step)
+    v0 = average(t, v, t[0], t_step)
+    v1 = average(t, v, t_fin, t_end)
+    step = v1 - v0
+    spread = max(abs(x - v1) for x, y in zip(v, t) if y >= t_fin)
+    if abs(step) <= 0 or spread > 0.1 * abs(step):
+        raise MeasureError(f"no settled step: step {step:.4g}, final-window spread {spread:.4g}")
+    sgn = 1.0 if step > 0 else -1.0
+    # normalised response: 0 before, 1 when settled
+    u = [(x - v0) / step for x in v]
+
+    def first_cross(level):
+        for i in range(1, len(t)):
+            if t[i] > t_step and u[i - 1] < level <= u[i]:
+                return t[i - 1] + (level - u[i - 1]) / (u[i] - u[i - 1]) * (t[i] - t[i - 1])
+        raise MeasureError(f"the response never reaches {level:.0%} of the step")
+
+    out = {"v0": v0, "v1": v1, "step": step}
+    out["rise_ns"] = (first_cross(0.9) - first_cross(0.1)) * 1e9
+    peak = max(x for x, y in zip(u, t) if y >= t_step)
+    out["overshoot_pct"] = max(0.0, peak - 1.0) * 100
+    t_mid = t_step + t_edge / 2
+    for e in tol:
+        last_out = None
+        for i in range(len(t)):
+            if t[i] >= t_step and abs(u[i] - 1.0) > e:
+                last_out = i
+        if last_out is None:
+            out[f"settle_{e:g}_ns"] = 0.0
+            continue
+        if t[last_out] >= t_fin:
+            raise MeasureError(f"still outside {e:g} of the step in the final window")
+        i = last_out
+        # where |u - 1| falls to e between the last point outside and the next one
+        a, b = abs(u[i] - 1.0), abs(u[i + 1] - 1.0)
+        tc = t[i] + (a - e) / (a - b) * (t[i + 1] - t[i]) if a != b else t[i + 1]
+        out[f"settle_{e:g}_ns"] = (tc - t_mid) * 1e9
+    out["sign"] = sgn
+    return out
+
+
+# The codes of benches/step.sp.
+STEP_CODES = (7, 0)
+
+
+def bench_step(d):
+    _, par = read_real(os.path.join(d, "step_par.txt"))
+    try:
+        t_step, t_edge = par["tstep"][0], par["tedge"][0]
+    except KeyError as e:
+        raise MeasureError(f"step_par.txt lacks {e}") from None
+    for k in STEP_CODES:
+        path = os.path.join(d, f"step_c{k}.txt")
+        t, tab = read_real(path)
+        try:
+            vod, vid = tab["vod"], tab["vid"]
+        except KeyError as e:
+            raise MeasureError(f"{path} lacks {e}") from None
+        f = step_figures(t, vod, t_step, t_edge)
+        fi = step_figures(t, vid, t_step, t_edge)
+        if f["sign"] != fi["sign"]:
+            raise MeasureError(f"code {k}: the output steps against the input")
+        emit(f"c{k}_step_mv", f["step"] * 1e3)
+        emit(f"c{k}_gain_db", db(f["step"] / fi["step"]))
+        emit(f"c{k}_rise_ns", f["rise_ns"])
+        emit(f"c{k}_overshoot_pct", f["overshoot_pct"])
+        emit(f"c{k}_settle1_ns", f["settle_0.01_ns"])
+        emit(f"c{k}_settle01_ns", f["settle_0.001_ns"])
+
+
+# ---------------------------------------------------------------- noise (.noise, code 7)
+
+# Sub-sources that ngspice lists under each device (BSIM4 with ".", resistors with "_"); a
+# name ending in one of these is a part of a device's total, not a device.
+NOISE_PARTS = (".rd", ".rs", ".rg", ".rbps", ".rbpd", ".rbpb", ".rbsb", ".rbdb", ".id",
+               ".1overf", ".igs", ".igd", ".igb", "_thermal", "_1overf")
+
+BOLTZMANN = 1.380649e-23
+
+# The groups, in the order they are printed.
+NOISE_GROUPS = ("pair", "mirror", "out_src", "out_sink", "rz", "rk", "rx_sw", "src", "buf",
+                "conveyor_rest", "cm_loop", "bias", "bench", "rest")
+
+
+def noise_devices(table, prefix):
+    """{device: value} of one noise file's per-device vectors named PREFIX.DEVICE or PREFIX_DEVICE.
+
+    The parts of a device (NOISE_PARTS) are left out: each device counts once, by its total;
+    so is the whole's PREFIX_spectrum.
+    """
+    out = {}
+    for name, value in table.items():
+        if not name.startswith(prefix) or name in (prefix, prefix + "_spectrum"):
+            continue
+        rest = name[len(prefix):]
+        if rest[0] not in "._" or len(rest) < 2:
+            continue
+        dev = rest[1:]
+        if dev.endswith(NOISE_PARTS):
+            continue
+        out[dev] = value
+    if not out:
+        raise MeasureError(f"no per-device {prefix} vectors")
+    return out
+
+
+def read_netlist(path):
+    """{subckt name: {instance: (nodes, model)}} of the X lines of a netlist (lower case)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing netlist {path}")
+    cells, cur = {}, None
+    with open(path) as fh:
+        lines = []
+        for ln in fh:
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:].strip()
+            else:
+                lines.append(ln.strip())
+    for ln in lines:
+        tok = ln.lower().split()
+        if not tok:
+            continue
+        if tok[0] == ".subckt":
+            cur = cells.setdefault(tok[1], {})
+        elif tok[0] == ".ends":
+            cur = None
+        elif cur is not None and tok[0].startswith("x"):
+            pos = [x for x in tok[1:] if "=" not in x]
+            if len(pos) < 2:
+                raise MeasureError(f"{path}: unparsed instance {ln!r}")
+            cur[tok[0]] = (pos[:-1], pos[-1])
+    return cells
+
+
+def leg_resistors(rx, leg):
+    """The resistor instances of leg `leg` of rx_array: those reached from its ends a<leg>, b<leg>
+    through resistor bodies alone."""
+    res = {n: nodes[:2] for n, (nodes, model) in rx.items() if "res_" in model}
+    reached, found = {f"a{leg}", f"b{leg}"}, set()
+    grew = True
+    while grew:
+        grew = False
+        for n, ends in res.items():
+            if n not in found and (ends[0] in reached or ends[1] in reached):
+                found.add(n)
+                reached.update(ends)
+                grew = True
+    return found
+
+
+def ccii_groups(ccii):
+    """{instance: group} for the conveyor, from its connections (schematic or extracted names).
+
+    pair: the NMOS with its gate on Y or XS. mirror: the PMOS with its gate on D1 (M3, M4, the
+    first stage's load). out_src: the PMOS with its gate on D2 (M5, M6) and the PMOS cascodes on
+    X or Z. out_sink: the NMOS cascodes on X or Z (gate VCN) and the devices under them.
+    Everything else (cascodes of the first stage, tail, bias): conveyor_rest.
+    """
+    groups = {}
+    sink_nodes = set()
+    for n, (nodes, model) in ccii.items():
+        if len(nodes) != 4:
+            continue
+        d, g, s_, _ = nodes
+        if "nfet" in model and g in ("y", "xs"):
+            groups[n] = "pair"
+        elif "pfet" in model and g == "d1":
+            groups[n] = "mirror"
+        elif "pfet" in model and (g == "d2" or ({d, s_} & {"x", "z"})):
+            groups[n] = "out_src"
+        elif "nfet" in model and g == "vcn" and ({d, s_} & {"x", "z"}):
+            groups[n] = "out_sink"
+            sink_nodes.update({d, s_} - {"x", "z"})
+    for n, (nodes, model) in ccii.items():
+        if n in groups:
+            continue
+        if len(nodes) == 4 and "nfet" in model and ({nodes[0], nodes[2]} & sink_nodes):
+            groups[n] = "out_sink"
+        else:
+            groups[n] = "conveyor_rest"
+    return groups
+
+
+def noise_group(dev, cells, leg):
+    """The group of one ngspice noise device name (TYPE.xdut.xcore.BLOCK.INSTANCE... or a
+    top-level element), from the netlist's subcircuits."""
+    parts = dev.split(".")
+    if len(parts) == 1:
+        return "src" if dev in ("rsp", "rsn") else "bench"
+    chain = parts[1:-1]
+    if len(chain) < 2 or chain[0] != "xdut":
+        raise MeasureError(f"noise device outside the channel: {dev}")
+    if chain[1] == "xdec":
+        return "rest"
+    if chain[1] != "xcore" or len(chain) < 4:
+        raise MeasureError(f"noise device not placed: {dev}")
+    block, inst = chain[2], chain[3]
+    if block in ("xcp", "xcn"):
+        g = cells["ccii_groups"].get(inst)
+        if g is None:
+            raise MeasureError(f"{dev}: no instance {inst} in ccii")
+        return g
+    if block == "xrx":
+        if inst not in cells["rx_array"]:
+            raise MeasureError(f"{dev}: no instance {inst} in rx_array")
+        if inst in cells["rk"]:
+            return "rk"
+        return "rx_sw" if "fet" in cells["rx_array"][inst][1] else "rest"
+    if block == "xzl":
+        return "rz" if inst in ("xrzp", "xrzn") else "cm_loop"
+    if block in ("xbp", "xbn"):
+        return "buf"
+    if block == "xbias":
+        return "bias"
+    if block == "xzc":
+        return "rest"
+    raise MeasureError(f"noise device in an unknown block: {dev}")
+
+
+def quad_sum(values):
+    return math.sqrt(sum(v * v for v in values))
+
+
+def noise_figures(d1, dband, cells, leg, temp_c):
+    """The noise figures from the 1 MHz table d1, the band table dband ({name: value}) and the
+    run's netlist. Returns a list of (name, value) in print order."""
+    try:
+        vin = d1["inoise_spectrum"]
+        von = d1["onoise_spectrum"]
+        vin_int = dband["inoise_total"]
+    except KeyError as e:
+        raise MeasureError(f"noise files lack {e}") from None
+    if vin <= 0 or von <= 0 or vin_int <= 0:
+        raise MeasureError("zero noise")
+    gain = von / vin
+    dens = noise_devices(d1, "onoise")
+    integ = noise_devices(dband, "inoise_total")
+    if set(dens) != set(integ):
+        raise MeasureError("the 1 MHz and band runs list different devices")
+    gd = {g: [] for g in NOISE_GROUPS}
+    gi = {g: [] for g in NOISE_GROUPS}
+    for dev in dens:
+        g = noise_group(dev, cells, leg)
+        gd[g].append(dens[dev] / gain)
+        gi[g].append(integ[dev])
+    # the groups must account for the totals (a device counted twice, or a part counted as a
+    # device, shows here)
+    for what, groups, total in (("1 MHz density", gd, vin), ("integrated", gi, vin_int)):
+        s = quad_sum(v for g in groups.values() for v in g)
+        if abs(s / total - 1) > 0.01:
+            raise MeasureError(f"the devices' {what} noise adds up to {s:.4g}, the total is {total:.4g}")
+    k_t = BOLTZMANN * (temp_c + 273.15)
+    out = [("gain_1mhz_db", db(gain)), ("vn_1mhz_nv", vin * 1e9), ("vn_int_uv", vin_int * 1e6),
+           ("band_lo_khz", 10.0), ("band_hi_mhz", 30.0)]
+    for g in NOISE_GROUPS:
+        out.append((f"{g}_1mhz_nv", quad_sum(gd[g]) * 1e9))
+    for g in NOISE_GROUPS:
+        out.append((f"{g}_int_uv", quad_sum(gi[g]) * 1e6))
+    for g in NOISE_GROUPS:
+        out.append((f"{g}_share_pct", 100 * quad_sum(gi[g]) ** 2 / vin_int ** 2))
+    # the 100 ohm sources: 4kT x 200 ohm, referred to the input unchanged (they sit at it)
+    src = quad_sum(gd["src"])
+    want = math.sqrt(4 * k_t * 200)
+    if abs(src / want - 1) > 0.05:
+        raise MeasureError(f"the 100 ohm sources give {src * 1e9:.3f} nV/rtHz, 4kT x 200 ohm is {want * 1e9:.3f}")
+    # the kit's poly resistors must make noise (kit trap): the selected leg, in series with the
+    # input between the two X nodes, at least half of 4kT R_k with R_k its nominal value
+    r_leg = 2000 * 10 ** (-3 * leg / 20)
+    rk = quad_sum(gd["rk"])
+    if rk < 0.5 * math.sqrt(4 * k_t * r_leg):
+        raise MeasureError(f"the selected leg gives {rk * 1e9:.3f} nV/rtHz: under half of 4kT R_{leg}")
+    if quad_sum(gd["rz"]) <= 0:
+        raise MeasureError("the Rz loads make no noise")
+    out.append(("rk_thermal_nv", math.sqrt(4 * k_t * r_leg) * 1e9))
+    return out
+
+
+def noise_table(path):
+    names, cols = read_table(path)
+    return {n: c[0] for n, c in zip(names, cols)}
+
+
+def bench_noise(d, temp_c=None, leg=7):
+    if temp_c is None:
+        try:
+            temp_c = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            raise MeasureError("SIGNOFF_TEMP is not a temperature") from None
+    net = read_netlist(os.path.join(d, "cells.spice"))
+    for c in ("ccii", "rx_array"):
+        if c not in net:
+            raise MeasureError(f"cells.spice has no subckt {c}")
+    cells = {"rx_array": net["rx_array"], "rk": leg_resistors(net["rx_array"], leg),
+             "ccii_groups": ccii_groups(net["ccii"])}
+    if not cells["rk"]:
+        raise MeasureError(f"no resistor of leg {leg} found in rx_array")
+    d1 = noise_table(os.path.join(d, "noise_1mhz.txt"))
+    dband = noise_table(os.path.join(d, "noise_band.txt"))
+    f, tab = read_real(os.path.join(d, "noise_spectrum.txt"))
+    if "inoise_spectrum" not in tab or abs(f[0] / 1e4 - 1) > 1e-6 or abs(f[-1] / 3e7 - 1) > 1e-6:
+        raise MeasureError("noise_spectrum.txt is not the 10 kHz to 30 MHz input-referred density")
+    for name, value in noise_figures(d1, dband, cells, leg, temp_c):
+        emit(name, value)
+
+
 BENCHES = {
     "gain": bench_gain,
     "follower_loop": bench_follower_loop,
@@ -463,6 +818,9 @@ BENCHES = {
     "hd3": bench_hd3,
     "channel": bench_channel,
     "offset": bench_offset,
+    "noise": bench_noise,
+    "step": bench_step,
+    "hd3_sweep": bench_hd3_sweep,
 }
 
 

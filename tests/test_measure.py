@@ -465,5 +465,294 @@ class Tones(unittest.TestCase):
                 run_bench("offset", d)
 
 
+def step_record(t_step, t_edge, v0, dv, tau, zeta=None, t_end=400e-9, dt=0.05e-9):
+    """A step from v0 by dv at the edge's middle: first order with time constant tau, or, with
+    zeta, second order of natural period 2 pi tau and damping zeta."""
+    t, v = [], []
+    t0 = t_step + t_edge / 2
+    n = int(round(t_end / dt))
+    for i in range(n + 1):
+        x = i * dt
+        s = (x - t0) / tau
+        if x < t0:
+            y = 0.0
+        elif zeta is None:
+            y = 1 - math.exp(-s)
+        else:
+            wd = math.sqrt(1 - zeta * zeta)
+            y = 1 - math.exp(-zeta * s) * (math.cos(wd * s) + zeta / wd * math.sin(wd * s))
+        t.append(x)
+        v.append(v0 + dv * y)
+    return t, v
+
+
+class Step(unittest.TestCase):
+    def test_first_order_known(self):
+        for tau in (2e-9, 4e-9):  # a factor of 2 must show
+            for dv in (0.1, -0.1):  # either sign
+                t, v = step_record(20e-9, 1e-9, 1.15, dv, tau)
+                f = m.step_figures(t, v, 20e-9, 1e-9)
+                self.assertAlmostEqual(f["step"], dv, delta=1e-4)
+                self.assertAlmostEqual(f["rise_ns"], tau * math.log(9) * 1e9, delta=0.05)
+                self.assertAlmostEqual(f["settle_0.01_ns"], tau * math.log(100) * 1e9, delta=0.05)
+                self.assertAlmostEqual(f["settle_0.001_ns"], tau * math.log(1000) * 1e9, delta=0.05)
+                self.assertAlmostEqual(f["overshoot_pct"], 0.0, delta=1e-6)
+                self.assertEqual(f["sign"], 1.0 if dv > 0 else -1.0)
+
+    def test_overshoot_known(self):
+        for zeta in (0.5, 0.7):
+            t, v = step_record(20e-9, 1e-9, 0.0, 0.1, 1e-9, zeta=zeta)
+            f = m.step_figures(t, v, 20e-9, 1e-9)
+            want = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+            self.assertAlmostEqual(f["overshoot_pct"], want, delta=0.1)
+            # the last time outside 1%: the envelope exp(-zeta s) bounds it from above
+            self.assertLess(f["settle_0.01_ns"], math.log(100 / math.sqrt(1 - zeta * zeta)) / zeta + 0.1)
+
+    def test_unsettled_fails(self):
+        t = [i * 1e-9 for i in range(401)]
+        ramp = [0.0 if x < 20e-9 else (x - 20e-9) * 1e6 for x in t]  # still moving at the end
+        with self.assertRaises(m.MeasureError):
+            m.step_figures(t, ramp, 20e-9, 1e-9)
+        with self.assertRaises(m.MeasureError):  # no step at all
+            m.step_figures(t, [0.5] * len(t), 20e-9, 1e-9)
+        with self.assertRaises(m.MeasureError):  # the edge outside the record
+            m.step_figures(t, ramp, 500e-9, 1e-9)
+
+    def write_step(self, d, codes, sign=1.0, drop=None):
+        write_real(os.path.join(d, "step_par.txt"), [0.0], {"tstep": [20e-9], "tedge": [1e-9]})
+        for k, tau in codes.items():
+            t, vid = step_record(20e-9, 1e-9, 0.0, 0.1 * 10 ** (-3 * k / 20), 0.1e-9)
+            _, vod = step_record(20e-9, 1e-9, 0.003, sign * 0.1, tau)
+            cols = {"vod": vod, "vid": vid}
+            if drop:
+                del cols[drop]
+            write_real(os.path.join(d, f"step_c{k}.txt"), t, cols)
+
+    def test_step_bench(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.write_step(d, {7: 4e-9, 0: 2e-9})
+            figs = run_bench("step", d)
+            self.assertAlmostEqual(figs["c7_gain_db"], 21.0, delta=0.02)
+            self.assertAlmostEqual(figs["c0_gain_db"], 0.0, delta=0.02)
+            self.assertAlmostEqual(figs["c7_step_mv"], 100.0, delta=0.1)
+            self.assertAlmostEqual(figs["c7_rise_ns"], 4 * math.log(9), delta=0.05)
+            self.assertAlmostEqual(figs["c0_rise_ns"], 2 * math.log(9), delta=0.05)
+            self.assertAlmostEqual(figs["c0_settle1_ns"], 2 * math.log(100), delta=0.05)
+
+    def test_step_bench_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.write_step(d, {7: 4e-9, 0: 2e-9}, sign=-1.0)  # output against the input
+            with self.assertRaises(m.MeasureError):
+                run_bench("step", d)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_step(d, {7: 4e-9})  # no code 0
+            with self.assertRaises(m.MeasureError):
+                run_bench("step", d)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_step(d, {7: 4e-9, 0: 2e-9}, drop="vid")
+            with self.assertRaises(m.MeasureError):
+                run_bench("step", d)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_step(d, {7: 4e-9, 0: 2e-9})
+            copy_case("garbled_ac.txt", os.path.join(d, "step_c0.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("step", d)
+
+
+class Hd3Sweep(unittest.TestCase):
+    def write_levels(self, d, hd3, scale=None, levels=m.HD3_LEVELS):
+        for lev in levels:
+            amp = lev * 1e-3 / 2 * ((scale or {}).get(lev, 1.0))
+            a3 = amp * 10 ** (hd3[lev] / 20)
+            t, v = sine_record(1e6, amp, a3=a3, ph3=0.3, dc=0.002, step=2e-9)
+            write_real(os.path.join(d, f"hd3_sweep_{lev}.txt"), t, {"vod": v})
+
+    def test_known_levels(self):
+        # HD3 rising with level; then the worst moved to the lowest level (both orders)
+        rising = {lev: -80 + 30 * lev / 1000 for lev in m.HD3_LEVELS}
+        falling = dict(rising)
+        falling[100] = -45.0
+        for hd3, worst in ((rising, -50.0), (falling, -45.0)):
+            with tempfile.TemporaryDirectory() as d:
+                self.write_levels(d, hd3)
+                figs = run_bench("hd3_sweep", d)
+            for lev in m.HD3_LEVELS:
+                self.assertAlmostEqual(figs[f"hd3_{lev}_dbc"], hd3[lev], delta=0.2)
+                self.assertAlmostEqual(figs[f"vod_{lev}_ppd"], lev * 1e-3, delta=lev * 1e-5)
+            self.assertAlmostEqual(figs["hd3_worst_dbc"], worst, delta=0.2)
+
+    def test_wrong_files_fail(self):
+        hd3 = {lev: -60.0 for lev in m.HD3_LEVELS}
+        with tempfile.TemporaryDirectory() as d:  # a level missing
+            self.write_levels(d, hd3, levels=m.HD3_LEVELS[:-1])
+            with self.assertRaises(m.MeasureError):
+                run_bench("hd3_sweep", d)
+        with tempfile.TemporaryDirectory() as d:  # a level not expected
+            self.write_levels(d, hd3)
+            self.write_levels(d, {400: -60.0}, levels=(400,))
+            with self.assertRaises(m.MeasureError):
+                run_bench("hd3_sweep", d)
+        with tempfile.TemporaryDirectory() as d:  # a level at twice its target
+            self.write_levels(d, hd3, scale={300: 2.0})
+            with self.assertRaises(m.MeasureError):
+                run_bench("hd3_sweep", d)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_levels(d, hd3)
+            copy_case("garbled_ac.txt", os.path.join(d, "hd3_sweep_500.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("hd3_sweep", d)
+
+
+K_T27 = m.BOLTZMANN * 300.15
+
+# Input-referred densities (V/rtHz) of the devices of tests/cases/noise_cells.spice, as ngspice
+# names them, with each one's group.
+NOISE_DEVS = {
+    "m.xdut.xcore.xcp.x1.msky130_fd_pr__nfet_01v8_lvt": (3.0e-9, "pair"),
+    "m.xdut.xcore.xcn.x27.msky130_fd_pr__nfet_01v8_lvt": (4.0e-9, "pair"),
+    "m.xdut.xcore.xcp.x8.msky130_fd_pr__pfet_01v8": (2.5e-9, "mirror"),
+    "m.xdut.xcore.xcn.x12.msky130_fd_pr__pfet_01v8": (1.0e-9, "out_src"),
+    "m.xdut.xcore.xcn.x37.msky130_fd_pr__pfet_01v8_lvt": (0.2e-9, "out_src"),
+    "m.xdut.xcore.xcp.x213.msky130_fd_pr__nfet_01v8": (0.7e-9, "out_sink"),
+    "m.xdut.xcore.xcp.x52.msky130_fd_pr__nfet_01v8_lvt": (0.1e-9, "conveyor_rest"),
+    "r.xdut.xcore.xcp.x53.x0.rbody": (0.3e-9, "conveyor_rest"),
+    "r.xdut.xcore.xrx.x11.x0.rbody": (1.0e-9, "rk"),
+    "r.xdut.xcore.xrx.x12.x0.rhead": (0.2e-9, "rk"),
+    "r.xdut.xcore.xrx.x13.x0.rbody": (0.01e-9, "rest"),
+    "m.xdut.xcore.xrx.x8.msky130_fd_pr__nfet_01v8_lvt": (1.3e-9, "rx_sw"),
+    "r.xdut.xcore.xzl.xrzp.x0.rbody": (0.36e-9, "rz"),
+    "r.xdut.xcore.xzl.xrsp1.x0.rbody": (0.01e-9, "cm_loop"),
+    "m.xdut.xcore.xbp.xmf1.msky130_fd_pr__pfet_01v8_lvt": (0.9e-9, "buf"),
+    "m.xdut.xcore.xbias.xmn1.msky130_fd_pr__nfet_01v8": (0.001e-9, "bias"),
+    "m.xdut.xdec.xmon7.msky130_fd_pr__nfet_01v8": (0.0, "rest"),
+    "rsp": (math.sqrt(4 * K_T27 * 100), "src"),
+    "rsn": (math.sqrt(4 * K_T27 * 100), "src"),
+    "rvref": (1e-14, "bench"),
+}
+
+
+def noise_tables(devs, gain=10.0, band=5477.0, double=None):
+    """The 1 MHz and band tables ngspice would write for input-referred densities `devs`: each
+    device's output density at 1 MHz (with its parts, which must not count again), and its
+    integrated input noise over a white band of equivalent width `band`**2 Hz."""
+    d1 = {"frequency": 1e6}
+    dband = {}
+    for dev, (v, _) in devs.items():
+        sep = "." if dev.startswith("m.") else "_"
+        d1[f"onoise{sep}{dev}"] = v * gain
+        dband[f"inoise_total{sep}{dev}"] = v * band
+        parts = (".id", ".1overf", ".rd") if sep == "." else ("_thermal", "_1overf")
+        for p in parts:
+            d1[f"onoise{sep}{dev}{p}"] = v * gain / math.sqrt(len(parts))
+            dband[f"inoise_total{sep}{dev}{p}"] = v * band / math.sqrt(len(parts))
+    total = math.sqrt(sum(v * v for v, _ in devs.values()))
+    d1["inoise_spectrum"] = total * (double or 1.0)
+    d1["onoise_spectrum"] = total * gain * (double or 1.0)
+    dband["inoise_total"] = total * band
+    dband["onoise_total"] = total * band * gain
+    return d1, dband
+
+
+class Noise(unittest.TestCase):
+    def cells(self):
+        net = m.read_netlist(os.path.join(CASES, "noise_cells.spice"))
+        return {"rx_array": net["rx_array"], "rk": m.leg_resistors(net["rx_array"], 7),
+                "ccii_groups": m.ccii_groups(net["ccii"])}
+
+    def test_groups_known(self):
+        d1, dband = noise_tables(NOISE_DEVS)
+        figs = dict(m.noise_figures(d1, dband, self.cells(), 7, 27.0))
+        self.assertAlmostEqual(figs["gain_1mhz_db"], 20.0, delta=1e-9)
+        total = math.sqrt(sum(v * v for v, _ in NOISE_DEVS.values()))
+        self.assertAlmostEqual(figs["vn_1mhz_nv"], total * 1e9, delta=1e-9)
+        self.assertAlmostEqual(figs["vn_int_uv"], total * 5477 * 1e6, delta=1e-9)
+        for g in m.NOISE_GROUPS:
+            want = math.sqrt(sum(v * v for v, gg in NOISE_DEVS.values() if gg == g))
+            self.assertAlmostEqual(figs[f"{g}_1mhz_nv"], want * 1e9, delta=1e-6, msg=g)
+            self.assertAlmostEqual(figs[f"{g}_int_uv"], want * 5477 * 1e6, delta=1e-6, msg=g)
+        self.assertAlmostEqual(sum(figs[f"{g}_share_pct"] for g in m.NOISE_GROUPS), 100.0, delta=1e-6)
+        self.assertAlmostEqual(figs["pair_1mhz_nv"], 5.0, delta=1e-6)  # 3 and 4 in quadrature
+
+    def test_grouping_follows_connections(self):
+        # the pair device named in the mirror's place moves its noise to the mirror group
+        devs = dict(NOISE_DEVS)
+        v = devs.pop("m.xdut.xcore.xcp.x1.msky130_fd_pr__nfet_01v8_lvt")[0]
+        devs["m.xdut.xcore.xcp.x8.msky130_fd_pr__pfet_01v8"] = (math.hypot(2.5e-9, v), "mirror")
+        figs = dict(m.noise_figures(*noise_tables(devs), self.cells(), 7, 27.0))
+        self.assertAlmostEqual(figs["pair_1mhz_nv"], 4.0, delta=1e-6)
+        self.assertAlmostEqual(figs["mirror_1mhz_nv"], math.hypot(2.5, 3.0), delta=1e-6)
+
+    def test_sources_and_resistors_checked(self):
+        cells = self.cells()
+        devs = dict(NOISE_DEVS)
+        devs["rsp"] = (2 * devs["rsp"][0], "src")  # a source at four times 100 ohm: refused
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(*noise_tables(devs), cells, 7, 27.0)
+        with self.assertRaises(m.MeasureError):  # the right sources at the wrong temperature
+            m.noise_figures(*noise_tables(NOISE_DEVS), cells, 7, 125.0)
+        devs = dict(NOISE_DEVS)
+        for k in ("r.xdut.xcore.xrx.x11.x0.rbody", "r.xdut.xcore.xrx.x12.x0.rhead"):
+            devs[k] = (0.0, "rk")  # silent poly resistors (the kit trap)
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(*noise_tables(devs), cells, 7, 27.0)
+        # the selected leg must be the one asked for: leg 6 holds only the quiet X13
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(*noise_tables(NOISE_DEVS), {**cells, "rk": m.leg_resistors(cells["rx_array"], 6)}, 6, 27.0)
+
+    def test_totals_must_add_up(self):
+        d1, dband = noise_tables(NOISE_DEVS, double=2.0)  # a total the devices do not make
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(d1, dband, self.cells(), 7, 27.0)
+        d1, dband = noise_tables(NOISE_DEVS)
+        del dband["inoise_total_rsn"]  # a device missing from one run
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(d1, dband, self.cells(), 7, 27.0)
+        d1, dband = noise_tables(NOISE_DEVS)
+        d1["onoise.m.xdut.xcore.xq9.x1.msky130_fd_pr__nfet_01v8"] = 1e-12  # an unknown block
+        dband["inoise_total.m.xdut.xcore.xq9.x1.msky130_fd_pr__nfet_01v8"] = 1e-12
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(d1, dband, self.cells(), 7, 27.0)
+        d1, dband = noise_tables(NOISE_DEVS)
+        d1["onoise.m.xdut.xcore.xcp.x99.msky130_fd_pr__nfet_01v8"] = 1e-12  # not in the netlist
+        dband["inoise_total.m.xdut.xcore.xcp.x99.msky130_fd_pr__nfet_01v8"] = 1e-12
+        with self.assertRaises(m.MeasureError):
+            m.noise_figures(d1, dband, self.cells(), 7, 27.0)
+
+    def write_run(self, d, tables):
+        for name, tab in zip(("noise_1mhz.txt", "noise_band.txt"), tables):
+            names = list(tab)
+            with open(os.path.join(d, name), "w") as fh:
+                fh.write(" " + " ".join(names) + "\n")
+                fh.write(" " + " ".join(f"{tab[n]:.10e}" for n in names) + "\n")
+        f = [1e4 + i * (3e7 - 1e4) / 2999 for i in range(3000)]
+        write_real(os.path.join(d, "noise_spectrum.txt"), f,
+                   {"inoise_spectrum": [1e-8] * 3000, "onoise_spectrum": [1e-7] * 3000})
+        copy_case("noise_cells.spice", os.path.join(d, "cells.spice"))
+
+    def test_bench_from_files(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.write_run(d, noise_tables(NOISE_DEVS))
+            out = io.StringIO()
+            with redirect_stdout(out):
+                m.bench_noise(d, temp_c=27.0)
+            figs = dict((k.strip(), float(v)) for k, v in
+                        (ln.split("=") for ln in out.getvalue().splitlines()))
+            self.assertAlmostEqual(figs["pair_1mhz_nv"], 5.0, delta=1e-4)
+            self.assertAlmostEqual(figs["src_1mhz_nv"], math.sqrt(4 * K_T27 * 200) * 1e9, delta=1e-4)
+            os.remove(os.path.join(d, "cells.spice"))
+            with self.assertRaises(m.MeasureError):
+                m.bench_noise(d, temp_c=27.0)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_run(d, noise_tables(NOISE_DEVS))
+            copy_case("garbled_ac.txt", os.path.join(d, "noise_band.txt"))
+            with self.assertRaises(m.MeasureError):
+                m.bench_noise(d, temp_c=27.0)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_run(d, noise_tables(NOISE_DEVS))
+            write_real(os.path.join(d, "noise_spectrum.txt"), [1e6], {"inoise_spectrum": [1e-8]})
+            with self.assertRaises(m.MeasureError):  # the 1 MHz plot written in the band's place
+                m.bench_noise(d, temp_c=27.0)
+
+
 if __name__ == "__main__":
     unittest.main()

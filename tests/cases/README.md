@@ -28,3 +28,10 @@ Netlists in the form Magic's extraction takes, for `scripts/merge_fingers.py`
 - `merge_fingers_in.spice`: three fingers of one transistor (one drawn source for drain), and
   one each of another gate, another L and another bulk, a resistor and a wiring capacitor.
 - `merge_fingers_garbled.spice`: a parameter that is not a number; must fail.
+
+A netlist in the form of a run's `cells.spice` (signoff's copy of the leaf cells), for the noise
+grouping of `benches/measure.py noise`:
+
+- `noise_cells.spice`: a cut-down ccii (pair, mirror, an output source and cascode, an X sink
+  pair, a bias device and resistor, one continued line) and rx_array (leg 7 as three units in
+  series with an unlabelled middle node, one unit of leg 6, a sense gate); not a circuit.
