@@ -97,3 +97,35 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- the datasheet's curves (outside CI) ----
+#   make curves    small PNGs in docs/img/ (scripts/curves.py) from the files of signoff sim runs:
+#                  gain at every code, HD3 against output level, the step response, the noise
+#                  density and the offset histogram; then requires the layout PNGs (make png).
+#                  Each run folder is a variable; the defaults are where signoff sim leaves them:
+#                    signoff sim signoff/redfern_vga.toml gain --corner tt
+#                    signoff sim signoff/redfern_vga.toml hd3_sweep --corner ss
+#                    signoff sim signoff/redfern_vga.toml step --corner tt
+#                    signoff sim signoff/redfern_vga.toml noise --corner tt
+#                    signoff sim signoff/redfern_vga.toml offset --corner tt --samples 30
+#                  A missing file fails. matplotlib comes from a venv under build/ (pip).
+RUNS ?= build/signoff
+CURVE_GAIN ?= $(RUNS)/redfern_vga.sim.gain/spec/gain/tt
+CURVE_HD3 ?= $(RUNS)/redfern_vga.sim.hd3_sweep/spec/hd3_sweep/ss
+CURVE_STEP ?= $(RUNS)/redfern_vga.sim.step/spec/step/tt
+CURVE_NOISE ?= $(RUNS)/redfern_vga.sim.noise/spec/noise/tt
+CURVE_OFFSET ?= $(RUNS)/redfern_vga.sim.offset
+CURVES_VENV := build/venv-curves
+
+.PHONY: curves
+curves:
+	@[ -x $(CURVES_VENV)/bin/python ] && $(CURVES_VENV)/bin/python -c "import matplotlib, numpy" 2>/dev/null || \
+	  { $(PYTHON) -m venv $(CURVES_VENV) && $(CURVES_VENV)/bin/pip install -q matplotlib numpy; } || \
+	  { echo "curves: no venv with matplotlib in $(CURVES_VENV)"; exit 1; }
+	$(CURVES_VENV)/bin/python scripts/curves.py --gain $(CURVE_GAIN) --hd3 $(CURVE_HD3) \
+	  --step $(CURVE_STEP) --noise $(CURVE_NOISE) --offset $(CURVE_OFFSET) --out docs/img
+	@for t in $(LAYOUTS); do \
+	  c=$$(basename $$t .tcl); \
+	  [ -s docs/img/layout_$$c.png ] || { echo "curves: no docs/img/layout_$$c.png (make png)"; exit 1; }; \
+	  echo "curves: docs/img/layout_$$c.png (make png)"; \
+	done

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""redfern-vga: the figures of the row benches, computed from what their decks write.
+"""redfern-vga: the figures of the benches (the rows' and the datasheet's), from what their decks
+write.
 
 Each deck writes its vectors with ngspice's wrdata (wr_singlescale, wr_vecnames) into the run
 folder $SIGNOFF_DIR; signoff then runs `python3 benches/measure.py BENCH`, which prints the

@@ -12,8 +12,9 @@ redfern-vga noise: input-referred noise of the channel at code 7 (21 dB), from .
 *   and each device's integrated share (pts_per_summary; noise_band.txt), and the densities over
 *   the band (noise_spectrum.txt). 30 MHz is the least -3 dB bandwidth that the specification
 *   allows at 21 dB: the band the channel must at least pass.
-* benches/measure.py noise groups the devices (input pairs, output stages, Rz, the selected leg,
-* the 100 ohm sources, the buffers, the rest) from the run's netlist and prints the figures.
+* benches/measure.py noise groups the devices (input pairs, mirrors, output stages, Rz, the
+* selected leg, its switches, the 100 ohm sources, the buffers, the rest) from the run's netlist
+* and prints the figures.
 * No KLU: it breaks .noise.
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
