@@ -52,3 +52,10 @@ For the model's command bench (`model/model_bench.py`, `tests/test_model_params.
   run's netlist has it) and a wiring cell (kept, with its path made absolute).
 - `model_params_check.txt`: the parameter file of the model's self-checking bench
   (`model/tb_vga_model.sv`, `+expect=case`), unequal values written by hand.
+
+A netlist in the form of a run's `cells.spice` (signoff's copy of the leaf cells), for the noise
+grouping of `benches/measure.py noise`:
+
+- `noise_cells.spice`: a cut-down ccii (pair, mirror, an output source and cascode, an X sink
+  pair, a bias device and resistor, one continued line) and rx_array (leg 7 as three units in
+  series with an unlabelled middle node, one unit of leg 6, a sense gate); not a circuit.
