@@ -45,6 +45,11 @@ XDB dn cmc 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps
 Xdut Y X XS Z cmc vbn vcn vbp vcp VDDC 0 ccii
 .ends ccii_half
 
+* Z is held at vzhold: 0.4 VDD (inside the Z range at every corner) when the bench runs alone;
+* the model's command bench (model/model_bench.py) sets it to the Z level that the zload bench
+* reads (vz_dc_v, VCMREF less the buffer's VSG), since M6's current copy and output resistance
+* follow its VSD
+.param vzhold = {0.4*vdd}
 VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 
@@ -52,26 +57,26 @@ VDDA vdda 0 {vdd}
 VYA ysa 0 DC 0.9 AC 1
 RYA ysa ya 100
 XA ya xa xa za vdd vdda ccii_half
-VZA za 0 {0.4*vdd}
+VZA za 0 {vzhold}
 
 * ---- B: r_x: 1 A AC into X, XS tied to X, Y quiet
 VYB ysb 0 DC 0.9
 RYB ysb yb 100
 XB yb xb0 xb0 zb vdd vdd ccii_half
-VZB zb 0 {0.4*vdd}
+VZB zb 0 {vzhold}
 IXB 0 xb0 DC 0 AC 1
 
 * ---- C, D: i_z/i_x with X loaded by code 0 (1000 ohm) and code 7 (89.15 ohm) to 0.9 V
 VYC ysc 0 DC 0.9 AC 1
 RYC ysc yc 100
 XC yc xc xc zc vdd vdd ccii_half
-VZC zc 0 {0.4*vdd}
+VZC zc 0 {vzhold}
 RLC xc xlc 1000
 VLC xlc 0 0.9
 VYD ysd 0 DC 0.9 AC 1
 RYD ysd yd 100
 XD yd xd xd zd vdd vdd ccii_half
-VZD zd 0 {0.4*vdd}
+VZD zd 0 {vzhold}
 RLD xd xld 89.15
 VLD xld 0 0.9
 
@@ -79,19 +84,19 @@ VLD xld 0 0.9
 VYE yse 0 DC 0.9
 RYE yse ye 100
 XE ye xe xe ze vdd vdd ccii_half
-VZE ze 0 {0.4*vdd}
+VZE ze 0 {vzhold}
 IXE xe 0 125u
 VYF ysf 0 DC 0.9
 RYF ysf yf 100
 XF yf xf xf zf vdd vdd ccii_half
-VZF zf 0 {0.4*vdd}
+VZF zf 0 {vzhold}
 IXF xf 0 -125u
 
 * ---- G, H, I, J: loop broken at XS (code 0, code 7, open, common mode)
 VYG ysg 0 DC 0.9
 RYG ysg yg 100
 XG yg xg xsg zg vdd vdd ccii_half
-VZG zg 0 {0.4*vdd}
+VZG zg 0 {vzhold}
 LBG xg xbg 1G
 CBG xbg ig 1
 VIG ig 0 DC 0 AC 1
@@ -104,7 +109,7 @@ VLG xlg 0 0.9
 VYH ysh 0 DC 0.9
 RYH ysh yh 100
 XH yh xh xsh zh vdd vdd ccii_half
-VZH zh 0 {0.4*vdd}
+VZH zh 0 {vzhold}
 LBH xh xbh 1G
 CBH xbh ih 1
 VIH ih 0 DC 0 AC 1
@@ -118,7 +123,7 @@ VLH xlh 0 0.9
 VYI ysi 0 DC 0.9
 RYI ysi yi 100
 XI yi xi xsi zi vdd vdd ccii_half
-VZI zi 0 {0.4*vdd}
+VZI zi 0 {vzhold}
 LBI xi xbi 1G
 CBI xbi ii 1
 VII ii 0 DC 0 AC 1
@@ -130,7 +135,7 @@ CXI xi 0 1.5p
 VYJ ysj 0 DC 0.9
 RYJ ysj yj 100
 XJ yj xj xsj zj vdd vdd ccii_half
-VZJ zj 0 {0.4*vdd}
+VZJ zj 0 {vzhold}
 LBJ xj xbj 1G
 CBJ xbj ij 1
 VIJ ij 0 DC 0 AC 1
@@ -142,7 +147,7 @@ CXJ xj 0 1.5p
 VYK ysk 0 DC 0.9 AC 1
 RYK ysk yk 100
 XK yk xk xsk zk vdd vdd ccii_half
-VZK zk 0 {0.4*vdd}
+VZK zk 0 {vzhold}
 RSK xk xsk 500
 CSK xsk 0 0.1p
 CXK xk 0 1.5p

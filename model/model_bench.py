@@ -82,6 +82,14 @@ def make_deck(bench_text, header, netlist, root, netlist_text):
     return "\n".join(out) + "\n"
 
 
+def set_param(deck, name, value):
+    """The deck with its own `.param NAME = ...` line set to value; fails if it has none."""
+    pat = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.M | re.I)
+    if len(pat.findall(deck)) != 1:
+        raise BenchError(f"the bench has no single .param {name} line to set")
+    return pat.sub(f".param {name} = {value:.6g}", deck)
+
+
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subckt|"
                         r"timestep too small|singular matrix|Transient op started", re.I)
 
@@ -148,7 +156,7 @@ CCII = ["vxvy_open", "rx_ohm", "izix_c0", "izix_c7", "off_x0_mv", "off_p125_mv",
         "off_m125_mv", "bw_c7_mhz"]
 RX = [f"r{k}_ohm" for k in CODES] + [f"rf{k}_ohm" for k in CODES] + ["kelvin_err_pct",
                                                                      "xhead_mv"]
-ZLOAD = ["rz_diff_ohm", "vocm_v"]
+ZLOAD = ["rz_diff_ohm", "vocm_v", "vz_dc_v"]
 OUTBUF = ["gain_1mhz", "gain_lo", "gain_hi"]
 
 
@@ -351,19 +359,23 @@ def main():
     with open(netlist) as fh:
         netlist_text = fh.read()
 
-    def bench(name):
+    def bench(name, params=None):
         with open(os.path.join(ROOT, "benches", f"{name}.sp")) as fh:
             text = fh.read()
         deck = make_deck(text, header, netlist, ROOT, netlist_text)
+        for pname, value in (params or {}).items():
+            deck = set_param(deck, pname, value)
         return text, run_ngspice(name, deck, os.path.join(rundir, name))
 
-    ccii_sp, ccii_log = bench("ccii")
-    _, rx_log = bench("rx_array")
+    # the zload bench first: its Z level (VCMREF less the buffer's VSG) is where the ccii bench
+    # then holds Z, as the channel does, for the current copy and the Z stage's resistance
     _, zl_log = bench("zload")
+    zl = parse_figures(zl_log, ZLOAD)
+    ccii_sp, ccii_log = bench("ccii", {"vzhold": zl["vz_dc_v"]})
+    _, rx_log = bench("rx_array")
     ob_sp, ob_log = bench("outbuf")
     cc = parse_figures(ccii_log, CCII)
     rx = parse_figures(rx_log, RX)
-    zl = parse_figures(zl_log, ZLOAD)
     ob = parse_figures(ob_log, OUTBUF)
     const = bench_constants(ccii_sp, ob_sp)
     p = derive_params(cc, rx, zl, ob, const)

@@ -248,5 +248,29 @@ class Decks(unittest.TestCase):
             mb.spice_number("12x3")
 
 
+class SetParam(unittest.TestCase):
+    """The model sets the ccii bench's Z level by replacing the bench's own .param line."""
+
+    DECK = "title\n.param vzhold = {0.4*vdd}\nVZA za 0 {vzhold}\n.end\n"
+
+    def test_sets_the_value(self):
+        out = mb.set_param(self.DECK, "vzhold", 0.97526)
+        self.assertIn(".param vzhold = 0.97526\n", out)
+        self.assertNotIn("0.4*vdd", out)
+        self.assertIn("VZA za 0 {vzhold}", out)
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(mb.BenchError):
+            mb.set_param(self.DECK.replace(".param vzhold", "* vzhold"), "vzhold", 1.0)
+
+    def test_two_lines_fail(self):
+        with self.assertRaises(mb.BenchError):
+            mb.set_param(self.DECK + ".param vzhold = 1\n", "vzhold", 1.0)
+
+    def test_another_name_is_not_taken(self):
+        with self.assertRaises(mb.BenchError):
+            mb.set_param(".param vzholdx = 1\n", "vzhold", 1.0)
+
+
 if __name__ == "__main__":
     unittest.main()
