@@ -73,23 +73,33 @@ foreach k 0 1 2 3 4 5 6 7
   alter vsb$k dc = 0
   op
   let ik = -i(vap)
-  let ru = 0.1/(-i(vu1))
-  let rk = (v(xa.a$k) - v(xa.b$k))/ik
+  let vab = v(xa.a$k) - v(xa.b$k)
+  set vab1 = $&vab
+  set ik1 = $&ik
   let rf = (v(xpa) - v(xa.a$k))/ik
-  let rkel = (v(xspa) - v(xsna))/ik
+  let kel = abs((v(xspa) - v(xsna))/vab - 1)*100
   let drop = (v(xpb) - v(xb.a$k))*1000
-  let ideal = 0.5*10^(3*$k/20)
-  let err = abs((ru/rk)/ideal - 1)*100
-  let kel = abs(rkel/rk - 1)*100
-  set r$k = $&rk
   set rf$k = $&rf
   set dr$k = $&drop
   let m1 = 0.5*($dmax + drop + abs($dmax - drop))
   set dmax = $&m1
-  let m2 = 0.5*($emax + err + abs($emax - err))
-  set emax = $&m2
   let m3 = 0.5*($kmax + kel + abs($kmax - kel))
   set kmax = $&m3
+* R_k incremental, from a second operating point with XP and XN swapped (a new plot), so that
+* a current that does not follow the leg's voltage drops out of R_k: the off legs' and the
+* wells' leakage, drawn from XP hot as from X in the channel, is an offset current there, not
+* gain (a single operating point read 1.2% at fs, 1.98 V, 125 C: design notes)
+  alter vap dc = 0.895
+  alter van dc = 0.905
+  op
+  let rk = ($vab1 - (v(xa.a$k) - v(xa.b$k)))/($ik1 + i(vap))
+  let ru = 0.1/(-i(vu1))
+  let err = abs((ru/rk)/(0.5*10^(3*$k/20)) - 1)*100
+  set r$k = $&rk
+  let m2 = 0.5*($emax + err + abs($emax - err))
+  set emax = $&m2
+  alter vap dc = 0.905
+  alter van dc = 0.895
 * the sense gate, in a second operating point (a new plot: the vectors above are gone)
   alter ids dc = 1e-6
   op
@@ -152,10 +162,18 @@ foreach t -40 125
     alter vs$k dc = $vdd
     alter vsb$k dc = 0
     op
+    let vab = v(xa.a$k) - v(xa.b$k)
+    set vab1 = $&vab
     let ik = -i(vap)
+    set ik1 = $&ik
+    alter vap dc = 0.895
+    alter van dc = 0.905
+    op
+    let rk = ($vab1 - (v(xa.a$k) - v(xa.b$k)))/($ik1 + i(vap))
     let ru = 0.1/(-i(vu1))
-    let rk = (v(xa.a$k) - v(xa.b$k))/ik
     let err = abs((ru/rk)/(0.5*10^(3*$k/20)) - 1)*100
+    alter vap dc = 0.905
+    alter van dc = 0.895
     let m2 = 0.5*($emax + err + abs($emax - err))
     set emax = $&m2
     alter vs$k dc = 0

@@ -266,6 +266,17 @@ runs simulate the drawn conveyor core and Rx array as extracted.
   IP (no ideal source between blocks). Fix: the transistor decoder in the channel from the
   start; the transient then runs at every corner.
 
+- **Rz/R_k error of 1.2% at fs, 1.98 V, 125 C, high resistors** (make crossings, fs_hot_hiv,
+  extracted array, commit 9bc3bb4; rzrk_err_hot_pct 1.195%, every locked corner 0.38% or less):
+  the bench took R_k as the leg's voltage over the current from XP at one operating point, and
+  hot, with fast NMOS at high supply, that current carries the leakage of the off legs' force
+  gates into their floating ends and of the wells, tens of nA against the 5 uA of code 0's leg.
+  In the channel the conveyor supplies that leakage from X as a DC offset current (tens of uV at
+  the input); it does not follow the signal and is not gain. Fix: R_k from two operating points
+  with XP and XN swapped (incremental), in both the corner's loop and the -40 / 125 C loop:
+  0.245% at fs_hot_hiv, 0.237% at tt as before (`signoff sim crossings/crossings.toml rx_array
+  --corner fs_hot_hiv`, `signoff sim signoff/redfern_vga.toml rx_array --corner tt`).
+
 ## Measurement (benches/measure.py, tests/test_measure.py)
 
 - **A one-cycle window refused** (a scratch per-cycle analysis of the channel, ss): `tone` tested
@@ -474,12 +485,17 @@ named in the README.
 
 ## Model (model/vga_model.sv, model/model_bench.py; docs/model.md)
 
-- **A gain term common to the codes, 0.1 to 0.16 dB, at ss, ff and ff_lowv** (model, every
-  corner, extracted core and array): model against transistors 0.023 / 0.108 / 0.175 / 0.008 /
-  0.158 dB at tt / ss / ff / ss_hot / ff_lowv (row 0.2 dB), the difference within 0.05 dB of
-  itself over the codes of a corner. Cause, as far as traced: the model's Z load comes from the
-  zload bench, whose Z side is a stand-in of the conveyor's first cut; its output resistance
-  (49, 39, 13 kohm at tt, ss, ff_lowv) is not the present Z stage's (about 46, 95, 17 kohm,
-  worked back from the transistors). The X side's conductance as the Z side's replica was tried
-  and left ff_lowv at +0.26 dB. Not mended: no block bench prints the present Z stage's output
-  resistance at the channel's Z level.
+- **A gain term common to the codes, 0.1 to 0.18 dB, at ss, ff and ff_lowv** (model, every
+  corner, extracted core and array, benches of 28bade7): model against transistors 0.023 /
+  0.108 / 0.175 / 0.008 / 0.158 dB at tt / ss / ff / ss_hot / ff_lowv (row 0.2 dB), the
+  difference within 0.05 dB of itself over the codes of a corner. Two causes, both in the
+  benches the model reads. (1) The zload bench drove Rz from a stand-in of the conveyor's first
+  cut (0.7 mA, cascoded bias units), whose output resistance (49, 39, 13 kohm at tt, ss,
+  ff_lowv) was not the present Z stage's. Fix: the zload bench drives Rz from the two real
+  conveyors (X open, no leg). With that alone: 0.078 dB at ff and +0.18 dB at ff_lowv (the
+  sign turned). (2) The ccii bench held Z at 0.4 VDD, 0.65 V at ff_lowv, where the channel's Z
+  sits at VCMREF less the buffer's VSG (about 1.1 V there): M6's VSD, and so its current copy,
+  differed from the channel's. Fix: the ccii bench takes the Z level as a parameter (vzhold,
+  0.4 VDD when it runs alone, so the r_x row is unchanged), and the model's command bench sets
+  it to the zload bench's vz_dc_v. Model against transistors then 0.018 / 0.023 / 0.053 / 0.023
+  / 0.052 dB (`signoff sim signoff/redfern_vga.toml model --corner C`, commit a53adce).
