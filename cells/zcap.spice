@@ -25,11 +25,16 @@
 * Switch: nfet_01v8 W=40 L=0.15: a few tens of ohm, well under Rz = 1 kohm, so the
 * pole stays at 1/(2 pi Rz C_Z,k).
 *
-* MIM side s (um) for C_Z,k (about 1.96 fF/um^2 with its edge), C_Z,k = 5.3 pF / G_k:
-*   code 0: 5.30 pF, 52 x 52 um
-*   code 1: 3.75 pF, 44 x 44 um
-*   code 2: 2.66 pF, 37 x 37 um
-*   code 3: 1.88 pF, 31 x 31 um
+* MIM side s (um) for C_Z,k (about 1.96 fF/um^2 with its edge): C_Z,k = 5.3 pF / G_k for codes
+* 4..7, and 6.2 pF / G_k (17% more) for codes 0..3. C_X is only part MIM (Ca and Cm; the force
+* gates, the sinks and the wiring are not), while C_Z is all MIM: at high resistors and low
+* capacitors, cold (ss, 1.62 V, -40 C), C_Z fell further than C_X and codes 0..3 peaked by up
+* to 1.84 dB near 72 MHz (make crossings, ss_rh_cold); with 17% more on codes 0..3 the worst is
+* 0.67 dB there, and the locked corners' response at those codes is flatter (design notes):
+*   code 0: 6.25 pF, 56.5 x 56.5 um
+*   code 1: 4.42 pF, 47.5 x 47.5 um
+*   code 2: 3.14 pF, 40 x 40 um
+*   code 3: 2.20 pF, 33.5 x 33.5 um
 *   code 4: 1.33 pF, 26 x 26 um
 *   code 5: 0.94 pF, 22 x 22 um
 *   code 6: 0.67 pF, 18.5 x 18.5 um
@@ -40,20 +45,20 @@
 
 .subckt zcap ZP ZN S0 S1 S2 S3 S4 S5 S6 S7 VSS
 * ---- code 0: C_Z = 5.30 pF a side ----
-XCP0 p0 ZP sky130_fd_pr__cap_mim_m3_1 W=52 L=52
-XCN0 n0 ZN sky130_fd_pr__cap_mim_m3_1 W=52 L=52
+XCP0 p0 ZP sky130_fd_pr__cap_mim_m3_1 W=56.5 L=56.5
+XCN0 n0 ZN sky130_fd_pr__cap_mim_m3_1 W=56.5 L=56.5
 XSW0 p0 S0 n0 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ---- code 1: C_Z = 3.75 pF a side ----
-XCP1 p1 ZP sky130_fd_pr__cap_mim_m3_1 W=44 L=44
-XCN1 n1 ZN sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+XCP1 p1 ZP sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5
+XCN1 n1 ZN sky130_fd_pr__cap_mim_m3_1 W=47.5 L=47.5
 XSW1 p1 S1 n1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ---- code 2: C_Z = 2.66 pF a side ----
-XCP2 p2 ZP sky130_fd_pr__cap_mim_m3_1 W=37 L=37
-XCN2 n2 ZN sky130_fd_pr__cap_mim_m3_1 W=37 L=37
+XCP2 p2 ZP sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+XCN2 n2 ZN sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 XSW2 p2 S2 n2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ---- code 3: C_Z = 1.88 pF a side ----
-XCP3 p3 ZP sky130_fd_pr__cap_mim_m3_1 W=31 L=31
-XCN3 n3 ZN sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XCP3 p3 ZP sky130_fd_pr__cap_mim_m3_1 W=33.5 L=33.5
+XCN3 n3 ZN sky130_fd_pr__cap_mim_m3_1 W=33.5 L=33.5
 XSW3 p3 S3 n3 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * ---- code 4: C_Z = 1.33 pF a side ----
 XCP4 p4 ZP sky130_fd_pr__cap_mim_m3_1 W=26 L=26

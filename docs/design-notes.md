@@ -304,21 +304,45 @@ runs simulate the drawn conveyor core and Rx array as extracted.
 ## Crossings (crossings/crossings.toml, `make crossings`, docs/crossings.md)
 
 The first record (cells at 3066d32, before the redesign for the whole range) held nine binding
-misses; the family at ff with low resistors and low supply (R12) and the buffer at ss_rh_hot are
-mended with the locked corners. The record of the cells at 8887220 holds seven, none mended:
-- **ff_cold_hiv** (ff, 1.98 V, -40 C, high resistors, low capacitors): the follower loop's
-  no-leg differential case 22.9 deg (every code case 71 deg or more) and the common-mode loop
-  32.3 deg. Not traced. Cold, the pair's gm is at its highest (weakly inverted on a fixed
-  current, gm goes as 1/T) and low capacitors raise every pole and crossover; the no-leg case
-  has only the keeper between X and XS.
-- **ss_rh_cold** (ss, 1.62 V, -40 C, high resistors, low capacitors): the follower loop at the
-  held peak 46.4 deg (57.3 at the locked ss with low resistors and high capacitors), the common-
-  mode loop 46.4 deg, peaking 1.20 dB. Not traced; the same direction: cold with low capacitors.
-- **sf_cold_lowv** (sf, 1.62 V, -40 C, low resistors, high capacitors): r_x 1.67 ohm (own row
-  1.5) and full-swing HD3 -49.4 dBc (own row -50). Not traced; slow PMOS at low supply, cold, is
-  where D1 = VDD - VSG(M3) is lowest, the first stage's thin spot (R14).
-A constant-gm bias for the pair (gm set by a resistor, not by a fixed current) would hold the
-crossovers still over temperature; it is not built.
+misses; the family at ff with low resistors and low supply (R12) and the buffer at ss_hot are
+mended with the locked corners. The record of the schematic cells at 8887220 held seven. The
+record of the drawn and extracted cells at 9bc3bb4 (make crossings, conveyor core and Rx array
+extracted) held six, of which three were not the design's:
+- **sf_cold_lowv ccii**: the run failed on a draft of the ccii bench edited while the record ran
+  (a control variable read after a new plot). Rerun on the committed bench: r_x 1.14 ohm, met
+  (1.67 on the schematic of 8887220).
+- **fs_hot_hiv rz_rk_ratio 1.195%**: the bench's R_k counted hot leakage as current through the
+  leg (Rx array section above); 0.245% with R_k taken incrementally.
+- **ss_rh_cold peaking 1.84 dB** (code 0 near 72 MHz, codes 0..3 above 0.98 dB): C_X is only
+  part MIM (Ca and Cm) while C_Z is all MIM, so at low capacitors C_Z fell further than C_X and
+  the pole at Z no longer covered the zero that the Z stage copies from X. Fix: C_Z of codes
+  0..3 17% larger (6.2 pF / G_k; zcap is a schematic cell): 0.67 dB at ss_rh_cold (codes 0 and
+  4), and at ss 0.005 dB (0.52 before), ss_hot 0.008, ff_lowv 0.11 (0.29 before); code 7's
+  bandwidth at ss_hot unchanged (31.86 MHz); code 0 at ss_hot -1.1 dB at 30 MHz (-0.3 before,
+  its -3 dB point 76 MHz, 100 before); gain bench, commit c9f8e5c with the new zcap.
+The rest, with three attempts each (runs in a worktree of c9f8e5c; extracted core and array):
+- **Common-mode loop cold with high resistors and low capacitors**: 36.7 deg at ff_cold_hiv
+  (ff, 1.98 V, -40 C) and 48.4 deg at ss_rh_cold, crossing at 127 and 103 MHz (cmfb_loop). Cause:
+  above the lag-lead zeros the loop is flat at gm_ota Rl 4 gm9b Rz/2 0.5 (cells/zload.spice),
+  and cold the OTA pair and M9b, weakly inverted on fixed currents, have about 1.3 times their
+  typical gm each, while Rl and Rz are high: the plateau passes 1 and the loop crosses among the
+  buffer's and the mirror's poles. Hot, the loop crosses at 15 to 28 MHz, below the zeros, and
+  needs them. Attempts (cmfb_loop at ff_cold_hiv / ss_rh_cold / ss_hot / ff_lowv):
+  (a1) Rl halved and C_l doubled (the zero kept at 28 MHz): 77.7 / 72.3 / 50.2 / 55.8 deg;
+  (a2) Rl about 0.67 kohm, C_l kept: 65.0 / 68.1 / 49.7 / 54.6; (a3) 0.85 pF from CMC to VSS:
+  50.3 / 54.9 / 51.6 / 55.1. Each costs the locked ss_hot (58.0 deg) more than the cold
+  crossings gain: the plateau's spread over temperature is gm_ota gm9b's, about three to one, and
+  no fixed Rl holds both ends. Out of reach in this loop without a bias whose gm does not rise
+  cold (a constant-gm reference for the OTA and M9b); not built. Best figure: the design as it
+  is (36.7 deg at ff_cold_hiv).
+- **Follower loop at the held peak, ss_rh_cold**: 52.6 deg (62.1 at the locked ss). Cause: Ca and
+  Cm are MIMs, low at this corner, and cold raises the pair's gm and the crossover. Attempts
+  (the MIMs edited alike in the schematic and the merged extraction; follower_loop at
+  ss_rh_cold / ss, code-7 bandwidth at ss_hot): (f1) Ca 1304 to 1460 um^2: 54.8 / 63.6 deg,
+  31.1 MHz; (f2) Ca 1616 um^2: 56.7 / 65.0 deg, 30.3 MHz; (f3) Ca 1460 um^2 with Rc halved:
+  51.8 / 60.0 deg, 32.3 MHz. Only f2 meets the crossing, and it leaves 0.3 MHz of the locked
+  30 MHz bandwidth at ss_hot before the larger MIM's own wiring is drawn: the margin at the cold
+  crossing and the bandwidth hot are one trade in this core. Not mended; best figure 52.6 deg.
 
 ## Corners and mismatch over the whole range (review R12 to R18; locked corners ss_hot, ff_lowv)
 
