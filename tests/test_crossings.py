@@ -225,5 +225,47 @@ class Judging(unittest.TestCase):
         self.assertEqual(x.rows_of(specs, "bias"), [])
 
 
+class Views(unittest.TestCase):
+    """What the record says it simulated comes from the runs' netlists/ folders."""
+
+    def folders(self, tmp, layout):
+        out = []
+        for i, names in enumerate(layout):
+            d = os.path.join(tmp, f"run{i}")
+            os.makedirs(os.path.join(d, "netlists"))
+            for n in names:
+                open(os.path.join(d, "netlists", n), "w").close()
+            out.append(d)
+        return out
+
+    def test_extracted_and_schematic(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            f = self.folders(tmp, [["ccii.spice", "bias.schematic.spice"],
+                                   ["rx_array.spice", "ccii.spice", "zcap.schematic.spice"]])
+            ex, sc = x.netlist_views(f)
+        self.assertEqual(ex, ["ccii", "rx_array"])
+        self.assertEqual(sc, ["bias", "zcap"])
+        title, text = x.view_text(ex, sc)
+        self.assertIn("extracted ccii and rx_array", title)
+        self.assertIn("schematic of bias, zcap", text)
+
+    def test_all_schematic(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            f = self.folders(tmp, [["ccii.schematic.spice"]])
+            ex, sc = x.netlist_views(f)
+        self.assertEqual(x.view_text(ex, sc)[0], "schematic view")
+
+    def test_a_cell_both_ways_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            f = self.folders(tmp, [["ccii.spice"], ["ccii.schematic.spice"]])
+            with self.assertRaises(x.ParseError):
+                x.netlist_views(f)
+
+    def test_no_netlists_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            with self.assertRaises(x.ParseError):
+                x.netlist_views([os.path.join(tmp, "none")])
+
+
 if __name__ == "__main__":
     unittest.main()
