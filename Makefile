@@ -13,6 +13,8 @@
 #   make crossings each block's shortest bench at every crossing of crossings/crossings.toml
 #                  (outside CI, about 20 minutes): docs/crossings.md
 #   make bench B=NAME C=CORNER   one bench at one corner while designing
+#   make rx-rc     the Rx array extracted with wire resistance, Rz/R_k at the sense ports at tt
+#                  (outside CI, about 3 minutes)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -23,7 +25,7 @@ C ?= tt
 LAYOUTS := $(wildcard layout/*.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout extract png unit test signoff channel stack crossings bench pending clean
+.PHONY: all build layout extract png unit test signoff channel stack crossings bench rx-rc pending clean
 
 all: build
 
@@ -91,6 +93,16 @@ crossings:
 
 bench:
 	$(SIGNOFF) sim signoff/redfern_vga.toml $(B) --corner $(C)
+
+# Outside CI: the Rx array extracted with wire resistance (layout/extract_rc.toml, into build/rc/),
+# then benches/rx_array_rc.sp at tt through layout/rx_array_rc.toml; the capacitance-only
+# extraction is made again afterwards. Fails if the row rz_rk_ratio_rc is missed, after printing.
+rx-rc: layout
+	@mkdir -p build/rc
+	$(SIGNOFF) extract layout/extract_rc.toml rx_array
+	cp build/extracted/rx_array.spice build/rc/rx_array.spice
+	$(SIGNOFF) extract layout/extract.toml rx_array
+	$(SIGNOFF) sim layout/rx_array_rc.toml rx_array_rc --corner tt -j 1 --out build/rc/sim
 
 pending:
 	@cat signoff/pending
