@@ -282,10 +282,10 @@ runs simulate the drawn conveyor core and Rx array as extracted.
   reads 0.9 to 1.34% above its capacitance-only value at every code (code 2, one unit: +6.9
   ohm; code 7: +2.4 ohm), so Rz/R_k against one schematic unit is 1.34% off at worst, against the
   1% of rz_rk_ratio. The hand estimate (0.1% of R_7 a side plus 0.03% a unit) was low: each
-  unit's terminal path, poly head to licon, li and mcon, is 3.83 ohm an end in the extraction
-  (0.77% of a unit for the two ends), twenty times the estimate for the stubs alone. An Rz drawn
-  as the same unit carries the same ends: against a unit with 7.66 ohm added, the largest error
-  is 0.57% (code 6). Not mended: zload (Rz) is a schematic cell, the rows extract capacitance
+  unit's terminal path, poly head to licon, li and mcon, adds about 6.9 ohm a unit (code 2, one
+  unit; one end's path reads 3.8 ohm in the extraction), 0.69% of a unit, twenty times the
+  estimate for the stubs alone. An Rz drawn as the same unit carries the same ends: against a
+  unit with 6.9 ohm added, the largest error is 0.65% (code 6). Not mended: zload (Rz) is a schematic cell, the rows extract capacitance
   only (the kit's notes), and the check runs outside CI; it stays listed (signoff/pending).
   The first run took minutes an operating point with ngspice's default solver; KLU, seconds.
 
