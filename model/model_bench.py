@@ -2,20 +2,25 @@
 """redfern-vga: the model's command bench (signoff bench `model`).
 
 At one corner, in $SIGNOFF_DIR, one ngspice process at a time (one thread each):
-  1. the block benches benches/ccii.sp, benches/rx_array.sp, benches/zload.sp and
+  1. the block benches benches/zload.sp, benches/ccii.sp, benches/rx_array.sp and
      benches/outbuf.sp, as they are, with `.include $SIGNOFF_HEADER` (the corner's models and
      .params) and `.include $SIGNOFF_NETLIST` (the leaf cells, the drawn ones as extracted) in
-     place of their own cell and model includes;
-  2. the model's parameters derived from the figures those benches print (derive_params; no
-     parameter comes from the channel), written to model_params.txt;
+     place of their own cell and model includes; then benches/ccii_hd3.sp, the conveyor at code
+     7 and full output at 1 MHz, with its load, drive and Z level set from the first four;
+  2. the model's parameters derived from the figures those benches print (derive_params and
+     conveyor_hd3_params; no parameter comes from the channel), written to model_params.txt;
   3. the model (model/vga_model.sv) in Icarus at every code: a 10 mV differential sine at 1 MHz,
-     its gain from the fundamental (model/tb_model_tone.sv);
+     its gain from the fundamental (model/tb_model_tone.sv); and at code 7 a sine that gives
+     0.5 Vppd out, its HD3 (model_hd3_c7_dbc);
   4. the transistor channel's AC gain at every code (benches/gain.sp with the same header and
      netlist; the gain at 1 MHz as benches/measure.py computes it);
 and prints, as "name = value": gain_err_db (the largest |model - transistor| over codes 0..7),
 the gains per code, gain_nom_err_db (the model's own largest |gain - 3k dB|), the error budget
-per code in dB, and every derived parameter. Any failed simulation, missing figure or garbled
-file ends it with a message on stderr and exit status 1.
+per code in dB, the HD3 budget at 0.5 Vppd out, and every derived parameter. Any failed
+simulation, missing figure or garbled file ends it with a message on stderr and exit status 1.
+
+`python3 model/model_bench.py ccii_hd3` (the post of signoff's bench ccii_hd3) prints the
+conveyor's cubic from $SIGNOFF_DIR/ccii_hd3.txt alone.
 """
 import math
 import os
@@ -196,6 +201,89 @@ def spice_number(field):
     return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
 
 
+# ---------------------------------------------------------------- the conveyor's cubic
+
+HD3_F0 = 1e6        # the tone of benches/ccii_hd3.sp
+HD3_CYCLES = 10     # whole cycles analysed, the last of the record
+OUT_PEAK = 0.125    # V a side: 0.5 Vppd differential out
+
+
+def cubic_of(t, v, f0, t0, t1):
+    """The cubic k of v over [t0, t1), a whole number of cycles of f0.
+
+    For v = u + k u^3 with u = A cos(w t + phi), the fundamental is A e^{j phi} (plus 3 k A^3/4
+    e^{j phi}) and the third harmonic k A^3/4 e^{j 3 phi}: k = 4 P3 / P1^3, complex (a cubic with
+    memory turns the harmonic's phase; a static one leaves k real). Returns (k, |P1|, |P3|).
+    benches/measure.py's tone() fails on a window that is not whole cycles or outside the data.
+    """
+    p1 = measure.tone(t, v, f0, t0, t1)
+    p3 = measure.tone(t, v, 3 * f0, t0, t1)
+    if abs(p1) <= 0:
+        raise BenchError("no fundamental")
+    return 4 * p3 / p1 ** 3, abs(p1), abs(p3)
+
+
+def ccii_hd3_figures(path, f0=HD3_F0, cycles=HD3_CYCLES):
+    """The conveyor's cubic from benches/ccii_hd3.sp's record (vz, ix against time).
+
+    The last `cycles` whole cycles of the record, with at least one cycle before them. k3x and
+    k3xq are the real and imaginary parts of 4 P3 / P1^3 of vz, the Z excursion a side, per V^2;
+    the X current's own cubic (ix) is given per V^2 of the same excursion (scaled by
+    |P1(vz)| / |P1(ix)|), to show which part the X loop makes and which the Z side.
+    """
+    t, tab = measure.read_real(path)
+    for name in ("vz", "ix"):
+        if name not in tab:
+            raise BenchError(f"{path} lacks {name}")
+    t1 = math.floor(t[-1] * f0 + 1e-6) / f0
+    t0 = t1 - cycles / f0
+    if t0 < t[0] + 1 / f0:
+        raise BenchError(f"{path}: the record is too short for {cycles} cycles after one to settle")
+    kz, a1, a3 = cubic_of(t, tab["vz"], f0, t0, t1)
+    kx, i1, i3 = cubic_of(t, tab["ix"], f0, t0, t1)
+    kx = kx * (i1 / a1) ** 2
+    return {"k3x_per_v2": kz.real, "k3xq_per_v2": kz.imag, "vz_pk_v": a1,
+            "hd3_z_dbc": 20 * math.log10(max(a3, 1e-30) / a1), "ix_pk_ua": i1 * 1e6,
+            "k3x_ix_per_v2": kx.real, "k3xq_ix_per_v2": kx.imag}
+
+
+def conveyor_hd3_params(hx, target_u=None, tol=0.1):
+    """k3x_per_v2 and k3xq_per_v2 from ccii_hd3_figures, for the parameter file.
+
+    The model takes the whole complex cubic: k3x (in phase) as a static cubic, k3xq (in
+    quadrature at 1 MHz, the X loop's share, suppressed less as its gain falls) as a cubic of
+    the derivative (model/vga_model.sv). With target_u, the bench's Z excursion must come
+    within tol of it (the cubic is taken at the level the channel reaches).
+    """
+    if target_u is not None and abs(hx["vz_pk_v"] / target_u - 1) > tol:
+        raise BenchError(f"ccii_hd3: Z swung {hx['vz_pk_v']:.4g} V a side, the channel "
+                         f"{target_u:.4g} V")
+    return {"k3x_per_v2": hx["k3x_per_v2"], "k3xq_per_v2": hx["k3xq_per_v2"]}
+
+
+def code_scale(p, legs):
+    """The conveyor's cubic at a set of legs against code 7: (R_7 + 2 r_x) / (R_eq + 2 r_x),
+    R_eq the parallel resistance of the legs (0 for none)."""
+    g = sum(1.0 / p[f"rk{k}_ohm"] for k in legs)
+    if g == 0:
+        return 0.0
+    return (p["rk7_ohm"] + 2 * p["r_x_ohm"]) * g / (1 + 2 * p["r_x_ohm"] * g)
+
+
+def hd3_eq(p, legs, u, which="all"):
+    """HD3 (dBc) of the model's cubic at a per-side Z amplitude u (the pole and clip aside).
+
+    k = k3 + s (k3x + j k3xq), s = code_scale; HD3 = |k| u^2/4 / |1 + (3 Re k + j Im k) u^2/4|.
+    which: "all", "buf" (k3 alone) or "ccii" (the conveyor's alone).
+    """
+    s = code_scale(p, legs)
+    kb = p["k3_per_v2"] if which in ("all", "buf") else 0.0
+    kc = s * complex(p["k3x_per_v2"], p["k3xq_per_v2"]) if which in ("all", "ccii") else 0j
+    k = kb + kc
+    fund = abs(1 + (3 * k.real + 1j * k.imag) * u * u / 4)
+    return 20 * math.log10(max(abs(k) * u * u / 4 / fund, 1e-30))
+
+
 # ---------------------------------------------------------------- the derivation
 
 def derive_params(cc, rx, zl, ob, const):
@@ -212,6 +300,7 @@ def derive_params(cc, rx, zl, ob, const):
       A_buf  = gain_1mhz
       k3     = A_buf (gain_hi + gain_lo - 2 gain_1mhz) / (6 h^2), h the bench's output step:
              v_out = A_buf (u + k3 u^3) has the slope A_buf (1 + 3 k3 u^2), u = v_out / A_buf
+      k3x, k3xq (conveyor_hd3_params, from benches/ccii_hd3.sp, added by the caller)
       fp     = bw_c7_mhz                     the conveyor's closed-loop bandwidth at code 7
       vos    = 0                             the two cores' systematic offsets (off_x0_mv,
                                              one core) are alike and cancel
@@ -253,6 +342,13 @@ def beta(p, k, with_switch=True):
 def gain_lin(p, k):
     """The model's G_k (volts per volt, no pole): alpha beta_k 2 R_z A_buf / (R_k + 2 r_x)."""
     return p["alpha"] * beta(p, k) * 2 * p["rz_ohm"] * p["abuf"] / (p[f"rk{k}_ohm"] + 2 * p["r_x_ohm"])
+
+
+def hd3_drive(p):
+    """The ccii_hd3 bench's settings at code 7, 0.5 Vppd out: the load R_7/2, the leg current
+    out / (2 A_buf R_z beta_7) a side, and the Z excursion a side that the channel reaches."""
+    ix = OUT_PEAK / (p["abuf"] * p["rz_ohm"] * beta(p, 7))
+    return {"rl7": p["rk7_ohm"] / 2, "ix_pk": ix}, OUT_PEAK / p["abuf"]
 
 
 def budget(p, k, r_unit, f=1e6):
@@ -314,21 +410,33 @@ def nominal_error(gains_db):
 
 # ---------------------------------------------------------------- model and channel runs
 
-def run_model(workdir, params_path):
-    """The model's gain at 1 MHz at every code, from a 10 mV differential sine (Icarus)."""
+def model_tone(exe, workdir, params_path, code, amp, names, freq=1e6, settle=2, cycles=2):
+    """One tone through the model (model/tb_model_tone.sv): the figures `names`."""
+    r = subprocess.run(["vvp", "-n", exe, f"+code={code}", f"+amp={amp:.9g}", f"+freq={freq:g}",
+                        f"+settle={settle}", f"+cycles={cycles}", f"+model_params={params_path}"],
+                       cwd=workdir, capture_output=True, text=True)
+    if r.returncode != 0 or "FATAL" in r.stdout or "FATAL" in r.stderr:
+        raise BenchError(f"model at code {code}: {r.stdout}{r.stderr}")
+    return parse_figures(r.stdout, names)
+
+
+def build_model_tone(workdir):
     os.makedirs(workdir, exist_ok=True)
     exe = os.path.join(workdir, "tb_model_tone")
     subprocess.run(["iverilog", "-g2012", "-o", exe, os.path.join(ROOT, "model/vga_model.sv"),
                     os.path.join(ROOT, "model/tb_model_tone.sv")], check=True)
-    gains = []
-    for k in CODES:
-        r = subprocess.run(["vvp", "-n", exe, f"+code={k}", "+amp=0.01", "+freq=1e6",
-                            "+settle=2", "+cycles=2", f"+model_params={params_path}"],
-                           cwd=workdir, capture_output=True, text=True)
-        if r.returncode != 0 or "FATAL" in r.stdout or "FATAL" in r.stderr:
-            raise BenchError(f"model at code {k}: {r.stdout}{r.stderr}")
-        gains.append(parse_figures(r.stdout, ["gain_db"])["gain_db"])
-    return gains
+    return exe
+
+
+def run_model(workdir, params_path):
+    """The model's gain at 1 MHz at every code, from a 10 mV differential sine (Icarus); and
+    its HD3 and output level at code 7 from a sine that gives 0.5 Vppd out."""
+    exe = build_model_tone(workdir)
+    gains = [model_tone(exe, workdir, params_path, k, 0.01, ["gain_db"])["gain_db"]
+             for k in CODES]
+    amp = 2 * OUT_PEAK / 10 ** (gains[7] / 20)
+    hd3 = model_tone(exe, workdir, params_path, 7, amp, ["hd3_dbc", "vod_ppd"])
+    return gains, hd3
 
 
 def channel_gains(workdir):
@@ -338,6 +446,18 @@ def channel_gains(workdir):
         f, tab = measure.read_complex(path)
         out.append(measure.gain_db_at(f, measure.one_vector(tab, path), 1e6))
     return out
+
+
+def git_commit():
+    """The commit the sources are at (with "+changes" when the tree differs), or "unknown"."""
+    try:
+        c = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+        return c + ("+changes" if d else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
 
 
 def emit(name, value):
@@ -379,11 +499,17 @@ def main():
     ob = parse_figures(ob_log, OUTBUF)
     const = bench_constants(ccii_sp, ob_sp)
     p = derive_params(cc, rx, zl, ob, const)
+    # the conveyor at code 7, full output, 1 MHz: its load, drive and Z level from the above
+    drive, u_out = hd3_drive(p)
+    bench("ccii_hd3", dict(drive, vzhold=zl["vz_dc_v"]))
+    hx = ccii_hd3_figures(os.path.join(rundir, "ccii_hd3", "ccii_hd3.txt"))
+    p.update(conveyor_hd3_params(hx, u_out))
     params_path = os.path.join(rundir, "model_params.txt")
     write_params(params_path, p, f"corner {env['SIGNOFF_CORNER']}: benches/ccii.sp, "
-                 "benches/rx_array.sp, benches/zload.sp, benches/outbuf.sp")
+                 "benches/rx_array.sp, benches/zload.sp, benches/outbuf.sp, benches/ccii_hd3.sp"
+                 f"; commit {git_commit()}")
 
-    model_db = run_model(os.path.join(rundir, "model"), params_path)
+    model_db, model_hd3 = run_model(os.path.join(rundir, "model"), params_path)
     bench("gain")
     trans_db = channel_gains(os.path.join(rundir, "gain"))
 
@@ -399,25 +525,49 @@ def main():
         emit(f"beta_c{k}", beta(p, k))
     for name, v in p.items():
         emit(f"par_{name}", v)
-    k3x = conveyor_cubic(cc, const)
-    emit("cubic_x_v_per_a3", k3x)
-    # HD3 that the conveyor's cubic would give at code 7, 0.5 Vppd out (i_x 125 uA a side):
-    # k3x i^3 / 2 of differential leg voltage against R_7 i
-    i7 = 0.125 / (p["rz_ohm"] * p["abuf"] * beta(p, 7))
-    emit("cubic_x_hd3_c7_dbc", 20 * math.log10(max(abs(k3x) * i7 ** 2 / (2 * p["rk7_ohm"]), 1e-30)))
-    u = 0.125 / p["abuf"]
-    k3 = p["k3_per_v2"]
-    emit("model_hd3_c7_dbc", 20 * math.log10(max(abs(k3) * u * u / 4 / (1 + 3 * k3 * u * u / 4),
-                                                  1e-30)))
+    # the conveyor's DC cubic (X-to-Y error at +/- 125 uA, ccii bench), for comparison: the HD3
+    # it would give at code 7, 0.5 Vppd out: k i^3 / 2 of differential leg voltage against R_7 i
+    k3dc = conveyor_cubic(cc, const)
+    emit("cubic_x_v_per_a3", k3dc)
+    i7 = drive["ix_pk"]
+    emit("cubic_x_hd3_c7_dbc", 20 * math.log10(max(abs(k3dc) * i7 ** 2 / (2 * p["rk7_ohm"]),
+                                                    1e-30)))
+    # the conveyor at 1 MHz (ccii_hd3 bench): its level, its HD3 at Z, the X current's share
+    for name in ("vz_pk_v", "ix_pk_ua", "hd3_z_dbc", "k3x_ix_per_v2", "k3xq_ix_per_v2"):
+        emit(f"ccii_hd3_{name}", hx[name])
+    # HD3 at 0.5 Vppd out per code from the model's equations (u = 0.125 V / A_buf a side):
+    # the buffer's share, the conveyor's, and both
+    for k in CODES:
+        emit(f"bud_hd3_buf_c{k}_dbc", hd3_eq(p, [k], u_out, "buf"))
+        emit(f"bud_hd3_ccii_c{k}_dbc", hd3_eq(p, [k], u_out, "ccii"))
+        emit(f"bud_hd3_c{k}_dbc", hd3_eq(p, [k], u_out))
+    # the model itself at code 7, 0.5 Vppd out, 1 MHz (Icarus)
+    emit("model_vod_c7_ppd", model_hd3["vod_ppd"])
+    emit("model_hd3_c7_dbc", model_hd3["hd3_dbc"])
     emit("gain_nom_err_db", nominal_error(model_db))
     err, code = worst_error(model_db, trans_db)
     emit("gain_err_code", code)
     emit("gain_err_db", err)
 
 
+def main_ccii_hd3():
+    """The post of signoff's bench ccii_hd3: the conveyor's cubic from the run's record."""
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        raise BenchError("SIGNOFF_DIR is not a folder")
+    hx = ccii_hd3_figures(os.path.join(d, "ccii_hd3.txt"))
+    for name, v in hx.items():
+        emit(name, v)
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["ccii_hd3"]:
+            main_ccii_hd3()
+        elif len(sys.argv) > 1:
+            raise BenchError(f"usage: model_bench.py [ccii_hd3], not {' '.join(sys.argv[1:])}")
+        else:
+            main()
     except (BenchError, measure.MeasureError, OSError, subprocess.CalledProcessError) as e:
         print(f"model_bench: {e}", file=sys.stderr)
         sys.exit(1)

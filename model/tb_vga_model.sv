@@ -4,8 +4,13 @@
 //   +expect=nominal  no parameter file: the model's nominal parameters
 //   +expect=case     +model_params=tests/cases/model_params_check.txt, unequal values chosen so
 //                    that every term shows (alpha 0.98, r_x 10 ohm, b0 1.02, g_x 20 uS, R_z 990
-//                    ohm, A_buf 0.95, fp 20 MHz, vos 2 mV, k3 -0.5 /V^2, vclip 0.2 V, vocm 1.0 V,
-//                    R_k 2000 1400 1000 700 500 350 250 180 ohm, R_f 20 18 16 14 12 10 8 6 ohm)
+//                    ohm, A_buf 0.95, fp 20 MHz, vos 2 mV, k3 -0.5 /V^2, k3x -1.2 /V^2, k3xq
+//                    +0.9 /V^2, vclip 0.2 V, vocm 1.0 V, R_k 2000 1400 1000 700 500 350 250 180
+//                    ohm, R_f 20 18 16 14 12 10 8 6 ohm)
+// The cubic at a per-side Z amplitude a (after the pole) and DC level u_dc, 1 MHz: with
+// k = k3 + s (k3x + j k3xq), s = (R_7 + 2 r_x) / (R_k + 2 r_x), the third harmonic is k a^3 / 4
+// and the fundamental a (1 + (3 Re k + j Im k)(u_dc^2 + a^2 / 4)); its phase against three times
+// the fundamental's, as tone() reads it (sine phases), is arg(k) - 180 deg.
 // Each check compares a figure measured on the model's outputs with a known answer worked out
 // by hand from the parameters (the arithmetic is in the comments); the tolerances are far under
 // a factor of 2 (6 dB) and a sign. Every check is printed; the bench ends with the count of
@@ -94,7 +99,7 @@ module tb_vga_model;
     if (mode == "nominal") begin
       // ---- gain per code: G_k = 2 Rz / R_k = 10^(3k/20), 3k dB; 10 mV at 1 MHz, where the
       // ---- 70 MHz pole takes 10 log10(1 + (1/70)^2) = 0.00089 dB (and the cubic, at code 7,
-      // ---- u = 0.056 V: 3/4 k3 u^2 = -7e-5, 0.0006 dB)
+      // ---- u = 0.056 V, k = -0.055 - 0.055j: 3/4 Re k u^2 = -1.3e-4, 0.0011 dB)
       for (k = 0; k < 8; k = k + 1) begin
         tone(8'b1 << k, 0.01, 1.0e6, 1, 1, g, ph, h3, p3);
         check($sformatf("nominal gain, code %0d (dB)", k), g, 3.0 * k - 0.00089, 0.005);
@@ -105,19 +110,25 @@ module tb_vga_model;
       check("nominal pole: gain at 70 MHz (dB)", g, -3.0103, 0.02);
       check("nominal pole: phase at 70 MHz (deg)", ph, -45.0, 1.0);
       // ---- clipping: code 0, v_id = +1 V (each side 0.5 V off 0.9 V): both leg ends stop at
-      // ---- +/- vclip = 0.4 V, Z differential 2 x 0.4 = 0.8 V, per side u = 0.4 V, buffer
-      // ---- u + k3 u^3 = 0.4 - 0.03 x 0.064 = 0.39808: v_od = 0.79616 V; and -0.79616 V
+      // ---- +/- vclip = 0.4 V, Z differential 2 x 0.4 = 0.8 V, per side u = 0.4 V; the cubic
+      // ---- at code 0: s = R_7 / R_0 = 10^(-21/20) = 0.0891251, k = -0.03 - 0.025 x 0.0891251 =
+      // ---- -0.0322281 (at DC the quadrature term is 0): u + k u^3 = 0.4 - 0.0322281 x 0.064 =
+      // ---- 0.3979374, v_od = 0.795875 V; and -0.795875 V (s taken as 1: 0.792960; s twice:
+      // ---- 0.795590; s with its sign turned: 0.796445)
       dc(8'b1, 1.4, 0.4, vod);
-      check("nominal clip, code 0, +1 V in (V)", vod, 0.79616, 0.0005);
+      check("nominal clip, code 0, +1 V in (V)", vod, 0.795875, 0.0001);
       dc(8'b1, 0.4, 1.4, vod);
-      check("nominal clip, code 0, -1 V in (V)", vod, -0.79616, 0.0005);
+      check("nominal clip, code 0, -1 V in (V)", vod, -0.795875, 0.0001);
       // ---- HD3 of the cubic: code 7, u = 0.125 V a side (0.5 Vppd out): input 2 u / G_7 =
-      // ---- 0.25 / 11.2202 = 0.022281 V; HD3 = |k3| u^2/4 / (1 + 3 k3 u^2/4) = 1.17188e-4 /
-      // ---- 0.999648 = -78.619 dBc (the pole, before the cubic, takes 1e-4 off u at 1 MHz:
-      // ---- 0.0009 dB); k3 < 0 compresses: the harmonic's phase is 0
+      // ---- 0.25 / 11.2202 = 0.022281 V; the pole, before the cubic, leaves u = 0.125 x
+      // ---- 0.999898 = 0.1249872 at 1 MHz; k = -0.03 + (-0.025 - 0.055j) = -0.055 - 0.055j,
+      // ---- |k| = 0.0777817: HD3 = |k| u^2/4 / |1 + (3 Re k + j Im k) u^2/4| = 3.03774e-4 /
+      // ---- |0.999356 - 0.000215j| = -70.343 dBc (k3 alone: -78.62); the harmonic's phase
+      // ---- arg(k) - 180 = -135 - 180 = -315, +45 deg, less three times the fundamental's
+      // ---- turn (-0.012 deg): +45.04 deg (k3xq with its sign turned: -45)
       tone(8'b1 << 7, 0.022281, 1.0e6, 1, 1, g, ph, h3, p3);
-      check("nominal HD3, code 7, 0.5 Vppd (dBc)", h3, -78.619, 0.05);
-      check("nominal HD3 phase, compressive (deg)", p3, 0.0, 2.0);
+      check("nominal HD3, code 7, 0.5 Vppd (dBc)", h3, -70.343, 0.05);
+      check("nominal HD3 phase (deg)", p3, 45.04, 2.0);
       // ---- no leg: zero gain, v_od = 0 with 0.1 V in; common mode at vocm = 1.1 V
       dc(8'b0, 0.95, 0.85, vod);
       check("nominal, no leg: v_od (V)", vod, 0.0, 1.0e-12);
@@ -145,11 +156,13 @@ module tb_vga_model;
       // ----   code 3: beta 1.02728, G 2.630094, 8.388598   code 4: 1.02524, 3.634436, 11.197915
       // ----   code 5: beta 1.02370, G 5.100184, 14.140891  code 6: 1.02266, 6.982041, 16.868822
       // ----   code 7: beta 1.02192, G 9.418934, 19.469209
-      // ---- (the 2 mV offset puts u_dc = -G_k/A_buf vos/2 at the cubic, which moves the
-      // ---- fundamental by 3 k3 u_dc^2: -0.0013 dB at code 7, under the tolerance)
-      want_db[0] = -0.461549; want_db[1] = 2.549139; want_db[2] = 5.388911;
-      want_db[3] = 8.388598; want_db[4] = 11.197915; want_db[5] = 14.140891;
-      want_db[6] = 16.868822; want_db[7] = 19.469209;
+      // ---- and the 2 mV offset puts u_dc = -G_k/A_buf vos/2 at the cubic, which moves the
+      // ---- fundamental by |1 + (3 Re k + j Im k) u_dc^2| (a^2 of 1 mV is nothing): at code 7
+      // ---- u_dc = -9.9147 mV, k = -1.7 + 0.9j: -0.004627 dB; code 6 -0.002077, code 5
+      // ---- -0.000917, code 4 -0.000390, code 3 -0.000177, codes 0..2 under 0.0001 dB:
+      want_db[0] = -0.461566; want_db[1] = 2.549102; want_db[2] = 5.388833;
+      want_db[3] = 8.388421; want_db[4] = 11.197525; want_db[5] = 14.139974;
+      want_db[6] = 16.866745; want_db[7] = 19.464582;
       for (k = 0; k < 8; k = k + 1) begin
         tone(8'b1 << k, 0.001, 1.0e6, 1, 1, g, ph, h3, p3);
         check($sformatf("case gain, code %0d (dB)", k), g, want_db[k], 0.005);
@@ -163,22 +176,35 @@ module tb_vga_model;
       // ---- -5.53704 mV, u = -2.76852 mV, v_od = 2 x 0.95 (u + k3 u^3) = -5.26017 mV
       dc(8'b1 << 3, 0.9, 0.9, vod);
       check("case offset, code 3, no input (mV)", vod * 1.0e3, -5.26017, 0.001);
-      // ---- clipping at vclip = 0.2 V, code 0: +1 V in: x = G_0/A_buf (0.4 - 0.002) =
-      // ---- 0.999402 x 0.398 = 0.397762, u = 0.198881, v_od = 1.9 (u - 0.5 u^3) = 0.370401 V;
-      // ---- -1 V in: x = 0.999402 x (-0.402) = -0.401760, v_od = -0.373971 V
+      // ---- clipping at vclip = 0.2 V, code 0: the static cubic there k3 + s k3x with s =
+      // ---- (180 + 20) / (2000 + 20) = 0.0990099: -0.5 - 0.118812 = -0.618812. +1 V in:
+      // ---- x = G_0/A_buf (0.4 - 0.002) = 0.999402 x 0.398 = 0.397762, u = 0.198881, v_od =
+      // ---- 1.9 (u - 0.618812 u^3) = 0.368625 V; -1 V in: x = 0.999402 x (-0.402) = -0.401760,
+      // ---- v_od = -0.372141 V (k3 alone: 0.370401, -0.373971; s twice: 0.366845)
       dc(8'b1, 1.4, 0.4, vod);
-      check("case clip, code 0, +1 V in (V)", vod, 0.370401, 0.0005);
+      check("case clip, code 0, +1 V in (V)", vod, 0.368625, 0.0005);
       dc(8'b1, 0.4, 1.4, vod);
-      check("case clip, code 0, -1 V in (V)", vod, -0.373971, 0.0005);
+      check("case clip, code 0, -1 V in (V)", vod, -0.372141, 0.0005);
       // ---- HD3: code 7, u = 0.1 V a side: input 2 u A_buf / G_7 = 0.2 x 0.95 / 9.418934 =
       // ---- 0.0201721 V (offset 2 mV adds DC only, and even terms cancel);
-      // ---- at 1 MHz the 20 MHz pole, before the cubic, leaves u = 0.1 x 0.998752 = 0.0998752:
-      // ---- HD3 = 0.5 u^2 / 4 / (1 - 0.5 x 0.75 u^2) = 1.24688e-3 / 0.996259 = -58.051 dBc
-      // ---- (the offset's DC at u, -9.9 mV, adds DC and second-harmonic terms and moves the
-      // ---- fundamental by 3 k3 u_dc^2 = -1.5e-4 of itself; the third harmonic stays k3 u^3/4)
+      // ---- at 1 MHz the 20 MHz pole, before the cubic, leaves a = 0.1 x 0.998752 = 0.0998752;
+      // ---- s = 1, k = -0.5 + (-1.2 + 0.9j) = -1.7 + 0.9j, |k| = 1.923538; u_dc = -9.91467 mV:
+      // ---- HD3 = |k| a^2/4 / |1 + (3 Re k + j Im k)(u_dc^2 + a^2/4)| = 4.79689e-3 /
+      // ---- |0.986780 + 0.002333j| = -46.265 dBc (k3 alone -58.05; k3x, k3xq twice -41.20);
+      // ---- phase arg(k) - 180 less three times the fundamental's turn arg(0.986780 + 0.002333j)
+      // ---- = 0.1355 deg: 152.103 - 180 - 0.406 = -28.30 deg (k3xq with its sign turned: +27.49)
       tone(8'b1 << 7, 0.0201721, 1.0e6, 1, 1, g, ph, h3, p3);
-      check("case HD3, code 7, u = 0.1 V (dBc)", h3, -58.051, 0.05);
-      check("case HD3 phase, compressive (deg)", p3, 0.0, 2.0);
+      check("case HD3, code 7, u = 0.1 V (dBc)", h3, -46.265, 0.05);
+      check("case HD3 phase, code 7 (deg)", p3, -28.30, 2.0);
+      // ---- HD3 at code 0: 0.3 V peak differential in (0.15 V a side, inside vclip): a = 0.15 x
+      // ---- 0.999402 x 0.998752 = 0.1497233; s = 0.0990099, k = -0.5 + s (-1.2 + 0.9j) =
+      // ---- -0.618812 + 0.089109j, |k| = 0.625195; u_dc = -0.999402 mV: HD3 = 3.50378e-3 /
+      // ---- |0.989594 + 0.000499j| = -49.018 dBc (k3 alone -50.98; s twice -47.32; s with its
+      // ---- sign turned -53.12; s taken as 1 -39.10); phase arg(k) - 180 less three times
+      // ---- arg(0.989594 + 0.000499j) = 0.029 deg: -8.19 - 0.09 = -8.28 deg
+      tone(8'b1, 0.3, 1.0e6, 1, 1, g, ph, h3, p3);
+      check("case HD3, code 0, 0.3 V in (dBc)", h3, -49.018, 0.05);
+      check("case HD3 phase, code 0 (deg)", p3, -8.28, 2.0);
       // ---- two legs, 0 and 1: G = 0.949432 + 1.342760 = 2.292192, 7.205018 dB, at 1 MHz
       // ---- 7.194192 dB
       tone(8'b0000_0011, 0.001, 1.0e6, 1, 1, g, ph, h3, p3);

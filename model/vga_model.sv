@@ -34,9 +34,19 @@
 //   2. offset and gain: x = G_k / A_buf (e_p - e_n - vos), the differential Z voltage; with no
 //      leg selected x = 0, with two legs their conductances add (G = sum of their G_k);
 //   3. one pole at fp: dy/dt = 2 pi fp (x - y), integrated exactly over each step;
-//   4. the buffer's cubic, per side: u = y / 2, v_out = A_buf (u + k3 u^3); the two sides are in
-//      antiphase, so the cubic stays and even terms cancel: v_outp = vocm + v_out,
-//      v_outn = vocm - v_out. HD3 = |k3| u^2 / 4 / (1 + 3 k3 u^2 / 4) at a per-side Z amplitude u.
+//   4. the cubic, per side: u = y / 2 (the Z excursion),
+//          v_out = A_buf (u + (k3 + s k3x) u^3 + s k3xq / (3 w0) d(u^3)/dt),   w0 = 2 pi 1 MHz;
+//      k3 is the buffer's (outbuf bench); k3x + j k3xq the conveyor's at code 7 (ccii_hd3 bench:
+//      one conveyor at code 7, full output, 1 MHz, Z swinging through Rz; 4 P3 / P1^3 of its Z
+//      excursion). Its X loop holds X against M5's large-signal error e(i) = r_x i + a3 i^3
+//      with less gain at 1 MHz than at DC, so the error's cubic adds 2 a3 i^3 / (R_eq + 2 r_x)
+//      to the leg current; at a fixed output (fixed i) it goes as
+//          s = (R_7 + 2 r_x) / (R_eq + 2 r_x),   R_eq = 1 / sum(1 / R_k) over the selected legs
+//      (s = 1 at code 7, 0 with no leg). The loop's share lags: its quadrature part k3xq enters
+//      through the derivative, which gives j k3xq at 1 MHz and grows with frequency as the
+//      loop's gain falls. The two sides are in antiphase, so the cubic stays and even terms
+//      cancel: v_outp = vocm + v_out, v_outn = vocm - v_out. At a per-side Z amplitude u, 1 MHz,
+//          HD3 = |k| u^2 / 4 / |1 + (3 Re k + j Im k) u^2 / 4|,   k = k3 + s (k3x + j k3xq).
 //   A select line at X or Z gives NaN outputs: an unknown gain is never a number.
 `timescale 1ns/1ps
 module vga_model (
@@ -67,6 +77,8 @@ module vga_model (
   real fp;         // the pole, Hz
   real vos;        // input-referred differential offset, V
   real k3;         // buffer cubic coefficient, 1/V^2, against the per-side Z excursion
+  real k3x;        // conveyor cubic at code 7, in phase at 1 MHz, 1/V^2, same excursion
+  real k3xq;       // conveyor cubic at code 7, in quadrature at 1 MHz, 1/V^2
   real vclip;      // leg-end excursion limit per side, V
   real vocm;       // output common mode, V
 
@@ -85,6 +97,8 @@ module vga_model (
     fp    = 70.0e6;    // the channel's code-7 bandwidth is 72.6 MHz at tt (gain bench)
     vos   = 0.0;
     k3    = -0.03;     // the buffer's curvature at tt: HD3 -78 dBc at 0.125 V a side
+    k3x   = -0.025;    // the conveyor's at tt (ccii_hd3 bench): with k3, HD3 -70.3 dBc at
+    k3xq  = -0.055;    //   0.125 V a side, code 7
     vclip = 0.4;       // the leg ends' room at tt, about 0.4 V a side
     vocm  = 1.1;       // VCMREF
     load_params();
@@ -92,7 +106,7 @@ module vga_model (
 
   // ---- parameter file: one "name value" a line; "#" starts a comment line. Every parameter
   // ---- must appear exactly once; an unknown name, a garbled line or a missing parameter is fatal.
-  localparam integer NPAR = 27;
+  localparam integer NPAR = 29;
   task automatic load_params;
     reg [8*1024-1:0] fname;
     reg [8*256-1:0]  line;
@@ -143,6 +157,8 @@ module vga_model (
             "rf5_ohm": begin idx = 24; rf[5] = v; end
             "rf6_ohm": begin idx = 25; rf[6] = v; end
             "rf7_ohm": begin idx = 26; rf[7] = v; end
+            "k3x_per_v2":  begin idx = 27; k3x  = v; end
+            "k3xq_per_v2": begin idx = 28; k3xq = v; end
             default: $fatal(1, "vga_model: %0s:%0d: unknown parameter %0s", fname, lineno, name);
           endcase
           if (seen[idx]) $fatal(1, "vga_model: %0s:%0d: %0s given twice", fname, lineno, name);
@@ -181,10 +197,12 @@ module vga_model (
   endfunction
 
   // ---- the time steps ----
-  real ep, en, g, x, y, u, vo, a_pole;
+  localparam real W0 = 2.0 * PI * 1.0e6;   // where k3xq is measured, rad/s
+  real ep, en, g, gl, sx, x, y, u, u3, u3_last, vo, a_pole;
   logic unknown;
   initial begin
     y = 0.0;
+    u3_last = 0.0;
     #0;
     a_pole = 1.0 - $exp(-2.0 * PI * fp * DT * 1.0e-9);
     voutp = vocm;
@@ -194,19 +212,28 @@ module vga_model (
       // 1. the leg ends follow the inputs within +/- vclip
       ep = clip(vinp - VICM, vclip);
       en = clip(vinn - VICM, vclip);
-      // 2. offset and gain, summed over the selected legs
+      // 2. offset and gain, summed over the selected legs; their conductance for the
+      //    conveyor's cubic
       g = 0.0;
+      gl = 0.0;
       unknown = 1'b0;
       for (k = 0; k < 8; k = k + 1) begin
-        if (s[k] === 1'b1) g = g + z_gain(k);
-        else if (s[k] !== 1'b0) unknown = 1'b1;
+        if (s[k] === 1'b1) begin
+          g = g + z_gain(k);
+          gl = gl + 1.0 / rk[k];
+        end else if (s[k] !== 1'b0) unknown = 1'b1;
       end
       x = g * (ep - en - vos);
       // 3. one pole
       y = y + a_pole * (x - y);
-      // 4. the buffer with its cubic, the two sides in antiphase
+      // 4. the cubic, the two sides in antiphase: s = (R_7 + 2 r_x) / (R_eq + 2 r_x) with
+      //    R_eq = 1 / gl, written so that no leg (gl = 0) gives s = 0
+      sx = (rk[7] + 2.0 * r_x) * gl / (1.0 + 2.0 * r_x * gl);
       u  = y / 2.0;
-      vo = abuf * (u + k3 * u * u * u);
+      u3 = u * u * u;
+      vo = abuf * (u + (k3 + sx * k3x) * u3
+                   + sx * k3xq / (3.0 * W0) * (u3 - u3_last) / (DT * 1.0e-9));
+      u3_last = u3;
       if (unknown) begin
         voutp = $sqrt(-1.0);
         voutn = $sqrt(-1.0);

@@ -104,12 +104,24 @@ class Derive(unittest.TestCase):
             mb.derive_params(cc, rx, zl, ob, dict(const, rl7=const["rl0"]))
 
     def test_every_parameter_is_the_models(self):
-        # the names that model/vga_model.sv reads are exactly those derived
+        # the names that model/vga_model.sv reads are exactly those derived, with the conveyor's
+        # cubic from the ccii_hd3 bench
         with open(os.path.join(ROOT, "model", "vga_model.sv")) as fh:
             names = set(re.findall(r'^\s*"(\w+)":\s*begin idx', fh.read(), re.M))
         p = mb.derive_params(*self.tt())
+        p.update(mb.conveyor_hd3_params({"k3x_per_v2": -0.03, "k3xq_per_v2": -0.05,
+                                         "vz_pk_v": 0.126}))
         self.assertEqual(names, set(p))
-        self.assertEqual(len(names), 27)
+        self.assertEqual(len(names), 29)
+
+    def test_hd3_drive(self):
+        # i_x = 0.125 / (A_buf R_z beta_7) = 0.125 / (0.991492 x 978.868 x 1.0111593) = 127.37 uA
+        p = mb.derive_params(*self.tt())
+        drive, u = mb.hd3_drive(p)
+        self.assertAlmostEqual(drive["ix_pk"], 0.125 / (0.991492 * 978.868 * 1.0111593), delta=1e-9)
+        self.assertAlmostEqual(drive["ix_pk"], 127.37e-6, delta=0.01e-6)
+        self.assertAlmostEqual(drive["rl7"], 88.939, delta=1e-9)
+        self.assertAlmostEqual(u, 0.125 / 0.991492, delta=1e-9)
 
     def test_write_params(self):
         p = mb.derive_params(*self.tt())
@@ -203,6 +215,112 @@ class ConveyorCubic(unittest.TestCase):
         self.assertAlmostEqual(mb.conveyor_cubic(cc2, {"ix": i}), -k, delta=1e-6)
 
 
+def cubic_record(path, k, kq=0.0, amp=0.125, phi=0.7, f0=1e6, dt=2e-9, t_end=12e-6,
+                 header=("time", "vz", "ix"), r_z=830.0):
+    """A ccii_hd3 record with a known cubic: vz = u + k u^3 + kq / (3 w0) d(u^3)/dt,
+    u = amp cos(w0 t + phi), and ix = vz / r_z; wrdata's format."""
+    w = 2 * math.pi * f0
+    with open(path, "w") as fh:
+        fh.write(" ".join(header) + "\n")
+        n = int(round(t_end / dt))
+        for i in range(n + 1):
+            t = i * dt
+            u = amp * math.cos(w * t + phi)
+            du3 = 3 * u * u * (-amp * w * math.sin(w * t + phi))
+            vz = u + k * u ** 3 + kq / (3 * w) * du3
+            fh.write(f"{t:.10e} {vz:.12e} {vz / r_z:.12e}\n")
+
+
+class ConveyorHd3(unittest.TestCase):
+    """The conveyor's cubic from benches/ccii_hd3.sp's record: k = 4 P3 / P1^3."""
+
+    def figures(self, **kw):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "ccii_hd3.txt")
+            cubic_record(path, **kw)
+            return mb.ccii_hd3_figures(path)
+
+    def test_known_cubic_both_signs(self):
+        # P1 = A (1 + 3 k A^2/4): k read as k / (1 + 3 k A^2/4)^3, within 0.6% at k A^2 = 1.6e-3
+        for k in (-0.1, 0.1):
+            h = self.figures(k=k)
+            self.assertAlmostEqual(h["k3x_per_v2"], k, delta=0.01 * abs(k))
+            self.assertAlmostEqual(h["k3xq_per_v2"], 0.0, delta=1e-4)
+            self.assertAlmostEqual(h["vz_pk_v"], 0.125, delta=0.001)
+            # HD3 = |k| A^2 / 4 = 3.90625e-4: -68.16 dBc
+            self.assertAlmostEqual(h["hd3_z_dbc"], 20 * math.log10(0.1 * 0.125 ** 2 / 4), delta=0.1)
+            # the X current carries the same cubic, per V^2 of the same excursion
+            self.assertAlmostEqual(h["k3x_ix_per_v2"], k, delta=0.01 * abs(k))
+
+    def test_factor_of_two(self):
+        h = self.figures(k=-0.2)
+        self.assertAlmostEqual(h["k3x_per_v2"], -0.2, delta=0.004)
+
+    def test_quadrature_part(self):
+        # a cubic of the derivative: j kq at the tone; its sign kept
+        for kq in (-0.07, 0.07):
+            h = self.figures(k=-0.08, kq=kq)
+            self.assertAlmostEqual(h["k3x_per_v2"], -0.08, delta=0.002)
+            self.assertAlmostEqual(h["k3xq_per_v2"], kq, delta=0.002)
+
+    def test_window_not_whole_cycles_fails(self):
+        w = 2 * math.pi * 1e6
+        t = [i * 2e-9 for i in range(6001)]
+        v = [0.1 * math.cos(w * x) for x in t]
+        with self.assertRaises(mb.measure.MeasureError):
+            mb.cubic_of(t, v, 1e6, 2e-6, 11.5e-6)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(mb.BenchError):
+            self.figures(k=-0.1, t_end=10.5e-6)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(mb.measure.MeasureError):
+            mb.ccii_hd3_figures(os.path.join(CASES, "no_such_ccii_hd3.txt"))
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(mb.measure.MeasureError):
+            mb.ccii_hd3_figures(os.path.join(CASES, "garbled_ac.txt"))
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(mb.BenchError):
+            self.figures(k=-0.1, header=("time", "vz", "iz"))
+
+    def test_level_check(self):
+        h = {"k3x_per_v2": -0.08, "k3xq_per_v2": -0.07, "vz_pk_v": 0.1269}
+        self.assertEqual(mb.conveyor_hd3_params(h, 0.12615),
+                         {"k3x_per_v2": -0.08, "k3xq_per_v2": -0.07})
+        with self.assertRaises(mb.BenchError):
+            mb.conveyor_hd3_params(dict(h, vz_pk_v=0.1027), 0.12615)
+
+
+class CodeScale(unittest.TestCase):
+    P = {"r_x_ohm": 10.0, "rk0_ohm": 2000.0, "rk3_ohm": 700.0, "rk7_ohm": 180.0,
+         "k3_per_v2": -0.5, "k3x_per_v2": -1.2, "k3xq_per_v2": 0.9}
+
+    def test_known(self):
+        # (180 + 20) / (2000 + 20) = 0.0990099; code 7: 1; no leg: 0
+        self.assertAlmostEqual(mb.code_scale(self.P, [0]), 200 / 2020, places=12)
+        self.assertAlmostEqual(mb.code_scale(self.P, [7]), 1.0, places=12)
+        self.assertEqual(mb.code_scale(self.P, []), 0.0)
+        # legs 0 and 7: R_eq = 1 / (1/2000 + 1/180) = 165.138, s = 200 / 185.1376 = 1.080278
+        self.assertAlmostEqual(mb.code_scale(self.P, [0, 7]), 1.080278, delta=1e-6)
+        self.assertAlmostEqual(mb.code_scale(self.P, [7, 0]), 1.080278, delta=1e-6)
+
+    def test_hd3_eq(self):
+        # the model's self-checking bench, case file: code 7, a = 0.0998752 (no offset here):
+        # k = -1.7 + 0.9j, |k| a^2/4 = 4.79689e-3, fundamental |1 + (-5.1 + 0.9j) a^2/4| = 0.987284
+        a = 0.0998752
+        want = 20 * math.log10(4.79689e-3 / abs(1 + (-5.1 + 0.9j) * a * a / 4))
+        self.assertAlmostEqual(mb.hd3_eq(self.P, [7], a), want, delta=1e-3)
+        self.assertAlmostEqual(want, -46.27, delta=0.01)
+        # the parts: the buffer's -58.05 dBc (k3 = -0.5), the conveyor's alone |-1.2 + 0.9j| = 1.5
+        self.assertAlmostEqual(mb.hd3_eq(self.P, [7], a, "buf"), -58.05, delta=0.01)
+        self.assertAlmostEqual(mb.hd3_eq(self.P, [7], a, "ccii"),
+                               20 * math.log10(1.5 * a * a / 4 / abs(1 + (-3.6 + 0.9j) * a * a / 4)),
+                               delta=1e-6)
+
+
 class Decks(unittest.TestCase):
     def test_includes(self):
         netlist = ".subckt cellx a b\n.ends\n"
@@ -225,6 +343,20 @@ class Decks(unittest.TestCase):
     def test_missing_include_fails(self):
         with self.assertRaises(mb.BenchError):
             mb.make_deck("t\n.include tests/cases/no_such_file.spice\n", "h", "n", ROOT, "")
+
+    def test_ccii_benches_keep_their_fixture(self):
+        # the half-circuit is a bench fixture, not a cell: kept, with its path made absolute
+        netlist = ".subckt ccii a\n.ends\n"
+        for name in ("ccii", "ccii_hd3"):
+            deck = mb.make_deck(bench_text(name), "h", "n", ROOT, netlist)
+            self.assertIn(os.path.join(ROOT, "benches/ccii_fixture.inc"), deck)
+
+    def test_ccii_hd3_params_settable(self):
+        deck = mb.make_deck(bench_text("ccii_hd3"), "h", "n", ROOT, "")
+        for name, v in (("vzhold", 0.445733), ("rl7", 73.7465), ("ix_pk", 153.4e-6)):
+            deck = mb.set_param(deck, name, v)
+        self.assertIn(".param ix_pk = 0.0001534\n", deck)
+        self.assertIn(".param rl7 = 73.7465\n", deck)
 
     def test_gain_bench_keeps_its_wiring(self):
         netlist = "".join(f".subckt {c} a\n.ends\n" for c in
