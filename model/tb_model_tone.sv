@@ -9,7 +9,9 @@
 //   phase_deg  phase of V_od(f) / V_id(f)
 //   vod_ppd    2 |V_od(f)|, the output's fundamental, V peak-to-peak differential
 //   hd3_dbc    20 log10 |V_od(3f)| / |V_od(f)|
-// model/model_bench.py reads them; a missing plusarg is fatal.
+// model/model_bench.py and scripts/model_records.py read them; a missing plusarg is fatal.
+// With +dump=FILE (and +decim=N, default 1) the bench also writes, over the M cycles, every
+// N-th sample as "t_s v_od" lines under a "time vod" header (the long spectrum's record).
 `timescale 1ns/1ps
 module tb_model_tone;
   real vinp, vinn, voutp, voutn;
@@ -23,6 +25,8 @@ module tb_model_tone;
   real amp, freq, w, t, vod, vid;
   real o1c, o1s, o3c, o3s, i1c, i1s;
   real a_out, a_in, ph_out, ph_in, a3;
+  reg [8*1024-1:0] dump;
+  integer fd, decim;
 
   initial begin
     if (!$value$plusargs("code=%d", code) || !$value$plusargs("amp=%g", amp)
@@ -31,6 +35,14 @@ module tb_model_tone;
       $fatal(1, "tb_model_tone: needs +code +amp +freq +settle +cycles");
     if (code < 0 || code > 7 || amp <= 0.0 || freq <= 0.0 || cycles < 1 || settle < 0)
       $fatal(1, "tb_model_tone: a plusarg is out of range");
+    fd = 0;
+    if (!$value$plusargs("decim=%d", decim)) decim = 1;
+    if (decim < 1) $fatal(1, "tb_model_tone: +decim must be at least 1");
+    if ($value$plusargs("dump=%s", dump)) begin
+      fd = $fopen(dump, "w");
+      if (fd == 0) $fatal(1, "tb_model_tone: cannot write %0s", dump);
+      $fdisplay(fd, "time vod");
+    end
     s = 8'b1 << code;
     w = 2.0 * PI * freq * 1.0e-9;   // rad/ns
     // whole cycles on the step grid: npts steps per analysis window
@@ -57,8 +69,11 @@ module tb_model_tone;
         o3s = o3s + vod * $sin(3.0 * w * t);
         i1c = i1c + vid * $cos(w * t);
         i1s = i1s + vid * $sin(w * t);
+        if (fd != 0 && (i - n) % decim == 0)
+          $fdisplay(fd, "%.15e %.17e", (t - n * TS) * 1.0e-9, vod);
       end
     end
+    if (fd != 0) $fclose(fd);
     a_out  = 2.0 / npts * $sqrt(o1c * o1c + o1s * o1s);
     a_in   = 2.0 / npts * $sqrt(i1c * i1c + i1s * i1s);
     a3     = 2.0 / npts * $sqrt(o3c * o3c + o3s * o3s);
