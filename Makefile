@@ -13,6 +13,7 @@
 #   make crossings each block's shortest bench at every crossing of crossings/crossings.toml
 #                  (outside CI, about 20 minutes): docs/crossings.md
 #   make bench B=NAME C=CORNER   one bench at one corner while designing
+#   make model-records MODEL_PARAMS=FILE   the model's long records (outside CI), below
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -163,3 +164,22 @@ curves:
 	  [ -s docs/img/layout_$$c.png ] || { echo "curves: no docs/img/layout_$$c.png (make png)"; exit 1; }; \
 	  echo "curves: docs/img/layout_$$c.png (make png)"; \
 	done
+
+# ---- the model's long records (outside CI) ----
+#   make model-records MODEL_PARAMS=RUN/model_params.txt
+#                  from the model with the parameters of one run of its command bench
+#                  (signoff sim signoff/redfern_vga.toml model --corner C writes model_params.txt
+#                  in its run folder; copy the folder out, since the next run empties it):
+#                  linearity and 1 dB compression at every code, HD3 at 0.5 Vppd at every code,
+#                  HD3 at code 7 against level, a long spectrum at code 7 (scripts/model_records.py,
+#                  a few minutes on two cores). Writes docs/model-records-C.md (generated), C the
+#                  corner the file's origin line names; fails on a failed run or a file with no
+#                  origin line.
+MODEL_PARAMS ?=
+.PHONY: model-records
+model-records:
+	@[ -n "$(MODEL_PARAMS)" ] || { echo "model-records: set MODEL_PARAMS=RUN/model_params.txt"; exit 1; }
+	@[ -f "$(MODEL_PARAMS)" ] || { echo "model-records: no $(MODEL_PARAMS)"; exit 1; }
+	@c=$$(sed -n 's/^# corner \([A-Za-z0-9_]*\):.*/\1/p' "$(MODEL_PARAMS)"); \
+	  [ -n "$$c" ] || { echo "model-records: $(MODEL_PARAMS) names no corner"; exit 1; }; \
+	  $(PYTHON) scripts/model_records.py --params "$(MODEL_PARAMS)" --out docs/model-records-$$c.md
