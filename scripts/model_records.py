@@ -232,6 +232,19 @@ def tone(exe, workdir, params, code, amp, settle=1, cycles=1, extra=()):
     return got
 
 
+def input_for(out_ppd, gain_db):
+    """The bench's +amp (differential input peak, V) for out_ppd Vppd differential out:
+    out_ppd = 2 G amp."""
+    return out_ppd / 2 / 10 ** (gain_db / 20)
+
+
+def reached(r, target_ppd, what, tol=0.02):
+    """A tone's result, failing when its output is not within tol of target_ppd."""
+    if abs(r["vod_ppd"] / target_ppd - 1) > tol:
+        raise RecordError(f"{what}: output {r['vod_ppd']:.4g} Vppd, not {target_ppd:g}")
+    return r
+
+
 def git_commit():
     try:
         c = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -262,15 +275,23 @@ def record(params, out, jobs=2):
         sweep = {key: f.result() for key, f in futs.items()}
     small = {k: sweep[(k, amps[0])]["gain_db"] for k in codes}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        at05 = {k: pool.submit(tone, exe, workdir, params, k, OUT_PPD / 10 ** (small[k] / 20),
+        at05 = {k: pool.submit(tone, exe, workdir, params, k, input_for(OUT_PPD, small[k]),
                                2, 2) for k in codes}
         at05 = {k: f.result() for k, f in at05.items()}
-        lv7 = {lv: pool.submit(tone, exe, workdir, params, 7, lv / 10 ** (small[7] / 20), 2, 2)
+        lv7 = {lv: pool.submit(tone, exe, workdir, params, 7, input_for(lv, small[7]), 2, 2)
                for lv in SWEEP_LEVELS}
         lv7 = {lv: f.result() for lv, f in lv7.items()}
+    # the levels the model reached: within 2% of the target, or the HD3 figures name the wrong
+    # level (a code that clips before 0.5 Vppd is a failure of its own, recorded below)
+    clipped = [k for k in codes if abs(at05[k]["vod_ppd"] / OUT_PPD - 1) > 0.02]
+    reached(at05[7], OUT_PPD, "code 7 at 0.5 Vppd")
+    for lv in SWEEP_LEVELS:
+        if lv <= OUT_PPD:
+            reached(lv7[lv], lv, f"code 7 at {lv} Vppd")
     dump = os.path.join(workdir, "spectrum_c7.txt")
-    sp_tone = tone(exe, workdir, params, 7, OUT_PPD / 10 ** (small[7] / 20), 2, SPECTRUM_CYCLES,
-                   (f"+dump={dump}", f"+decim={SPECTRUM_DECIM}"))
+    sp_tone = reached(tone(exe, workdir, params, 7, input_for(OUT_PPD, small[7]), 2,
+                           SPECTRUM_CYCLES, (f"+dump={dump}", f"+decim={SPECTRUM_DECIM}")),
+                      OUT_PPD, "the spectrum at code 7")
     t, v = read_dump(dump)
     bins = spectrum(t, v, F0, SPECTRUM_CYCLES, SPECTRUM_HARMONICS)
     a1, hd, top, top_f, median = spectrum_figures(bins, SPECTRUM_CYCLES, SPECTRUM_HARMONICS)
@@ -297,10 +318,11 @@ def record(params, out, jobs=2):
     w("")
     w("| code | gain (dB) | input (mV peak diff) | output (Vppd) | HD3 (dBc) | -50 dBc | -60 dBc |")
     w("|---|---|---|---|---|---|---|")
-    misses = []
+    misses = [f"code {k}: reaches {at05[k]['vod_ppd']:.3f} Vppd for 0.5 (clipped)"
+              for k in clipped]
     for k in codes:
         r = at05[k]
-        amp = OUT_PPD / 10 ** (small[k] / 20)
+        amp = input_for(OUT_PPD, small[k])
         ok50 = r["hd3_dbc"] <= SPEC_HD3
         ok60 = r["hd3_dbc"] <= STRETCH_HD3
         if not ok50:

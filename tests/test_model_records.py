@@ -93,6 +93,19 @@ class Compression(unittest.TestCase):
         self.assertAlmostEqual(20 * math.log10(a[1] / a[0]), 1.5, places=9)
 
 
+class Levels(unittest.TestCase):
+    def test_input_for(self):
+        # 0.5 Vppd out at 21 dB (G = 11.2202): 2 G amp = 0.5, amp = 0.0222813 V peak differential
+        self.assertAlmostEqual(mr.input_for(0.5, 21.0), 0.5 / 2 / 10 ** (21 / 20), places=12)
+        self.assertAlmostEqual(mr.input_for(0.5, 21.0), 0.0222813, delta=1e-7)
+
+    def test_reached(self):
+        mr.reached({"vod_ppd": 0.499}, 0.5, "x")
+        for bad in (0.9937, 0.25, 0.48):
+            with self.assertRaises(mr.RecordError):
+                mr.reached({"vod_ppd": bad}, 0.5, "x")
+
+
 class Inputs(unittest.TestCase):
     def test_origin(self):
         with tempfile.TemporaryDirectory() as d:
