@@ -483,3 +483,15 @@ named in the README.
   worked back from the transistors). The X side's conductance as the Z side's replica was tried
   and left ff_lowv at +0.26 dB. Not mended: no block bench prints the present Z stage's output
   resistance at the channel's Z level.
+- **The model's cubic from the buffer alone** (model, code 7, 0.5 Vppd out, 1 MHz: the model's
+  HD3 -73.1 dBc at ss and -68.7 at ss_hot, the transistor channel's -62.9 and -57.5, hd3 and
+  hd3_sweep benches). Cause: the conveyor's share was judged from DC figures (its X-to-Y error
+  at +/-125 uA, the current copy, the Z stage's conductance), which gave -91 dBc at ss; at
+  1 MHz the X loop has far less gain than at DC and holds M5's large-signal error down less,
+  with a lag, and the Z side's copy adds its own with Z swinging at the channel's level. Fix:
+  benches/ccii_hd3.sp (one core at code 7 and full output at 1 MHz, Z through Rz at the zload
+  bench's Z level) gives the cubic of the Z excursion, complex (-0.077 - 0.073j /V^2 at ss); the
+  model adds it to the buffer's, in phase and in quadrature, scaled per code by
+  (R_7 + 2 r_x) / (R_eq + 2 r_x): -64.4 dBc at ss, -58.3 at ss_hot (signoff sim model, commit
+  5dc1ca6). Left: 1.5 and 0.8 dB under the transistors there, and no term above the cubic, so
+  the model is optimistic above 0.5 Vppd (-52.3 against -40.9 dBc at 1 Vppd, ss).

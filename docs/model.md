@@ -11,8 +11,13 @@ the sensed leg ends (the Kelvin-sensed leg the conveyors' loops hold), beta_k th
 the Z stage copies per unit of leg current (M6 copies M5's, which includes what X's own
 conductance g_x draws as X swings by R_k i_x / 2 plus the force gate's R_f,k i_x), R_z the Z
 load per side as the zload bench sees it (Rz with the Z side's output resistance), A_buf the
-output buffer's gain. Then one pole, the buffer's cubic (v_out = A_buf (u + k3 u^3) a side)
-and a clip of each leg end at +/- vclip about 0.9 V.
+output buffer's gain. Then one pole, the cubic a side (u the Z excursion, w0 = 2 pi 1 MHz)
+
+    v_out = A_buf (u + (k3 + s_k k3x) u^3 + s_k k3xq / (3 w0) d(u^3)/dt),
+    s_k = (R_7 + 2 r_x) / (R_eq + 2 r_x)
+
+(k3 the buffer's, k3x + j k3xq the conveyor's at code 7 and 1 MHz, R_eq the parallel resistance of
+the selected legs), and a clip of each leg end at +/- vclip about 0.9 V.
 
 ## Where each parameter comes from (model/model_bench.py, derive_params)
 
@@ -28,19 +33,45 @@ netlist (the conveyor core and the Rx array as extracted); none from the channel
 | R_z | zload, rz_diff_ohm / (2 gain_1mhz) | the Z load per side as the bench sees it |
 | A_buf | outbuf, gain_1mhz | |
 | k3 | outbuf, gain_lo, gain_1mhz, gain_hi (OUT at 0.975, 1.1, 1.225 V) | the slope A_buf (1 + 3 k3 u^2): k3 = A_buf (g_hi + g_lo - 2 g_mid) / (6 h^2) |
+| k3x, k3xq | ccii_hd3: 4 P3 / P1^3 of the Z excursion, real and imaginary parts | one conveyor at code 7, 1 MHz, X loaded by R_7/2 (rx_array), driven for the leg current of 0.5 Vppd out (R_z, A_buf, beta_7), Z through one unit resistor to the zload bench's Z level; the last ten of twelve cycles |
 | fp | ccii, bw_c7_mhz | the conveyor's closed loop at code 7 (the channel's own response, shaped per code by zcap, is not modelled) |
 | vclip | rx_array, 0.125 V + xhead_mv | the leg end's room at code 0 with 125 uA in the force gate |
 | vos | 0 | the two cores' systematic offsets (ccii off_x0_mv, one core) are alike and cancel; the mismatch offset is the offset row's |
 | vocm | zload, vocm_v | |
 
-The cubic term: the buffer's, not the conveyor's. The conveyor's X-to-Y error at +/-125 uA
-(ccii, off_p125_mv and off_m125_mv), odd part less r_x I, gives a cubic that the command bench
-prints (cubic_x_v_per_a3) with the HD3 it alone would give at code 7 and 0.5 Vppd
-(cubic_x_hd3_c7_dbc): -214 dBc at tt, -91 at ss, -89 at ff_lowv, always 16 dB or more below
-the buffer's (model_hd3_c7_dbc: -78 dBc tt, -73 ss, -69 ff_lowv), and at tt it is 0.9 uV of a
-44 uV odd part, within what a 10 kHz r_x against a DC error resolves. Neither reproduces the
-channel's own HD3 (hd3 row, -63 dBc at ss), which the conveyor at the input peak sets; the
-model's HD3 is the buffer's share only.
+The cubic term. The buffer's alone (k3, outbuf) gave HD3 at code 7, 0.5 Vppd out, 1 MHz of
+-78.1 dBc at tt and -73.1 at ss, where the transistor channel reads -62.9 dBc at ss and -57.5 at
+ss_hot (hd3 and hd3_sweep benches, commit 02d3fb6, docs/datasheet-curves.md). The conveyor's DC
+figures are far too small to explain it (cubic_x_hd3_c7_dbc, from the X-to-Y error at +/-125
+uA: -93.8 / -90.9 / -84.5 dBc at tt / ss / ss_hot). At 1 MHz its X loop has much less gain than
+at DC, so M5's large-signal error is held down less, and with a lag: benches/ccii_hd3.sp runs
+one core at the channel's code-7 operating point (X on R_7/2, the leg current of 0.5 Vppd out,
+Z swinging through Rz from the zload bench's Z level) and reads the cubic of the Z excursion,
+k = 4 P3 / P1^3 (model_bench.py). k is complex, as much in quadrature as in phase, so the model
+takes both parts: k3x as a static cubic, k3xq through d(u^3)/dt (j k3xq at 1 MHz, growing with
+frequency as the loop's gain falls; fitted at 1 MHz only). The X current's own cubic
+(ccii_hd3_k3x_ix_per_v2, ..._k3xq_...) is nearly all quadrature; the in-phase part comes from
+the Z side (the copy M6 makes with Z swinging). Both are scaled per code by s_k, which is the X
+loop's law; the Z side's share may not scale so (not measured at other codes).
+
+`signoff sim signoff/redfern_vga.toml model --corner C`, commit 5dc1ca6 (run folders copied to
+build/model_runs/C-5dc1ca6), code 7, 0.5 Vppd out, 1 MHz:
+
+| corner | k3 (buffer) | k3x | k3xq | HD3 buffer alone | conveyor alone | model (Icarus) | transistors |
+|---|---|---|---|---|---|---|---|
+| tt | -0.0315 | -0.0260 | -0.0555 | -78.06 | -72.27 | -69.96 | not run |
+| ss | -0.0556 | -0.0767 | -0.0731 | -73.10 | -67.49 | -64.40 | -62.9 |
+| ss_hot | -0.0915 | -0.1699 | -0.1559 | -68.74 | -60.71 | -58.28 | -57.5 |
+
+(1/V^2 and dBc; the shares alone from the model's equations, bud_hd3_buf_c7_dbc and
+bud_hd3_ccii_c7_dbc; the model's own from a tone through it, model_hd3_c7_dbc.) The model now
+reads 1.5 dB under the transistors at ss and 0.8 dB at ss_hot. At other levels (code 7, ss,
+docs/model-records-ss.md against docs/datasheet-curves.md) it reads -92.4 / -80.3 / -73.3 /
+-64.4 / -58.5 / -52.3 dBc at 0.1 / 0.2 / 0.3 / 0.5 / 0.7 / 1.0 Vppd against the transistors'
+-94.3 / -81.2 / -73.5 / -62.9 / -53.7 / -40.9: a cubic grows 2 dB a dB, the channel faster above
+0.3 Vppd (higher orders, which the model does not have), so the model is optimistic above 0.5
+Vppd. The ccii_hd3 bench's own accuracy: at ss its cubic moved by 0.2% (in phase) and 0.003%
+(quadrature) with the step halved to 1 ns, and not at all with a 22 us record.
 
 The clipping level: the input side (the leg ends, so X, run out of room under VDD - 0.5 V),
 which limits the low codes at full output (0.149 V a side at ss). The output side (Z and the
@@ -50,62 +81,40 @@ not clip where the channel would.
 ## Model against transistors
 
 `signoff sim signoff/redfern_vga.toml model --corner C` (row model, locked: at most 0.2 dB),
-conveyor core and Rx array extracted, the other cells schematic; cells of 9bc3bb4, model files
-of 6cf70b6. Gain at 1 MHz in dB: the model from a 10 mV sine in Icarus, the transistors from
-benches/gain.sp's AC run.
+commit 5dc1ca6, conveyor core and Rx array extracted, the other cells schematic. Gain at 1 MHz
+in dB: the model from a 10 mV sine in Icarus, the transistors from benches/gain.sp's AC run.
+ff and ff_lowv were not rerun on this commit (the cubic does not move the 10 mV gain: at most
+0.003 dB at code 7); on a53adce they read 0.053 and 0.052 dB.
 
 | corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | model | 0.052 | 2.980 | 5.955 | 8.898 | 11.871 | 14.851 | 17.829 | 20.819 |
+| tt | model | 0.023 | 2.951 | 5.927 | 8.870 | 11.843 | 14.823 | 17.800 | 20.790 |
 | tt | transistors | 0.042 | 2.965 | 5.938 | 8.878 | 11.850 | 14.829 | 17.806 | 20.796 |
-| tt | difference | +0.010 | +0.014 | +0.018 | +0.020 | +0.021 | +0.022 | +0.023 | +0.023 |
-| ss | model | 0.056 | 2.989 | 5.965 | 8.908 | 11.881 | 14.861 | 17.839 | 20.826 |
+| tt | difference | -0.018 | -0.014 | -0.011 | -0.009 | -0.007 | -0.006 | -0.006 | -0.006 |
+| ss | model | 0.141 | 3.074 | 6.050 | 8.993 | 11.966 | 14.946 | 17.923 | 20.909 |
 | ss | transistors | 0.164 | 3.091 | 6.063 | 9.004 | 11.975 | 14.954 | 17.930 | 20.916 |
-| ss | difference | -0.108 | -0.102 | -0.098 | -0.095 | -0.094 | -0.093 | -0.091 | -0.090 |
-| ff | model | 0.004 | 2.925 | 5.896 | 8.834 | 11.804 | 14.780 | 17.753 | 20.737 |
-| ff | transistors | -0.126 | 2.781 | 5.742 | 8.673 | 11.637 | 14.610 | 17.580 | 20.562 |
-| ff | difference | +0.130 | +0.144 | +0.154 | +0.161 | +0.167 | +0.170 | +0.173 | +0.175 |
-| ss_hot | model | 0.005 | 2.935 | 5.911 | 8.850 | 11.818 | 14.793 | 17.763 | 20.741 |
+| ss | difference | -0.023 | -0.017 | -0.013 | -0.010 | -0.008 | -0.007 | -0.006 | -0.007 |
+| ss_hot | model | -0.009 | 2.921 | 5.896 | 8.835 | 11.803 | 14.778 | 17.747 | 20.723 |
 | ss_hot | transistors | 0.014 | 2.941 | 5.915 | 8.853 | 11.821 | 14.796 | 17.766 | 20.745 |
-| ss_hot | difference | -0.008 | -0.006 | -0.004 | -0.003 | -0.003 | -0.003 | -0.003 | -0.004 |
-| ff_lowv | model | -0.352 | 2.542 | 5.492 | 8.415 | 11.373 | 14.340 | 17.307 | 20.284 |
-| ff_lowv | transistors | -0.194 | 2.687 | 5.627 | 8.543 | 11.495 | 14.459 | 17.423 | 20.399 |
-| ff_lowv | difference | -0.158 | -0.144 | -0.135 | -0.127 | -0.122 | -0.119 | -0.116 | -0.115 |
+| ss_hot | difference | -0.023 | -0.021 | -0.019 | -0.018 | -0.018 | -0.018 | -0.019 | -0.022 |
 
-gain_err_db: 0.023 / 0.108 / 0.175 / 0.008 / 0.158 dB at tt / ss / ff / ss_hot / ff_lowv (met,
-ff with 0.025 dB to spare). gain_nom_err_db (the model's own against 3k dB): 0.18 / 0.17 /
-0.26 / 0.26 / 0.72 dB.
+gain_err_db: 0.018 / 0.023 / 0.023 dB at tt / ss / ss_hot (met). gain_nom_err_db (the model's
+own against 3k dB): 0.21 / 0.14 / 0.28 dB.
 
-The error budget (model, dB, codes 0 and 7; the bench prints every code as bud_TERM_cK_db):
+The error budget (model, dB, codes 0 and 7, same runs; the bench prints every code as
+bud_TERM_cK_db, and the HD3 budget as bud_hd3_buf_cK_dbc, bud_hd3_ccii_cK_dbc, bud_hd3_cK_dbc):
 
 | corner | code | voltage transfer | r_x against R_k | switch (force gate) | current transfer | resistor ratio | Z load | buffer | pole | sum |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | +0.000 | -0.003 | +0.006 | +0.300 | +0.000 | -0.176 | -0.074 | -0.002 | +0.052 |
-| ss | 0 | 0.000 | -0.004 | +0.041 | +0.283 | +0.000 | -0.183 | -0.079 | -0.002 | +0.056 |
-| ss | 7 | 0.000 | -0.040 | +0.007 | +0.116 | +0.008 | -0.183 | -0.079 | -0.002 | -0.173 |
-| ff | 0 | +0.000 | -0.005 | +0.004 | +0.329 | -0.016 | -0.229 | -0.077 | -0.003 | +0.004 |
-| ff | 7 | +0.000 | -0.052 | +0.001 | +0.075 | +0.022 | -0.229 | -0.077 | -0.003 | -0.263 |
-| ss_hot | 0 | +0.000 | -0.006 | +0.011 | +0.350 | +0.009 | -0.263 | -0.090 | -0.005 | +0.005 |
-| ss_hot | 7 | +0.000 | -0.068 | +0.004 | +0.164 | +0.000 | -0.263 | -0.090 | -0.005 | -0.257 |
-| ff_lowv | 0 | +0.001 | -0.005 | +0.009 | +0.511 | -0.013 | -0.754 | -0.098 | -0.003 | -0.352 |
-| ff_lowv | 7 | +0.001 | -0.056 | +0.003 | +0.174 | +0.020 | -0.754 | -0.098 | -0.003 | -0.714 |
+| tt | 0 | +0.000 | -0.003 | +0.006 | +0.313 | +0.000 | -0.217 | -0.074 | -0.002 | +0.023 |
+| tt | 7 | +0.000 | -0.034 | +0.001 | +0.108 | +0.008 | -0.217 | -0.074 | -0.002 | -0.209 |
+| ss | 0 | +0.000 | -0.004 | +0.041 | +0.350 | +0.000 | -0.165 | -0.079 | -0.002 | +0.141 |
+| ss | 7 | +0.000 | -0.040 | +0.007 | +0.183 | +0.008 | -0.165 | -0.079 | -0.002 | -0.088 |
+| ss_hot | 0 | +0.000 | -0.006 | +0.011 | +0.278 | +0.009 | -0.206 | -0.090 | -0.005 | -0.009 |
+| ss_hot | 7 | +0.000 | -0.068 | +0.004 | +0.092 | +0.000 | -0.206 | -0.090 | -0.005 | -0.272 |
 
 The Kelvin sense itself (rx_array kelvin_err_pct, the sensed against the leg's resistance) is
 under 1e-6 % at every corner and is not a term.
-
-What is left: the residual is nearly the same at every code of a corner (within 0.05 dB), so it
-is a term common to the codes, and the Z load is the one the model takes from a stand-in: the
-zload bench drives Rz from a stand-in of the conveyor's Z side (its header: the conveyor's first
-cut, a 0.7 mA Z stage), whose output resistance sits in parallel with Rz (Z load term -0.18 dB at
-tt, -0.75 dB at ff_lowv). Worked back from the transistors, the present Z stage's output
-resistance would be about 46 kohm at tt, 95 kohm at ss and 17 kohm at ff_lowv, against the
-stand-in's 49, 39 and 13 kohm. Taking it instead from the X side's conductance (g_x, the X stage
-being the Z stage's replica) was tried on the same runs: ss unchanged (-0.11 dB), ff 0.12 dB,
-ff_lowv +0.26 dB (over the row): not taken. A block bench figure for the present Z stage's
-output resistance at the channel's Z level (the ccii bench holds Z at 0.4 VDD by a source and
-prints none) would close it; none is run yet. At ff the residual also grows with code by
-0.045 dB (not traced; the channel's code-dependent gain error at ff is also untraced, design
-notes).
 
 ## Planted fault (tests/faults/zload_rz_narrow_unit.patch)
 
@@ -118,10 +127,14 @@ doubled Rz.
 ## Self-checking bench
 
 `make model-test` (run by `make unit`): model/tb_vga_model.sv with the nominal parameters (18
-checks: gain per code, the pole at 70 MHz, the clip at code 0, HD3 -78.62 dBc at code 7 and 0.5
-Vppd with its phase, no leg, two legs, an unknown select) and with
-tests/cases/model_params_check.txt (17 checks with every term unequal: gain per code, the pole,
-the offset, the clip both ways, HD3 -58.05 dBc, two legs, the output common mode), each against
-an answer worked out by hand in the bench's comments.
+checks: gain per code, the pole at 70 MHz, the clip at code 0 with the conveyor's cubic scaled to
+code 0, HD3 -70.34 dBc at code 7 and 0.5 Vppd with its phase, no leg, two legs, an unknown
+select) and with tests/cases/model_params_check.txt (19 checks with every term unequal: gain per
+code, the pole, the offset, the clip both ways, HD3 -46.27 dBc at code 7 and -49.02 dBc at code
+0 with their phases, two legs, the output common mode), each against an answer worked out by
+hand in the bench's comments. The conveyor's term taken unscaled, scaled twice, with either sign
+turned, or with the derivative's 3 w0 halved each fails at least one check (tried on the model).
 
-Not built: `make model-records` (the long linearity sweeps and spectrum from the model).
+## Records
+
+`make model-records MODEL_PARAMS=RUN/model_params.txt` (outside CI): docs/model-records.md.

@@ -51,7 +51,9 @@ For the model's command bench (`model/model_bench.py`, `tests/test_model_params.
 - `model_deck_cell.spice`, `model_deck_top.spice`: a leaf cell (dropped from a deck, since the
   run's netlist has it) and a wiring cell (kept, with its path made absolute).
 - `model_params_check.txt`: the parameter file of the model's self-checking bench
-  (`model/tb_vga_model.sv`, `+expect=case`), unequal values written by hand.
+  (`model/tb_vga_model.sv`, `+expect=case`), unequal values written by hand (the conveyor's
+  cubic k3x, k3xq among them, of opposite signs). It names no run, so
+  `scripts/model_records.py` must refuse it (`tests/test_model_records.py`).
 
 A netlist in the form of a run's `cells.spice` (signoff's copy of the leaf cells), for the noise
 grouping of `benches/measure.py noise`:
