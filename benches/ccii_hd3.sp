@@ -6,8 +6,8 @@ redfern-vga ccii_hd3: the conveyor core's third harmonic at code 7, full output,
 *   of the differential signal; 89.15 ohm nominal);
 *   Y at 0.9 V through 100 ohm from a 1 MHz sine of vamp = ix_pk x rl7 (11.14 mV nominal), so the
 *   X current swings +/- ix_pk, the leg current at 0.5 Vppd out at code 7 (125 uA nominal);
-*   Z through one unit resistor (res_high_po_5p73 l=16.35, as Rz in cells/zload.spice) to a source
-*   at vzhold, so that Z swings as in the channel (about 125 mV a side). vzhold is 0.4 VDD when
+*   Z through one unit resistor (res_high_po_5p73 l=16.35, as Rz in cells/zload.spice; the model's
+*   command bench puts the run's own Rz device from zload here) to a source at vzhold, so that Z swings as in the channel (about 125 mV a side). vzhold is 0.4 VDD when
 *   the bench runs alone; the model's command bench (model/model_bench.py) sets it to the Z level
 *   that the zload bench reads (vz_dc_v), as it does for the ccii bench, and sets rl7 and ix_pk
 *   to the corner's R_7/2 (rx_array bench) and the leg current that gives 0.5 Vppd out.

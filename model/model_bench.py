@@ -95,6 +95,31 @@ def set_param(deck, name, value):
     return pat.sub(f".param {name} = {value:.6g}", deck)
 
 
+def rz_device(netlist_text):
+    """The Z load of benches/ccii_hd3.sp: zload's Rz device (XRZP) as the run's netlist has it.
+
+    Returns the device's model and parameters ("sky130_fd_pr__res_high_po_5p73 l=16.35"), so that
+    the bench loads Z with the very resistor the channel's Z sees; fails unless the zload
+    subcircuit holds exactly one XRZP line with three nodes, a model and parameters.
+    """
+    body = re.search(r"(?ims)^\.subckt\s+zload\b.*?^\.ends\b", netlist_text)
+    if not body:
+        raise BenchError("the netlist has no zload subcircuit")
+    lines = [ln.split() for ln in body.group(0).splitlines() if re.match(r"(?i)^xrzp\s", ln)]
+    if len(lines) != 1 or len(lines[0]) < 6:
+        raise BenchError("zload has no single XRZP line of the form XRZP n1 n2 body model params")
+    return " ".join(lines[0][4:])
+
+
+def set_device(deck, name, device):
+    """The deck with its instance NAME's model and parameters replaced (nodes kept); fails
+    unless the deck has exactly one such instance with three nodes."""
+    pat = re.compile(rf"(?im)^({re.escape(name)}\s+\S+\s+\S+\s+\S+)\s+.*$")
+    if len(pat.findall(deck)) != 1:
+        raise BenchError(f"the bench has no single {name} line with three nodes")
+    return pat.sub(lambda mm: f"{mm.group(1)} {device}", deck)
+
+
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subckt|"
                         r"timestep too small|singular matrix|Transient op started", re.I)
 
@@ -479,12 +504,14 @@ def main():
     with open(netlist) as fh:
         netlist_text = fh.read()
 
-    def bench(name, params=None):
+    def bench(name, params=None, devices=None):
         with open(os.path.join(ROOT, "benches", f"{name}.sp")) as fh:
             text = fh.read()
         deck = make_deck(text, header, netlist, ROOT, netlist_text)
         for pname, value in (params or {}).items():
             deck = set_param(deck, pname, value)
+        for dname, device in (devices or {}).items():
+            deck = set_device(deck, dname, device)
         return text, run_ngspice(name, deck, os.path.join(rundir, name))
 
     # the zload bench first: its Z level (VCMREF less the buffer's VSG) is where the ccii bench
@@ -501,7 +528,8 @@ def main():
     p = derive_params(cc, rx, zl, ob, const)
     # the conveyor at code 7, full output, 1 MHz: its load, drive and Z level from the above
     drive, u_out = hd3_drive(p)
-    bench("ccii_hd3", dict(drive, vzhold=zl["vz_dc_v"]))
+    # Z loaded by the run's own Rz device (a slip in zload reaches this bench too)
+    bench("ccii_hd3", dict(drive, vzhold=zl["vz_dc_v"]), {"XRZ": rz_device(netlist_text)})
     hx = ccii_hd3_figures(os.path.join(rundir, "ccii_hd3", "ccii_hd3.txt"))
     p.update(conveyor_hd3_params(hx, u_out))
     params_path = os.path.join(rundir, "model_params.txt")

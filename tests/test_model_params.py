@@ -404,5 +404,35 @@ class SetParam(unittest.TestCase):
             mb.set_param(".param vzholdx = 1\n", "vzhold", 1.0)
 
 
+class RzDevice(unittest.TestCase):
+    """The ccii_hd3 bench's Z load is zload's Rz device as the run's netlist has it."""
+
+    NET = (".subckt ccii Y X\nXRZP a b c sky130_fd_pr__res_high_po_1p41 l=3.14\n.ends\n"
+           ".subckt zload ZP ZN OUTP OUTN VCMREF CMC VBP VDD VSS\n"
+           "XRZP ZP ZC VSS sky130_fd_pr__res_high_po_2p85 l=16.35\n"
+           "XRZN ZN ZC VSS sky130_fd_pr__res_high_po_2p85 l=16.35\n.ends zload\n")
+
+    def test_takes_zloads_own_line(self):
+        self.assertEqual(mb.rz_device(self.NET), "sky130_fd_pr__res_high_po_2p85 l=16.35")
+
+    def test_no_zload_fails(self):
+        with self.assertRaises(mb.BenchError):
+            mb.rz_device(self.NET.split(".subckt zload")[0])
+
+    def test_two_lines_fail(self):
+        with self.assertRaises(mb.BenchError):
+            mb.rz_device(self.NET.replace("XRZN", "XRZP"))
+
+    def test_set_device_keeps_nodes(self):
+        deck = "t\nXRZ z zr 0 sky130_fd_pr__res_high_po_5p73 l=16.35\nVZ zr 0 1\n"
+        out = mb.set_device(deck, "XRZ", "sky130_fd_pr__res_high_po_2p85 l=16.35")
+        self.assertIn("XRZ z zr 0 sky130_fd_pr__res_high_po_2p85 l=16.35\n", out)
+        self.assertIn("VZ zr 0 1", out)
+
+    def test_set_device_missing_fails(self):
+        with self.assertRaises(mb.BenchError):
+            mb.set_device("t\nVZ zr 0 1\n", "XRZ", "x l=1")
+
+
 if __name__ == "__main__":
     unittest.main()
