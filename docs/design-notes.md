@@ -535,6 +535,16 @@ named in the README.
   0.4 VDD when it runs alone, so the r_x row is unchanged), and the model's command bench sets
   it to the zload bench's vz_dc_v. Model against transistors then 0.018 / 0.023 / 0.053 / 0.023
   / 0.052 dB (`signoff sim signoff/redfern_vga.toml model --corner C`, commit a53adce).
+- **The planted Rz fault not caught** (CI on commit 35044eb, faults check: "no item of
+  spec:model_gain_nominal went from pass to fail"): with Rz on the narrower device the model's
+  command bench stopped at the ccii_hd3 bench's level check (Z swung 0.064 V a side against the
+  channel's 0.126 V), so the row had no value instead of a missed one. Cause: that bench loaded Z
+  with a fixed unit resistor while the leg current it was driven with came from the zload
+  bench's R_z, which the slip had doubled. Fix: the command bench puts the run's own Rz device
+  (zload's XRZP line in the run's netlist) into the bench, so the slip reaches the conveyor's
+  cubic as it reaches the channel: model_gain_nominal 5.87 dB under the fault at tt (missed),
+  0.21 dB without; the model against the transistors 0.009 and 0.016 dB (signoff sim model
+  --corner tt, commit 3999987, the fault applied to a scratch copy).
 - **The model's cubic from the buffer alone** (model, code 7, 0.5 Vppd out, 1 MHz: the model's
   HD3 -73.1 dBc at ss and -68.7 at ss_hot, the transistor channel's -62.9 and -57.5, hd3 and
   hd3_sweep benches). Cause: the conveyor's share was judged from DC figures (its X-to-Y error
