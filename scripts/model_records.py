@@ -354,7 +354,7 @@ def record(params, out, jobs=2):
     w("## HD3 at code 7 against output level")
     w("")
     w("The levels of benches/hd3_sweep.sp (the transistor channel's curve, "
-      "docs/datasheet-curves.md).")
+      "docs/datasheet.md).")
     w("")
     w("| output target (Vppd) | output reached (Vppd) | HD3 (dBc) |")
     w("|---|---|---|")

@@ -51,26 +51,32 @@ the review table is `docs/design-review.md`; the failures met and their fixes ar
 
 ## Results
 
-Every figure below is from the **extracted view**: the two conveyor cores and the Rx array are
-drawn (`layout/`, see Layout below) and simulated as Magic extracts them (capacitance only, no
-wire resistance), with their parallel fingers merged into one device each
+The datasheet, [docs/datasheet.md](docs/datasheet.md), opens with the gain error budget (each
+term from its block bench) and the input-referred noise estimate, then gives every row, the
+main curves and what is not met.
+
+Every transistor figure below is from the **extracted view**: the two conveyor cores and the Rx
+array are drawn (`layout/`, see Layout below) and simulated as Magic extracts them (capacitance
+only, no wire resistance), with their parallel fingers merged into one device each
 (`scripts/merge_fingers.py`); the other blocks (bias, output buffers, zload, zcap, decoder) are
-still schematics with estimated wire loads, and so are the wires between blocks. All figures
-come from one run: `signoff run` on every configuration, in CI (`.ci/run`, `make test`) on a
-clean clone of commit b44fcd0; the CI runs on 0e63185 (the Rx array script refactored, its
-extraction unchanged; comments) and on 2e0b28f (the merge script tidied, its output unchanged)
-printed the same figures. Corners (locked in `signoff/corners.toml`): tt 27 C 1.8 V; ss
--40 C 1.62 V (low resistors, high capacitors); ff 125 C 1.98 V (high resistors, low
-capacitors); ss_hot 125 C 1.62 V (ss, low resistors, high capacitors); ff_lowv 125 C 1.62 V (ff,
-high resistors, low capacitors). The worst figure names its corner. Figures are rounded.
-signoff's own record of the run (`build/signoff/redfern_vga/spec/values.csv`) marks the
-channel's figures "schematic" because the channel still holds schematic cells; the core and
-the array in those runs are the extracted netlists (the run's `netlists/` folder holds
-`ccii.spice` and `rx_array.spice` as extracted, the others as `CELL.schematic.spice`).
+still schematics with estimated wire loads, and so are the wires between blocks. The model's
+figures are from the model (model/vga_model.sv in Icarus), the logic's from the decoder's
+SystemVerilog view and its stock flow. All figures come from one run: `signoff run` on every
+configuration, in CI (`.ci/run`, `make test`) on a clean clone of commit 56b4849. The CI run on
+35044eb printed the same figures and failed: its model bench stopped under the planted Rz fault
+instead of missing the row (mended in 3999987, design notes, "Model"). Corners (locked in
+`signoff/corners.toml`): tt 27 C 1.8 V; ss -40 C 1.62 V (low resistors, high capacitors); ff
+125 C 1.98 V (high resistors, low capacitors); ss_hot 125 C 1.62 V (ss, low resistors, high
+capacitors); ff_lowv 125 C 1.62 V (ff, high resistors, low capacitors). The worst figure names
+its corner. Figures are rounded. signoff's own record of the run
+(`build/signoff/redfern_vga/spec/values.csv`) marks the channel's figures "schematic" because
+the channel still holds schematic cells; the core and the array in those runs are the extracted
+netlists (the run's `netlists/` folder holds `ccii.spice` and `rx_array.spice` as extracted, the
+others as `CELL.schematic.spice`).
 
 | row (the specification, Acceptance) | limit | worst | tt / ss / ff / ss_hot / ff_lowv | view | status |
 |---|---|---|---|---|---|
-| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.65 (ff_lowv) | 0.20 / 0.15 / 0.47 / 0.25 / 0.65 | extracted core and array | met |
+| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.65 (ff_lowv) | 0.20 / 0.14 / 0.47 / 0.25 / 0.65 | extracted core and array | met |
 | step between codes, smallest | >= 2.7 dB | 2.87 (ff_lowv) | 2.92 / 2.93 / 2.90 / 2.93 / 2.87 | extracted core and array | met |
 | step between codes, largest | <= 3.3 dB | 2.99 (tt) | 2.99 / 2.99 / 2.98 / 2.98 / 2.97 | extracted core and array | met |
 | -3 dB bandwidth at 21 dB | >= 30 MHz | 31.9 (ss_hot) | 72.6 / 53.7 / 74.1 / 31.9 / 65.7 | extracted core and array | met (stretch 60 MHz: missed) |
@@ -80,35 +86,39 @@ the array in those runs are the extracted netlists (the run's `netlists/` folder
 | supply power | <= 10 mW | 7.69 (tt) | tt only | extracted core and array | met |
 | whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.69 (ff_lowv) | 0.21 / 0.13 / 0.47 / 0.27 / 0.69 | extracted core and array | met at tt (function_tt) and every corner |
 | common-mode loop phase margin (DC gain >= 40 dB, on VCMREF) | >= 55 deg | 58.0 (ss_hot) | 71.2 / 76.8 / 63.7 / 58.0 / 62.6 | extracted core and array | met |
-| model against transistors | <= 0.2 dB | - | - | - | not built (signoff/pending) |
-| decoder logic bench, reset test, flow slack and violations | 0 / 0 / >= 0 / 0 | - | - | - | not built (signoff/pending) |
+| model against transistors, every code | <= 0.2 dB | 0.039 (ss_hot) | 0.016 / 0.021 / 0.018 / 0.039 / 0.023 | model, against the extracted core and array | met |
+| decoder logic bench around the model | 0 failures | 0 of 1440 checks | tt (no corners) | logic view and model | met |
+| reset test | 0 unknown outputs | 0 of 162 | tt (no corners) | logic view and model | met |
+| stock flow: worst slack at the slow and fast corner, 5% derate | >= 0 ns | 4.26 (slow) | 4.26 / 4.28 (slow / fast) | flow (sky130hd) | met |
+| stock flow: routing and antenna violations | 0 | 0 | 0 | flow | met |
 
 The project's own rows (block budgets and review cases, same run):
 
 | row | limit | tt / ss / ff / ss_hot / ff_lowv | view |
 |---|---|---|---|
 | r_x (ccii) | <= 1.5 ohm | 0.35 / 0.36 / 0.68 / 0.63 / 0.74 | extracted core |
-| Rz/R_k error (rx_array, also at -40 C and 125 C) | <= 1 % | 0.24 / 0.24 / 0.38 / 0.34 / 0.32 | extracted array |
+| Rz/R_k error (rx_array, also at -40 C and 125 C) | <= 1 % | 0.24 / 0.24 / 0.24 / 0.24 / 0.24 | extracted array |
 | force-gate headroom at code 0, full output (rx_array) | >= 0 mV | 271 / 24 / 453 / 83 / 89 | extracted array |
 | HD3 at 0.5 Vppd, every code (channel transient) | <= -50 dBc | -71.7 / -53.1 / -71.7 / -58.6 / -56.3 | extracted core and array |
 | output buffer gain, OUT at 1.1 V (outbuf) | >= 0.985 | 0.991 / 0.991 / 0.991 / 0.990 / 0.989 | schematic |
 | decoder outputs wrong at mid-code (decoder) | 0 | 0 / 0 / 0 / 0 / 0 | schematic decoder, extracted array |
-| largest rise of the gain above its 1 MHz value, every code (gain) | <= 1 dB | 0.00 / 0.52 / 0.11 / 0.01 / 0.29 | extracted core and array |
+| decoder against its logic view, every code (decoder_view) | 0 | 0 / 0 / 0 / 0 / 0 (of 144 each) | schematic decoder, logic view |
+| largest rise of the gain above its 1 MHz value, every code (gain) | <= 1 dB | 0.005 / 0.005 / 0.105 / 0.008 / 0.113 | extracted core and array |
 | smallest step over 20 mismatch samples at ss (gain) | >= 2.7 dB | 2.873 (ss) | extracted core and array |
+| the model's own gain against 3k dB, every code (model) | <= 1 dB | 0.21 / 0.14 / 0.44 / 0.28 / 0.61 | model |
 
 The drawn cells' own configurations (same run): `signoff/ccii.toml` (r_x on the extracted core
-at the five corners: 0.35 / 0.36 / 0.68 / 0.63 / 0.74 ohm) and `signoff/rx_array.toml` (Rz/R_k error on the
-extracted array: 0.24 / 0.24 / 0.38 / 0.34 / 0.32 %), each with zero DRC errors (the kit's KLayout
-deck and Magic's full rules) and an LVS match (netgen); the planted layout fault (a mistyped centroid row in the
-input pair) is caught by LVS in `signoff/ccii.toml`.
+at the five corners: 0.35 / 0.36 / 0.68 / 0.63 / 0.74 ohm) and `signoff/rx_array.toml` (Rz/R_k
+error on the extracted array: 0.24 % at every corner), each with zero DRC errors (the kit's
+KLayout deck and Magic's full rules) and an LVS match (netgen); the planted layout fault (a
+mistyped centroid row in the input pair) is caught by LVS in `signoff/ccii.toml`.
 
 Margins aimed at beyond the limits, and where they stand: phase margin at least 60 deg in
-every case: met (62.1 (ss)); bandwidth at least 36 MHz at the
-worst corner: missed (31.9 (ss_hot)): the extracted array's 0.4 pF at
-each X took the code-7 bandwidth at ss_hot from 36.6 MHz (schematic) to 34.9 MHz (gain bench,
-ss_hot, cells of e437527, extracted finger by finger), and the larger Ca and Z capacitors that
-restored the follower loop's margin and the low codes' flatness (design notes, "Drawn and
-extracted") took it to 31.9 MHz.
+every case: met (62.1 (ss)); bandwidth at least 36 MHz at the worst corner: missed (31.9
+(ss_hot)): the extracted array's 0.4 pF at each X took the code-7 bandwidth at ss_hot from 36.6
+MHz (schematic) to 34.9 MHz, and the larger Ca and Z capacitors that restored the follower
+loop's margin and the low codes' flatness (design notes, "Drawn and extracted") took it to 31.9
+MHz.
 
 Output stages: each conveyor's X stage and its Z replica run at 0.5 mA (15 units of 33 uA), the
 specification's "near 0.5 mA". 0.7 mA was tried for the code-7 bandwidth hot (schematic) and
@@ -119,12 +129,16 @@ Gain at each code at typical (dB; nominal 3k), from the same run (gain bench, tt
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| AC at 1 MHz (gain, tt, extracted) | 0.04 | 2.97 | 5.94 | 8.88 | 11.85 | 14.83 | 17.81 | 20.80 |
+| AC at 1 MHz (gain, tt, extracted) | 0.04 | 2.96 | 5.94 | 8.88 | 11.85 | 14.83 | 17.81 | 20.80 |
 
-The run ends `SIGNOFF OPEN` for the channel: every row that fails is a part not built yet,
-listed in `signoff/pending`; the planted fault of review R1 (made in schematic and layout
-alike) is caught there (faults: 1 of 1), and `signoff/ccii.toml` and `signoff/rx_array.toml`
-end `SIGNOFF PASS`.
+The run ends `SIGNOFF PASS` on all three configurations: `signoff/redfern_vga.toml` (every row
+met; planted faults 3 of 3 caught: the follower loop's pair gates swapped (review R1, made in
+schematic and layout alike; row phase_margin), Rz on the kit's narrower poly device (the model's
+own gain, model_gain_nominal), the decoder's view reading its pins in reverse order (logic
+bench)), `signoff/ccii.toml` (the layout fault, 1 of 1) and `signoff/rx_array.toml`.
+`signoff/pending` still lists what lies outside the locked corners: the crossings' misses and the
+Rx array's wire resistance (each with its figure, its cause and three recorded attempts or the
+reason it is not mended).
 
 ## Layout
 
@@ -152,6 +166,21 @@ tracks, its NMOS force and sense gates in an isolated p-well (one deep n-well a 
 strips between the p-wells), its PMOS gates in an n-well of their own, the off-state switches,
 and its gate lines S_k/SB_k on metal4 crossing to the mirror slice; the keeper is at the right.
 
+## The model
+
+`model/vga_model.sv` is the channel's real-number model (Icarus, `iverilog -g2012`): gain per
+code G_k = alpha beta_k 2 R_z A_buf / (R_k + 2 r_x), one pole, an input offset, a cubic term and
+a clip, written as its equations. Its parameters come from the block benches at the same corner:
+the command bench `model` (`model/model_bench.py`) runs benches/ccii.sp, rx_array.sp, zload.sp,
+outbuf.sp and ccii_hd3.sp on the run's netlist, derives the parameters, runs the model at every
+code, runs the transistor channel's gain bench, and prints the largest difference (row model,
+0.2 dB) with every parameter and the error budget's terms (docs/datasheet.md, section 1). Its
+self-checking bench `model/tb_vga_model.sv` (`make model-test`, run by `make test`) holds gain per
+code, the pole, the clip and the HD3 of the cubic to answers worked by hand. docs/model.md says
+where each parameter comes from; `make model-records MODEL_PARAMS=...` writes the records too
+long for CI (docs/model-records.md: linearity at every code, a long spectrum), failures and the
+model's limits included.
+
 ## Logic: the decoder's view, its benches and its stock flow
 
 `rtl/decoder.sv` is the gain decoder's synthesisable SystemVerilog view, with the ports of
@@ -160,26 +189,24 @@ and its gate lines S_k/SB_k on metal4 crossing to the mirror slice; the keeper i
 - `decoder_view` (every corner): the view's truth table in Icarus against the transistor
   decoder in ngspice, codes 0..7 and back to 0 through 100 ohm with 1 ns edges, each output
   loaded by kit gates of the array's widths, read 19 ns into each code. `view_mismatches`: 0 of
-  144 at tt, ss and ff_lowv (`signoff sim signoff/redfern_vga.toml decoder_view --corner C`,
-  schematic decoder, commit 73dddd5).
+  144 at every corner (CI run above, schematic decoder).
 - `logic` (no corners): `logic/logic_tb.sv`, the self-checking bench of the view driving the
-  model (every code, every change of code, a floating pin, gain at 1 MHz within 0.1 dB of 3k dB),
-  and `logic/reset_tb.sv`, the reset test from unknown pins (`make logic` by hand). It needs
-  `model/vga_model.sv`, which is not in the project yet: until then the bench fails on the
-  missing file (rows logic_bench and logic_reset pending).
+  model (every code, every change of code, a floating pin, gain at 1 MHz within 0.1 dB of 3k dB):
+  0 failures of 1440 checks; and `logic/reset_tb.sv`, the reset test from unknown pins: 0
+  unknown outputs of 162 (CI run above; `make logic` by hand).
 - `flow` (no corners): `flow/run_flow.sh` takes the view through the kit's stock
-  OpenROAD-flow-scripts (sky130hd; `flow/config.mk`, `flow/constraint.sdc`: a virtual clock of
-  10 ns, 2 ns input and output delays, corners slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
-  1.95 V), 5% derate on cells and nets), then reads its figures (`flow/flow_figures.py`;
-  slack from `flow/slack.tcl`, an OpenROAD session on 6_final.odb a corner with OpenRCX
-  parasitics). `signoff sim signoff/redfern_vga.toml flow --corner tt` (commit 73dddd5, 40 s):
-  slack_slow_ns 4.26 (setup), slack_fast_ns 4.28 (hold), violations 0 (routing 0, antenna 0).
-  `make flow` runs it into build/flow. The stock-flow decoder is a check of the view, not part
-  of the IP: the channel uses the transistor decoder.
+  OpenROAD-flow-scripts (sky130hd; `flow/config.mk`, `flow/constraint.sdc`: the decoder is
+  combinational, so it is constrained from pins to outputs by a virtual clock of 10 ns with 2 ns
+  input and output delays; corners slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), 5%
+  derate on cells and nets), then reads its figures (`flow/flow_figures.py`; slack from
+  `flow/slack.tcl`, an OpenROAD session on 6_final.odb a corner with OpenRCX parasitics). In the
+  CI run: slack_slow_ns 4.26 (setup), slack_fast_ns 4.28 (hold), violations 0 (routing 0,
+  antenna 0). `make flow` runs it into build/flow. The stock-flow decoder is a check of the
+  view, not part of the IP: the channel uses the transistor decoder.
 
 The planted logic fault `tests/faults/logic_pin_order_reversed.patch` (pins read in the reverse
-bit order) gives decoder_view.view_mismatches = 16 at tt and at ss, run on a patched copy of
-commit 73dddd5; the logic bench's figure under it waits for the model.
+bit order) is caught by the logic bench in CI; on a patched copy of commit 73dddd5 it also gave
+decoder_view.view_mismatches = 16 at tt and at ss.
 
 ## Commands
 
@@ -190,8 +217,13 @@ commit 73dddd5; the logic bench's figure under it waits for the model.
 extract` extracts them (`signoff extract layout/extract.toml CELL`) and merges their parallel
 fingers into `build/merged/`, the netlists every bench simulates; `make png` renders the
 layout pictures. `make bench B=NAME C=CORNER` runs one bench at one corner; `make stack` writes `docs/stack.md`;
-`make crossings` (outside CI, about 20 minutes) runs each block's bench once at the crossings of
-`crossings/crossings.toml` and writes `docs/crossings.md`.
+`make crossings` (outside CI, about 25 minutes) runs each block's bench once at the crossings of
+`crossings/crossings.toml` and writes `docs/crossings.md`; `make rx-rc` (outside CI) extracts the
+Rx array with wire resistance and reads Rz/R_k at its sense ports. `make model-test` runs the
+model's self-checking bench, `make model-records MODEL_PARAMS=FILE` its long records; `make
+logic` and `make flow` run the decoder's logic benches and its stock flow by hand; `make curves`
+draws the datasheet's curves from the files of signoff runs (matplotlib, installed by pip into a
+venv under build/; not run by CI).
 CI (`.ci/run`) runs `make test`, prints `signoff/pending` and ends with one summary line.
 
 ## Tools
@@ -203,8 +235,8 @@ CI (`.ci/run`) runs `make test`, prints `signoff/pending` and ends with one summ
   Python module (`$PYTHON_EXE`, `make png` alone).
 - Icarus Verilog 13 (`iverilog -g2012`), and OpenROAD-flow-scripts at `$FLOW_HOME` with its
   yosys and OpenROAD (the decoder's view and its flow).
-- GNU make and python3 (the measurement script `benches/measure.py` needs nothing beyond the
-  standard library).
+- GNU make and python3 (the measurement scripts need nothing beyond the standard library);
+  matplotlib and numpy from PyPI for `make curves` alone.
 
 ## What the last line means
 

@@ -332,7 +332,10 @@ extracted) held six, of which three were not the design's:
   4), and at ss 0.005 dB (0.52 before), ss_hot 0.008, ff_lowv 0.11 (0.29 before); code 7's
   bandwidth at ss_hot unchanged (31.86 MHz); code 0 at ss_hot -1.1 dB at 30 MHz (-0.3 before,
   its -3 dB point 76 MHz, 100 before); gain bench, commit c9f8e5c with the new zcap.
-The rest, with three attempts each (runs in a worktree of c9f8e5c; extracted core and array):
+The record of the cells at f666ecb (make crossings, extracted core and array; docs/crossings.md)
+holds the three that remain: the common-mode loop at ff_cold_hiv (36.8 deg) and ss_rh_cold (48.4
+deg), and the follower loop at ss_rh_cold's held peak (52.7 deg). The rest, with three attempts
+each (runs in a worktree of c9f8e5c; extracted core and array):
 - **Common-mode loop cold with high resistors and low capacitors**: 36.7 deg at ff_cold_hiv
   (ff, 1.98 V, -40 C) and 48.4 deg at ss_rh_cold, crossing at 127 and 103 MHz (cmfb_loop). Cause:
   above the lag-lead zeros the loop is flat at gm_ota Rl 4 gm9b Rz/2 0.5 (cells/zload.spice),

@@ -56,3 +56,20 @@ run` on every configuration, clean clone; the CI runs on 0e63185 and 2e0b28f pri
 | L3 a slip in the drawn pair (one piece of the centroid on the wrong side) | planted fault tests/faults/layout_ccii_mistyped_centroid.patch in signoff/ccii.toml | faults check of signoff/ccii.toml (LVS on the redrawn core) | caught (XM1 W=90 and XM2 W=150 against 120 each) | caught |
 | R1 again, with the core drawn | tests/faults/r1_swap_pair_gates.patch makes the slip in the schematic and the layout script alike; the build redraws and extracts | faults check of signoff/redfern_vga.toml | caught (row phase_margin) | caught |
 
+
+## Model, logic and the crossings of the drawn cells
+
+Found while the model, the decoder's logic and the crossings on the extracted cells were built;
+the run that shows each mended is the CI run on 56b4849 (`signoff run` on every configuration,
+clean clone), unless the row names another (tt / ss / ff / ss_hot / ff_lowv):
+
+| finding | what was done | run (bench, corner) | figure | status |
+|---|---|---|---|---|
+| M1 the model read 0.1 to 0.18 dB off the transistors at ss, ff and ff_lowv (row 0.2 dB) | the zload bench drives Rz from the two real conveyors (not a first-cut stand-in), and the ccii bench holds Z at the zload bench's Z level when the model runs it | model (row model) | 0.016 / 0.021 / 0.018 / 0.039 / 0.023 dB | mended |
+| M2 the model's cubic from the buffer alone read HD3 10 dB under the channel's | benches/ccii_hd3.sp: the conveyor at code 7, full output, 1 MHz, gives a complex cubic the model adds per code | model bench at ss and ss_hot, commit 5dc1ca6 (docs/model.md) | model -64.4 / -58.3 dBc against the channel's -62.9 / -57.5 at ss / ss_hot | mended in part (1.5 and 0.8 dB under; no term above the cubic) |
+| M3 the planted Rz fault made the model's bench stop instead of missing its row (faults check of the CI run on 35044eb) | the ccii_hd3 bench's Z load is the run's own Rz device | faults check (row model_gain_nominal) | caught: 3 of 3 faults in signoff/redfern_vga.toml | mended |
+| X1 peaking 1.84 dB at code 0 at ss, 1.62 V, -40 C, high resistors, low capacitors (make crossings, ss_rh_cold) | zcap: codes 0..3 at 6.2 pF / G_k (C_Z all MIM, C_X only part MIM) | gain (row peaking); gain at ss_rh_cold (signoff sim crossings/crossings.toml, cells of a210cc7) | 0.005 / 0.005 / 0.105 / 0.008 / 0.113 dB; 0.67 dB at ss_rh_cold | mended |
+| X2 Rz/R_k read 1.2% at fs, 1.98 V, 125 C (make crossings) | the rx_array bench takes R_k incrementally (hot leakage from XP is an offset current, not gain) | rx_array (row rz_rk_ratio); rx_array at fs_hot_hiv (signoff sim, commit c9f8e5c) | 0.24 % at every corner; 0.245 % at fs_hot_hiv | mended (bench) |
+| X3 common-mode loop cold with high resistors and low capacitors: 36.7 deg at ff_cold_hiv, 48.4 at ss_rh_cold | three attempts on Rl, C_l and a capacitor at CMC (docs/design-notes.md, "Crossings") | cmfb_loop at the crossings and ss_hot | each attempt costs the locked ss_hot's 58.0 deg more than it gains cold | open (signoff/pending): needs a bias whose gm does not rise cold |
+| X4 follower loop at the held peak, ss_rh_cold: 52.6 deg | three attempts on Ca and Rc (design notes) | follower_loop at ss_rh_cold, gain at ss_hot | 56.7 deg only with Ca 1616 um^2, which leaves 30.3 MHz at ss_hot (limit 30) | open (signoff/pending) |
+| X5 wire resistance in the Rx array (not simulated before) | make rx-rc: the array extracted with resistance, Rz/R_k at the sense ports (outside CI) | rx_array_rc at tt (commit f1c5a6f) | 1.34 % against a schematic unit; 0.65 % against a unit carrying the array's own terminal path | open (signoff/pending): zload is not drawn |

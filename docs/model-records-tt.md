@@ -36,7 +36,7 @@ Gain against its value at 2 mV in; input levels 1.5 dB apart from 2 mV to 1.68 V
 
 ## HD3 at code 7 against output level
 
-The levels of benches/hd3_sweep.sp (the transistor channel's curve, docs/datasheet-curves.md).
+The levels of benches/hd3_sweep.sp (the transistor channel's curve, docs/datasheet.md).
 
 | output target (Vppd) | output reached (Vppd) | HD3 (dBc) |
 |---|---|---|

@@ -33,8 +33,14 @@ output level, and a spectrum of 20 cycles at code 7, 0.5 Vppd, 1 MHz up to the t
   stretch -60 dBc) at every code at tt and ss.
 - The model is optimistic where the transistors are not cubic: at code 7, ss, it reads -58.5 and
   -52.3 dBc at 0.7 and 1.0 Vppd, the transistor channel -53.7 and -40.9 (hd3_sweep, commit
-  02d3fb6, docs/datasheet-curves.md); at 0.5 Vppd -64.4 against -62.9. It has no term above the
+  02d3fb6, docs/datasheet.md); at 0.5 Vppd -64.4 against -62.9. It has no term above the
   cubic (HD5 sits at the numerical floor) and no output-side clip.
+- At code 0 it misses the force gates' headroom at full swing: the model reads -72.0 dBc at
+  0.5 Vppd at ss, the transistor channel -53.1 dBc there (channel bench, row full_swing_hd3, CI
+  run on commit 56b4849, docs/datasheet.md). The model's only large-signal term on the input
+  side is the leg ends' hard clip (vclip); the force gates' resistance rising as the leg end
+  nears their headroom is not modelled. Records at the low codes near full swing are therefore
+  optimistic.
 - So its 1 dB compression point means little at the high codes: there it comes from the cubic
   alone, at outputs (3.7 to 6 Vppd) that the channel cannot reach (the output side, Z and the
   buffer, has no block-bench figure and is not modelled). At the low codes it comes from the

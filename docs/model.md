@@ -41,7 +41,7 @@ netlist (the conveyor core and the Rx array as extracted); none from the channel
 
 The cubic term. The buffer's alone (k3, outbuf) gave HD3 at code 7, 0.5 Vppd out, 1 MHz of
 -78.1 dBc at tt and -73.1 at ss, where the transistor channel reads -62.9 dBc at ss and -57.5 at
-ss_hot (hd3 and hd3_sweep benches, commit 02d3fb6, docs/datasheet-curves.md). The conveyor's DC
+ss_hot (hd3 and hd3_sweep benches, commit 02d3fb6, docs/datasheet.md). The conveyor's DC
 figures are far too small to explain it (cubic_x_hd3_c7_dbc, from the X-to-Y error at +/-125
 uA: -93.8 / -90.9 / -84.5 dBc at tt / ss / ss_hot). At 1 MHz its X loop has much less gain than
 at DC, so M5's large-signal error is held down less, and with a lag: benches/ccii_hd3.sp runs
@@ -66,7 +66,7 @@ build/model_runs/C-5dc1ca6), code 7, 0.5 Vppd out, 1 MHz:
 (1/V^2 and dBc; the shares alone from the model's equations, bud_hd3_buf_c7_dbc and
 bud_hd3_ccii_c7_dbc; the model's own from a tone through it, model_hd3_c7_dbc.) The model now
 reads 1.5 dB under the transistors at ss and 0.8 dB at ss_hot. At other levels (code 7, ss,
-docs/model-records-ss.md against docs/datasheet-curves.md) it reads -92.4 / -80.3 / -73.3 /
+docs/model-records-ss.md against docs/datasheet.md) it reads -92.4 / -80.3 / -73.3 /
 -64.4 / -58.5 / -52.3 dBc at 0.1 / 0.2 / 0.3 / 0.5 / 0.7 / 1.0 Vppd against the transistors'
 -94.3 / -81.2 / -73.5 / -62.9 / -53.7 / -40.9: a cubic grows 2 dB a dB, the channel faster above
 0.3 Vppd (higher orders, which the model does not have), so the model is optimistic above 0.5
