@@ -22,14 +22,14 @@ mkdir -p "$OUT"
 for t in iverilog vvp python3; do
   command -v "$t" >/dev/null || fail "$t not found"
 done
-for f in rtl/decoder.sv "$MODEL" logic/logic_tb.sv logic/reset_tb.sv; do
+for f in rtl/decoder.sv "$MODEL" logic/logic_tb.sv logic/reset_tb.sv logic/harness.svh; do
   [ -f "$f" ] || fail "no $f"
 done
 
 # bench NAME: compile and run logic/NAME.sv into $OUT/NAME.log
 bench() {
   rm -f "$OUT/$1.vvp" "$OUT/$1.log"
-  iverilog -g2012 -Wall -o "$OUT/$1.vvp" rtl/decoder.sv "$MODEL" "logic/$1.sv" \
+  iverilog -g2012 -Wall -I logic -o "$OUT/$1.vvp" rtl/decoder.sv "$MODEL" "logic/$1.sv" \
     >"$OUT/$1.compile.log" 2>&1 || { cat "$OUT/$1.compile.log" >&2; fail "$1 does not compile"; }
   vvp -n "$OUT/$1.vvp" >"$OUT/$1.log" 2>&1 || { tail -20 "$OUT/$1.log" >&2; fail "$1 failed in vvp"; }
   grep -E '^(FAIL|UNKNOWN)' "$OUT/$1.log" | head -40 >&2 || true

@@ -31,6 +31,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+from model_bench import git_commit  # noqa: E402  (the commit a record names)
 
 F0 = 1e6
 LEVEL_LO = 0.002        # V peak differential in
@@ -243,17 +245,6 @@ def reached(r, target_ppd, what, tol=0.02):
     if abs(r["vod_ppd"] / target_ppd - 1) > tol:
         raise RecordError(f"{what}: output {r['vod_ppd']:.4g} Vppd, not {target_ppd:g}")
     return r
-
-
-def git_commit():
-    try:
-        c = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True, check=True).stdout.strip()
-        return c + ("+changes" if d else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 # ---------------------------------------------------------------- the record
