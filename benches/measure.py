@@ -226,6 +226,12 @@ def tone(t, v, f, t0, t1, points_per_cycle=200):
     return 2.0 * acc / n
 
 
+def last_cycles(t, f0, cycles):
+    """(t0, t1): the last `cycles` whole cycles of f0 that end within the record's time t."""
+    t1 = math.floor(t[-1] * f0 + 1e-6) / f0
+    return t1 - cycles / f0, t1
+
+
 def harmonic_dbc(t, v, f0, k, t0, t1, a1=None):
     """Level of harmonic k against the fundamental, in dBc.
 
@@ -401,8 +407,7 @@ def hd3_record(path, f0=1e6):
         vod = tab["vod"]
     except KeyError:
         raise MeasureError(f"{path} lacks vod") from None
-    t1 = math.floor(t[-1] * f0 + 1e-6) / f0
-    t0 = t1 - 5 / f0
+    t0, t1 = last_cycles(t, f0, 5)
     a1 = abs(tone(t, vod, f0, t0, t1))
     return 2 * a1, harmonic_dbc(t, vod, f0, 3, t0, t1, a1), harmonic_dbc(t, vod, f0, 2, t0, t1, a1)
 

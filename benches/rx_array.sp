@@ -34,7 +34,7 @@ VSB6 sb6 0 {vdd}
 VSB7 sb7 0 {vdd}
 
 * copy A: midpoint drive (XP 0.905 V with the AC source, XN 0.895 V), XS open; IDS draws
-* 1 uA from XSP for the second operating point at each code (the sense gate)
+* 1 uA from XSP for a third operating point at each code (the sense gate)
 VAP xpa 0 DC 0.905 AC 1
 VAN xna 0 DC 0.895 AC 0
 IDS xspa 0 0
@@ -100,7 +100,7 @@ foreach k 0 1 2 3 4 5 6 7
   set emax = $&m2
   alter vap dc = 0.905
   alter van dc = 0.895
-* the sense gate, in a second operating point (a new plot: the vectors above are gone)
+* the sense gate, in a third operating point (a new plot: the vectors above are gone)
   alter ids dc = 1e-6
   op
   let rs = (v(xa.a$k) - v(xspa))/1e-6

@@ -260,8 +260,7 @@ def ccii_hd3_figures(path, f0=HD3_F0, cycles=HD3_CYCLES):
     for name in ("vz", "ix"):
         if name not in tab:
             raise BenchError(f"{path} lacks {name}")
-    t1 = math.floor(t[-1] * f0 + 1e-6) / f0
-    t0 = t1 - cycles / f0
+    t0, t1 = measure.last_cycles(t, f0, cycles)
     if t0 < t[0] + 1 / f0:
         raise BenchError(f"{path}: the record is too short for {cycles} cycles after one to settle")
     kz, a1, a3 = cubic_of(t, tab["vz"], f0, t0, t1)
