@@ -63,7 +63,8 @@ still schematics with estimated wire loads, and so are the wires between blocks.
 figures are from the model (model/vga_model.sv in Icarus), the logic's from the decoder's
 SystemVerilog view and its stock flow. All figures come from one run: `signoff run` on every
 configuration, in CI (`.ci/run`, `make test`) on a clean clone of commit 56b4849; the CI run on
-3b9d5a2 (the logic benches' shared harness, docs) printed the same figures. The CI run on
+3b9d5a2 (the logic benches' shared harness, docs) and the clean-clone run on 29260a0 (one helper for
+the last whole cycles of a record) printed the same figures. The CI run on
 35044eb printed the same figures and failed: its model bench stopped under the planted Rz fault
 instead of missing the row (mended in 3999987, design notes, "Model"). Corners (locked in
 `signoff/corners.toml`): tt 27 C 1.8 V; ss -40 C 1.62 V (low resistors, high capacitors); ff

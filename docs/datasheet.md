@@ -17,8 +17,8 @@ carried by two CCII+ current conveyors (README.md has the block diagram).
 The runs, named below by their tags:
 - **[CI]**: `.ci/run` on a clean clone of commit 56b4849 (`signoff run` on every configuration
   in signoff/, empty HOME). Its figures are in `build/signoff/redfern_vga/spec/values.csv` and
-  each bench's run folder (the CI run on 3b9d5a2, after the logic benches' harness was shared
-  and these docs were written, printed the same figures); the model bench's block runs are under
+  each bench's run folder (the CI runs on 3b9d5a2 and 29260a0, after the logic benches'
+  harness and the record-window helper were shared, printed the same figures); the model bench's block runs are under
   `build/signoff/redfern_vga/spec/model/CORNER/` (ccii, rx_array, zload, outbuf, ccii_hd3, gain).
 - **[SIM]**: `signoff sim signoff/redfern_vga.toml BENCH --corner C` on commit 35044eb (the same
   cells as [CI]; the commits between change the model's bench and docs only): noise at tt and
