@@ -4,18 +4,23 @@
 #   make extract   each drawn cell extracted by Magic (signoff extract: build/extracted/CELL.spice,
 #                  matched against its schematic), then its parallel fingers merged into one device
 #                  each (scripts/merge_fingers.py: build/merged/CELL.spice, what the benches simulate)
+#   make build     extract, then the generated sources: cells/rx_array.spice (committed, checked
+#                  against its script) and build/stack.sp (the stack table's deck, not committed)
 #   make png       the README's layout pictures, docs/img/layout_CELL.png, from the GDS that
 #                  signoff extract writes of each drawn cell
 #   make channel   the whole channel at typical: gain at each code from the supply-ramp transient
 #   make test      the project's own tests, then signoff run on every configuration in signoff/
-#   make stack     the stack table at ss, ff, ss_hot and ff_lowv: docs/stack.md (near the edge),
-#                  build/stack_full.md (every device)
+#   make stack     the stack table at ss_cold, ff_cold, ss_hot and ff_lowv: docs/stack.md (near
+#                  the edge), build/stack_full.md (every device)
 #   make crossings each block's shortest bench at every crossing of crossings/crossings.toml
-#                  (outside CI, about 20 minutes): docs/crossings.md
+#                  (outside CI; JOBS=N runs N benches at once, 2 by default): docs/crossings.md
 #   make bench B=NAME C=CORNER   one bench at one corner while designing
 #   make rx-rc     the Rx array extracted with wire resistance, Rz/R_k at the sense ports at tt
 #                  (outside CI, about 3 minutes)
 #   make model-records MODEL_PARAMS=FILE   the model's long records (outside CI), below
+# Every target that simulates first builds what it needs: extract (and so layout), the stack
+# deck for stack and bench, all of build for signoff; rx-rc extracts for itself after layout.
+# Each works as the first command on a fresh clone.
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -30,17 +35,25 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: build
 
-# The only generated sources are typed out by scripts/: rebuild them into build/ and require
-# that the committed copies equal them.
-build: extract
+# The generated sources are typed out by scripts/gen_*.py. The committed ones (GEN_COMMITTED) are
+# rebuilt into build/gen/ and must equal the committed copies. The stack table's deck is not
+# committed: scripts/gen_stack_deck.py types it into build/stack.sp, the deck that the stack
+# bench of signoff/redfern_vga.toml names, whenever a cell or the script changes.
+STACK_DECK := build/stack.sp
+GEN_COMMITTED := $(filter-out scripts/gen_stack_deck.py,$(wildcard scripts/gen_*.py))
+
+build: extract $(STACK_DECK)
 	@mkdir -p build/gen
-	@for g in scripts/gen_*.py; do \
-	  [ -e "$$g" ] || continue; \
+	@for g in $(GEN_COMMITTED); do \
 	  out=$$($(PYTHON) $$g --print-target); \
 	  $(PYTHON) $$g --out build/gen/$$(basename $$out) || exit 1; \
 	  cmp -s build/gen/$$(basename $$out) $$out || { echo "build: $$out differs from what $$g types out"; exit 1; }; \
 	  echo "build: $$out equals the output of $$g"; \
 	done
+
+$(STACK_DECK): scripts/gen_stack_deck.py $(wildcard cells/*.spice)
+	@mkdir -p $(dir $@)
+	$(PYTHON) scripts/gen_stack_deck.py --out $@.tmp && mv $@.tmp $@
 
 # Every drawn cell from its script, into an emptied build/layout (a rerun over old files would
 # read them back and draw on top of them). A script that fails or writes no CELL.mag fails.
@@ -75,24 +88,24 @@ png: extract
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
+signoff: build
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: build unit signoff
 
-channel:
+channel: extract
 	$(SIGNOFF) sim signoff/redfern_vga.toml channel --corner tt
 
-stack:
-	@mkdir -p build
+stack: extract $(STACK_DECK)
 	$(PYTHON) scripts/stack_table.py > build/stack.md.tmp && mv build/stack.md.tmp docs/stack.md
 
 # Outside CI: the corners beyond the locked five, one run of each bench; fails if a run
 # failed or a binding row was missed, after writing the record.
-crossings:
-	$(PYTHON) scripts/crossings.py
+JOBS ?= 2
+crossings: extract
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
-bench:
+bench: extract $(STACK_DECK)
 	$(SIGNOFF) sim signoff/redfern_vga.toml $(B) --corner $(C)
 
 # Outside CI: the Rx array extracted with wire resistance (layout/extract_rc.toml, into build/rc/),
@@ -151,14 +164,14 @@ model-test:
 #                  density and the offset histogram; then requires the layout PNGs (make png).
 #                  Each run folder is a variable; the defaults are where signoff sim leaves them:
 #                    signoff sim signoff/redfern_vga.toml gain --corner tt
-#                    signoff sim signoff/redfern_vga.toml hd3_sweep --corner ss
+#                    signoff sim signoff/redfern_vga.toml hd3_sweep --corner ss_cold
 #                    signoff sim signoff/redfern_vga.toml step --corner tt
 #                    signoff sim signoff/redfern_vga.toml noise --corner tt
 #                    signoff sim signoff/redfern_vga.toml offset --corner tt --samples 30
 #                  A missing file fails. matplotlib comes from a venv under build/ (pip).
 RUNS ?= build/signoff
 CURVE_GAIN ?= $(RUNS)/redfern_vga.sim.gain/spec/gain/tt
-CURVE_HD3 ?= $(RUNS)/redfern_vga.sim.hd3_sweep/spec/hd3_sweep/ss
+CURVE_HD3 ?= $(RUNS)/redfern_vga.sim.hd3_sweep/spec/hd3_sweep/ss_cold
 CURVE_STEP ?= $(RUNS)/redfern_vga.sim.step/spec/step/tt
 CURVE_NOISE ?= $(RUNS)/redfern_vga.sim.noise/spec/noise/tt
 CURVE_OFFSET ?= $(RUNS)/redfern_vga.sim.offset

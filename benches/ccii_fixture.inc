@@ -5,11 +5,13 @@
 * 50 uA (so that M9b copies one unit). Ports: Y X XS Z of the core, VDD (fixture and core
 * supply) and VDDC (the core's own supply, a separate source where a bench measures its current).
 
+.include cells/bias.spice
+
 .subckt ccii_half Y X XS Z VDD VDDC
-* bias fixture (the bench's, not the bias cell, so that this bench tests the core alone): 50 uA
-* into an NMOS unit's bottom device as a diode (VBN) through five unit resistors (VCN 5R x 50 uA
-* above it), and 50 uA drawn from a PMOS lvt unit as a diode (VBP) through four (VCP): the bias
-* cell's levels, without its cascodes
+* bias fixture: 50 uA into an NMOS unit's bottom device as a diode (VBN) through five unit
+* resistors (VCN 5R x 50 uA above it), the bias cell's NMOS levels without its cascode; VBG, the
+* constant-gm gate that sets the pair's tail and ncb, from the bias cell itself (its own 50 uA
+* reference), since the pair's current follows the cell's loop (corner and temperature)
 IBN VDD vcn 50u
 XFR1 vcn fr1 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFR2 fr1 fr2 0 sky130_fd_pr__res_high_po_1p41 l=3.14
@@ -17,15 +19,11 @@ XFR3 fr2 fr3 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFR4 fr3 fr4 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFR5 fr4 vbn 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XFP vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XFQ1 vbp fq1 0 sky130_fd_pr__res_high_po_1p41 l=3.14
-XFQ2 fq1 fq2 0 sky130_fd_pr__res_high_po_1p41 l=3.14
-XFQ3 fq2 fq3 0 sky130_fd_pr__res_high_po_1p41 l=3.14
-XFQ4 fq3 vcp 0 sky130_fd_pr__res_high_po_1p41 l=3.14
-IBP vcp 0 50u
+IBG VDD fref 50u
+XFB fref fbn fcn vbg VDD 0 bias
 * CMC: a cascoded NMOS diode unit (bottom W=16 L=1 gate = cascode drain, cascode on VCN), 50 uA
 ICMC VDD cmc 50u
 XDC cmc vcn dn 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDB dn cmc 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xdut Y X XS Z cmc vbn vcn vbp vcp VDDC 0 ccii
+Xdut Y X XS Z cmc vbn vcn vbg VDDC 0 ccii
 .ends ccii_half

@@ -16,13 +16,13 @@ redfern-vga zload: output common-mode loop and the Rz pair
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1Meg
-Xb iref vbn vcn vbp vcp vdd 0 bias
+Xb iref vbn vcn vbg vdd 0 bias
 
 VREF vref0 0 1.1
 RREFS vref0 vcmref 1k
-Xdut zp zn outp outn vcmref cmc_z vbp vdd 0 zload
-XOP zp outp vbn vcn vbp vcp vdd 0 outbuf
-XON zn outn vbn vcn vbp vcp vdd 0 outbuf
+Xdut zp zn outp outn vcmref cmc_z vbg vdd 0 zload
+XOP zp outp vbn vcn vdd 0 outbuf
+XON zn outn vbn vcn vdd 0 outbuf
 COP outp 0 1p
 CON outn 0 1p
 
@@ -55,8 +55,8 @@ IDN 0 zn dc 0 ac 0 180
 VYC yc 0 0.9
 RYP yc yp 100
 RYN yc yn 100
-XCP yp xp xp zp cmc_g vbn vcn vbp vcp vdd 0 ccii
-XCN yn xn xn zn cmc_g vbn vcn vbp vcp vdd 0 ccii
+XCP yp xp xp zp cmc_g vbn vcn vbg vdd 0 ccii
+XCN yn xn xn zn cmc_g vbn vcn vbg vdd 0 ccii
 
 .control
 set num_threads=1

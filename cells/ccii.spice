@@ -5,7 +5,9 @@
 *        XS  sense input (gate of M1), the Kelvin sense of the selected leg's end
 *        Z   current output, i_z = i_x (the matched replica of the X stage), into Rz
 *        CMC common-mode control from the zload OTA: gate of M9b, the Z sink's three trim units
-*        VBN VCN VBP VCP  unit bias gates from the bias cell; VDD VSS
+*        VBN VCN  the NMOS unit's gates (IREF copies) from the bias cell
+*        VBG      the gm unit's gate from the bias cell's constant-gm loop (tail and ncb feeds)
+*        VDD VSS
 *
 * Signal path: XS up -> M1 draws more -> D1 falls -> M4 (mirror of M3) sources more -> D2 rises
 * -> M5 sources less -> X falls: the loop through XS is negative feedback and forces XS = Y.
@@ -14,8 +16,10 @@
 * Design reasoning (figures: signoff sim signoff/redfern_vga.toml BENCH --corner C on these
 * cells, schematic view; the review table docs/design-review.md names each run):
 * - First stage: nfet_01v8_lvt pair, W120 L0.5 (60 um^2 each, for offset: offset_sigma at tt read
-*   3.24 mV over 100 samples with 30 um^2, 2.62 mV with 60 um^2), weakly inverted at 100 uA a
-*   side. Bodies at VSS (in the substrate, no isolated p-well): the body effect lowers the tail
+*   3.24 mV over 100 samples with 30 um^2, 2.62 mV with 60 um^2), weakly inverted at two gm
+*   units a side (100 uA at tt; 66 uA at ss_cold to 128 uA at ss_hot), so that its gm, which
+*   sets both loops' crossovers, is the bias cell's ln(K)/RS and holds over temperature (review
+*   R19; cells/bias.spice). Bodies at VSS (in the substrate, no isolated p-well): the body effect lowers the tail
 *   by about 40 mV at the slow corner's input peak, where the first stage's NMOS side had no
 *   room (review R14), and leaves the trough (Y = 0.775 V) 45 mV above the tail units' Vdsat.
 *   NMOS cascodes Mc1/Mc2 and a PMOS low-voltage cascode mirror: r_x = 1/(gm1 Rout1 gm5).
@@ -41,8 +45,8 @@
 *   against 0.40 V ff and 0.27 V ss with the fixed diode). At an eighth of the density M6 left
 *   its edge at ss_hot's peak (-16 mV) and HD3 there read -51.3 dBc; at a quarter -57.9 dBc,
 *   with Mc6 36 mV over its edge at ff_lowv's peak. See the stack table (docs/stack.md).
-* - ncb rides on the tail through XNB, a diode at twice Mc1's density (W10 at 50 uA), and three
-*   unit resistors: VDS(M1) = 50 uA x 3R + VGS(XNB) - VGS(Mc1). The density step adds a term that
+* - ncb rides on the tail through XNB, a diode at twice Mc1's density (W10 at one gm unit), and
+*   three unit resistors: VDS(M1) = I_g x 3R + VGS(XNB) - VGS(Mc1), I_g one gm unit. The density step adds a term that
 *   grows with temperature (n kT/q ln 2 in weak inversion): M1 needs more VDS hot (its
 *   saturation voltage goes as kT/q), while the resistors are low at ss_hot. With XNB at Mc1's
 *   density the code-7 bandwidth at ss_hot read 31 MHz, with W10 36 MHz (gain bench, on the cut
@@ -65,7 +69,7 @@
 * device its drawn junctions (the stacks' inner nodes have no contacts and are smaller). The pair
 * sits in the substrate (bodies at VSS): it has no well junction of its own (review R18).
 
-.subckt ccii Y X XS Z CMC VBN VCN VBP VCP VDD VSS
+.subckt ccii Y X XS Z CMC VBN VCN VBG VDD VSS
 
 * ---- input pair: 60 um^2 each (offset); W/L 240 at 100 uA keeps it weakly inverted; bodies at
 * VSS (body effect lowers the tail at the slow peak)
@@ -75,11 +79,14 @@ XM2 m2 Y tail VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=1 ad=34.8 as=34.8 p
 XMC1 d1 ncb m1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMC2 d2 ncb m2 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ---- cascode gate ncb, riding on the tail: one PMOS unit (50 uA) into XNB, a diode at twice
-* Mc1's density (W=10 at 50 uA), then three unit resistors (3 kohm tt) to the tail:
-* M1/M2 VDS = 50 uA x 3R + VGS(XNB) - VGS(Mc1), the density step growing hot with kT/q
-XBP1 bp1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBP2 ncb VCP bp1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- cascode gate ncb, riding on the tail: one gm unit (I_g, 50 uA at tt) into XNB, a diode at
+* twice Mc1's density (W=10), then three unit resistors (3 kohm tt) to the tail:
+* M1/M2 VDS = I_g x 3R + VGS(XNB) - VGS(Mc1), the density step growing hot with kT/q.
+* XBP, the gm unit (pfet_01v8_lvt W=40 L=1, no cascode): ncb sits high (tail + VDS(M1) +
+* VGS(Mc1)), and at the full-output peak at ss_hot and ff_lowv only about 0.3 V is left above
+* it; the old W=20 L=1 under W=20 L=0.5 stack sat 0.1 to 0.3 V under its Vdsat there and its
+* current fell with the signal (review R20); the single W/L-40 device keeps Vdsat + 50 mV.
+XBP ncb VBG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNB ncb ncb nq VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRN1 nq rn1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRN2 rn1 rn2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
@@ -98,9 +105,16 @@ XPBC1 pcb pcb nb VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.1
 XPBC pcb VCN pb1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPBB pb1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- cascode gate pcb1 for Mc3/Mc4: two Mc3 units as a diode (25 uA each, Mc3's density, so
-* VSG cancels) over five unit resistors (5 kohm tt), pulled by one NMOS unit (50 uA):
-* VSD(M3) = VSD(M4) = 50 uA x 5R less Mc3's body effect, 0.18 V ss, 0.25 V ff
+* ---- cascode gate pcb1 for Mc3/Mc4: two Mc3 units as a diode over five unit resistors (5 kohm
+* tt), pulled by XPD1S, a tail unit's copy on tg (nfet_01v8 L=1, W=48 against the unit's 40: 1.2
+* gm units, 60 uA at tt). The pull-down moves with the pair (review R20, the branches referenced
+* to it): the diode's units carry 0.6 gm unit each against Mc3's 0.5 (the pair's side, two gm
+* units, over four), so VSG nearly cancels at every corner (a step of n Ut ln 1.2, about 6 mV),
+* and VSD(M3) = VSD(M4) = 1.2 I_g x 5R less Mc3's body effect: I_g R is n Ut ln K times a
+* resistor ratio, so M3's VSD follows absolute temperature as its Vdsat does (the pair's current
+* rises hot). On an IREF copy (as first built, 50 uA) M3 kept 18 mV over its Vdsat at ss_hot;
+* on 1.2 gm units it is not within 100 mV of it at any of the four stack corners (stack table).
+* No cascode on the sink: pcb1 sits near VDD - 0.9 V, and at L=1 the copy's error is a few %.
 XPD1A pd1 pd1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPD1B pd1 pd1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRP1 pd1 rp1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
@@ -108,8 +122,7 @@ XRP2 rp1 rp2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRP3 rp2 rp3 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRP4 rp3 rp4 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XRP5 rp4 pcb1 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
-XPD1C pcb1 VCN pq1 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPD1S pq1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD1S pcb1 tg VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * ---- PMOS mirror, low-voltage cascode: M3/M4 gates on D1, the drain of Mc3
 * M3, M4: three regular-Vt units each (W=20 L=0.18, 33 uA each): VSG about 1.08 ss, 0.65 ff
@@ -206,11 +219,11 @@ XRC nc d2 VSS sky130_fd_pr__res_high_po_1p41 l=3.14
 XCB0 pcb VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCB1 pcb1 VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* ---- tail: 5 NMOS units of W=40 L=1 (50 uA each, Vdsat 0.08 ss), no cascode, mirrored from
-* XTD, the same device as a diode, fed by one PMOS unit: 200 uA for the pair and 50 uA for the
-* ncb branch; saturated down to a tail node of 0.13 V (0.15 V at the ss input trough)
-XBQ1 bq1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBQ2 tg VCP bq1 VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- tail: 5 NMOS units of W=40 L=1 (one gm unit each, 50 uA at tt, Vdsat 0.08 V cold), no
+* cascode, mirrored from XTD, the same device as a diode, fed by one gm unit (XBQ, on VBG): four
+* units for the pair and one for the ncb branch, so the pair carries four gm units and ncb one
+* at every corner (the pair is an exact count of the loop's current)
+XBQ tg VBG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XTD tg tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XT1 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XT2 tail tg VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -4,7 +4,8 @@
 * Ports: IN   the conveyor's Z node (0.45 V at ss/-40 C up to 1.0 V at ff/125 C, +/-0.125 V)
 *        OUT  the channel output, IN + VSG, held near VCMREF = 1.1 V by the common-mode loop;
 *             load 1 pF plus the sense divider of zload (>= 200 kohm)
-*        VBP VCP  gates of the PMOS unit source (from bias), VDD VSS supplies
+*        VBN VCN  the NMOS unit's gates (from bias): the sink of Mn3 and the PG branch
+*        VDD VSS  supplies
 *
 * Design:
 * - Follower M1, pfet_01v8_lvt L = 0.5 um, W = 32 x 80 um, body at its source (OUT) in its own
@@ -36,9 +37,12 @@
 *   On VBP (10 devices W60 L3) the source had Vdsat 0.35 V at ff, 125 C, 1.62 V, and the gain
 *   read 0.981 there; W100 L5 on VBP 0.987; and on PG the gain at the top of the swing at ss_hot
 *   rose from 0.976 to 0.985, which took 1.3 dB off the channel's HD3 there (notes).
-* - Sink bias: one PMOS unit (VBP, VCP) into an NMOS diode Nd, copied by Ns (the bias cell's NMOS
-*   unit, nfet_01v8 W16 L1): 50 uA from VDD in Nd, and 50 uA taken from OUT through Mn3 and Ns.
-*   VDD current of the cell: about 0.6 mA (0.5 mA source, 50 uA for PG, 50 uA sink bias branch).
+* - Sink: Ns, the bias cell's NMOS unit bottom device (nfet_01v8 W16 L1) on VBN, takes 50 uA from
+*   OUT through Mn3. It had its own diode Nd fed by the IREF-fed PMOS unit (VBP, VCP), whose stack
+*   sat up to 30 mV under its Vdsat at ss_hot (stack table); VBN is the same unit's gate, so the
+*   branch went (50 uA less a buffer). No cascode: G is 0.22 V at ss, cold, at the top of the
+*   swing, against Ns's Vdsat of 0.12 V.
+*   VDD current of the cell: about 0.55 mA (0.5 mA source, 50 uA for PG).
 *
 * Figures, bench outbuf (signoff sim signoff/redfern_vga.toml outbuf --corner C), schematic,
 * OUT held at 1.1 V (gain_lo/gain_hi at 0.975 / 1.225 V):
@@ -51,7 +55,7 @@
 *   (first cut, drain at VSS: 0.960 at tt; bootstrapped with its source on VBP: 0.981 at ff_lowv)
 
 * Ports VBN VCN: the NMOS unit's gates, for the sink that sets PG.
-.subckt outbuf IN OUT VBN VCN VBP VCP VDD VSS
+.subckt outbuf IN OUT VBN VCN VDD VSS
 * ---- M1, follower: 32 fingers of W = 80 um, L = 0.5 um (2560 um); body at OUT, drain at D ----
 XMF1 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMF2 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -99,11 +103,8 @@ XMC8 VSS G D D sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=1 ad=23.2 as=23.2 pd=1
 * ---- Mn3: diode from OUT to G, VGS3 sets VSD1 = VGS3 - VSG2; W8 L0.5 at 50 uA, body at G ----
 XMN3 OUT OUT G G sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- sink of Mn3: one PMOS unit into the NMOS unit diode Nd, copied by Ns (50 uA) ----
-XQB nq VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XQC NG VCP nq VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XND NG NG VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNS G NG VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- sink of Mn3: Ns, the NMOS unit's bottom device on VBN (50 uA) ----
+XNS G VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- source: 20 PMOS devices W = 100 um L = 5 um on PG, 25 uA each (half the unit's density) ----
 XPS1 OUT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=5 nf=1 ad=29 as=29 pd=200.58 ps=200.58

@@ -4,7 +4,8 @@
 *        OUTP OUTN the buffered outputs, sensed for their common mode
 *        VCMREF   output common-mode reference, 1.1 V (1.1 to 1.2 V allowed) from a 1 kohm source
 *        CMC      the OTA's output: bottom gate of M9b (three units) in each conveyor
-*        VBP      the PMOS unit's bottom gate (tail source), VDD VSS
+*        VBG      the gm unit's gate (the OTA's tail, from the bias cell's constant-gm loop)
+*        VDD VSS
 *
 * Design:
 * - Rz+ and Rz- are each exactly one project unit resistor (res_high_po_5p73 l=16.35, 1 kohm), the
@@ -37,23 +38,28 @@
 *   5.75 uA, 5.75 mV across the 1 kohm reference source. Cs1 across each Rs1 compensates the
 *   divider against the pair's gate capacitance on CMS (no pole at CMS).
 * - OTA: the five-transistor OTA of the plan, pfet_01v8_lvt pair (4 fingers a side, bodies on
-*   VDD, see the pair), tail 2 PMOS units (100 uA), NMOS mirror of the M9b unit's bottom device.
+*   VDD, see the pair), tail 2 gm units (100 uA at tt), NMOS mirror of the M9b unit's bottom
+*   device. The pair is weakly inverted, so on the gm unit (a current that follows absolute
+*   temperature over a resistor) its gm no longer falls hot and rises cold: on IREF's copy the
+*   loop kept 36.8 deg at ff_cold (review R19).
 *   CMC is its high-impedance output: M9b's current is whatever the Z node needs, so the tail's
 *   CLM and the unit mismatch no longer set the output common mode. The first cut's diode-and-
 *   cross-coupled loads mirrored a fixed 50 uA into M9b; its tail (no cascode) at VSD 1.05 V ff
 *   and 0.29 V ss steered that current off and held the outputs -20 mV (ff) and +31 mV (ss) from
 *   VCMREF whatever the loop gain.
-* - Current: 100 uA (0.18 mW at 1.8 V), the plan's 100 uA.
+* - Current: 100 uA at tt (0.18 mW at 1.8 V), the plan's 100 uA; 66 to 128 uA over the corners.
 * - Stack at ss/-40 C/1.62 V (stack table): CMS 0.57 V + VSG(pair) 0.76 V + tail VSD 0.28 V
 *   (Vdsat 0.23) = 1.62 V; at VCMREF = 1.2 V the tail keeps Vdsat + 38 mV. At ff/125 C/1.98 V the
 *   pair keeps VSD 0.31 V (Vdsat 0.16) with its drain at CMC = 0.69 V.
-* - Area: C_cm 4 and C_l 4 MIM squares of 30 x 30 um (8 x 1.9 pF).
+* - Area: C_cm 4 and C_l 5 MIM squares of 30 x 30 um (9 x 1.9 pF).
 * - With the conveyor's 500 uA Z stage and three M9b units a conveyor (cmfb_loop, schematic, these
 *   cells): DC gain 55.2 / 58.8 / 48.1 / 48.5 / 42.7 dB and margin 71.7 / 77.1 / 64.4 / 59.5 /
 *   63.5 deg at tt / ss / ff / ss_hot / ff_lowv. On the cut before the final pair and buffer
-*   sizes, C_l of 3 squares left 55.0 deg at ss_hot, 4 squares 60.8, 2 squares 47.5.
+*   sizes, C_l of 3 squares left 55.0 deg at ss_hot, 4 squares 60.8, 2 squares 47.5. With the
+*   OTA's tail on the gm unit (1.28 times tt's current at ss_hot) 4 squares left 58.5 deg at
+*   ss_hot on the extracted core; 5 squares 63.8 (schematic; cmfb_loop, design notes).
 
-.subckt zload ZP ZN OUTP OUTN VCMREF CMC VBP VDD VSS
+.subckt zload ZP ZN OUTP OUTN VCMREF CMC VBG VDD VSS
 
 * ---- Rz pair: one unit resistor each (the Rx legs' unit, 1 kohm, 94 um^2 of body for matching) ----
 XRZP ZP ZC VSS sky130_fd_pr__res_high_po_5p73 l=16.35
@@ -84,10 +90,10 @@ XRRB1 VCMREF rb1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRRB2 rb1    CMR VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRR2  CMR    VSS VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 
-* ---- OTA tail: the bottom devices of 2 PMOS units (W20 L1 on VBP, 100 uA, 50 uA a side). No ----
+* ---- OTA tail: 2 gm units (pfet_01v8_lvt W40 L1 on VBG, 100 uA at tt, half a side). No ----
 * ---- cascode (no VCP port): the tail's CLM no longer moves the output (5T OTA, high DC gain). ----
-XTB1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTB2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XTB1 TAIL VBG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XTB2 TAIL VBG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---- pair: 4 fingers of W20 L0.5 a side (12.5 uA a finger: weak inversion, gm ~0.7 mS a side at ----
 * ---- tt; 40 um^2 a side for offset). Bodies on VDD, not TAIL: body effect lifts VSG by about ----
@@ -110,7 +116,7 @@ XPR4 CMC CMR TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 
 XND DS  DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNO CMC DS VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (4 x 30x30 um, 7.6 pF) to VSS. ----
+* ---- lag-lead at CMC: Rl (1 unit, 1 kohm) in series with Cl (5 x 30x30 um, 9.5 pF) to VSS. ----
 * ---- DC: CMC sees the OTA's output resistance (21 kohm tt), A_ota 15; above 1/(2 pi Rl Cl) = ----
 * ---- 28 MHz it sees Rl (gm_ota Rl = 0.7), and with C_cm's zero the loop flattens near 0.4. ----
 * ---- Rl = 2 kohm (plateau near 0.8) crossed at 130 MHz, 41 deg, once the buffer's pole fell to ----
@@ -121,4 +127,5 @@ XCL1 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL2 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL3 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL4 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCL5 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 .ends zload

@@ -5,11 +5,11 @@
 # and it writes ccii.mag there with the kit's generated resistor and MIM cells.
 #
 # Plan (top to bottom), every device array in its own tap ring:
-#   N3  the NMOS unit sinks (X 10, Z 7 + 3 on CMC, XPBB/XPBC, XPD1S/XPD1C), cascoded stacks
+#   N3  the NMOS unit sinks (X 10, Z 7 + 3 on CMC, XPBB/XPBC), cascoded stacks; XPD1S (on tg)
 #   P2  Mc5/Mc6 (10 + 10 lvt units, ABBA mirrored about XPBC1) in one n-well with P1 and P3
 #   P1  the PMOS unit array: M5/M6 alternating, M3/M4 and one M5/M6 unit in the centre,
 #       the pcb replica XPBMA..F at the ends, dummies at the row ends
-#   P3  Mc3/Mc4 (ABBA about XPD1A/B), and the bias stacks XBP1/2, XBQ1/2;  R  beside it
+#   P3  Mc3/Mc4 (ABBA about XPD1A/B), and the gm units XBP, XBQ (on VBG);  R  beside it
 #   N2  the cascodes Mc1/Mc2 (ABBA about XNB);  N1  the input pair, two rows ABBA / BAAB
 #   N4  the tail: XT1..XT5 and the diode XTD as one array of 12 two-finger units
 #   MIMs in a column on the right.
@@ -306,20 +306,23 @@ proc p2_islands {} {
 }
 
 # P3: pfet_01v8_lvt, one-finger units of 20 um: Mc3 (A) and Mc4 (B) L0.5 in ABBA order about the
-# diode XPD1A/B (P), dummies; then the bias stacks XBP2 XBP1 | XBQ1 XBQ2 (L 0.5 and 1).
+# diode XPD1A/B (P), dummies; then the gm units XBP (ncb) and XBQ (tg), two fingers of L 1 each
+# about a shared VDD, all four gates on VBG (bottom track).
 proc p3_islands {} {
     set g {pcb1 500 t 0}
     set A [list n3 $g d1 $g n3]
     set B [list n4 $g d2 $g n4]
     set P {VDD {pd1 500 b 0} pd1 {pd1 500 b 0} VDD}
     set D {VDD {VDD 500 t 0} VDD {VDD 500 t 0} VDD}
-    set S {ncb {VCP 500 b 0} - {VBP 1000 t 0} VDD {VBP 1000 t 0} - {VCP 500 b 0} tg}
+    set g {VBG 1000 b 0}
+    set S [list VDD $g ncb $g VDD $g tg $g VDD]
     return [list $D $A $B $P $B $A $D $S]
 }
 
 # N3: nfet_01v8 sink units, a W16 L1 unit on VBN (or CMC) under a W16 L0.5 cascode on VCN, one
 # finger each, as stacks mirrored in pairs about a shared drain; pairs X Z Z X Z X X Z Z X.
-# The three CMC units (bottom track 1) sit in the central Z pairs; then XPBC/XPBB and XPD1C/XPD1S.
+# The three CMC units (bottom track 1) sit in the central Z pairs; then XPBC/XPBB, and XPD1S, the
+# pcb1 sink: three fingers of W16 L1 on tg (bottom track 1; tg comes up from N4 on a trunk).
 proc n3_islands {} {
     set c {VCN 500 t 0}
     set v {VBN 1000 b 0}
@@ -334,8 +337,10 @@ proc n3_islands {} {
         lappend isl $g1 - $c $d $c - $g2 VSS
     }
     lappend isl {VSS 1000 b 1} VSS
-    set pb [list pcb $c - $v VSS $v - $c pcb1]
-    return [list $isl $pb]
+    set pb [list pcb $c - $v VSS]
+    set t {tg 1000 b 1}
+    set pd [list VSS $t pcb1 $t VSS $t pcb1]
+    return [list $isl $pb $pd]
 }
 
 # N4: the tail, nfet_01v8 W40 L1 as units of two 10 um fingers: T T T T D T T D T T T T
@@ -559,13 +564,14 @@ lassign $::mod(N2) a N2y0 c N2y1
 lassign $::mod(N4) a N4y0 c N4y1
 lassign $::mod(N1a) a N1ay0 c N1ay1
 lassign $::mod(N1b) a N1by0 c N1by1
+lassign $::mod(N3) a N3y0 c N3y1
 extend d2 7800 7800 $P1y0 $P1y1
 extend d1 9100 9100 $P1y0 $P1y1
 extend pcb1 20700 20700 $P3y0 $P3y1
-extend VBP 24400 24400 $P3y0 $P3y1
-extend VCP 24400 24400 $P3y0 $P3y1
+extend VBG 24400 24400 $P3y0 $P3y1
 extend ncb 13900 13900 $N2y0 $N2y1
 extend tg 15900 15900 $N4y0 $N4y1
+extend tg 46000 46000 $N3y0 $N3y1
 extend XS 4895 10945 $N1by0 $N1by1
 extend Y 4895 10945 $N1ay0 $N1ay1
 
@@ -599,8 +605,9 @@ trunk d1 9200 9800 38280 70100
 trunk pd1 11800 12400 47700 59700
 trunk ncb 13000 13600 40480 59400
 trunk tg 16000 16600 41630 60500
-trunk VBP 23800 24400 68300 68900
-trunk VCP 23800 24400 47300 48100
+# tg up to the pcb1 sink XPD1S in N3 (its gates on N3's bottom track 1), beside the resistors
+trunk tg 46000 46600 41630 99300
+trunk VBG 23800 24400 47300 48100
 # the input pair's drains and tail (symmetric about N1's centre, x = 7.92 um), and its gates
 trunk m1 4500 5500 4910 37980
 trunk m2 10340 11340 10510 43580
@@ -638,8 +645,7 @@ strap X 8000 82800 56500 84000
 strap X 39000 32300 53400 33300
 strap X 39000 31000 40000 33300
 strap pcb 43480 112000 56500 113000
-strap VBP 0 68300 24400 68900
-strap VCP 0 47300 24400 47900
+strap VBG 0 47300 24400 47900
 
 # XCA2 beside XCA: bottom plates (m2) joined in metal3 across the gap, top plates (X) by a
 # metal4 strap down from X's strap to XCA and across into XCA2's top plate
@@ -667,10 +673,9 @@ pin Z 4 metal3 40880 116500 42880 117100
 pin CMC 5 metal3 25000 116500 25600 117100
 pin VBN 6 metal3 3000 116500 3600 117100
 pin VCN 7 metal3 26200 116500 26800 117100
-pin VBP 8 metal4 0 68300 600 68900
-pin VCP 9 metal4 0 47300 600 47900
-pin VDD 10 metal4 86840 60000 87840 61000
-pin VSS 11 metal3 800 60000 2300 61000
+pin VBG 8 metal4 0 47300 600 47900
+pin VDD 9 metal4 86840 60000 87840 61000
+pin VSS 10 metal3 800 60000 2300 61000
 
 cellname delete (UNNAMED)
 writeall force

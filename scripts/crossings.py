@@ -19,7 +19,12 @@ logs disagree with its summary is a failure; a row whose figure is missing or no
 missed. Each verdict is also compared with signoff's own "row ..." line for that corner, and a
 disagreement is a failure. Exit status 1 if any run failed or any binding row was missed.
 
-Usage: python3 scripts/crossings.py [--corners a,b] [--benches x,y] [--doc docs/crossings.md]
+A crossing with the same process, supply, temperature, resistors and capacitors as a locked
+corner or as another crossing is refused (it would run twice under two names, as the crossings
+ss_rh_cold and ff_cold_hiv would have once the locked corners became ss_cold and ff_cold).
+
+Usage: python3 scripts/crossings.py [--corners a,b] [--benches x,y] [--doc docs/crossings.md] [--jobs N]
+       python3 scripts/crossings.py --list    (the crossings and benches that would run; runs nothing)
 Plain python3 (3.11, tomllib); nothing beyond the standard library.
 """
 import argparse
@@ -36,8 +41,8 @@ DOC = "docs/crossings.md"
 OUT = "build/crossings"
 # the shortest bench of each block, and the row benches (signoff/redfern_vga.toml)
 BENCHES = ["bias", "ccii", "rx_array", "zload", "outbuf", "decoder",
-           "gain", "follower_loop", "cmfb_loop", "channel"]
-PARALLEL = 2            # ngspice runs at once (each signoff sim with -j 1)
+           "gain", "follower_loop", "cmfb_loop", "channel", "startup"]
+PARALLEL = 2            # ngspice runs at once by default (each signoff sim with -j 1); --jobs N
 TIMEOUT_S = 45 * 60     # one run; signoff's own limit for a deck is 30 minutes
 
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
@@ -82,6 +87,25 @@ def load_config(path, seen=None):
     specs += data.get("spec", [])
     benches += [b["name"] for b in data.get("bench", [])]
     return corners, specs, benches, [c["name"] for c in own]
+
+
+def settings(c):
+    """What a corner simulates: (process, vdd, temp, res, cap); no res or cap is typical."""
+    return (c["process"], float(c["vdd"]), float(c["temp"]), c.get("res", "typical"),
+            c.get("cap", "typical"))
+
+
+def repeated(corners, own):
+    """A message for each crossing that repeats the settings of a locked corner or of an
+    earlier crossing: the same point under two names."""
+    seen, out = {}, []
+    for c in corners:
+        k = settings(c)
+        if k in seen and c["name"] in own:
+            what = "crossing" if seen[k] in own else "locked corner"
+            out.append(f"crossing {c['name']} is the {what} {seen[k]}")
+        seen.setdefault(k, c["name"])
+    return out
 
 
 def rows_of(specs, bench):
@@ -511,10 +535,17 @@ def main(argv):
     ap.add_argument("--corners", help="only these crossings, commas between")
     ap.add_argument("--benches", help="only these benches, commas between")
     ap.add_argument("--doc", default=DOC)
+    ap.add_argument("--jobs", type=int, default=PARALLEL,
+                    help=f"ngspice runs at once (default {PARALLEL}; one core each)")
+    ap.add_argument("--list", action="store_true",
+                    help="print the crossings and benches that would run, and run nothing")
     a = ap.parse_args(argv)
     corners_all, specs, bench_names, own = load_config(CONFIG)
     if not own:
         raise SystemExit(f"{CONFIG} defines no crossing")
+    same = repeated(corners_all, own)
+    if same:
+        raise SystemExit(f"{CONFIG}: " + "; ".join(same))
     by_name = {c["name"]: c for c in corners_all}
     names = a.corners.split(",") if a.corners else own
     benches = a.benches.split(",") if a.benches else BENCHES
@@ -524,11 +555,19 @@ def main(argv):
     for b in benches:
         if b not in bench_names:
             raise SystemExit(f"{b} is not a bench of {CONFIG}")
+    if a.list:
+        locked = [c["name"] for c in corners_all if c["name"] not in own]
+        print(f"locked corners (not run): {', '.join(locked)}")
+        for n in names:
+            print(f"crossing {n}: {corner_text(by_name[n])}")
+        print(f"benches: {', '.join(benches)}")
+        print(f"{len(names) * len(benches)} runs")
+        return 0
     rows_by_bench = {b: rows_of(specs, b) for b in benches}
     commit = commit_text()
     jobs = [(n, b) for n in names for b in benches]
     runs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as ex:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as ex:
         futs = {ex.submit(sim, b, n, CONFIG, OUT): (n, b) for n, b in jobs}
         for f in concurrent.futures.as_completed(futs):
             n, b = futs[f]

@@ -1,6 +1,8 @@
 """Tests of scripts/crossings.py: reading signoff's printed lines and the runs' logs, judging a
 row both ways, and inputs that must fail (a garbled line, a missing figure, a failed or silent
 run). Run: python3 -m unittest discover -s tests -v"""
+import contextlib
+import io
 import os
 import shutil
 import sys
@@ -210,11 +212,16 @@ class Judging(unittest.TestCase):
         finally:
             os.chdir(cwd)
         names = [c["name"] for c in corners]
-        for locked in ("tt", "ss", "ff", "ss_hot", "ff_lowv"):
+        for locked in ("tt", "ss_cold", "ff_cold", "ss_hot", "ff_lowv"):
             self.assertIn(locked, names)
             self.assertNotIn(locked, own)
+        for gone in ("ss", "ff", "ss_rh_cold", "ff_cold_hiv"):   # renamed or locked now
+            self.assertNotIn(gone, names)
+        for crossing in ("ss_rl_cold", "ff_hot_hiv", "ss_ll_cold", "ff_ll_cold", "ss_hh_hot"):
+            self.assertIn(crossing, own)
         self.assertGreater(len(own), 0)
         self.assertEqual(len(set(names)), len(names))
+        self.assertEqual(x.repeated(corners, own), [])
         for b in x.BENCHES:
             self.assertIn(b, benches)
         rows = {r["name"] for r in x.rows_of(specs, "gain")}
@@ -223,6 +230,49 @@ class Judging(unittest.TestCase):
         self.assertEqual({r["name"] for r in x.rows_of(specs, "rx_array")},
                          {"rz_rk_ratio", "force_gate_headroom"})
         self.assertEqual(x.rows_of(specs, "bias"), [])
+
+
+class Repeated(unittest.TestCase):
+    """A crossing that is a locked corner, or another crossing, under a second name is refused."""
+    LOCKED = [{"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
+              {"name": "ss_cold", "process": "ss", "vdd": 1.62, "temp": -40, "res": "high",
+               "cap": "low"}]
+
+    def test_same_as_locked(self):
+        c = {"name": "ss_rh_cold", "process": "ss", "vdd": 1.62, "temp": -40, "res": "high",
+             "cap": "low"}
+        self.assertEqual(x.repeated(self.LOCKED + [c], ["ss_rh_cold"]),
+                         ["crossing ss_rh_cold is the locked corner ss_cold"])
+
+    def test_same_as_crossing_and_typical(self):
+        a = {"name": "tt_hiv", "process": "tt", "vdd": 1.98, "temp": 27}
+        b = {"name": "tt_hiv2", "process": "tt", "vdd": 1.98, "temp": 27.0, "res": "typical"}
+        self.assertEqual(x.repeated(self.LOCKED + [a, b], ["tt_hiv", "tt_hiv2"]),
+                         ["crossing tt_hiv2 is the crossing tt_hiv"])
+
+    def test_other_passives_differ(self):
+        c = {"name": "ss_rl_cold", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low",
+             "cap": "high"}
+        self.assertEqual(x.repeated(self.LOCKED + [c], ["ss_rl_cold"]), [])
+
+
+class Listing(unittest.TestCase):
+    """--list prints the crossings and runs nothing."""
+
+    def test_list(self):
+        cwd = os.getcwd()
+        os.chdir(ROOT)
+        buf = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(buf):
+                rc = x.main(["--list"])
+        finally:
+            os.chdir(cwd)
+        self.assertEqual(rc, 0)
+        out = buf.getvalue()
+        self.assertIn("locked corners (not run): tt, ss_cold, ff_cold, ss_hot, ff_lowv", out)
+        self.assertIn("crossing ss_ll_cold: ss, 1.62 V, -40 C, low resistors, low capacitors", out)
+        self.assertNotIn("crossing ss_cold:", out)
 
 
 class Views(unittest.TestCase):
