@@ -560,3 +560,97 @@ named in the README.
   (R_7 + 2 r_x) / (R_eq + 2 r_x): -64.4 dBc at ss, -58.3 at ss_hot (signoff sim model, commit
   5dc1ca6). Left: 1.5 and 0.8 dB under the transistors there, and no term above the cubic, so
   the model is optimistic above 0.5 Vppd (-52.3 against -40.9 dBc at 1 Vppd, ss).
+
+## Loops held over temperature (review R19 to R23; locked corners ss_cold, ff_cold)
+
+Runs in this section: `signoff sim signoff/redfern_vga.toml BENCH --corner C -j 1` (with
+`--samples 0` on the gain bench) on the drawn core and array as extracted, the other cells
+schematic, unless a line says `--schematic` (every cell schematic). "Commit d7f8653" is the
+design as committed; earlier figures are from working copies before it.
+
+- **The lock's re-chosen corners miss two rows** (cells of 11c2ab4 with the new lock):
+  follower_loop 52.69 deg at ss_cold (the held code-0 peak), cmfb_loop 36.76 deg at ff_cold,
+  code-7 bandwidth 31.86 MHz at ss_hot. Cause (review R19): the stages that set the crossovers
+  (the conveyor's pair, the common-mode OTA's pair) were weakly inverted on copies of IREF, so
+  their gm went as I/(n kT/q), 1.7 times larger cold than hot, against fixed capacitors. Fix:
+  cells/bias.spice gains a constant-gm loop (a beta multiplier whose diode is the pair's device at
+  the pair's density, K = 4, RS one res_high_po_1p41 of l = 4.7: gm = ln 4 / RS); its current
+  feeds each conveyor's tail and ncb (XBQ, XBP) and the OTA's tail (XTB1/2) through the gm unit,
+  pfet_01v8_lvt W=40 L=1. The pair's gm at two gm units (bias bench, gm_pair_ms): 1.54 / 1.96 /
+  1.93 / 2.04 / 1.70 mS at ss_cold / tt / ff_cold / ss_hot / ff_lowv. First cut (gm unit W=60
+  L=1, schematic): follower_loop 68.1 deg at ss_cold, cmfb_loop 65.0 at ff_cold, code-7
+  bandwidth 45.9 MHz at ss_hot.
+- **The gm unit at L = 0.5 copies with a 34% error** (bias bench, tt, units W=40 L=0.5): 70.6 uA
+  at 0.6 V of drain and 52.6 uA at 1.3 V; at ss_cold 42.2 and 27.0. Cause: the lvt PMOS at L =
+  0.5 um has a low output resistance (DIBL), and the gm unit has no cascode (the ncb feed has
+  only 0.3 V above ncb at the full-output peak at ss_hot and ff_lowv). Fix: L = 1 at W = 40:
+  49.0 and 44.9 uA (10%); W = 80 L = 2 read 4 to 8% but needs twice the area for the same
+  headroom. RS was set with the unit (l = 3.6: 62 uA at tt; 4.8: 49 uA; 4.7 taken).
+- **The drawn gm units did not fit the core at first** (make extract, signoff extract's match):
+  three fingers of L = 1 each (W = 60) took the P3 row into the resistors' guard ring (VBG and
+  VDD shorted through the substrate's ring); with the gates on P3's top track VBG's bar ran into
+  pcb1's (LVS: port VBG also held pcb1's devices). Fix: two fingers of 20 um at L = 1 each about
+  a shared VDD strip (the old row's length), the gates on the bottom track where VCP ran, VBG's
+  trunk and strap where VCP's were.
+- **An operating point does not show the start-up** (startup bench, first form): from a
+  .nodeset at the off rails ngspice found the working point with the start-up removed as well,
+  at every corner (a guess, not a state). Fix: the bench holds VBG at VDD and the diode's gate
+  at VSS with .ic, solves the operating point with them held, and releases them at t = 0: with
+  the start-up removed the loop stays at 1.2 nA (tt), 0.02 nA (ss_cold), 0.7 nA (ff_cold) and
+  7 nA (ss_hot) 3 us later; ff_lowv starts by its own leakage (52 uA after 0.46 us), as review
+  R23 warned. The planted fault tests/faults/startup_left_out.patch is aimed at that row.
+- **The start-up handed over at a few uA at ss_cold** (startup bench: 2.0 us to 10 uA at
+  ss_cold, 20 to 80 ns elsewhere). Cause: its switch was a regular-Vt PMOS with its source at
+  VBG; VBG's working level is 0.81 V at ss_cold, under that device's threshold, so it stopped
+  pulling long before the loop's own regeneration took over. Fix: an lvt switch, and a smaller
+  sense (W 0.5 against the gm unit's 40, with a 0.2 uA pull-down) so that it hands over nearer
+  the working point: 76 ns at ss_cold, 14 to 19 ns elsewhere; what it leaves on is its sense
+  branch, 0.18 to 0.26 uA.
+- **Common-mode loop at ss_hot, 58.5 deg** (cmfb_loop, extracted core, C_l of four squares):
+  the OTA's tail on the gm unit carries 1.28 times tt's current at ss_hot, so its gm no longer
+  falls there, and the crossover rose. Fix: C_l of five squares (9.5 pF): 63.8 deg at ss_hot
+  (schematic), 63.2 on the extracted core with the final zcap; ff_lowv 66.2.
+- **Trial not taken: Ca without XCA2** (1.57 pF against 2.53; schematic, ss_hot): code-7
+  bandwidth 44.1 to 48.9 MHz, but the follower loop at ss_hot 64.2 to 57.7 deg and at ss_cold
+  68.1 to 62.6. With gm held, ss_hot is the follower loop's least margin, and Ca is what holds
+  it there; the 45 MHz bandwidth aim is missed at ss_hot (table in docs/design-review.md).
+- **zcap as a transmission gate opens a gap cold** (gain bench with the centres held at Z, and
+  from the operating point). The first fix of review R21 put a pfet_01v8 of 32 um on SB_k
+  beside each NMOS switch: ff_lowv's +9.55 dB peak went to 0.048 dB. But at ss, -40 C, 1.62 V
+  the two thresholds with their body bias exceed VDD: the gate is above 1 kohm for centre levels
+  from 0.75 to 1.15 V at any PMOS width, and with the PMOS's junction to VDD the centres leak to
+  mid-rail: from the operating point code 0 peaked +8.7 dB at 167 MHz at ss_cold. Its 15 fF a
+  centre also cost code 7 1 to 6% of its bandwidth. Fix: the NMOS switch alone with a weak
+  pull-down on each centre (nfet_01v8 0.42/10 um, gate S_k): the selected centres go to VSS
+  whatever the ramp left. Peaking with the centres held at Z 0.005 / 0.078 / 0.004 / 0.006 /
+  0.195 dB (tt / ss_cold / ff_cold / ss_hot / ff_lowv); from the operating point 0.054 dB at
+  ss_cold and 0.093 at ff_lowv; cmfb_loop unchanged within 0.5 deg.
+- **Left: the first stage's NMOS side at the ss_cold peak** (stack table, ss_cold): Mc2 of the
+  conveyor at its peak sits 30 mV under its Vdsat (VDS 0.050 V), M2 50 mV over. D1 = VDD -
+  VSG(M3) is lowest there (regular-Vt mirror, slow and cold), and the tail rides up with Y at the
+  peak. The code-0 HD3 at full output reads -51.6 dBc at ss_cold (channel bench; row
+  full_swing_hd3, limit -50), against -52.6 at the same point before the change; code 7's HD3
+  is -59.9 dBc there. Not mended: the gm unit's current is smallest there (33 uA), which already
+  lowers ncb; the room is the mirror's VSG.
+- **Full-output HD3 at sf_cold_lowv, code 0: -47.85 dBc** (make crossings on d7f8653, channel
+  bench; row full_swing_hd3, limit -50; -50.24 on the cells of f666ecb). Cause: at the conveyor's
+  input peak (Y = 1.025 V) slow NMOS and a regular-Vt mirror cold leave the first stage's NMOS
+  side no room under D1 = VDD - VSG(M3) (0.58 V there): Mc1 and Mc2 sit 75 and 94 mV under their
+  Vdsat, M2 at its edge (stack bench at the crossing, `signoff sim crossings/crossings.toml stack
+  --corner sf_cold_lowv --schematic`; the cells of 11c2ab4 read Mc1/Mc2 106 and 117 mV under).
+  The pair carries 85 uA a side there on the gm unit against 98 uA as an IREF copy, so the loop
+  gain that holds the triode's error down is lower. Codes 1 to 7 read -52.3 to -54.2 dBc there
+  (the Z sink's cascodes at the N conveyor's trough are 11 mV under their Vdsat), as before.
+  Attempts (channel at sf_cold_lowv; "schematic" runs take every cell schematic, whose figure
+  reads about 0.85 dB worse than the extracted core's: -47.01 against -47.85 as built):
+  (h1) the gm current 17% higher at every corner, RS l = 4.0: -49.36 dBc (extracted);
+  (h2) VDS(M1) raised by ncb's string, 2 / 4 / 5 / 6 units in place of 3: -45.2 / -48.4 / -49.3 /
+  -49.9 dBc (schematic; fewer units put M1/M2 in triode, worse than Mc1/Mc2); or by a longer XNB,
+  L = 1 / 1.5 in place of 0.5: -47.9 / -48.5 dBc (schematic);
+  (h3) both: RS l = 4.0 with XNB L = 1: -49.4; with 4 units -49.8; with 5 units -50.7 dBc
+  (schematic). Only the last meets the row, and it lifts ncb by about 0.1 V at ss_hot, where the
+  ncb feed XBP keeps 51 mV over its Vdsat at the peak (review R20), besides two more resistors in
+  the drawn core's resistor row, which has no room beside the P3 row. Each of these lifts ncb hot
+  by I_g R, which grows with temperature, while the room is short only cold. ss_cold and ss_hot
+  hold (code 0 -51.6 and -57.7 dBc, extracted). Not mended; listed in signoff/pending with the
+  figure as built.

@@ -39,9 +39,9 @@ Nodes (V):
 | peak | xdut.xcore.xbias.xsus | pfet_01v8_lvt | 0.2 | 0.806 | 0.045 | 0.159 | -113 | off |
 | peak | xdut.xcore.xbias.xsuc | nfet_01v8 | 0.0 | 1.057 | 0.000 | 0.241 | -241 | off |
 | peak | xdut.xcore.xbias.xsub | nfet_01v8 | 0.0 | 0.779 | 0.000 | 0.122 | -122 | off |
-| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 63.1 | 0.643 | 0.112 | 0.051 | 61 |  |
+| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 63.1 | 0.643 | 0.111 | 0.051 | 60 |  |
 | peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 63.1 | 0.643 | 0.101 | 0.051 | 50 | **low** |
-| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 63.1 | 0.710 | 0.080 | 0.073 | 7 | **low** |
+| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 63.1 | 0.710 | 0.078 | 0.074 | 4 | **low** |
 | peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 63.1 | 0.721 | 0.050 | 0.080 | -30 | **UNDER Vdsat** |
 | peak | xdut.xcore.xcn.xm1 | nfet_01v8_lvt | 59.0 | 0.606 | 0.130 | 0.050 | 80 |  |
 | peak | xdut.xcore.xcn.xm2 | nfet_01v8_lvt | 59.0 | 0.606 | 0.130 | 0.050 | 80 |  |
@@ -62,7 +62,7 @@ Nodes (V):
 | peak | xdut.xcore.xcn.xz15c | nfet_01v8 | 54.0 | 0.828 | 0.096 | 0.095 | 1 | **low** |
 | peak | xdut.xcore.xbn.xns | nfet_01v8 | 48.9 | 0.779 | 0.167 | 0.121 | 45 | **low** |
 
-34 of 836 device entries within 100 mV of their edge; 1 under Vdsat, 13 low (under 50 mV), 6 off (under 1 uA), of 836 device entries at ss_cold.
+34 of 832 device entries within 100 mV of their edge; 1 under Vdsat, 13 low (under 50 mV), 6 off (under 1 uA), of 832 device entries at ss_cold.
 
 Current-carrying device entries under their Vdsat at ss_cold: 1: xdut.xcore.xcp.xmc2 (peak, -30 mV).
 
@@ -99,7 +99,7 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 80.0 | 0.608 | 0.152 | 0.053 | 99 |  |
 | peak | xdut.xcore.xbn.xns | nfet_01v8 | 50.1 | 0.747 | 0.199 | 0.120 | 78 |  |
 
-9 of 836 device entries within 100 mV of their edge; 0 under Vdsat, 0 low (under 50 mV), 6 off (under 1 uA), of 836 device entries at ff_cold.
+9 of 832 device entries within 100 mV of their edge; 0 under Vdsat, 0 low (under 50 mV), 6 off (under 1 uA), of 832 device entries at ff_cold.
 
 Current-carrying device entries under their Vdsat at ff_cold: none.
 
@@ -117,7 +117,7 @@ Nodes (V):
 | xdut.xcore.vcn | 0.949 | 0.949 |
 | xdut.xcore.xcn.tail | 0.333 | 0.226 |
 | xdut.xcore.xcp.tail | 0.333 | 0.439 |
-| xdut.xcore.xn | 0.900 | 0.770 |
+| xdut.xcore.xn | 0.900 | 0.769 |
 | xdut.xcore.xp | 0.900 | 1.031 |
 | xdut.xcore.zn | 0.783 | 0.656 |
 | xdut.xcore.zp | 0.783 | 0.910 |
@@ -131,13 +131,6 @@ Nodes (V):
 | idle | xdut.xcore.xbias.xsuc | nfet_01v8 | 0.0 | 0.949 | 0.000 | 0.317 | -317 | off |
 | idle | xdut.xcore.xbias.xsub | nfet_01v8 | 0.0 | 0.723 | 0.000 | 0.195 | -195 | off |
 | idle | xdut.xcore.xcp.xpbb | nfet_01v8 | 50.7 | 0.723 | 0.216 | 0.195 | 20 | **low** |
-| idle | xdut.xcore.xcp.xpd1s | nfet_01v8 | 50.7 | 0.723 | 0.215 | 0.195 | 20 | **low** |
-| idle | xdut.xcore.xcp.xm3a | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcp.xm3b | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcp.xm3c | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcp.xm4a | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcp.xm4b | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcp.xm4c | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
 | idle | xdut.xcore.xcp.xm5a | pfet_01v8 | 33.8 | 0.763 | 0.209 | 0.140 | 69 |  |
 | idle | xdut.xcore.xcp.xm5b | pfet_01v8 | 33.8 | 0.763 | 0.209 | 0.140 | 69 |  |
 | idle | xdut.xcore.xcp.xm5c | pfet_01v8 | 33.8 | 0.763 | 0.209 | 0.140 | 69 |  |
@@ -189,13 +182,6 @@ Nodes (V):
 | idle | xdut.xcore.xcp.xz14b | nfet_01v8 | 51.8 | 0.725 | 0.213 | 0.197 | 15 | **low** |
 | idle | xdut.xcore.xcp.xz15b | nfet_01v8 | 51.8 | 0.725 | 0.213 | 0.197 | 15 | **low** |
 | idle | xdut.xcore.xcn.xpbb | nfet_01v8 | 50.7 | 0.723 | 0.216 | 0.195 | 20 | **low** |
-| idle | xdut.xcore.xcn.xpd1s | nfet_01v8 | 50.7 | 0.723 | 0.215 | 0.195 | 20 | **low** |
-| idle | xdut.xcore.xcn.xm3a | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcn.xm3b | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcn.xm3c | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcn.xm4a | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcn.xm4b | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
-| idle | xdut.xcore.xcn.xm4c | pfet_01v8 | 41.6 | 0.787 | 0.171 | 0.153 | 18 | **low** |
 | idle | xdut.xcore.xcn.xm5a | pfet_01v8 | 33.8 | 0.763 | 0.209 | 0.140 | 69 |  |
 | idle | xdut.xcore.xcn.xm5b | pfet_01v8 | 33.8 | 0.763 | 0.209 | 0.140 | 69 |  |
 | idle | xdut.xcore.xcn.xm5c | pfet_01v8 | 33.8 | 0.763 | 0.209 | 0.140 | 69 |  |
@@ -252,19 +238,12 @@ Nodes (V):
 | peak | xdut.xcore.xbias.xsus | pfet_01v8_lvt | 0.2 | 0.642 | 0.038 | 0.290 | -252 | off |
 | peak | xdut.xcore.xbias.xsuc | nfet_01v8 | 0.0 | 0.949 | 0.000 | 0.317 | -317 | off |
 | peak | xdut.xcore.xbias.xsub | nfet_01v8 | 0.0 | 0.723 | 0.000 | 0.195 | -195 | off |
-| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 128.2 | 0.586 | 0.186 | 0.103 | 83 |  |
+| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 128.2 | 0.586 | 0.187 | 0.103 | 84 |  |
 | peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 128.2 | 0.586 | 0.186 | 0.103 | 83 |  |
-| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 128.2 | 0.687 | 0.204 | 0.150 | 54 |  |
+| peak | xdut.xcore.xcp.xmc1 | nfet_01v8_lvt | 128.2 | 0.687 | 0.213 | 0.150 | 64 |  |
 | peak | xdut.xcore.xcp.xmc2 | nfet_01v8_lvt | 128.2 | 0.687 | 0.204 | 0.150 | 54 |  |
 | peak | xdut.xcore.xcp.xbp | pfet_01v8_lvt | 56.9 | 0.641 | 0.306 | 0.256 | 50 | **low** |
 | peak | xdut.xcore.xcp.xpbb | nfet_01v8 | 50.7 | 0.723 | 0.216 | 0.195 | 20 | **low** |
-| peak | xdut.xcore.xcp.xpd1s | nfet_01v8 | 50.7 | 0.723 | 0.215 | 0.195 | 20 | **low** |
-| peak | xdut.xcore.xcp.xm3a | pfet_01v8 | 42.7 | 0.790 | 0.169 | 0.155 | 14 | **low** |
-| peak | xdut.xcore.xcp.xm3b | pfet_01v8 | 42.7 | 0.790 | 0.169 | 0.155 | 14 | **low** |
-| peak | xdut.xcore.xcp.xm3c | pfet_01v8 | 42.7 | 0.790 | 0.169 | 0.155 | 14 | **low** |
-| peak | xdut.xcore.xcp.xm4a | pfet_01v8 | 42.7 | 0.790 | 0.169 | 0.155 | 14 | **low** |
-| peak | xdut.xcore.xcp.xm4b | pfet_01v8 | 42.7 | 0.790 | 0.169 | 0.155 | 14 | **low** |
-| peak | xdut.xcore.xcp.xm4c | pfet_01v8 | 42.7 | 0.790 | 0.169 | 0.155 | 14 | **low** |
 | peak | xdut.xcore.xcp.xm5a | pfet_01v8 | 43.1 | 0.789 | 0.177 | 0.155 | 22 | **low** |
 | peak | xdut.xcore.xcp.xm5b | pfet_01v8 | 43.1 | 0.789 | 0.177 | 0.155 | 22 | **low** |
 | peak | xdut.xcore.xcp.xm5c | pfet_01v8 | 43.1 | 0.789 | 0.177 | 0.155 | 22 | **low** |
@@ -316,13 +295,6 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xz14b | nfet_01v8 | 52.2 | 0.726 | 0.213 | 0.198 | 15 | **low** |
 | peak | xdut.xcore.xcp.xz15b | nfet_01v8 | 52.2 | 0.726 | 0.213 | 0.198 | 15 | **low** |
 | peak | xdut.xcore.xcn.xpbb | nfet_01v8 | 50.7 | 0.723 | 0.216 | 0.195 | 20 | **low** |
-| peak | xdut.xcore.xcn.xpd1s | nfet_01v8 | 50.7 | 0.723 | 0.215 | 0.195 | 20 | **low** |
-| peak | xdut.xcore.xcn.xm3a | pfet_01v8 | 40.3 | 0.783 | 0.174 | 0.151 | 23 | **low** |
-| peak | xdut.xcore.xcn.xm3b | pfet_01v8 | 40.3 | 0.783 | 0.174 | 0.151 | 23 | **low** |
-| peak | xdut.xcore.xcn.xm3c | pfet_01v8 | 40.3 | 0.783 | 0.174 | 0.151 | 23 | **low** |
-| peak | xdut.xcore.xcn.xm4a | pfet_01v8 | 40.2 | 0.783 | 0.173 | 0.151 | 22 | **low** |
-| peak | xdut.xcore.xcn.xm4b | pfet_01v8 | 40.2 | 0.783 | 0.173 | 0.151 | 22 | **low** |
-| peak | xdut.xcore.xcn.xm4c | pfet_01v8 | 40.2 | 0.783 | 0.173 | 0.151 | 22 | **low** |
 | peak | xdut.xcore.xcn.xt1 | nfet_01v8 | 60.4 | 0.654 | 0.226 | 0.144 | 83 |  |
 | peak | xdut.xcore.xcn.xt2 | nfet_01v8 | 60.4 | 0.654 | 0.226 | 0.144 | 83 |  |
 | peak | xdut.xcore.xcn.xt3 | nfet_01v8 | 60.4 | 0.654 | 0.226 | 0.144 | 83 |  |
@@ -352,7 +324,7 @@ Nodes (V):
 | peak | xdut.xcore.xbn.xns | nfet_01v8 | 50.6 | 0.723 | 0.213 | 0.195 | 18 | **low** |
 | peak | xdut.xcore.xbn.xpgs | nfet_01v8 | 50.7 | 0.723 | 0.216 | 0.195 | 21 | **low** |
 
-225 of 836 device entries within 100 mV of their edge; 0 under Vdsat, 150 low (under 50 mV), 6 off (under 1 uA), of 836 device entries at ss_hot.
+197 of 832 device entries within 100 mV of their edge; 0 under Vdsat, 122 low (under 50 mV), 6 off (under 1 uA), of 832 device entries at ss_hot.
 
 Current-carrying device entries under their Vdsat at ss_hot: none.
 
@@ -363,7 +335,7 @@ Nodes (V):
 | node | idle | peak |
 |---|---|---|
 | outn | 1.096 | 0.974 |
-| outp | 1.096 | 1.218 |
+| outp | 1.096 | 1.217 |
 | xdut.cmc | 0.684 | 0.684 |
 | xdut.xcore.vbg | 1.169 | 1.169 |
 | xdut.xcore.vbn | 0.687 | 0.687 |
@@ -385,9 +357,6 @@ Nodes (V):
 | idle | xdut.xcore.xbias.xsub | nfet_01v8 | 0.0 | 0.687 | 0.000 | 0.190 | -190 | off |
 | idle | xdut.xcore.xcp.xpbc1 | pfet_01v8_lvt | 50.6 | 0.272 | 0.272 | 0.208 | 64 |  |
 | idle | xdut.xcore.xcp.xpbb | nfet_01v8 | 50.6 | 0.686 | 0.280 | 0.190 | 90 |  |
-| idle | xdut.xcore.xcp.xpd1a | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| idle | xdut.xcore.xcp.xpd1b | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| idle | xdut.xcore.xcp.xpd1s | nfet_01v8 | 50.6 | 0.686 | 0.279 | 0.190 | 90 |  |
 | idle | xdut.xcore.xcp.xx1b | nfet_01v8 | 50.6 | 0.686 | 0.278 | 0.190 | 89 |  |
 | idle | xdut.xcore.xcp.xx2b | nfet_01v8 | 50.6 | 0.686 | 0.278 | 0.190 | 89 |  |
 | idle | xdut.xcore.xcp.xx3b | nfet_01v8 | 50.6 | 0.686 | 0.278 | 0.190 | 89 |  |
@@ -410,9 +379,6 @@ Nodes (V):
 | idle | xdut.xcore.xcp.xz15b | nfet_01v8 | 49.4 | 0.684 | 0.281 | 0.188 | 93 |  |
 | idle | xdut.xcore.xcn.xpbc1 | pfet_01v8_lvt | 50.6 | 0.272 | 0.272 | 0.208 | 64 |  |
 | idle | xdut.xcore.xcn.xpbb | nfet_01v8 | 50.6 | 0.686 | 0.280 | 0.190 | 90 |  |
-| idle | xdut.xcore.xcn.xpd1a | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| idle | xdut.xcore.xcn.xpd1b | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| idle | xdut.xcore.xcn.xpd1s | nfet_01v8 | 50.6 | 0.686 | 0.279 | 0.190 | 90 |  |
 | idle | xdut.xcore.xcn.xx1b | nfet_01v8 | 50.6 | 0.686 | 0.278 | 0.190 | 89 |  |
 | idle | xdut.xcore.xcn.xx2b | nfet_01v8 | 50.6 | 0.686 | 0.278 | 0.190 | 89 |  |
 | idle | xdut.xcore.xcn.xx3b | nfet_01v8 | 50.6 | 0.686 | 0.278 | 0.190 | 89 |  |
@@ -447,14 +413,11 @@ Nodes (V):
 | peak | xdut.xcore.xbias.xsus | pfet_01v8_lvt | 0.2 | 0.451 | 0.050 | 0.319 | -270 | off |
 | peak | xdut.xcore.xbias.xsuc | nfet_01v8 | 0.0 | 0.990 | 0.000 | 0.358 | -358 | off |
 | peak | xdut.xcore.xbias.xsub | nfet_01v8 | 0.0 | 0.687 | 0.000 | 0.190 | -190 | off |
-| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 104.2 | 0.532 | 0.195 | 0.095 | 99 |  |
-| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 104.2 | 0.532 | 0.194 | 0.095 | 99 |  |
+| peak | xdut.xcore.xcp.xm1 | nfet_01v8_lvt | 104.1 | 0.532 | 0.195 | 0.095 | 99 |  |
+| peak | xdut.xcore.xcp.xm2 | nfet_01v8_lvt | 104.3 | 0.532 | 0.194 | 0.095 | 99 |  |
 | peak | xdut.xcore.xcp.xbp | pfet_01v8_lvt | 45.4 | 0.451 | 0.304 | 0.253 | 51 |  |
 | peak | xdut.xcore.xcp.xpbc1 | pfet_01v8_lvt | 50.6 | 0.272 | 0.272 | 0.208 | 64 |  |
 | peak | xdut.xcore.xcp.xpbb | nfet_01v8 | 50.6 | 0.686 | 0.280 | 0.190 | 90 |  |
-| peak | xdut.xcore.xcp.xpd1a | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| peak | xdut.xcore.xcp.xpd1b | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| peak | xdut.xcore.xcp.xpd1s | nfet_01v8 | 50.6 | 0.686 | 0.279 | 0.190 | 90 |  |
 | peak | xdut.xcore.xcp.xmc6a | pfet_01v8_lvt | 60.4 | 0.293 | 0.260 | 0.227 | 33 | **low** |
 | peak | xdut.xcore.xcp.xmc6b | pfet_01v8_lvt | 60.4 | 0.293 | 0.260 | 0.227 | 33 | **low** |
 | peak | xdut.xcore.xcp.xmc6c | pfet_01v8_lvt | 60.4 | 0.293 | 0.260 | 0.227 | 33 | **low** |
@@ -487,9 +450,6 @@ Nodes (V):
 | peak | xdut.xcore.xcp.xz15b | nfet_01v8 | 49.2 | 0.684 | 0.282 | 0.187 | 95 |  |
 | peak | xdut.xcore.xcn.xpbc1 | pfet_01v8_lvt | 50.6 | 0.272 | 0.272 | 0.208 | 64 |  |
 | peak | xdut.xcore.xcn.xpbb | nfet_01v8 | 50.6 | 0.686 | 0.280 | 0.190 | 90 |  |
-| peak | xdut.xcore.xcn.xpd1a | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| peak | xdut.xcore.xcn.xpd1b | pfet_01v8_lvt | 25.3 | 0.312 | 0.312 | 0.213 | 99 |  |
-| peak | xdut.xcore.xcn.xpd1s | nfet_01v8 | 50.6 | 0.686 | 0.279 | 0.190 | 90 |  |
 | peak | xdut.xcore.xcn.xx1b | nfet_01v8 | 50.6 | 0.686 | 0.277 | 0.190 | 87 |  |
 | peak | xdut.xcore.xcn.xx2b | nfet_01v8 | 50.6 | 0.686 | 0.277 | 0.190 | 87 |  |
 | peak | xdut.xcore.xcn.xx3b | nfet_01v8 | 50.6 | 0.686 | 0.277 | 0.190 | 87 |  |
@@ -522,7 +482,7 @@ Nodes (V):
 | peak | xdut.xcore.xbn.xns | nfet_01v8 | 50.2 | 0.686 | 0.258 | 0.190 | 68 |  |
 | peak | xdut.xcore.xbn.xpgs | nfet_01v8 | 50.6 | 0.686 | 0.280 | 0.190 | 91 |  |
 
-142 of 836 device entries within 100 mV of their edge; 0 under Vdsat, 10 low (under 50 mV), 6 off (under 1 uA), of 836 device entries at ff_lowv.
+130 of 832 device entries within 100 mV of their edge; 0 under Vdsat, 10 low (under 50 mV), 6 off (under 1 uA), of 832 device entries at ff_lowv.
 
 Current-carrying device entries under their Vdsat at ff_lowv: none.
 
