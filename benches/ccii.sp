@@ -21,6 +21,7 @@ redfern-vga ccii: block bench of one conveyor core (voltage and current transfer
 *          pm_c0_deg, pm_c7_deg, pm_open_deg, pm_cm_deg, fc_c7_mhz, fc_c0_mhz, fc_open_mhz,
 *          fc_cm_mhz, bw_c7_mhz, i_vdd_ma.
 
+.include cells/bias.spice
 .include benches/ccii_fixture.inc
 
 * Z is held at vzhold: 0.4 VDD (inside the Z range at every corner) when the bench runs alone;

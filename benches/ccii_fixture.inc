@@ -5,13 +5,13 @@
 * 50 uA (so that M9b copies one unit). Ports: Y X XS Z of the core, VDD (fixture and core
 * supply) and VDDC (the core's own supply, a separate source where a bench measures its current).
 
-.include cells/bias.spice
-
 .subckt ccii_half Y X XS Z VDD VDDC
 * bias fixture: 50 uA into an NMOS unit's bottom device as a diode (VBN) through five unit
 * resistors (VCN 5R x 50 uA above it), the bias cell's NMOS levels without its cascode; VBG, the
 * constant-gm gate that sets the pair's tail and ncb, from the bias cell itself (its own 50 uA
-* reference), since the pair's current follows the cell's loop (corner and temperature)
+* reference), since the pair's current follows the cell's loop (corner and temperature). The
+* including deck includes cells/bias.spice (at its top level, where the model's command bench
+* and signoff resolve it)
 IBN VDD vcn 50u
 XFR1 vcn fr1 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFR2 fr1 fr2 0 sky130_fd_pr__res_high_po_1p41 l=3.14

@@ -17,6 +17,7 @@ redfern-vga ccii_hd3: the conveyor core's third harmonic at code 7, full output,
 * The transient runs 12 us with at most tstep between points, after an operating point at the
 * sine's centre; model/model_bench.py analyses the last ten whole cycles (2 to 12 us).
 * Writes ccii_hd3.txt: vz (Z less vzhold) and ix (the X current into the load), against time.
+.include cells/bias.spice
 .include benches/ccii_fixture.inc
 
 .param vzhold = {0.4*vdd}

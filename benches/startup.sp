@@ -8,8 +8,10 @@ redfern-vga startup: the constant-gm loop released from an operating point held 
 * power-down (review R23). Without a start-up the loop stays in its zero-current state (nA; hot
 * leakage alone starts it at ff, 125 C).
 * Prints the loop's current i_loop_ua 3 us after the release (the diode XGA's drain current; the
-* row startup reads it), its value at release (i_loop_start_ua), the time to 10 uA (t_up), VBG,
-* and what the start-up's sense branch still draws once the loop runs (i_startup_ua).
+* row startup reads it), its value at release (i_loop_start_ua), the time to 10 uA (t_up) and
+* VBG. It names no start-up device, so that the bench runs the same with the start-up left out
+* (the planted fault); what the start-up draws once the loop runs is the bias bench's
+* i_startup_ua.
 * The whole channel at code 7, inputs at 0.9 V; {vdd} is the corner's supply, given by signoff.
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
@@ -25,13 +27,11 @@ VG2 g2_s 0 dc {vdd}
 
 .control
 set num_threads=1
-save v(xdut.xcore.vbg) @m.xdut.xcore.xbias.xga.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xbias.xsud.msky130_fd_pr__nfet_01v8[id]
+save v(xdut.xcore.vbg) @m.xdut.xcore.xbias.xga.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 2n 3u
 let iloop = @m.xdut.xcore.xbias.xga.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let isu = @m.xdut.xcore.xbias.xsud.msky130_fd_pr__nfet_01v8[id]*1e6
 meas tran i_loop_start_ua find iloop at=1n
 meas tran i_loop_ua find iloop at=3u
-meas tran i_startup_ua find isu at=3u
 meas tran vbg_v find v(xdut.xcore.vbg) at=3u
 * the time to 10 uA: none where the loop stays off (listed in the bench's may_fail)
 meas tran t_up when iloop=10 rise=1
