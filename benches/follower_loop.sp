@@ -22,10 +22,11 @@ redfern-vga follower_loop: phase margin of the conveyors' follower loops (row ph
 *     conveyor's own input Y at 1.025 V (125 uA through leg 0 out of its X), "trough" at 0.775 V.
 *     The slow corner's peak is the thin spot of the first stage (review R14: Mc1/Mc2 under Vdsat).
 *
-* Run (schematic, signoff run signoff/redfern_vga.toml on the cells of commit b093554, the run CI
-* makes): worst 67.3 / 57.3 / 62.9 / 59.9 / 62.4 deg at tt / ss / ff / ss_hot / ff_lowv; the
-* slow corner's worst is the held peak (heldp_peak, heldn_peak), the others the common mode at
-* code 7 or the held trough. Not run under mismatch samples.
+* Run (CI on a clean clone of commit 0cd175e, core and array extracted): worst 71.0 / 66.3 /
+* 75.7 / 62.5 / 66.4 deg at tt / ss_cold / ff_cold / ss_hot / ff_lowv; ss_cold's worst is the
+* held peak (heldp_peak, heldn_peak), ss_hot's and ff_lowv's the common mode at code 7, tt's and
+* ff_cold's the held trough. Under 10 mismatch samples at ss_hot (signoff sim --samples 10,
+* commit 0cd175e) the worst sample reads 61.96 deg.
 *
 * Legs' gates: the decoder's pins from DC sources through 100 ohm (as benches/pins_env.inc), its
 * outputs to the array with the wire estimates that vga_channel carries (20 fF on each S and SB).

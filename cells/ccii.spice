@@ -206,8 +206,10 @@ XMC6J Z pcb n6 VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=1 ad=8.12 as=8.12 
 * stage's pole. Ca raises it (the cascode path splits the poles without loading D2). Trials on
 * this core's schematic with the extracted array (follower_loop at ss, gain at ss_hot): Ca
 * 28 x 28 alone 54.3 deg at the held peak; Ca 1296 um^2 61.4 deg with 33.8 MHz, where a larger
-* Cm (29 x 29) gave 57.3 deg and 31.7 MHz (design notes). Both drawn and extracted, in CI:
-* 62.1 deg at ss, 31.9 MHz at ss_hot (README)
+* Cm (29 x 29) gave 57.3 deg and 31.7 MHz (design notes). Both drawn and extracted, in CI on
+* b44fcd0 (the earlier lock's ss, IREF-fed pair): 62.1 deg at ss, 31.9 MHz at ss_hot. With the
+* pair on the constant-gm unit (CI on 0cd175e): 66.3 deg at ss_cold, 62.5 at ss_hot (the least),
+* 42.6 MHz at ss_hot (docs/design-review.md, R19)
 XCC X nc sky130_fd_pr__cap_mim_m3_1 W=27 L=27
 XCA X m2 sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 XCA2 X m2 sky130_fd_pr__cap_mim_m3_1 W=26 L=20

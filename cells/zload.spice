@@ -28,9 +28,9 @@
 *   them the loop is flat at gm_ota Rl * 4 gm9b Rz/2 * 0.5 ~0.4 (0.7 mS * 1k * 1.15 * 0.5), so it
 *   crosses 0 dB near the zeros, 28 to 35 MHz, before the CMC, Z, buffer (~270 MHz) and OTA
 *   mirror poles.
-*   Figures: cmfb_loop (signoff sim, schematic; the zload side of its break carries replicas of
-*   the six M9b gates), below; output common mode +0.1 / +0.9 / -1.7 / +0.1 / -1.8 mV from
-*   VCMREF at tt / ss / ff / ss_hot / ff_lowv.
+*   Figures: cmfb_loop (the zload side of its break carries replicas of the six M9b gates),
+*   below; output common mode +2.0 / +5.0 / +3.3 / -1.0 / +0.9 mV from VCMREF at tt / ss_cold /
+*   ff_cold / ss_hot / ff_lowv (CI on 0cd175e, core and array extracted).
 * - Sense: Rs1 (2 units) from each output to CMS, Rs2 (1 unit) from CMS to VSS, unit =
 *   res_high_po_0p35 l=89.4 (~100 kohm): CMS = 0.5 Vocm, 200 kohm per output for differential
 *   signals, 400 kohm per output in common mode. The reference divider is a replica (two strings
@@ -47,17 +47,21 @@
 *   cross-coupled loads mirrored a fixed 50 uA into M9b; its tail (no cascode) at VSD 1.05 V ff
 *   and 0.29 V ss steered that current off and held the outputs -20 mV (ff) and +31 mV (ss) from
 *   VCMREF whatever the loop gain.
-* - Current: 100 uA at tt (0.18 mW at 1.8 V), the plan's 100 uA; 66 to 128 uA over the corners.
+* - Current: 100 uA at tt (0.18 mW at 1.8 V), the plan's 100 uA; 58 uA at ss_cold to 122 uA at
+*   ss_hot (stack table, schematic, commit 0cd175e: the tail's two gm units).
 * - Stack at ss/-40 C/1.62 V (stack table): CMS 0.57 V + VSG(pair) 0.76 V + tail VSD 0.28 V
 *   (Vdsat 0.23) = 1.62 V; at VCMREF = 1.2 V the tail keeps Vdsat + 38 mV. At ff/125 C/1.98 V the
 *   pair keeps VSD 0.31 V (Vdsat 0.16) with its drain at CMC = 0.69 V.
 * - Area: C_cm 4 and C_l 5 MIM squares of 30 x 30 um (9 x 1.9 pF).
-* - With the conveyor's 500 uA Z stage and three M9b units a conveyor (cmfb_loop, schematic, these
-*   cells): DC gain 55.2 / 58.8 / 48.1 / 48.5 / 42.7 dB and margin 71.7 / 77.1 / 64.4 / 59.5 /
-*   63.5 deg at tt / ss / ff / ss_hot / ff_lowv. On the cut before the final pair and buffer
+* - With the conveyor's 500 uA Z stage and three M9b units a conveyor (cmfb_loop, schematic, the
+*   cells of b093554 with the IREF-fed OTA tail, the earlier lock's ss and ff): DC gain 55.2 /
+*   58.8 / 48.1 / 48.5 / 42.7 dB and margin 71.7 / 77.1 / 64.4 / 59.5 / 63.5 deg at tt / ss / ff
+*   / ss_hot / ff_lowv. On the cut before the final pair and buffer
 *   sizes, C_l of 3 squares left 55.0 deg at ss_hot, 4 squares 60.8, 2 squares 47.5. With the
 *   OTA's tail on the gm unit (1.28 times tt's current at ss_hot) 4 squares left 58.5 deg at
-*   ss_hot on the extracted core; 5 squares 63.8 (schematic; cmfb_loop, design notes).
+*   ss_hot on the extracted core; 5 squares 63.8 (schematic; cmfb_loop, design notes). As built
+*   (CI on 0cd175e, core and array extracted): DC gain 55.1 / 59.4 / 54.6 / 51.2 / 42.3 dB and
+*   margin 73.2 / 74.5 / 71.6 / 63.0 / 66.2 deg at tt / ss_cold / ff_cold / ss_hot / ff_lowv.
 
 .subckt zload ZP ZN OUTP OUTN VCMREF CMC VBG VDD VSS
 

@@ -14,7 +14,11 @@ loop, and separate sense gates take the leg's ends back to the conveyors' sense 
 switches' resistance, which grows about sevenfold from typical to slow, cold, low supply,
 drops out of the gain.
 Rz and every leg are series-parallel counts of one unit resistor, so 2Rz/Rx is a ratio of
-unit counts.
+unit counts. The stages that set the loops' crossovers (each conveyor's input pair and the
+common-mode OTA) run on a constant-gm current from the bias cell, a beta multiplier on the
+pair's own device with gm = ln 4 / R_S, so their gm, and with it each loop's crossover, follows
+a resistor and not the temperature; the output stages, the sinks and the buffers stay on
+copies of IREF.
 
 ## Block diagram
 
@@ -31,7 +35,7 @@ unit counts.
                           | X   XS   |             |
   INN ---/\/\--- Y(M2) ---| ccii N   |-- Z -- ZN --+-- outbuf --- OUTN --+-- 1 pF (and Rs1 to CMS)
             100R          +----------+
-  G2..G0 --> decoder --> S7..S0, SB7..SB0 --> rx_array          IREF --> bias --> VBN VCN VBP VCP
+  G2..G0 --> decoder --> S7..S0, SB7..SB0 --> rx_array          IREF --> bias --> VBN VCN VBG
 ```
 
 Tf: force gate (nfet_01v8_lvt with pfet_01v8, bodies at the leg end while on); Ts: sense gate.
@@ -42,10 +46,10 @@ hand-written SPICE subcircuit a file, each device with the reason for its size b
 `cells/rx_array.spice` is typed out by `scripts/gen_rx_array.py` and says so.
 `cells/vga_channel.spice` only wires them. The conveyor core and the Rx array are drawn in
 Magic (`layout/ccii.tcl`, `layout/rx_array.tcl`; see Layout) and every row simulates their
-extraction. The stack table at ss, ff, ss_hot and ff_lowv is
-`docs/stack.md` (the devices within 100 mV of their edge; `make stack` writes every entry to
-build/stack_full.md); the crossings beyond the locked corners are in `docs/crossings.md`
-(`make crossings`, outside CI; both are records of the schematic cells before the layout);
+extraction. The stack table at ss_cold, ff_cold, ss_hot and ff_lowv is
+`docs/stack.md` (the devices within 100 mV of their edge, schematic view; `make stack` writes
+every entry to build/stack_full.md); the crossings beyond the locked corners are in
+`docs/crossings.md` (`make crossings`, outside CI, on the extracted core and array);
 the review table is `docs/design-review.md`; the failures met and their fixes are in
 `docs/design-notes.md`.
 
@@ -62,33 +66,29 @@ only, no wire resistance), with their parallel fingers merged into one device ea
 still schematics with estimated wire loads, and so are the wires between blocks. The model's
 figures are from the model (model/vga_model.sv in Icarus), the logic's from the decoder's
 SystemVerilog view and its stock flow. All figures come from one run: `signoff run` on every
-configuration, in CI (`.ci/run`, `make test`) on a clean clone of commit 56b4849; the CI run on
-3b9d5a2 (the logic benches' shared harness, docs) and the clean-clone run on 29260a0 (one helper for
-the last whole cycles of a record) printed the same figures. The CI run on
-35044eb printed the same figures and failed: its model bench stopped under the planted Rz fault
-instead of missing the row (mended in 3999987, design notes, "Model"). Corners (locked in
-`signoff/corners.toml`): tt 27 C 1.8 V; ss -40 C 1.62 V (low resistors, high capacitors); ff
-125 C 1.98 V (high resistors, low capacitors); ss_hot 125 C 1.62 V (ss, low resistors, high
-capacitors); ff_lowv 125 C 1.62 V (ff, high resistors, low capacitors). The worst figure names
-its corner. Figures are rounded. signoff's own record of the run
+configuration, in CI (`.ci/run`, `make test`) on a clean clone of commit 0cd175e. Corners
+(locked in `signoff/corners.toml`): tt 27 C 1.8 V; ss_cold ss -40 C 1.62 V (high resistors, low
+capacitors); ff_cold ff -40 C 1.98 V (high resistors, low capacitors); ss_hot ss 125 C 1.62 V
+(low resistors, high capacitors); ff_lowv ff 125 C 1.62 V (high resistors, low capacitors). The
+worst figure names its corner. Figures are rounded. signoff's own record of the run
 (`build/signoff/redfern_vga/spec/values.csv`) marks the channel's figures "schematic" because
 the channel still holds schematic cells; the core and the array in those runs are the extracted
 netlists (the run's `netlists/` folder holds `ccii.spice` and `rx_array.spice` as extracted, the
 others as `CELL.schematic.spice`).
 
-| row (the specification, Acceptance) | limit | worst | tt / ss / ff / ss_hot / ff_lowv | view | status |
+| row (the specification, Acceptance) | limit | worst | tt / ss_cold / ff_cold / ss_hot / ff_lowv | view | status |
 |---|---|---|---|---|---|
-| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.65 (ff_lowv) | 0.20 / 0.14 / 0.47 / 0.25 / 0.65 | extracted core and array | met |
-| step between codes, smallest | >= 2.7 dB | 2.87 (ff_lowv) | 2.92 / 2.93 / 2.90 / 2.93 / 2.87 | extracted core and array | met |
-| step between codes, largest | <= 3.3 dB | 2.99 (tt) | 2.99 / 2.99 / 2.98 / 2.98 / 2.97 | extracted core and array | met |
-| -3 dB bandwidth at 21 dB | >= 30 MHz | 31.9 (ss_hot) | 72.6 / 53.7 / 74.1 / 31.9 / 65.7 | extracted core and array | met (stretch 60 MHz: missed) |
-| HD3, 0.5 Vppd, 1 MHz, 21 dB, slow corner at 1.62 V | <= -50 dBc | -57.5 (ss_hot) | -62.9 / -57.5 (ss / ss_hot) | extracted core and array | met (stretch -60: missed at ss_hot) |
-| input offset sigma, 21 dB, 30 mismatch samples at each corner | <= 4 mV | 3.00 (ss) | 2.85 / 3.00 / 2.70 / 2.71 / 2.71 | extracted core and array | met |
-| follower-loop phase margin, every code, both modes, no leg, code 0 held at the full-output peak and trough | >= 55 deg | 62.1 (ss) | 70.8 / 62.1 / 67.6 / 65.0 / 67.4 | extracted core and array | met |
-| supply power | <= 10 mW | 7.69 (tt) | tt only | extracted core and array | met |
-| whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.69 (ff_lowv) | 0.21 / 0.13 / 0.47 / 0.27 / 0.69 | extracted core and array | met at tt (function_tt) and every corner |
-| common-mode loop phase margin (DC gain >= 40 dB, on VCMREF) | >= 55 deg | 58.0 (ss_hot) | 71.2 / 76.8 / 63.7 / 58.0 / 62.6 | extracted core and array | met |
-| model against transistors, every code | <= 0.2 dB | 0.039 (ss_hot) | 0.016 / 0.021 / 0.018 / 0.039 / 0.023 | model, against the extracted core and array | met |
+| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.67 (ff_lowv) | 0.21 / 0.15 / 0.24 / 0.24 / 0.67 | extracted core and array | met |
+| step between codes, smallest | >= 2.7 dB | 2.87 (ff_lowv) | 2.92 / 2.92 / 2.89 / 2.93 / 2.87 | extracted core and array | met |
+| step between codes, largest | <= 3.3 dB | 2.99 (tt) | 2.99 / 2.99 / 2.99 / 2.98 / 2.97 | extracted core and array | met |
+| -3 dB bandwidth at 21 dB | >= 30 MHz | 42.6 (ss_hot) | 68.7 / 57.5 / 93.1 / 42.6 / 69.8 | extracted core and array | met (stretch 60 MHz: missed at ss_cold and ss_hot) |
+| HD3, 0.5 Vppd, 1 MHz, 21 dB, slow corner at 1.62 V | <= -50 dBc | -57.4 (ss_hot) | -59.9 / -57.4 (ss_cold / ss_hot) | extracted core and array | met (stretch -60: missed at both) |
+| input offset sigma, 21 dB, 30 mismatch samples at each corner | <= 4 mV | 3.25 (ss_cold) | 2.91 / 3.25 / 3.13 / 2.76 / 2.76 | extracted core and array | met |
+| follower-loop phase margin, every code, both modes, no leg, code 0 held at the full-output peak and trough | >= 55 deg | 62.5 (ss_hot) | 71.0 / 66.3 / 75.7 / 62.5 / 66.4 | extracted core and array | met |
+| supply power | <= 10 mW | 7.53 (tt) | tt only | extracted core and array | met |
+| whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.71 (ff_lowv) | 0.21 / 0.13 / 0.24 / 0.27 / 0.71 | extracted core and array | met at tt (function_tt) and every corner |
+| common-mode loop phase margin (DC gain >= 40 dB, on VCMREF) | >= 55 deg | 63.0 (ss_hot) | 73.2 / 74.5 / 71.6 / 63.0 / 66.2 | extracted core and array | met |
+| model against transistors, every code | <= 0.2 dB | 0.029 (ss_hot) | 0.008 / 0.010 / 0.010 / 0.029 / 0.013 | model, against the extracted core and array | met |
 | decoder logic bench around the model | 0 failures | 0 of 1440 checks | tt (no corners) | logic view and model | met |
 | reset test | 0 unknown outputs | 0 of 162 | tt (no corners) | logic view and model | met |
 | stock flow: worst slack at the slow and fast corner, 5% derate | >= 0 ns | 4.26 (slow) | 4.26 / 4.28 (slow / fast) | flow (sky130hd) | met |
@@ -96,49 +96,60 @@ others as `CELL.schematic.spice`).
 
 The project's own rows (block budgets and review cases, same run):
 
-| row | limit | tt / ss / ff / ss_hot / ff_lowv | view |
+| row | limit | tt / ss_cold / ff_cold / ss_hot / ff_lowv | view |
 |---|---|---|---|
-| r_x (ccii) | <= 1.5 ohm | 0.35 / 0.36 / 0.68 / 0.63 / 0.74 | extracted core |
-| Rz/R_k error (rx_array, also at -40 C and 125 C) | <= 1 % | 0.24 / 0.24 / 0.24 / 0.24 / 0.24 | extracted array |
+| r_x (ccii) | <= 1.5 ohm | 0.33 / 0.33 / 0.34 / 0.47 / 0.91 | extracted core |
+| Rz/R_k error (rx_array, also at -40 C and 125 C) | <= 1 % | 0.24 at every corner (0.237 to 0.242) | extracted array |
 | force-gate headroom at code 0, full output (rx_array) | >= 0 mV | 271 / 24 / 453 / 83 / 89 | extracted array |
-| HD3 at 0.5 Vppd, every code (channel transient) | <= -50 dBc | -71.7 / -53.1 / -71.7 / -58.6 / -56.3 | extracted core and array |
-| output buffer gain, OUT at 1.1 V (outbuf) | >= 0.985 | 0.991 / 0.991 / 0.991 / 0.990 / 0.989 | schematic |
+| HD3 at 0.5 Vppd, every code (channel transient) | <= -50 dBc | -70.9 / -51.6 / -74.9 / -57.7 / -55.1 | extracted core and array |
+| output buffer gain, OUT at 1.1 V (outbuf) | >= 0.985 | 0.991 / 0.991 / 0.992 / 0.989 / 0.989 | schematic |
 | decoder outputs wrong at mid-code (decoder) | 0 | 0 / 0 / 0 / 0 / 0 | schematic decoder, extracted array |
 | decoder against its logic view, every code (decoder_view) | 0 | 0 / 0 / 0 / 0 / 0 (of 144 each) | schematic decoder, logic view |
-| largest rise of the gain above its 1 MHz value, every code (gain) | <= 1 dB | 0.005 / 0.005 / 0.105 / 0.008 / 0.113 | extracted core and array |
-| smallest step over 20 mismatch samples at ss (gain) | >= 2.7 dB | 2.873 (ss) | extracted core and array |
-| the model's own gain against 3k dB, every code (model) | <= 1 dB | 0.21 / 0.14 / 0.44 / 0.28 / 0.61 | model |
+| largest rise of the gain above its 1 MHz value, every code, zcap's centres held at their Z level (gain) | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.190 | extracted core and array |
+| smallest step over 20 mismatch samples at ss_cold (gain) | >= 2.7 dB | 2.872 (ss_cold) | extracted core and array |
+| the model's own gain against 3k dB, every code (model) | <= 1 dB | 0.21 / 0.16 / 0.22 / 0.26 / 0.63 | model |
+| the constant-gm loop's current 3 us after release from its off rails (startup) | >= 20 uA | 49.5 / 33.0 / 41.5 / 64.7 / 52.0 | schematic bias, extracted core and array |
 
 The drawn cells' own configurations (same run): `signoff/ccii.toml` (r_x on the extracted core
-at the five corners: 0.35 / 0.36 / 0.68 / 0.63 / 0.74 ohm) and `signoff/rx_array.toml` (Rz/R_k
+at the five corners: 0.33 / 0.33 / 0.34 / 0.47 / 0.91 ohm) and `signoff/rx_array.toml` (Rz/R_k
 error on the extracted array: 0.24 % at every corner), each with zero DRC errors (the kit's
 KLayout deck and Magic's full rules) and an LVS match (netgen); the planted layout fault (a
 mistyped centroid row in the input pair) is caught by LVS in `signoff/ccii.toml`.
 
-Margins aimed at beyond the limits, and where they stand: phase margin at least 60 deg in
-every case: met (62.1 (ss)); bandwidth at least 36 MHz at the worst corner: missed (31.9
-(ss_hot)): the extracted array's 0.4 pF at each X took the code-7 bandwidth at ss_hot from 36.6
-MHz (schematic) to 34.9 MHz, and the larger Ca and Z capacitors that restored the follower
-loop's margin and the low codes' flatness (design notes, "Drawn and extracted") took it to 31.9
-MHz.
+Margins aimed at beyond the limits, and where they stand (locked corners from the run above;
+crossings from `make crossings` on the cells of d7f8653, which 0cd175e keeps, docs/crossings.md):
+- both loops at least 60 deg at every corner and crossing: the common-mode loop met (63.0 deg
+  at ss_hot, at least 63.6 at the crossings); the follower loop met at the locked corners (62.5
+  at ss_hot) and missed by 0.2 deg at one crossing (59.8 at ss_ll_cold: ss, -40 C, 1.62 V, low
+  resistors and low capacitors, where a constant-gm crossover is highest, review R22);
+- code-7 bandwidth at least 45 MHz at every corner and crossing: missed at ss_hot (42.6 MHz)
+  and at three crossings (ss_hh_hot 42.8, sf_cold_lowv 44.1, ss_rl_cold 44.7); the 60 MHz
+  stretch row is missed at ss_cold (57.5) and ss_hot, and at four crossings. With gm held over
+  temperature, ss_hot sets the follower loop's least margin, and the capacitor Ca that holds
+  that margin is what holds the bandwidth there (docs/design-notes.md, "Loops held over
+  temperature");
+- HD3 at code 7 at most -55 dBc at both slow corners: met (-59.9 at ss_cold, -57.4 at ss_hot);
+- power at most 8.5 mW at tt: met (7.53).
 
 Output stages: each conveyor's X stage and its Z replica run at 0.5 mA (15 units of 33 uA), the
-specification's "near 0.5 mA". 0.7 mA was tried for the code-7 bandwidth hot (schematic) and
-gave the same code-7 crossover at ss_hot with less margin: the X stage's current raises its gm,
-but the gates of M5 and M6 load the first stage's output, which sets the loop (cells/ccii.spice).
+specification's "near 0.5 mA". 0.7 mA was tried for the code-7 bandwidth hot (schematic, before
+the constant-gm bias) and gave the same code-7 crossover at ss_hot with less margin: the X
+stage's current raises its gm, but the gates of M5 and M6 load the first stage's output, which
+sets the loop (cells/ccii.spice).
 
 Gain at each code at typical (dB; nominal 3k), from the same run (gain bench, tt):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| AC at 1 MHz (gain, tt, extracted) | 0.04 | 2.96 | 5.94 | 8.88 | 11.85 | 14.83 | 17.81 | 20.80 |
+| AC at 1 MHz (gain, tt, extracted) | 0.03 | 2.95 | 5.93 | 8.87 | 11.84 | 14.82 | 17.80 | 20.79 |
 
 The run ends `SIGNOFF PASS` on all three configurations: `signoff/redfern_vga.toml` (every row
-met; planted faults 3 of 3 caught: the follower loop's pair gates swapped (review R1, made in
-schematic and layout alike; row phase_margin), Rz on the kit's narrower poly device (the model's
-own gain, model_gain_nominal), the decoder's view reading its pins in reverse order (logic
-bench)), `signoff/ccii.toml` (the layout fault, 1 of 1) and `signoff/rx_array.toml`.
-`signoff/pending` still lists what lies outside the locked corners: the crossings' misses and the
+met; planted faults 4 of 4 caught: the follower loop's pair gates swapped (review R1, made in
+schematic and layout alike; row phase_margin), the constant-gm loop's start-up left out (review
+R23; row startup), Rz on the kit's narrower poly device (the model's own gain,
+model_gain_nominal), the decoder's view reading its pins in reverse order (logic bench)),
+`signoff/ccii.toml` (the layout fault, 1 of 1) and `signoff/rx_array.toml`. `signoff/pending`
+still lists what lies outside the locked corners: the one binding miss of the crossings and the
 Rx array's wire resistance (each with its figure, its cause and three recorded attempts or the
 reason it is not mended).
 
@@ -154,7 +165,8 @@ extract` extracts and merges them, `make png` renders these pictures.
 Conveyor core, top to bottom: the NMOS unit sinks (X and Z units interleaved X Z Z X Z X X Z Z
 X, cascoded stacks mirrored about shared drains); Mc5/Mc6 interdigitated (ABBA about the pcb
 replica's diode); the PMOS unit array, M5/M6 alternating with M3/M4 and the pcb replica units
-placed symmetrically, dummies at the row ends; Mc3/Mc4 and the bias stacks; the resistor row
+placed symmetrically, dummies at the row ends; Mc3/Mc4 about their diode, and the gm units
+that feed ncb and the tail from VBG (two fingers of 20 um at L = 1 each); the resistor row
 with dummies; the cascodes Mc1/Mc2; the input pair as a common-centroid array of two rows (ABBA
 over BAAB, 15 um pieces) with dummy islands at the ends; the tail array; the MIMs (Cm, Ca, the
 cascode-gate bypasses) in the right column and under the tail. X and Z run on mirrored
@@ -208,7 +220,7 @@ model's limits included.
 
 The planted logic fault `tests/faults/logic_pin_order_reversed.patch` (pins read in the reverse
 bit order) is caught by the logic bench in CI; on a patched copy of commit 73dddd5 it also gave
-decoder_view.view_mismatches = 16 at tt and at ss.
+decoder_view.view_mismatches = 16 at tt and at the earlier lock's ss (-40 C, 1.62 V).
 
 ## Commands
 
@@ -219,7 +231,7 @@ decoder_view.view_mismatches = 16 at tt and at ss.
 extract` extracts them (`signoff extract layout/extract.toml CELL`) and merges their parallel
 fingers into `build/merged/`, the netlists every bench simulates; `make png` renders the
 layout pictures. `make bench B=NAME C=CORNER` runs one bench at one corner; `make stack` writes `docs/stack.md`;
-`make crossings` (outside CI, about 25 minutes) runs each block's bench once at the crossings of
+`make crossings` (outside CI, about 17 minutes with `JOBS=7`) runs each block's bench once at the crossings of
 `crossings/crossings.toml` and writes `docs/crossings.md`; `make rx-rc` (outside CI) extracts the
 Rx array with wire resistance and reads Rz/R_k at its sense ports. `make model-test` runs the
 model's self-checking bench, `make model-records MODEL_PARAMS=FILE` its long records; `make

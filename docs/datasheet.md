@@ -3,7 +3,9 @@
 A programmable-gain baseband amplifier on SKY130 for the I/Q receive path of a low-IF 2.4 GHz
 radio: 0 to 21 dB of differential gain in 3 dB steps from three static pins (code k = 4 G2 +
 2 G1 + G0, gain 3k dB), 1.62 to 1.98 V, -40 to 125 C. The gain is a resistor ratio, 2Rz/R_k,
-carried by two CCII+ current conveyors (README.md has the block diagram).
+carried by two CCII+ current conveyors (README.md has the block diagram). The conveyors' input
+pairs and the common-mode OTA run on a constant-gm current from the bias cell (gm = ln 4 / R_S),
+so the loops' crossovers follow a resistor and a capacitor, not the temperature.
 
 **Views and runs.** Every figure says what made it:
 - *extracted core and array*: ngspice on transistors, the conveyor core `ccii` and the Rx array
@@ -15,20 +17,23 @@ carried by two CCII+ current conveyors (README.md has the block diagram).
   stock OpenROAD flow.
 
 The runs, named below by their tags:
-- **[CI]**: `.ci/run` on a clean clone of commit 56b4849 (`signoff run` on every configuration
-  in signoff/, empty HOME). Its figures are in `build/signoff/redfern_vga/spec/values.csv` and
-  each bench's run folder (the CI runs on 3b9d5a2 and 29260a0, after the logic benches'
-  harness and the record-window helper were shared, printed the same figures); the model bench's block runs are under
-  `build/signoff/redfern_vga/spec/model/CORNER/` (ccii, rx_array, zload, outbuf, ccii_hd3, gain).
-- **[SIM]**: `signoff sim signoff/redfern_vga.toml BENCH --corner C` on commit 35044eb (the same
-  cells as [CI]; the commits between change the model's bench and docs only): noise at tt and
-  ss, step at tt, hd3_sweep at ss; and on 56b4849, offset at tt with `--samples 30 -j 2`.
+- **[CI]**: `.ci/run` on a clean clone of commit 0cd175e (`signoff run` on every configuration
+  in signoff/, empty HOME; SIGNOFF PASS on all three). Its figures are in
+  `build/signoff/redfern_vga/spec/values.csv` and each bench's run folder; the model bench's
+  block runs are under `build/signoff/redfern_vga/spec/model/CORNER/` (ccii, rx_array, zload,
+  outbuf, ccii_hd3, gain).
+- **[SIM]**: `signoff sim signoff/redfern_vga.toml BENCH --corner C` on commit 0cd175e (the cells
+  of [CI]): noise at tt and ss_cold, gain, step and model at tt, hd3_sweep and model at ss_cold,
+  and offset at tt with `--samples 30 -j 2`.
 - **[MM]**: `signoff sim signoff/redfern_vga.toml rx_array --corner tt --samples 10 -j 2` on
-  commit c9f8e5c (the Rx array and its bench as in [CI]).
+  commit c9f8e5c (the Rx array and its bench as in [CI]: only comments changed since).
+- **[X]**: `make crossings` on the cells of commit d7f8653, which 0cd175e keeps (docs/crossings.md):
+  each block's shortest bench once at each of 14 crossings beyond the locked corners.
 
-Corners (signoff/corners.toml): tt 27 C 1.8 V; ss -40 C 1.62 V (low resistors, high
-capacitors); ff 125 C 1.98 V (high resistors, low capacitors); ss_hot ss at 125 C 1.62 V; ff_lowv
-ff at 125 C 1.62 V. Figures are given in that order unless a corner is named.
+Corners (signoff/corners.toml): tt 27 C 1.8 V; ss_cold ss -40 C 1.62 V (high resistors, low
+capacitors); ff_cold ff -40 C 1.98 V (high resistors, low capacitors); ss_hot ss 125 C 1.62 V
+(low resistors, high capacitors); ff_lowv ff 125 C 1.62 V (high resistors, low capacitors).
+Figures are given in that order unless a corner is named.
 
 ## 1. Gain error budget
 
@@ -54,44 +59,45 @@ Terms in dB at codes 0 and 7, [CI], extracted core and array (the block benches)
 three last lines are gains less 3k dB: the terms' sum, the model's, and the transistor channel's
 own (the gain bench in the model's run):
 
-| term | tt c0 / c7 | ss c0 / c7 | ff c0 / c7 | ss_hot c0 / c7 | ff_lowv c0 / c7 |
+| term | tt c0 / c7 | ss_cold c0 / c7 | ff_cold c0 / c7 | ss_hot c0 / c7 | ff_lowv c0 / c7 |
 |---|---|---|---|---|---|
-| voltage transfer | +0.000 / +0.000 | +0.000 / +0.000 | +0.000 / +0.000 | +0.000 / +0.000 | +0.001 / +0.001 |
-| r_x against R_k | -0.003 / -0.034 | -0.004 / -0.040 | -0.005 / -0.052 | -0.006 / -0.068 | -0.005 / -0.056 |
-| switch resistance | +0.006 / +0.001 | +0.041 / +0.007 | +0.004 / +0.001 | +0.011 / +0.004 | +0.009 / +0.003 |
-| current transfer | +0.313 / +0.108 | +0.350 / +0.183 | +0.241 / -0.012 | +0.278 / +0.092 | +0.318 / -0.018 |
+| voltage transfer | +0.000 / +0.000 | -0.001 / -0.001 | +0.000 / +0.000 | +0.001 / +0.001 | +0.001 / +0.001 |
+| r_x against R_k | -0.003 / -0.032 | -0.002 / -0.028 | -0.002 / -0.027 | -0.005 / -0.051 | -0.006 / -0.070 |
+| switch resistance | +0.006 / +0.001 | +0.040 / +0.007 | +0.004 / +0.001 | +0.011 / +0.004 | +0.009 / +0.003 |
+| current transfer | +0.312 / +0.107 | +0.405 / +0.186 | +0.445 / +0.155 | +0.278 / +0.093 | +0.316 / -0.020 |
 | resistor ratio | +0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 |
-| Z side | -0.217 / -0.217 | -0.165 / -0.165 | -0.307 / -0.307 | -0.215 / -0.215 | -0.441 / -0.441 |
-| buffer | -0.074 / -0.074 | -0.079 / -0.079 | -0.077 / -0.077 | -0.090 / -0.090 | -0.098 / -0.098 |
-| pole (1 MHz) | -0.002 / -0.002 | -0.002 / -0.002 | -0.003 / -0.003 | -0.005 / -0.005 | -0.003 / -0.003 |
-| **sum of the terms** | +0.023 / -0.209 | +0.141 / -0.088 | -0.146 / -0.442 | -0.027 / -0.273 | -0.219 / -0.605 |
-| **model** (simulated) | +0.023 / -0.210 | +0.141 / -0.091 | -0.146 / -0.443 | -0.027 / -0.279 | -0.219 / -0.611 |
-| **transistors** | +0.040 / -0.204 | +0.162 / -0.084 | -0.129 / -0.438 | +0.012 / -0.255 | -0.196 / -0.601 |
+| Z side | -0.217 / -0.217 | -0.201 / -0.201 | -0.290 / -0.290 | -0.216 / -0.216 | -0.444 / -0.444 |
+| buffer | -0.075 / -0.075 | -0.080 / -0.080 | -0.069 / -0.069 | -0.093 / -0.093 | -0.098 / -0.098 |
+| pole (1 MHz) | -0.002 / -0.002 | -0.002 / -0.002 | -0.001 / -0.001 | -0.003 / -0.003 | -0.002 / -0.002 |
+| **sum of the terms** | +0.021 / -0.209 | +0.159 / -0.110 | +0.087 / -0.224 | -0.026 / -0.256 | -0.226 / -0.624 |
+| **model** (simulated) | +0.021 / -0.210 | +0.159 / -0.114 | +0.087 / -0.225 | -0.026 / -0.262 | -0.226 / -0.631 |
+| **transistors** | +0.029 / -0.214 | +0.169 / -0.116 | +0.097 / -0.231 | +0.003 / -0.251 | -0.213 / -0.627 |
 
 ("model" is the model's own gain at 1 MHz from its tone in Icarus; it differs from the sum of
-the terms by at most 0.006 dB, at code 7 at ss_hot; that difference is not traced.)
+the terms by at most 0.007 dB, at code 7 at ff_lowv; that difference is not traced.)
 
 Reading the budget:
 - **Voltage transfer** is nil (alpha within 1e-4 of 1 at every corner): the pair's loop gain.
-- **r_x against R_k** grows with code, as R_k falls: r_x is 0.35 ohm at tt and 0.74 at ff_lowv
-  (row r_x, [CI]) against R_7 = 178 ohm (214 at high resistors), at most -0.07 dB (ss_hot, code
-  7). The budget plan allowed 0.15 dB.
+- **r_x against R_k** grows with code, as R_k falls: r_x is 0.33 ohm at tt and 0.91 at ff_lowv
+  (row r_x, [CI]) against R_7 = 178 ohm at tt (160 to 214 ohm over the corners), at most -0.07
+  dB (ff_lowv, code 7). The budget plan allowed 0.15 dB.
 - **Switch resistance** is small because of the Kelvin connection: the force gate at code 0 is
-  187 ohm at ss (rx_array rf0_ohm, [CI]), 9% of R_0, yet its term is +0.041 dB; the sense gates'
-  share (kelvin_err_pct) is under 1e-4 %.
+  187 ohm at ss_cold (rx_array rf0_ohm, [CI]), 8.5% of R_0 there, yet its term is +0.040 dB; the
+  sense gates' share (kelvin_err_pct) is under 2e-4 %.
 - **Current transfer and the Z side** are the two largest terms and pull opposite ways: both are
   the finite output conductances of the output stages. M6 copies the current X's own conductance
-  draws (beta_k above 1, largest at code 0 where X swings most), and the Z stage's output
-  resistance in parallel with Rz lowers R_z. Their sum, +0.10 dB at tt and -0.12 dB at ff_lowv
-  at code 0, is most of the channel's gain error there.
+  draws (beta_k above 1, largest at code 0 where X swings most: i_z/i_x 1.035 at tt to 1.058 at
+  ff_lowv, ccii izix_c0), and the Z stage's output resistance in parallel with Rz lowers R_z.
+  Their sum at code 0, +0.10 dB at tt, +0.20 at ss_cold and -0.13 dB at ff_lowv, is most of the
+  channel's gain error there.
 - **Resistor ratio, systematic**: the legs' unit counts round 2 x 10^(-3k/20) to within 0.24%
-  (code 2, a single unit: +0.021 dB; row rz_rk_ratio 0.24% at every corner, [CI]).
+  (code 2, a single unit: +0.021 dB; row rz_rk_ratio 0.237 to 0.242% over the corners, [CI]).
 - **Resistor ratio, random (mismatch)**: over 10 fixed-seed mismatch samples at tt ([MM]), the
   largest Rz/R_k error over the legs reads 0.25 to 0.60% (sigma 0.12%), at most 0.05 dB; R_0
-  and R_7 spread by sigma 0.19% and 0.10%. The gain steps under mismatch (20 samples at ss,
-  [CI], row step_min_mismatch): the smallest step 2.873 dB (limit 2.7).
+  and R_7 spread by sigma 0.19% and 0.10%. The gain steps under mismatch (20 samples at
+  ss_cold, [CI], row step_min_mismatch): the smallest step 2.872 dB (limit 2.7, sample 15).
 - **Buffer** -0.07 to -0.10 dB, the follower's gain 0.989 to 0.992 (row buffer_gain).
-- **Model against transistors** ([CI], row model): 0.016 / 0.021 / 0.018 / 0.039 / 0.023 dB,
+- **Model against transistors** ([CI], row model): 0.008 / 0.010 / 0.010 / 0.029 / 0.013 dB,
   the largest over the eight codes (limit 0.2 dB). No model parameter comes from the channel's
   simulation.
 - Not in the budget: wire resistance. The rows extract capacitance only; with resistance
@@ -107,15 +113,16 @@ small-signal `.noise` at the operating point: the channel is not clocked, and ng
 periodic noise analysis. The input is one differential source split into +vid/2 and -vid/2, so
 the noise is referred to the differential input, the 100 ohm sources included. The band is
 **10 kHz to 30 MHz**: 30 MHz is the least -3 dB bandwidth the specification allows at 21 dB; the
-channel's own is 72.6 MHz at tt, and the noise above 30 MHz is not in these figures.
+channel's own is 68.7 MHz at tt ([CI]), and the noise above 30 MHz is not in these figures.
 
 [SIM], extracted core and array:
 
-| figure | tt (1.8 V, 27 C) | ss (1.62 V, -40 C) |
+| figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) |
 |---|---|---|
-| gain at 1 MHz, from .noise (dB) | 20.80 | 20.91 |
-| input-referred density at 1 MHz (nV/rtHz) | **10.45** | **9.54** |
-| integrated input-referred noise, 10 kHz to 30 MHz (uV rms) | **55.3** | **49.7** |
+| gain at 1 MHz, from .noise (dB) | 20.79 | 20.89 |
+| input-referred density at 1 MHz (nV/rtHz) | **10.61** | **11.27** |
+| input-referred density at 10 kHz / 100 kHz (nV/rtHz) | 41.5 / 16.8 | 45.9 / 18.5 |
+| integrated input-referred noise, 10 kHz to 30 MHz (uV rms) | **56.9** | **58.7** |
 
 Contributions by group, input-referred, from ngspice's per-device noise (`pts_per_summary`): the
 density at 1 MHz, and the share of the integrated noise power over the band. benches/measure.py
@@ -123,36 +130,40 @@ places each device in its group from the run's netlist (its connections, so the 
 on the schematic and on the extraction) and fails unless the groups add up to the totals within
 1%.
 
-| group | devices | tt, 1 MHz (nV/rtHz) | tt, share of band power | ss, 1 MHz (nV/rtHz) | ss, share |
+| group | devices | tt, 1 MHz (nV/rtHz) | tt, share of band power | ss_cold, 1 MHz (nV/rtHz) | ss_cold, share |
 |---|---|---|---|---|---|
-| input pairs | M1, M2 of both conveyors | 6.97 | 46.4% | 5.54 | 36.5% |
-| first-stage mirrors | M3, M4 (PMOS, gate D1) | 4.94 | 19.6% | 4.31 | 18.1% |
-| output stages, 0.5 mA sources | M5, M6 and their cascodes Mc5, Mc6 | 2.03 | 3.4% | 1.68 | 2.8% |
-| output stages, 0.5 mA sinks | X and Z sinks (VCN cascodes, VBN and CMC units) | 4.45 | 9.8% | 3.76 | 7.9% |
-| Rz loads | the two 1 kohm res_high_po units | 0.51 | 0.3% | 0.40 | 0.2% |
-| selected leg R_7 | its res_high_po units | 1.71 | 2.9% | 1.38 | 2.3% |
-| Rx array switches | mostly the selected leg's sense gates | 1.96 | 3.6% | 4.31 | 21.8% |
-| 100 ohm sources | the bench's RSP, RSN | 1.82 | 3.2% | 1.60 | 3.1% |
-| output buffers | both source followers | 1.32 | 0.4% | 1.25 | 0.4% |
-| rest of the conveyors | first-stage cascodes, tail, cascode bias | 0.45 | 10.3% | 0.35 | 7.0% |
+| input pairs | M1, M2 of both conveyors | 7.07 | 45.2% | 6.46 | 35.4% |
+| first-stage mirrors | M3, M4 (PMOS, gate D1) | 5.13 | 20.0% | 5.11 | 18.8% |
+| output stages, 0.5 mA sources | M5, M6 and their cascodes Mc5, Mc6 | 2.03 | 3.3% | 2.23 | 3.5% |
+| output stages, 0.5 mA sinks | X and Z sinks (VCN cascodes, VBN and CMC units) | 4.45 | 9.3% | 5.34 | 11.0% |
+| Rz loads | the two 1 kohm res_high_po units | 0.51 | 0.26% | 0.47 | 0.21% |
+| selected leg R_7 | its res_high_po units | 1.71 | 2.7% | 1.59 | 2.2% |
+| Rx array switches | mostly the selected leg's sense gates | 1.96 | 3.4% | 4.30 | 15.4% |
+| 100 ohm sources | the bench's RSP, RSN | 1.82 | 3.1% | 1.60 | 2.2% |
+| output buffers | both source followers | 1.29 | 0.34% | 1.30 | 0.30% |
+| rest of the conveyors | first-stage cascodes, tail and its gm-unit feed, cascode bias | 0.46 | 12.4% | 0.44 | 10.9% |
 | common-mode loop, bias, decoder, zcap, bench | | < 0.01 | < 0.01% | < 0.01 | < 0.01% |
 
-- **The resistors contribute.** The selected leg R_7 (about 178 ohm) sits in series with the
-  input between the two X nodes and gives its full thermal noise: 1.71 nV/rtHz at tt against
-  sqrt(4kT R_7) = 1.72 nV/rtHz (1.38 against 1.51 at ss, where the resistors are at their low
-  corner). So the kit's res_high_po makes thermal noise in `.noise`; the bench checks it on
-  every run (it fails if the leg gives under half of 4kT R_7, or if the 100 ohm sources do not
-  give 4kT x 200 ohm within 5%). The Rz loads give 0.51 nV/rtHz: each unit's 4.07 nV/rtHz at its
-  Z node, divided by the gain.
+- **The resistors contribute.** The selected leg R_7 sits in series with the input between the
+  two X nodes and gives its full thermal noise: 1.71 nV/rtHz at tt against sqrt(4kT R_7) = 1.72
+  nV/rtHz with R_7 = 177.9 ohm ([CI], rx_array r7_ohm); 1.59 at ss_cold, where R_7 is 196.6 ohm
+  (high resistors) at -40 C. So the kit's res_high_po makes thermal noise in `.noise`; the bench
+  checks it on every run (it fails if the leg gives under half of 4kT R_7, or if the 100 ohm
+  sources do not give 4kT x 200 ohm within 5%). The Rz loads give about 0.5 nV/rtHz: each
+  unit's thermal noise at its Z node, divided by the gain.
 - **The sense gates** of the selected leg carry no current but sit between the leg's end and the
-  conveyor's M1 gate: their channel resistance's thermal noise adds to the input. The NMOS half
-  of each gives nearly all of it (1.37 nV/rtHz a side at tt, 3.02 at ss). At ss (cold, 1.62 V)
-  their on-resistance is highest and the switches give a fifth of the band's noise power.
-- **The input pairs and the first-stage mirrors** dominate at 1 MHz, as white noise. Below about
-  300 kHz the density rises (40.7 nV/rtHz at 10 kHz at tt, 16.5 at 100 kHz) with flicker noise,
-  most of it from the output stages' NMOS sinks and the first-stage mirrors.
-- The architecture's plan was 8 nV/rtHz at 1 MHz; the estimate is 10.45 at tt (the specification
-  sets no noise limit). Not run: ff, ss_hot and ff_lowv, and noise under mismatch.
+  conveyor's M1 gate: their channel resistance's thermal noise adds to the input. At ss_cold
+  (slow, cold, 1.62 V) their on-resistance is highest and the switches give 15% of the band's
+  noise power.
+- **The input pairs and the first-stage mirrors** dominate at 1 MHz, as white noise: the pairs'
+  share of the density squared at 1 MHz (44% at tt) is their share of the band. The pair's gm
+  is held by the constant-gm bias, so its density moves little between tt and ss_cold (7.07 and
+  6.46 nV/rtHz).
+- **Flicker noise** lifts the density below about 300 kHz. The rest of the conveyors give 0.46
+  nV/rtHz at 1 MHz but 12.4% of the band power at tt, so nearly all of theirs lies at low
+  frequency; the sinks' share of the band (9.3%) also exceeds their share at 1 MHz.
+- The architecture's plan was 8 nV/rtHz at 1 MHz; the estimate is 10.61 at tt (the specification
+  sets no noise limit). Not run: ff_cold, ss_hot and ff_lowv, and noise under mismatch.
 
 ![Input-referred noise density at code 7](img/noise_density.png)
 
@@ -164,48 +175,62 @@ noise, tt; extracted core and array.*
 The specification's rows (the specification, Acceptance), [CI], extracted core and array unless
 the row says otherwise; the worst corner is named.
 
-| row | limit | worst | tt / ss / ff / ss_hot / ff_lowv | status |
+| row | limit | worst | tt / ss_cold / ff_cold / ss_hot / ff_lowv | status |
 |---|---|---|---|---|
-| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.65 (ff_lowv) | 0.20 / 0.14 / 0.47 / 0.25 / 0.65 | met |
-| step between codes, smallest | >= 2.7 dB | 2.87 (ff_lowv) | 2.92 / 2.93 / 2.90 / 2.93 / 2.87 | met |
-| step between codes, largest | <= 3.3 dB | 2.99 (tt) | 2.99 / 2.99 / 2.98 / 2.98 / 2.97 | met |
-| -3 dB bandwidth at 21 dB | >= 30 MHz | 31.9 (ss_hot) | 72.6 / 53.7 / 74.1 / 31.9 / 65.7 | met (stretch 60 MHz missed at ss and ss_hot) |
-| HD3, 0.5 Vppd out, 1 MHz, 21 dB, slow corners at 1.62 V | <= -50 dBc | -57.5 (ss_hot) | -62.9 / -57.5 (ss / ss_hot) | met (stretch -60 missed at ss_hot) |
-| input offset sigma, 21 dB, 30 mismatch samples a corner | <= 4 mV | 3.00 (ss) | 2.85 / 3.00 / 2.70 / 2.71 / 2.71 | met |
-| follower-loop phase margin, every code, both modes, no leg, code 0 held at the full-output peak and trough | >= 55 deg | 62.1 (ss) | 70.8 / 62.1 / 67.6 / 65.0 / 67.4 | met |
-| supply power | <= 10 mW | 7.69 (tt) | tt only | met |
-| the whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.69 (ff_lowv) | 0.21 / 0.13 / 0.47 / 0.27 / 0.69 | met |
-| common-mode loop phase margin | >= 55 deg | 58.0 (ss_hot) | 71.2 / 76.8 / 63.7 / 58.0 / 62.6 | met |
-| model against transistors, every code (model) | <= 0.2 dB | 0.039 (ss_hot) | 0.016 / 0.021 / 0.018 / 0.039 / 0.023 | met |
+| gain error, every code (AC, 1 MHz) | <= 1 dB | 0.67 (ff_lowv) | 0.21 / 0.15 / 0.24 / 0.24 / 0.67 | met |
+| step between codes, smallest | >= 2.7 dB | 2.87 (ff_lowv) | 2.92 / 2.92 / 2.89 / 2.93 / 2.87 | met |
+| step between codes, largest | <= 3.3 dB | 2.99 (tt) | 2.99 / 2.99 / 2.99 / 2.98 / 2.97 | met |
+| -3 dB bandwidth at 21 dB | >= 30 MHz | 42.6 (ss_hot) | 68.7 / 57.5 / 93.1 / 42.6 / 69.8 | met (stretch 60 MHz missed at ss_cold and ss_hot) |
+| HD3, 0.5 Vppd out, 1 MHz, 21 dB, slow corners at 1.62 V | <= -50 dBc | -57.4 (ss_hot) | -59.9 / -57.4 (ss_cold / ss_hot) | met (stretch -60 missed at both) |
+| input offset sigma, 21 dB, 30 mismatch samples a corner | <= 4 mV | 3.25 (ss_cold) | 2.91 / 3.25 / 3.13 / 2.76 / 2.76 | met |
+| follower-loop phase margin, every code, both modes, no leg, code 0 held at the full-output peak and trough | >= 55 deg | 62.5 (ss_hot) | 71.0 / 66.3 / 75.7 / 62.5 / 66.4 | met |
+| supply power | <= 10 mW | 7.53 (tt) | tt only | met |
+| the whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.71 (ff_lowv) | 0.21 / 0.13 / 0.24 / 0.27 / 0.71 | met |
+| common-mode loop phase margin | >= 55 deg | 63.0 (ss_hot) | 73.2 / 74.5 / 71.6 / 63.0 / 66.2 | met |
+| model against transistors, every code (model) | <= 0.2 dB | 0.029 (ss_hot) | 0.008 / 0.010 / 0.010 / 0.029 / 0.013 | met |
 | logic bench around the model (logic view, model) | 0 failures | 0 of 1440 checks | tt only | met |
 | reset test (logic view, model) | 0 unknown outputs | 0 of 162 | tt only | met |
 | flow: worst slack, slow / fast corner (flow) | >= 0 ns | 4.26 (slow) | 4.26 / 4.28 | met |
 | flow: routing and antenna violations (flow) | 0 | 0 | 0 | met |
 
-Gain at each code at tt, AC at 1 MHz ([CI], gain bench): 0.04, 2.96, 5.94, 8.88, 11.85, 14.83,
-17.81, 20.80 dB. Full-swing HD3 (0.5 Vppd, every code, channel transient, [CI]): worst -53.1 dBc,
-at code 0 at ss (-58.4 to -71.2 dBc at the other codes there), -71.7 at tt, -56.3 at ff_lowv.
-Peaking above the 1 MHz gain, every code: at most 0.11 dB (ff_lowv).
+Gain at each code at tt, AC at 1 MHz ([CI], gain bench): 0.03, 2.95, 5.93, 8.87, 11.84, 14.82,
+17.80, 20.79 dB. Full-swing HD3 (0.5 Vppd, every code, channel transient, [CI]): worst -51.6 dBc,
+at code 0 at ss_cold, -70.9 at tt, -55.1 at ff_lowv. Peaking above the 1 MHz gain, every code,
+read with zcap's centres held at their Z level (the state a supply ramp leaves, review R21): at
+most 0.19 dB (ff_lowv).
 
 The project's own rows (block budgets and review cases), [CI]:
 
-| row | limit | tt / ss / ff / ss_hot / ff_lowv | view |
+| row | limit | tt / ss_cold / ff_cold / ss_hot / ff_lowv | view |
 |---|---|---|---|
-| r_x (ccii) | <= 1.5 ohm | 0.35 / 0.36 / 0.68 / 0.63 / 0.74 | extracted core |
-| Rz/R_k error (rx_array, also at -40 and 125 C) | <= 1 % | 0.24 / 0.24 / 0.24 / 0.24 / 0.24 | extracted array |
+| r_x (ccii) | <= 1.5 ohm | 0.33 / 0.33 / 0.34 / 0.47 / 0.91 | extracted core |
+| Rz/R_k error (rx_array, also at -40 and 125 C) | <= 1 % | 0.24 at every corner (0.237 to 0.242) | extracted array |
 | force-gate headroom at code 0, full output | >= 0 mV | 271 / 24 / 453 / 83 / 89 | extracted array |
-| HD3 at 0.5 Vppd, every code | <= -50 dBc | -71.7 / -53.1 / -71.7 / -58.6 / -56.3 | extracted core and array |
-| output buffer gain | >= 0.985 | 0.991 / 0.991 / 0.991 / 0.990 / 0.989 | schematic |
+| HD3 at 0.5 Vppd, every code | <= -50 dBc | -70.9 / -51.6 / -74.9 / -57.7 / -55.1 | extracted core and array |
+| output buffer gain | >= 0.985 | 0.991 / 0.991 / 0.992 / 0.989 / 0.989 | schematic |
 | decoder outputs wrong at mid-code, real array | 0 | 0 at every corner | schematic decoder, extracted array |
 | decoder against its logic view, every code | 0 | 0 of 144 at every corner | schematic decoder, logic view |
-| largest rise of the gain above 1 MHz, every code | <= 1 dB | 0.005 / 0.005 / 0.105 / 0.008 / 0.113 | extracted core and array |
-| smallest step over 20 mismatch samples at ss | >= 2.7 dB | 2.873 (ss) | extracted core and array |
-| the model's own gain against 3k dB (model) | <= 1 dB | 0.21 / 0.14 / 0.44 / 0.28 / 0.61 | model |
+| largest rise of the gain above 1 MHz, every code, zcap's centres at their Z level | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.190 | extracted core and array |
+| smallest step over 20 mismatch samples at ss_cold | >= 2.7 dB | 2.872 (ss_cold) | extracted core and array |
+| the model's own gain against 3k dB (model) | <= 1 dB | 0.21 / 0.16 / 0.22 / 0.26 / 0.63 | model |
+| constant-gm loop current 3 us after release from its off rails (startup) | >= 20 uA | 49.5 / 33.0 / 41.5 / 64.7 / 52.0 | schematic bias, extracted core and array |
 
 Planted faults, all caught in [CI]: the follower loop's pair gates swapped (review R1, schematic
-and layout; row phase_margin), a mistyped centroid row in the input pair's layout (LVS,
-signoff/ccii.toml), Rz on the kit's narrower poly device (the model's own gain,
-model_gain_nominal), and the decoder's view reading its pins in reverse order (logic bench).
+and layout; row phase_margin), the constant-gm loop's start-up left out (review R23; row
+startup), a mistyped centroid row in the input pair's layout (LVS, signoff/ccii.toml), Rz on the
+kit's narrower poly device (the model's own gain, model_gain_nominal), and the decoder's view
+reading its pins in reverse order (logic bench).
+
+Margins aimed at beyond the limits ([CI] at the locked corners, [X] at the crossings):
+- both loops at least 60 deg: the common-mode loop met everywhere (63.0 deg at ss_hot; at least
+  63.6 at the crossings); the follower loop met at the locked corners (62.5 at ss_hot) and
+  missed at one crossing, 59.8 deg at ss_ll_cold (ss, -40 C, 1.62 V, low resistors and low
+  capacitors: with gm = ln 4 / R_S, the crossover goes as 1 / (R C) and is highest there);
+- code-7 bandwidth at least 45 MHz: missed at ss_hot (42.6 MHz) and at the crossings ss_hh_hot
+  (42.8), sf_cold_lowv (44.1) and ss_rl_cold (44.7); the 60 MHz stretch row is missed at
+  ss_cold (57.5) and ss_hot, and at four crossings;
+- HD3 at code 7 at most -55 dBc at both slow corners: met (-59.9 / -57.4 dBc);
+- power at most 8.5 mW at tt: met (7.53 mW).
 
 ## 4. Curves
 
@@ -214,32 +239,36 @@ model_gain_nominal), and the decoder's view reading its pins in reverse order (l
 ![Gain against frequency at every code](img/gain_codes.png)
 
 *Gain against frequency, codes 0 to 7, differential output over differential input, 1 pF a
-side, from the gain bench's files of [CI] (gain, tt); extracted core and array.* The -3 dB
-bandwidth at code 7 is 72.6 MHz at tt; no code rises more than 0.005 dB above its 1 MHz value
-at tt. Above about 200 MHz all codes fall together, to a notch near 300 MHz. The low codes are
-flat to within 0.4 dB up to 30 MHz at ss and 1.1 dB at ss_hot (gain bench at those corners on
-the cells of a210cc7, extracted core and array; docs/design-notes.md, "Crossings").
+side, from the gain bench's files of [SIM] (gain, tt; the same figures as [CI]'s gain bench at
+tt); extracted core and array.* The -3 dB bandwidth at code 7 is 68.7 MHz at tt; no code rises
+more than 0.005 dB above its 1 MHz value at tt. Above about 200 MHz all codes fall together, to
+a notch near 300 MHz. Read from [CI]'s gain files at every corner: at 30 MHz the low codes sit
+0.1 to 1.2 dB under their 1 MHz gain (code 0: -1.18 dB at tt, -0.10 at ss_cold, -1.10 at
+ff_cold, -1.08 at ss_hot, -0.72 at ff_lowv): zcap's capacitor per code puts a pole at Z a little
+under the zero the Z stage copies from X's capacitance, sized so that no corner peaks. Every
+code's -3 dB frequency lies above code 7's at each corner (the bench's sweep, 10 points a
+decade).
 
 ### HD3 against output level
 
 Code 7, a 1 MHz tone, the input set from the AC gain so that the differential output is 0.1,
 0.2, 0.3, 0.5, 0.7 and 1.0 Vppd (benches/hd3_sweep.sp, the method of benches/hd3.sp), [SIM],
-corner ss, extracted core and array:
+corner ss_cold, extracted core and array:
 
 | output (Vppd) | 0.10 | 0.20 | 0.30 | 0.50 | 0.70 | 0.98 |
 |---|---|---|---|---|---|---|
-| HD3 at ss (dBc) | -94.3 | -81.2 | -73.5 | **-62.9** | -53.7 | -40.9 |
+| HD3 at ss_cold (dBc) | -93.1 | -80.0 | -72.0 | **-59.9** | -49.8 | -39.5 |
 
-At 0.5 Vppd the sweep agrees with the HD3 row's bench ([CI], -62.896 dBc at ss). At low levels
-HD3 grows close to the 12 dB a doubling of a cubic term (13.1 dB from 0.1 to 0.2 Vppd), faster
-above 0.3 Vppd (22 dB from 0.5 to 1 Vppd). HD3 stays under -50 dBc up to 0.7 Vppd; the 1 Vppd
-point reaches 0.98 Vppd. HD2 stays under -110 dBc: the channel is symmetric and these runs have
-no mismatch.
+At 0.5 Vppd the sweep agrees with the HD3 row's bench ([CI], -59.91 dBc at ss_cold). At low
+levels HD3 grows close to the 12 dB a doubling of a cubic term (13.1 dB from 0.1 to 0.2 Vppd),
+faster above 0.3 Vppd (20.4 dB from 0.5 to 1 Vppd). HD3 reaches -50 dBc near 0.7 Vppd (-49.8 at
+0.70); the 1 Vppd point reaches 0.98 Vppd. HD2 stays under -110 dBc: the channel is symmetric
+and these runs have no mismatch.
 
 ![HD3 against output level](img/hd3_level.png)
 
-*HD3 and HD2 against differential output level, code 7, 1 MHz. [SIM] hd3_sweep, ss; extracted
-core and array.*
+*HD3 and HD2 against differential output level, code 7, 1 MHz. [SIM] hd3_sweep, ss_cold;
+extracted core and array.*
 
 ### Step response
 
@@ -249,14 +278,13 @@ settling to 1% and 0.1% of the step ([SIM] step, tt, extracted core and array):
 
 | code | output step (mV) | gain (dB) | rise 10-90% (ns) | overshoot | settling to 1% (ns) | to 0.1% (ns) |
 |---|---|---|---|---|---|---|
-| 7 (21 dB) | 97.7 | 20.80 | 4.89 | none | 14.6 | 23.5 |
-| 0 (0 dB) | 100.5 | 0.04 | 5.37 | none | 23.1 | 40.3 |
+| 7 (21 dB) | 97.7 | 20.80 | 5.33 | none | 15.2 | 24.3 |
+| 0 (0 dB) | 100.5 | 0.04 | 5.35 | none | 23.1 | 40.4 |
 
-Code 7's rise agrees with its 72.6 MHz bandwidth (0.35 / 72.6 MHz = 4.8 ns). Code 0 rises to
+Code 7's rise agrees with its 68.7 MHz bandwidth (0.35 / 68.7 MHz = 5.1 ns). Code 0 rises to
 about 88% in 4 ns, then creeps up over a shoulder near 6 ns: its Z capacitor (zcap, 6.25 pF)
-puts a pole at Z a little below the zero that the Z stage copies from X's capacitance (sized so
-that no corner peaks, section 3), and the pair leaves a slow tail. It settles more slowly than
-code 7, with no overshoot.
+puts a pole at Z a little below the zero that the Z stage copies from X's capacitance, and the
+pair leaves a slow tail. It settles more slowly than code 7, with no overshoot.
 
 ![Step response at codes 7 and 0](img/step.png)
 
@@ -266,8 +294,9 @@ and array.*
 ### Offset
 
 The input-referred offset at code 7 (inputs at 0.9 V through 100 ohm each; benches/offset.sp) in
-30 fixed-seed mismatch samples at tt: sigma 2.85 mV (limit 4 mV), the same draw as the row's at
-tt in [CI]. A sigma from 30 samples has a 95% upper bound near 1.34 times the estimate (3.8 mV).
+30 fixed-seed mismatch samples at tt: sigma 2.91 mV (limit 4 mV), the same draw as the row's at
+tt in [CI]; the samples range from -5.6 to +8.4 mV. A sigma from 30 samples has a 95% upper
+bound near 1.34 times the estimate (3.9 mV at tt; 4.4 mV for ss_cold's 3.25).
 
 ![Offset histogram](img/offset_hist.png)
 
@@ -285,30 +314,44 @@ writes (`make png`).*
 
 *The Rx array `rx_array` (layout/rx_array.tcl), 420 x 142 um (`make png`).*
 
-Remaking the pictures: run the [SIM] commands (and `signoff run signoff/redfern_vga.toml`, or
-`signoff sim ... gain --corner tt`, for the gain files), then `make curves` with the folders as
-variables (CURVE_GAIN, CURVE_HD3, CURVE_STEP, CURVE_NOISE, CURVE_OFFSET; the defaults are where
-`signoff sim` leaves them). It fails when a file is missing and requires the layout pictures of
-`make png`; it installs matplotlib into a venv under build/ with pip. CI does not run it.
+Remaking the pictures: run the [SIM] commands (gain, hd3_sweep, step, noise, offset), then `make
+curves` with the folders as variables (CURVE_GAIN, CURVE_HD3, CURVE_STEP, CURVE_NOISE,
+CURVE_OFFSET; the defaults are where `signoff sim` leaves them). It fails when a file is missing
+and requires the layout pictures of `make png`; it installs matplotlib into a venv under build/
+with pip. CI does not run it.
 
 ## 5. The model's records
 
 Records too long for CI come from the model: `make model-records MODEL_PARAMS=RUN/model_params.txt`
-(docs/model-records.md, with pages at tt and ss). From the model, with the parameters of the
-model bench at commit 5dc1ca6 (the same block benches and cells as [CI] but zcap, which the model
-does not read): HD3 at 0.5 Vppd under -50 dBc at every code at tt and ss (worst code 7: -70.0
-and -64.4 dBc; the transistors -71.7 and -63.1 in [CI]'s channel bench). Where the model is
-wrong, recorded there: it has no term above the cubic, so above 0.5 Vppd it is optimistic
-(-52.3 against -40.9 dBc at 1 Vppd, ss); and at code 0 at ss it misses the force gates'
-headroom at full swing (the model -72 dBc, the channel -53.1 dBc in [CI]).
+(docs/model-records.md, with pages at tt and ss_cold). From the model, with the parameters of the
+model bench of [SIM] (tt and ss_cold, commit 0cd175e): HD3 at 0.5 Vppd under -50 dBc at every
+code at tt and ss_cold (worst code 7: -69.9 and -62.2 dBc; the transistors -59.9 at ss_cold in
+[CI]'s hd3 row). Where the model is wrong, recorded there: it has no term above the cubic, so
+above 0.3 Vppd it is optimistic (-50.0 against -39.5 dBc at 1 Vppd, ss_cold); and at code 0 at
+ss_cold it misses the headroom at full swing (the model -70.3 dBc, the channel -51.6 dBc in
+[CI]'s channel bench).
 
 ## 6. What is not met or not run
 
 signoff/pending lists each with its figure and reason:
-- the crossings beyond the five locked corners (make crossings, docs/crossings.md): the
-  common-mode loop cold with high resistors and low capacitors, and the follower loop at the
-  held peak at ss, 1.62 V, -40 C with high resistors and low capacitors, each with three recorded
-  attempts (docs/design-notes.md, "Crossings");
+- the one binding miss of the crossings ([X], docs/crossings.md): full-output HD3 at code 0 at
+  sf_cold_lowv (sf, 1.62 V, -40 C, low resistors, high capacitors), -47.85 dBc against -50, with
+  three recorded attempts (docs/design-notes.md, "Loops held over temperature");
 - the Rx array's wire resistance (make rx-rc).
-Stretch rows missed: bandwidth 60 MHz at ss (53.7) and ss_hot (31.9); HD3 -60 dBc at ss_hot
-(-57.5). Not run: noise at ff, ss_hot and ff_lowv; step and HD3 sweeps at other corners.
+
+Aims (architecture budgets, not rows) missed: code-7 bandwidth 45 MHz at ss_hot (42.6) and at
+the crossings ss_hh_hot (42.8), sf_cold_lowv (44.1) and ss_rl_cold (44.7); the follower loop's
+60 deg at the crossing ss_ll_cold (59.8). Stretch rows missed: bandwidth 60 MHz at ss_cold (57.5)
+and ss_hot (42.6); HD3 -60 dBc at ss_cold (-59.9) and ss_hot (-57.4).
+
+Seen and not mended (docs/design-review.md): the follower loop's gain margin is 2.1 dB in its
+no-leg case at ff_cold (3.1 dB at the held peak; no row holds it); at ss_cold's full-output peak
+the conveyor's Mc2 sits 30 mV under its Vdsat (docs/stack.md), which the full-swing HD3 at code 0
+shows (-51.6 dBc, limit -50); the common-mode loop's crossover still moves with temperature (46
+against 23 MHz at ss_cold and ss_hot) with its margin held; the ncb feed's current moves 4.5%
+with the signal at ss_hot; the offset sigma at ss_cold (3.25 mV from 30 samples) has a 95% upper
+bound of 4.4 mV, over the limit of 4.
+
+Not run: noise at ff_cold, ss_hot and ff_lowv, and noise under mismatch; step and HD3 sweeps at
+other corners; offset, HD3 at code 7 and power at the crossings; a second mismatch draw on these
+cells.

@@ -1,8 +1,13 @@
 # Design notes: failures met, their causes and fixes
 
 Each entry names the bench and corner (`signoff sim signoff/redfern_vga.toml BENCH --corner C`)
-that showed it. Schematic view, except in the last section ("Drawn and extracted"), whose
-runs simulate the drawn conveyor core and Rx array as extracted.
+that showed it. Schematic view, except in the sections from "Drawn and extracted" on, whose
+runs simulate the drawn conveyor core and Rx array as extracted. Before the section "Loops held
+over temperature", the corner names are the earlier lock's: ss was ss, -40 C, 1.62 V with low
+resistors and high capacitors, and ff was ff, 125 C, 1.98 V with high resistors and low
+capacitors (both are now crossings, crossings/crossings.toml); tt, ss_hot and ff_lowv are as
+locked now. From that section on, ss_cold and ff_cold are the locked corners of
+signoff/corners.toml.
 
 ## Conveyor core (cells/ccii.spice, bench `ccii`)
 

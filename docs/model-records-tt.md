@@ -2,7 +2,7 @@
 # Model records, corner tt
 
 Every figure on this page is from the real-number model (model/vga_model.sv in Icarus), not from transistors.
-Parameters: `build/model_runs/tt-5dc1ca6/model_params.txt`, from `signoff sim signoff/redfern_vga.toml model --corner tt` at commit 5dc1ca6 (its block benches, conveyor core and Rx array extracted). Record made at commit 05b4804 by `make model-records MODEL_PARAMS=build/model_runs/tt-5dc1ca6/model_params.txt`.
+Parameters: `build/model_runs/tt-0cd175e/model_params.txt`, from `signoff sim signoff/redfern_vga.toml model --corner tt` at commit 0cd175e (its block benches, conveyor core and Rx array extracted). Record made at commit 0cd175e by `make model-records MODEL_PARAMS=build/model_runs/tt-0cd175e/model_params.txt`.
 
 ## HD3 at 0.5 Vppd out, 1 MHz, every code
 
@@ -10,14 +10,14 @@ The input set from each code's small-signal gain; two cycles to settle, two anal
 
 | code | gain (dB) | input (mV peak diff) | output (Vppd) | HD3 (dBc) | -50 dBc | -60 dBc |
 |---|---|---|---|---|---|---|
-| 0 | 0.023 | 249.33 | 0.4998 | -77.35 | met | met |
-| 1 | 2.951 | 177.98 | 0.4998 | -77.02 | met | met |
-| 2 | 5.927 | 126.36 | 0.4998 | -76.55 | met | met |
-| 3 | 8.870 | 90.05 | 0.4998 | -75.87 | met | met |
-| 4 | 11.843 | 63.94 | 0.4998 | -74.90 | met | met |
-| 5 | 14.823 | 45.37 | 0.4997 | -73.61 | met | met |
-| 6 | 17.801 | 32.20 | 0.4997 | -71.96 | met | met |
-| 7 | 20.791 | 22.82 | 0.4997 | -69.96 | met | met |
+| 0 | 0.021 | 249.39 | 0.4998 | -76.03 | met | met |
+| 1 | 2.949 | 178.02 | 0.4998 | -75.78 | met | met |
+| 2 | 5.925 | 126.38 | 0.4998 | -75.41 | met | met |
+| 3 | 8.868 | 90.06 | 0.4997 | -74.87 | met | met |
+| 4 | 11.841 | 63.96 | 0.4997 | -74.10 | met | met |
+| 5 | 14.822 | 45.38 | 0.4997 | -73.03 | met | met |
+| 6 | 17.800 | 32.21 | 0.4997 | -71.63 | met | met |
+| 7 | 20.791 | 22.82 | 0.4996 | -69.86 | met | met |
 
 ## 1 dB compression, every code
 
@@ -25,14 +25,14 @@ Gain against its value at 2 mV in; input levels 1.5 dB apart from 2 mV to 1.68 V
 
 | code | small-signal gain (dB) | input at 1 dB (V peak diff) | output there (Vppd) | HD3 there (dBc) |
 |---|---|---|---|---|
-| 0 | 0.023 | 0.9890 | 1.768 | -22.22 |
-| 1 | 2.951 | 0.9808 | 2.456 | -22.72 |
-| 2 | 5.927 | 0.9637 | 3.400 | -23.60 |
-| 3 | 8.870 | 0.9297 | 4.604 | -24.90 |
-| 4 | 11.843 | 0.8619 | 6.008 | -25.97 |
-| 5 | 14.823 | 0.6450 | 6.348 | -26.50 |
-| 6 | 17.801 | 0.4343 | 6.016 | -25.77 |
-| 7 | 20.791 | 0.2868 | 5.609 | -25.00 |
+| 0 | 0.021 | 0.9876 | 1.765 | -22.31 |
+| 1 | 2.949 | 0.9781 | 2.449 | -22.86 |
+| 2 | 5.925 | 0.9587 | 3.382 | -23.83 |
+| 3 | 8.868 | 0.9205 | 4.557 | -25.18 |
+| 4 | 11.841 | 0.8461 | 5.896 | -26.13 |
+| 5 | 14.822 | 0.6122 | 6.018 | -26.84 |
+| 6 | 17.800 | 0.4144 | 5.740 | -26.25 |
+| 7 | 20.791 | 0.2747 | 5.376 | -25.65 |
 
 ## HD3 at code 7 against output level
 
@@ -40,32 +40,32 @@ The levels of benches/hd3_sweep.sp (the transistor channel's curve, docs/datashe
 
 | output target (Vppd) | output reached (Vppd) | HD3 (dBc) |
 |---|---|---|
-| 0.10 | 0.1000 | -97.93 |
-| 0.20 | 0.2000 | -85.88 |
-| 0.30 | 0.2999 | -78.84 |
-| 0.50 | 0.4997 | -69.96 |
-| 0.70 | 0.6991 | -64.11 |
-| 1.00 | 0.9973 | -57.90 |
+| 0.10 | 0.1000 | -97.83 |
+| 0.20 | 0.2000 | -85.78 |
+| 0.30 | 0.2999 | -78.74 |
+| 0.50 | 0.4996 | -69.86 |
+| 0.70 | 0.6990 | -64.01 |
+| 1.00 | 0.9970 | -57.80 |
 
 ## Long spectrum, code 7, 0.5 Vppd, 1 MHz
 
 20 whole cycles after two to settle, every 20th model step (1 ns); DFT at every bin up to the 10th harmonic (200 bins, 50 kHz apart). The window holds whole cycles of a periodic record, so no harmonic leaks into another bin: the bins between the harmonics show the floor of the model's numerics.
 
-Output 0.4997 Vppd.
+Output 0.4996 Vppd.
 
 | harmonic | level (dBc) |
 |---|---|
-| HD2 | -295.78 |
-| HD3 | -69.96 |
-| HD4 | -299.75 |
-| HD5 | -303.09 |
-| HD6 | -306.34 |
-| HD7 | -310.56 |
-| HD8 | -311.86 |
-| HD9 | -313.53 |
-| HD10 | -314.87 |
-| floor, largest bin between harmonics (at 1.10 f0) | -265.31 |
-| floor, median bin between harmonics | -305.55 |
+| HD2 | -296.08 |
+| HD3 | -69.86 |
+| HD4 | -299.80 |
+| HD5 | -303.01 |
+| HD6 | -306.01 |
+| HD7 | -310.23 |
+| HD8 | -311.39 |
+| HD9 | -313.40 |
+| HD10 | -314.61 |
+| floor, largest bin between harmonics (at 1.10 f0) | -265.44 |
+| floor, median bin between harmonics | -305.38 |
 
 ## Failures
 

@@ -39,82 +39,98 @@ netlist (the conveyor core and the Rx array as extracted); none from the channel
 | vos | 0 | the two cores' systematic offsets (ccii off_x0_mv, one core) are alike and cancel; the mismatch offset is the offset row's |
 | vocm | zload, vocm_v | |
 
-The cubic term. The buffer's alone (k3, outbuf) gave HD3 at code 7, 0.5 Vppd out, 1 MHz of
--78.1 dBc at tt and -73.1 at ss, where the transistor channel reads -62.9 dBc at ss and -57.5 at
-ss_hot (hd3 and hd3_sweep benches, commit 02d3fb6, docs/datasheet.md). The conveyor's DC
+The cubic term. The buffer's alone (k3, outbuf) gives HD3 at code 7, 0.5 Vppd out, 1 MHz some
+10 dB under the transistor channel's at the slow corners (table below). The conveyor's DC
 figures are far too small to explain it (cubic_x_hd3_c7_dbc, from the X-to-Y error at +/-125
-uA: -93.8 / -90.9 / -84.5 dBc at tt / ss / ss_hot). At 1 MHz its X loop has much less gain than
-at DC, so M5's large-signal error is held down less, and with a lag: benches/ccii_hd3.sp runs
-one core at the channel's code-7 operating point (X on R_7/2, the leg current of 0.5 Vppd out,
-Z swinging through Rz from the zload bench's Z level) and reads the cubic of the Z excursion,
-k = 4 P3 / P1^3 (model_bench.py). k is complex, as much in quadrature as in phase, so the model
-takes both parts: k3x as a static cubic, k3xq through d(u^3)/dt (j k3xq at 1 MHz, growing with
-frequency as the loop's gain falls; fitted at 1 MHz only). The X current's own cubic
-(ccii_hd3_k3x_ix_per_v2, ..._k3xq_...) is nearly all quadrature; the in-phase part comes from
-the Z side (the copy M6 makes with Z swinging). Both are scaled per code by s_k, which is the X
-loop's law; the Z side's share may not scale so (not measured at other codes).
+uA: -94.4 / -99.5 / -97.9 / -86.2 / -84.2 dBc at tt / ss_cold / ff_cold / ss_hot / ff_lowv). At
+1 MHz its X loop has much less gain than at DC, so M5's large-signal error is held down less,
+and with a lag: benches/ccii_hd3.sp runs one core at the channel's code-7 operating point (X on
+R_7/2, the leg current of 0.5 Vppd out, Z swinging through Rz from the zload bench's Z level) and
+reads the cubic of the Z excursion, k = 4 P3 / P1^3 (model_bench.py). k is complex, at most
+corners as much in quadrature as in phase, so the model takes both parts: k3x as a static cubic,
+k3xq through d(u^3)/dt (j k3xq at 1 MHz, growing with frequency as the loop's gain falls; fitted
+at 1 MHz only). At ss_cold the quadrature part nearly vanishes (k3xq +0.003 against k3x -0.131):
+the cubic there is in phase. The X current's own cubic (ccii_hd3_k3x_ix_per_v2, ..._k3xq_...) is
+nearly all quadrature; the in-phase part comes from the Z side (the copy M6 makes with Z
+swinging). Both are scaled per code by s_k, which is the X loop's law; the Z side's share may
+not scale so (not measured at other codes).
 
-`signoff sim signoff/redfern_vga.toml model --corner C`, commit 5dc1ca6 (run folders copied to
-build/model_runs/C-5dc1ca6), code 7, 0.5 Vppd out, 1 MHz:
+From the model bench of the CI run on a clean clone of commit 0cd175e (`signoff run`; the run
+folders build/signoff/redfern_vga/spec/model/CORNER/), code 7, 0.5 Vppd out, 1 MHz; the
+transistors' figure is the hd3 row of the same run (slow corners only):
 
-| corner | k3 (buffer) | k3x | k3xq | HD3 buffer alone | conveyor alone | model (Icarus) | transistors |
+| corner | k3 (buffer) | k3x | k3xq | HD3 buffer alone | conveyor alone | model (Icarus) | transistors (row hd3) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.0315 | -0.0260 | -0.0555 | -78.06 | -72.27 | -69.96 | not run |
-| ss | -0.0556 | -0.0767 | -0.0731 | -73.10 | -67.49 | -64.40 | -62.9 |
-| ss_hot | -0.0915 | -0.1699 | -0.1559 | -68.74 | -60.71 | -58.28 | -57.5 |
+| tt | -0.0372 | -0.0250 | -0.0515 | -76.60 | -72.86 | -69.86 | not run |
+| ss_cold | -0.0652 | -0.1307 | 0.0029 | -71.72 | -65.67 | -62.14 | -59.9 |
+| ff_cold | -0.0220 | -0.0168 | -0.0278 | -81.19 | -77.78 | -74.44 | not run |
+| ss_hot | -0.1083 | -0.1559 | -0.1103 | -67.27 | -62.34 | -58.80 | -57.4 |
+| ff_lowv | -0.0897 | -0.2815 | -0.0512 | -68.91 | -58.81 | -56.44 | not run |
 
 (1/V^2 and dBc; the shares alone from the model's equations, bud_hd3_buf_c7_dbc and
-bud_hd3_ccii_c7_dbc; the model's own from a tone through it, model_hd3_c7_dbc.) The model now
-reads 1.5 dB under the transistors at ss and 0.8 dB at ss_hot. At other levels (code 7, ss,
-docs/model-records-ss.md against docs/datasheet.md) it reads -92.4 / -80.3 / -73.3 /
--64.4 / -58.5 / -52.3 dBc at 0.1 / 0.2 / 0.3 / 0.5 / 0.7 / 1.0 Vppd against the transistors'
--94.3 / -81.2 / -73.5 / -62.9 / -53.7 / -40.9: a cubic grows 2 dB a dB, the channel faster above
-0.3 Vppd (higher orders, which the model does not have), so the model is optimistic above 0.5
-Vppd. The ccii_hd3 bench's own accuracy: at ss its cubic moved by 0.2% (in phase) and 0.003%
-(quadrature) with the step halved to 1 ns, and not at all with a 22 us record.
+bud_hd3_ccii_c7_dbc; the model's own from a tone through it, model_hd3_c7_dbc.) The model reads
+2.2 dB under the transistors at ss_cold and 1.4 dB at ss_hot. At other levels (code 7, ss_cold,
+docs/model-records-ss_cold.md against docs/datasheet.md) it reads -90.1 / -78.1 / -71.0 /
+-62.2 / -56.3 / -50.0 dBc at 0.1 / 0.2 / 0.3 / 0.5 / 0.7 / 1.0 Vppd against the transistors'
+-93.1 / -80.0 / -72.0 / -59.9 / -49.8 / -39.5: a cubic grows 2 dB a dB, the channel faster above
+0.3 Vppd (higher orders, which the model does not have), so the model is optimistic above 0.3
+Vppd. The ccii_hd3 bench's own accuracy was checked on commit 5dc1ca6 at the earlier lock's ss:
+its cubic moved by 0.2% (in phase) and 0.003% (quadrature) with the step halved to 1 ns, and not
+at all with a 22 us record (not repeated on these cells).
 
 The clipping level: the input side (the leg ends, so X, run out of room under VDD - 0.5 V),
-which limits the low codes at full output (0.149 V a side at ss). The output side (Z and the
-buffer's source) has no block-bench figure and is not modelled: at high codes the model does
-not clip where the channel would.
+which limits the low codes at full output (vclip 0.396 / 0.149 / 0.578 / 0.208 / 0.214 V a side
+over the corners, from rx_array's headroom). The output side (Z and the buffer's source) has no
+block-bench figure and is not modelled: at high codes the model does not clip where the channel
+would.
 
 ## Model against transistors
 
-`signoff sim signoff/redfern_vga.toml model --corner C` (row model, locked: at most 0.2 dB),
-commit 5dc1ca6, conveyor core and Rx array extracted, the other cells schematic. Gain at 1 MHz
-in dB: the model from a 10 mV sine in Icarus, the transistors from benches/gain.sp's AC run.
-ff and ff_lowv were not rerun on this commit (the cubic does not move the 10 mV gain: at most
-0.003 dB at code 7); on a53adce they read 0.053 and 0.052 dB.
+The model bench in the same CI run (row model, locked: at most 0.2 dB), conveyor core and Rx
+array extracted, the other cells schematic. Gain at 1 MHz in dB: the model from a 10 mV sine in
+Icarus, the transistors from benches/gain.sp's AC run.
 
 | corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | model | 0.023 | 2.951 | 5.927 | 8.870 | 11.843 | 14.823 | 17.800 | 20.790 |
-| tt | transistors | 0.042 | 2.965 | 5.938 | 8.878 | 11.850 | 14.829 | 17.806 | 20.796 |
-| tt | difference | -0.018 | -0.014 | -0.011 | -0.009 | -0.007 | -0.006 | -0.006 | -0.006 |
-| ss | model | 0.141 | 3.074 | 6.050 | 8.993 | 11.966 | 14.946 | 17.923 | 20.909 |
-| ss | transistors | 0.164 | 3.091 | 6.063 | 9.004 | 11.975 | 14.954 | 17.930 | 20.916 |
-| ss | difference | -0.023 | -0.017 | -0.013 | -0.010 | -0.008 | -0.007 | -0.006 | -0.007 |
-| ss_hot | model | -0.009 | 2.921 | 5.896 | 8.835 | 11.803 | 14.778 | 17.747 | 20.723 |
-| ss_hot | transistors | 0.014 | 2.941 | 5.915 | 8.853 | 11.821 | 14.796 | 17.766 | 20.745 |
-| ss_hot | difference | -0.023 | -0.021 | -0.019 | -0.018 | -0.018 | -0.018 | -0.019 | -0.022 |
+| tt | model | 0.021 | 2.949 | 5.925 | 8.868 | 11.841 | 14.822 | 17.800 | 20.790 |
+| tt | transistors | 0.029 | 2.954 | 5.926 | 8.867 | 11.839 | 14.819 | 17.796 | 20.786 |
+| tt | difference | -0.008 | -0.004 | -0.001 | +0.001 | +0.002 | +0.003 | +0.004 | +0.004 |
+| ss_cold | model | 0.159 | 3.077 | 6.041 | 8.977 | 11.945 | 14.923 | 17.899 | 20.886 |
+| ss_cold | transistors | 0.169 | 3.082 | 6.042 | 8.976 | 11.943 | 14.920 | 17.896 | 20.884 |
+| ss_cold | difference | -0.010 | -0.005 | -0.001 | +0.001 | +0.002 | +0.003 | +0.003 | +0.002 |
+| ff_cold | model | 0.087 | 2.988 | 5.945 | 8.874 | 11.839 | 14.813 | 17.787 | 20.775 |
+| ff_cold | transistors | 0.097 | 2.993 | 5.946 | 8.873 | 11.835 | 14.808 | 17.782 | 20.769 |
+| ff_cold | difference | -0.010 | -0.005 | -0.001 | +0.001 | +0.003 | +0.005 | +0.006 | +0.006 |
+| ss_hot | model | -0.026 | 2.910 | 5.890 | 8.833 | 11.805 | 14.783 | 17.757 | 20.738 |
+| ss_hot | transistors | 0.003 | 2.932 | 5.907 | 8.846 | 11.816 | 14.793 | 17.766 | 20.749 |
+| ss_hot | difference | -0.028 | -0.022 | -0.017 | -0.014 | -0.011 | -0.010 | -0.009 | -0.011 |
+| ff_lowv | model | -0.226 | 2.661 | 5.605 | 8.523 | 11.476 | 14.439 | 17.400 | 20.369 |
+| ff_lowv | transistors | -0.213 | 2.669 | 5.609 | 8.524 | 11.476 | 14.438 | 17.400 | 20.373 |
+| ff_lowv | difference | -0.013 | -0.008 | -0.004 | -0.001 | +0.000 | +0.001 | +0.000 | -0.004 |
 
-gain_err_db: 0.018 / 0.023 / 0.023 dB at tt / ss / ss_hot (met). gain_nom_err_db (the model's
-own against 3k dB): 0.21 / 0.14 / 0.28 dB.
+gain_err_db: 0.008 / 0.010 / 0.010 / 0.028 / 0.013 dB at tt / ss_cold / ff_cold / ss_hot /
+ff_lowv (met). gain_nom_err_db (the model's own against 3k dB): 0.21 / 0.16 / 0.22 / 0.26 / 0.63
+dB.
 
 The error budget (model, dB, codes 0 and 7, same runs; the bench prints every code as
 bud_TERM_cK_db, and the HD3 budget as bud_hd3_buf_cK_dbc, bud_hd3_ccii_cK_dbc, bud_hd3_cK_dbc):
 
 | corner | code | voltage transfer | r_x against R_k | switch (force gate) | current transfer | resistor ratio | Z load | buffer | pole | sum |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | +0.000 | -0.003 | +0.006 | +0.313 | +0.000 | -0.217 | -0.074 | -0.002 | +0.023 |
-| tt | 7 | +0.000 | -0.034 | +0.001 | +0.108 | +0.008 | -0.217 | -0.074 | -0.002 | -0.209 |
-| ss | 0 | +0.000 | -0.004 | +0.041 | +0.350 | +0.000 | -0.165 | -0.079 | -0.002 | +0.141 |
-| ss | 7 | +0.000 | -0.040 | +0.007 | +0.183 | +0.008 | -0.165 | -0.079 | -0.002 | -0.088 |
-| ss_hot | 0 | +0.000 | -0.006 | +0.011 | +0.278 | +0.009 | -0.206 | -0.090 | -0.005 | -0.009 |
-| ss_hot | 7 | +0.000 | -0.068 | +0.004 | +0.092 | +0.000 | -0.206 | -0.090 | -0.005 | -0.272 |
+| tt | 0 | +0.000 | -0.003 | +0.006 | +0.312 | +0.000 | -0.217 | -0.075 | -0.002 | +0.021 |
+| tt | 7 | +0.000 | -0.032 | +0.001 | +0.107 | +0.008 | -0.217 | -0.075 | -0.002 | -0.209 |
+| ss_cold | 0 | -0.001 | -0.002 | +0.040 | +0.405 | +0.000 | -0.201 | -0.080 | -0.002 | +0.159 |
+| ss_cold | 7 | -0.001 | -0.028 | +0.007 | +0.186 | +0.008 | -0.201 | -0.080 | -0.002 | -0.110 |
+| ff_cold | 0 | +0.000 | -0.002 | +0.004 | +0.445 | +0.000 | -0.290 | -0.069 | -0.001 | +0.087 |
+| ff_cold | 7 | +0.000 | -0.027 | +0.001 | +0.155 | +0.008 | -0.290 | -0.069 | -0.001 | -0.224 |
+| ss_hot | 0 | +0.001 | -0.005 | +0.011 | +0.278 | +0.000 | -0.216 | -0.093 | -0.003 | -0.026 |
+| ss_hot | 7 | +0.001 | -0.051 | +0.004 | +0.093 | +0.008 | -0.216 | -0.093 | -0.003 | -0.256 |
+| ff_lowv | 0 | +0.001 | -0.006 | +0.009 | +0.316 | +0.000 | -0.444 | -0.098 | -0.002 | -0.226 |
+| ff_lowv | 7 | +0.001 | -0.070 | +0.003 | -0.020 | +0.008 | -0.444 | -0.098 | -0.002 | -0.624 |
+
 
 The Kelvin sense itself (rx_array kelvin_err_pct, the sensed against the leg's resistance) is
-under 1e-6 % at every corner and is not a term.
+under 2e-4 % at every corner and is not a term.
 
 ## Planted fault (tests/faults/zload_rz_narrow_unit.patch)
 
@@ -122,7 +138,7 @@ Rz typed on res_high_po_2p85 at the unit's length (a slip of one device name in 
 scratch copy with the patch applied, `signoff sim signoff/redfern_vga.toml model --corner tt`:
 gain_nom_err_db 5.93 dB (row model_gain_nominal, at most 1 dB: missed), against 0.18 dB
 without it; the model still follows the transistors (gain_err_db 0.067 dB), since both see the
-doubled Rz.
+doubled Rz. The faults check of the CI run on 0cd175e catches it (row model_gain_nominal).
 
 ## Self-checking bench
 
