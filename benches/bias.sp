@@ -4,10 +4,11 @@ redfern-vga bias: unit sink currents, the constant-gm current and the transcondu
 * plus IREF).
 * - NMOS unit sinks (bottom W16 L1 on VBN, cascode W16 L0.5 on VCN), drain at 0.45 V and 1.2 V:
 *   the IREF copies.
-* - gm units (pfet_01v8_lvt W40 L0.5 on VBG), drain at 0.6 V and 1.3 V: the constant-gm current
+* - gm units (pfet_01v8_lvt W40 L1 on VBG), drain at 0.6 V and 1.3 V: the constant-gm current
 *   i_g that feeds each conveyor's tail and ncb and the common-mode OTA's tail.
-* - gm_pair_ms: the transconductance (the model's gm at its operating point) of a conveyor input device (nfet_01v8_lvt W120 L0.5, source
-*   at 0.45 V, body at VSS) carrying two gm units, as the pair's side does: what the loop holds.
+* - gm_pair_ms: the transconductance (the model's gm at its operating point) of a conveyor input
+*   device (nfet_01v8_lvt W120 L0.5, source at 0.45 V, body at VSS) carrying two gm units, as the
+*   pair's side does: what the loop holds.
 * - i_startup_ua: what the start-up draws once the loop runs (its sense branch), and
 *   i_startup_sw_ua: the current its switch still takes from VBG (should be leakage).
 * {vdd} is the corner's supply, given by signoff.

@@ -69,13 +69,15 @@ def parse_log(text):
             nodes[(f[1], f[2])] = number(f[3], line.strip())
     if not devs or not nodes:
         raise StackError("the log holds no stack lines")
-    points = sorted({d[0] for d in devs} | {p for p, _ in nodes})
-    for p in points:
-        for q in points:
-            dp = {d[1] for d in devs if d[0] == p}
-            dq = {d[1] for d in devs if d[0] == q}
-            if dp != dq or {n for (pt, n) in nodes if pt == p} != {n for (pt, n) in nodes if pt == q}:
-                raise StackError(f"points {p} and {q} list different devices or nodes")
+    listed = {}   # point -> (its devices, its nodes)
+    for d in devs:
+        listed.setdefault(d[0], (set(), set()))[0].add(d[1])
+    for pt, n in nodes:
+        listed.setdefault(pt, (set(), set()))[1].add(n)
+    first, *rest = sorted(listed)
+    for p in rest:
+        if listed[p] != listed[first]:
+            raise StackError(f"points {first} and {p} list different devices or nodes")
     return devs, nodes
 
 
