@@ -12,7 +12,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9
 VINN inn_s 0 dc 0.9
-Xdut inp inn outp outn xsp xsn xsp xsn cmcc cmcz s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 iref vcmref vdd 0 vga_core
+Xdut inp inn outp outn xsp xsn xsp xsn cmcc cmcz s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 0 iref vcmref vdd 0 vga_core
 LB cmcz cmcc 1G
 CB cmcc inj 1
 VINJ inj 0 dc 0 ac 1

@@ -45,7 +45,7 @@ VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9
 VINN inn_s 0 dc 0.9
-Xdut inp inn outp outn xspc xsnc xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 iref vcmref vdd 0 vga_core
+Xdut inp inn outp outn xspc xsnc xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 0 iref vcmref vdd 0 vga_core
 
 * ---- the gain pins and the decoder, as vga_channel wires them ----
 RG0 g0_s g0 100
@@ -111,7 +111,7 @@ RSNNL nl_inn_s nl_inn 100
 CLPNL nl_outp 0 1p
 CLNNL nl_outn 0 1p
 RVREFNL vref nl_vcmref 1k
-Xnl nl_inp nl_inn nl_outp nl_outn nl_xspc nl_xsnc nl_xsp nl_xsn nl_cmc nl_cmc 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd nl_iref nl_vcmref vdd 0 vga_core
+Xnl nl_inp nl_inn nl_outp nl_outn nl_xspc nl_xsnc nl_xsp nl_xsn nl_cmc nl_cmc 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 nl_iref nl_vcmref vdd 0 vga_core
 LNLP nl_xsp nl_xspc 1G
 CNLP nl_xspc nl_injp 1
 VNLJP nl_injp 0 dc 0 ac 1

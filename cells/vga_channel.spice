@@ -3,6 +3,7 @@
 * Ports: INP INN   differential input, 0.9 V common mode (drives the two conveyors' Y)
 *        OUTP OUTN buffered differential output, common mode held at VCMREF
 *        G0 G1 G2  static gain pins, code k = 4*G2 + 2*G1 + G0, gain 3k dB (G0 is the LSB)
+*        PD        power-down, 1 = down (static CMOS level like G0..G2)
 *        IREF      50 uA reference current in (from VDD); VCMREF output common-mode reference
 *        VDD VSS
 *
@@ -22,7 +23,7 @@
 * The wire capacitances below are estimates for a compact floorplan (about 0.2 fF/um of metal
 * over substrate), not extracted; they stand until the core is drawn and extracted.
 
-.subckt vga_core INP INN OUTP OUTN XSPC XSNC XSP XSN CMCC CMCZ S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 IREF VCMREF VDD VSS
+.subckt vga_core INP INN OUTP OUTN XSPC XSNC XSP XSN CMCC CMCZ S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 PD IREF VCMREF VDD VSS
 
 Xbias IREF VBN VCN VBG VDD VSS bias
 
@@ -52,8 +53,8 @@ CwON OUTN VSS 30f
 CwCMC CMCC VSS 60f
 .ends vga_core
 
-.subckt vga_channel INP INN OUTP OUTN G0 G1 G2 IREF VCMREF VDD VSS
-Xcore INP INN OUTP OUTN XSP XSN XSP XSN CMC CMC S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 IREF VCMREF VDD VSS vga_core
+.subckt vga_channel INP INN OUTP OUTN G0 G1 G2 PD IREF VCMREF VDD VSS
+Xcore INP INN OUTP OUTN XSP XSN XSP XSN CMC CMC S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 PD IREF VCMREF VDD VSS vga_core
 Xdec G0 G1 G2 S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 VDD VSS decoder
 * estimated wire capacitance (not extracted): decoder outputs to the array, about 100 um each
 CwS0 S0 VSS 20f
