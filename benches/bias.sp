@@ -16,7 +16,7 @@ VDD vdd 0 {vdd}
 VDDT vddt 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1Meg
-Xdut iref vbn vcn vbg vdd 0 bias
+Xdut iref 0 vbn vcn vbg pdb vdd 0 bias
 
 XN1B n1s vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN1C n1d vcn n1s 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

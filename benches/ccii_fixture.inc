@@ -20,7 +20,7 @@ XFR4 fr3 fr4 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFR5 fr4 vbn 0 sky130_fd_pr__res_high_po_1p41 l=3.14
 XFN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 IBG VDD fref 50u
-XFB fref fbn fcn vbg VDD 0 bias
+XFB fref 0 fbn fcn vbg fpdb VDD 0 bias
 * CMC: a cascoded NMOS diode unit (bottom W=16 L=1 gate = cascode drain, cascode on VCN), 50 uA
 ICMC VDD cmc 50u
 XDC cmc vcn dn 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

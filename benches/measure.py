@@ -816,6 +816,120 @@ def bench_noise(d, temp_c=None, leg=7):
         emit(name, value)
 
 
+# ---------------------------------------------------------------- power-down and wake
+
+def bench_pd(d):
+    """The channel in power-down: its current from VDD and VCMREF (second half of the
+    transient), and the levels it holds at the end (outputs in mV, unit gates in V)."""
+    t, tab = read_real(os.path.join(d, "pd.txt"))
+    _, nodes = read_real(os.path.join(d, "pd_nodes.txt"))
+    try:
+        ivdd, iref_pin = tab["ivdd"], tab["iref_pin"]
+        outs = (nodes["vout"][-1], nodes["voutn"][-1])
+    except KeyError as e:
+        raise MeasureError(f"pd data lacks {e}") from None
+    t1 = t[-1]
+    t0 = t1 / 2
+    i_vdd = average(t, ivdd, t0, t1)
+    i_ref = average(t, iref_pin, t0, t1)
+    emit("pd_current_ua", (i_vdd + i_ref) * 1e6)
+    emit("pd_vdd_ua", i_vdd * 1e6)
+    emit("pd_vcmref_ua", i_ref * 1e6)
+    emit("pd_out_mv", max(abs(v) for v in outs) * 1e3)
+    for name in ("vbn", "vcn", "vbg", "vcmc", "vzp", "vzn", "vxp", "vxn", "viref"):
+        if name not in nodes:
+            raise MeasureError(f"pd_nodes.txt lacks {name}")
+        emit(f"pd_{name}", nodes[name][-1])
+
+
+def last_outside(t, ok, t_from):
+    """Time from t_from to the last point after it that is not ok (0 if none is).
+
+    ok is a list of booleans on the times t. If the record's last point is not ok, the
+    signal never settled within it: the time to the record's end is returned (a figure that
+    exceeds any limit the record is sized for, never a time-out or a skip).
+    """
+    if len(t) != len(ok) or not t:
+        raise MeasureError("no points to judge")
+    if t_from < t[0] or t_from > t[-1]:
+        raise MeasureError(f"{t_from} outside the record {t[0]}..{t[-1]}")
+    last = None
+    for x, good in zip(t, ok):
+        if x >= t_from and not good:
+            last = x
+    if last is None:
+        return 0.0
+    return last - t_from
+
+
+def window_gains_db(t, vod, vid, f0, t_from, steps_per_cycle=20):
+    """(ends, gains): |Vod/Vid| in dB at f0 over one-cycle windows [e - 1/f0, e], their ends e
+    stepped by 1/(steps_per_cycle f0) from t_from + 1/f0 to the record's end."""
+    period = 1.0 / f0
+    ends, gains = [], []
+    e = t_from + period
+    step = period / steps_per_cycle
+    while e <= t[-1] + 1e-15:
+        vo = tone(t, vod, f0, e - period, e, points_per_cycle=100)
+        vi = tone(t, vid, f0, e - period, e, points_per_cycle=100)
+        if vi == 0:
+            raise MeasureError(f"no input at {f0} Hz in the window ending at {e}")
+        ends.append(e)
+        gains.append(db(vo / vi))
+        e += step
+    if not ends:
+        raise MeasureError("record shorter than one cycle after the wake")
+    return ends, gains
+
+
+def wake_figures(ref, wake, t_fall, f0, cm_tol=0.010, gain_tol_db=0.1):
+    """Settling after a wake: (t_cm, t_gain, g_ref_db, g_end_db).
+
+    ref: (t, vod, vid) powered up throughout; its last two whole cycles give the settled gain.
+    wake: (t, vod, vid, vocm, vref) with PD falling at t_fall. t_cm: to the last point where the
+    output common mode is more than cm_tol from VCMREF; t_gain: to the end of the last one-cycle
+    window whose gain is more than gain_tol_db from the reference's.
+    """
+    tr, vodr, vidr = ref
+    a, b = last_cycles(tr, f0, 2)
+    g_ref = db(tone(tr, vodr, f0, a, b) / tone(tr, vidr, f0, a, b))
+    t, vod, vid, vocm, vref = wake
+    t_cm = last_outside(t, [abs(c - r) <= cm_tol for c, r in zip(vocm, vref)], t_fall)
+    ends, gains = window_gains_db(t, vod, vid, f0, t_fall)
+    # the end of the last window out of the band; if none is, the first window's end (no
+    # window closes sooner); if the last one is, the record's end (it never settled)
+    bad = [e for e, g in zip(ends, gains) if abs(g - g_ref) > gain_tol_db]
+    t_gain = (bad[-1] if bad else ends[0]) - t_fall
+    return t_cm, t_gain, g_ref, gains[-1]
+
+
+def bench_wake(d, codes=(0, 7)):
+    _, par = read_real(os.path.join(d, "wake_par.txt"))
+    try:
+        t_fall, f0 = par["tfall"][0], par["ftone"][0]
+    except KeyError as e:
+        raise MeasureError(f"wake_par.txt lacks {e}") from None
+    cm_worst = gain_worst = 0.0
+    for k in codes:
+        tr, ref = read_real(os.path.join(d, f"wake_ref_c{k}.txt"))
+        tw, wk = read_real(os.path.join(d, f"wake_c{k}.txt"))
+        try:
+            r = (tr, ref["vod"], ref["vid"])
+            w = (tw, wk["vod"], wk["vid"], wk["vocm"], wk["vref"])
+        except KeyError as e:
+            raise MeasureError(f"wake data of code {k} lacks {e}") from None
+        t_cm, t_gain, g_ref, g_end = wake_figures(r, w, t_fall, f0)
+        emit(f"t_cm_c{k}_us", t_cm * 1e6)
+        emit(f"t_gain_c{k}_us", t_gain * 1e6)
+        emit(f"g_ref_c{k}_db", g_ref)
+        emit(f"g_end_c{k}_db", g_end)
+        cm_worst = max(cm_worst, t_cm)
+        gain_worst = max(gain_worst, t_gain)
+    emit("wake_cm_us", cm_worst * 1e6)
+    emit("wake_gain_us", gain_worst * 1e6)
+    emit("wake_us", max(cm_worst, gain_worst) * 1e6)
+
+
 BENCHES = {
     "gain": bench_gain,
     "follower_loop": bench_follower_loop,
@@ -827,6 +941,8 @@ BENCHES = {
     "noise": bench_noise,
     "step": bench_step,
     "hd3_sweep": bench_hd3_sweep,
+    "pd": bench_pd,
+    "wake": bench_wake,
 }
 
 

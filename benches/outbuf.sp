@@ -9,8 +9,8 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1Meg
-Xb iref vbn vcn vbg vdd 0 bias
-Xdut in out vbn vcn vddb 0 outbuf
+Xb iref 0 vbn vcn vbg pdb vdd 0 bias
+Xdut in out vbn vcn 0 pdb vddb 0 outbuf
 VIN vin 0 dc 0.5 ac 1
 VMI vin in 0
 COUT out 0 1p

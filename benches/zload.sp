@@ -16,13 +16,13 @@ redfern-vga zload: output common-mode loop and the Rz pair
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 RREF vdd iref 1Meg
-Xb iref vbn vcn vbg vdd 0 bias
+Xb iref 0 vbn vcn vbg pdb vdd 0 bias
 
 VREF vref0 0 1.1
 RREFS vref0 vcmref 1k
-Xdut zp zn outp outn vcmref cmc_z vbg vdd 0 zload
-XOP zp outp vbn vcn vdd 0 outbuf
-XON zn outn vbn vcn vdd 0 outbuf
+Xdut zp zn outp outn vcmref cmc_z vbg 0 pdb vdd 0 zload
+XOP zp outp vbn vcn 0 pdb vdd 0 outbuf
+XON zn outn vbn vcn 0 pdb vdd 0 outbuf
 COP outp 0 1p
 CON outn 0 1p
 

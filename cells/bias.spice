@@ -1,6 +1,8 @@
 * bias: the unit sink's cascode bias and the constant-gm current (redfern-vga)
 *
-* Ports: IREF VBN VCN VBG VDD VSS. IREF = 50 uA (the unit current) enters IREF from VDD.
+* Ports: IREF PD VBN VCN VBG PDB VDD VSS. IREF = 50 uA (the unit current) enters IREF from VDD.
+*        PD, power-down in (1 = down, static CMOS level); PDB its complement out, for the
+*        power-down switches of zload and outbuf.
 * Outputs: VBN and VCN for the NMOS unit (nfet_01v8 W=16 L=1 under W=16 L=0.5): every sink of the
 *          output stages, the Z replica and the buffers, a copy of IREF (constant over temperature);
 *          VBG for the gm unit (pfet_01v8_lvt W=40 L=1, no cascode): the current that feeds each
@@ -47,10 +49,18 @@
 *   near the working point (76 ns). What it leaves on: XSUD's 0.18 to 0.26 uA (bench startup).
 *
 * Current: IREF (50 uA) + the loop's two branches (2 x 49 uA at tt) + the start-up's 0.2 uA.
+*
+* Power-down (PD = 1): IREF's 50 uA shunted to VSS at the pin (XPDI; the source outside stays on),
+*   VBN and VCN pulled to VSS (XPDN, XPDC), VBG pulled to VDD (XPDG) and the loop's diode gate vgn
+*   to VSS (XPDV): every unit gate of the channel at its off rail and the constant-gm loop stopped.
+*   The start-up's sense node su is pulled to VSS (XPDS), so its switch XSUM is on and its sink
+*   (off while VBN and VCN are at VSS) pulls VBG down the moment PD falls: a wake starts the
+*   loop as a supply ramp does (review R23). The switches are minimum-length; each passes only
+*   a gate node's charge or IREF's 50 uA (XPDI: W=2, about 20 mV at ss_cold).
 * The IREF-fed PMOS unit (VBP, VCP) that the first cut had is gone: its two users, the outbuf's
 * sink bias and the OTA's tail, take VBN and VBG.
 
-.subckt bias IREF VBN VCN VBG VDD VSS
+.subckt bias IREF PD VBN VCN VBG PDB VDD VSS
 
 * ---- NMOS reference: IREF -> VCN -> RN -> VBN (cascode drain, bottom gate) ----
 * RN: 5 unit resistors in series, about 5 kohm at tt: 0.25 V of level shift, which with
@@ -90,4 +100,18 @@ XSUM sn su VBG VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd
 * the pull on VBG: one NMOS unit sink (IREF's copy)
 XSUC sn VCN sn2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSUB sn2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- power-down: PDB for the other cells, then the switches (each off while PD = 0) ----
+* inverter: minimum devices; PDB drives six switch gates (a few fF)
+XPDIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* IREF shunt: 50 uA to VSS at about 20 mV (W=2: a few hundred ohm at ss_cold)
+XPDI IREF PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the NMOS unit's gates to VSS, the gm unit's gate to VDD, the loop's diode gate to VSS
+XPDC VCN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDG VBG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDV vgn PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the start-up armed: su to VSS, so XSUM conducts as PD falls
+XPDS su PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends bias

@@ -5,6 +5,7 @@
 *        OUT  the channel output, IN + VSG, held near VCMREF = 1.1 V by the common-mode loop;
 *             load 1 pF plus the sense divider of zload (>= 200 kohm)
 *        VBN VCN  the NMOS unit's gates (from bias): the sink of Mn3 and the PG branch
+*        PD PDB   power-down and its complement (from bias): OUT pulled to VSS, PG to VDD
 *        VDD VSS  supplies
 *
 * Design:
@@ -55,7 +56,7 @@
 *   (first cut, drain at VSS: 0.960 at tt; bootstrapped with its source on VBP: 0.981 at ff_lowv)
 
 * Ports VBN VCN: the NMOS unit's gates, for the sink that sets PG.
-.subckt outbuf IN OUT VBN VCN VDD VSS
+.subckt outbuf IN OUT VBN VCN PD PDB VDD VSS
 * ---- M1, follower: 32 fingers of W = 80 um, L = 0.5 um (2560 um); body at OUT, drain at D ----
 XMF1 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMF2 D IN OUT OUT sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -139,4 +140,8 @@ XPGS pgn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32
 CNWF OUT VSS 371f
 * M2's n-well at D: 640 um as 80 fingers, 50.5 x 10 um
 CNWB D VSS 105f
+* ---- power-down: the source's gate PG to VDD, and OUT pulled to VSS (a defined output, and no ----
+* ---- current in the sense divider); W=2 L=0.15: 1 pF to VSS in a few ns, nA of leakage while up ----
+XPDP PG PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDO OUT PD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends outbuf

@@ -25,17 +25,17 @@
 
 .subckt vga_core INP INN OUTP OUTN XSPC XSNC XSP XSN CMCC CMCZ S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 PD IREF VCMREF VDD VSS
 
-Xbias IREF VBN VCN VBG VDD VSS bias
+Xbias IREF PD VBN VCN VBG PDB VDD VSS bias
 
 XcP INP XP XSPC ZP CMCC VBN VCN VBG VDD VSS ccii
 XcN INN XN XSNC ZN CMCC VBN VCN VBG VDD VSS ccii
 
 Xrx XP XN XSP XSN S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7 VDD VSS rx_array
 
-Xzl ZP ZN OUTP OUTN VCMREF CMCZ VBG VDD VSS zload
+Xzl ZP ZN OUTP OUTN VCMREF CMCZ VBG PD PDB VDD VSS zload
 Xzc ZP ZN S0 S1 S2 S3 S4 S5 S6 S7 VSS zcap
-XbP ZP OUTP VBN VCN VDD VSS outbuf
-XbN ZN OUTN VBN VCN VDD VSS outbuf
+XbP ZP OUTP VBN VCN PD PDB VDD VSS outbuf
+XbN ZN OUTN VBN VCN PD PDB VDD VSS outbuf
 * estimated wire capacitance (not extracted)
 * X: conveyor output to the array, about 100 um each
 CwXP XP VSS 20f

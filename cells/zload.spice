@@ -5,6 +5,8 @@
 *        VCMREF   output common-mode reference, 1.1 V (1.1 to 1.2 V allowed) from a 1 kohm source
 *        CMC      the OTA's output: bottom gate of M9b (three units) in each conveyor
 *        VBG      the gm unit's gate (the OTA's tail, from the bias cell's constant-gm loop)
+*        PD PDB   power-down and its complement (from the bias cell): CMC to VSS and both
+*                 dividers' feet open while down
 *        VDD VSS
 *
 * Design:
@@ -63,7 +65,7 @@
 *   (CI on 0cd175e, core and array extracted): DC gain 55.1 / 59.4 / 54.6 / 51.2 / 42.3 dB and
 *   margin 73.2 / 74.5 / 71.6 / 63.0 / 66.2 deg at tt / ss_cold / ff_cold / ss_hot / ff_lowv.
 
-.subckt zload ZP ZN OUTP OUTN VCMREF CMC VBG VDD VSS
+.subckt zload ZP ZN OUTP OUTN VCMREF CMC VBG PD PDB VDD VSS
 
 * ---- Rz pair: one unit resistor each (the Rx legs' unit, 1 kohm, 94 um^2 of body for matching) ----
 XRZP ZP ZC VSS sky130_fd_pr__res_high_po_5p73 l=16.35
@@ -81,7 +83,10 @@ XRSP1 OUTP sp1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRSP2 sp1  CMS VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRSN1 OUTN sn1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRSN2 sn1  CMS VSS sky130_fd_pr__res_high_po_0p35 l=89.4
-XRS2  CMS  VSS VSS sky130_fd_pr__res_high_po_0p35 l=89.4
+XRS2  CMS  sft VSS sky130_fd_pr__res_high_po_0p35 l=89.4
+* foot switch, the twin of the reference divider's (XFR): on while up, so that both dividers carry
+* the same switch resistance (about 0.3 kohm against 100 kohm) and their ratios stay equal
+XFS   sft  PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Cs1: divider compensation, Rs1*Cs1 = Rs2*C(CMS), Cs1 = C(CMS)/2; C(CMS) is mostly the pair's
 * gates (about 0.3 pF, from the bench), so Cs1 ~0.16 pF: 9 x 9 um each
 XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 W=9 L=9
@@ -92,7 +97,9 @@ XRRA1 VCMREF ra1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRRA2 ra1    CMR VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRRB1 VCMREF rb1 VSS sky130_fd_pr__res_high_po_0p35 l=89.4
 XRRB2 rb1    CMR VSS sky130_fd_pr__res_high_po_0p35 l=89.4
-XRR2  CMR    VSS VSS sky130_fd_pr__res_high_po_0p35 l=89.4
+XRR2  CMR    rft VSS sky130_fd_pr__res_high_po_0p35 l=89.4
+* foot switch: open while down, so the divider draws nothing from VCMREF (5.75 uA while up)
+XFR   rft    PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- OTA tail: 2 gm units (pfet_01v8_lvt W40 L1 on VBG, 100 uA at tt, half a side). No ----
 * ---- cascode (no VCP port): the tail's CLM no longer moves the output (5T OTA, high DC gain). ----
@@ -132,4 +139,13 @@ XCL2 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL3 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL4 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCL5 VSS CL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* ---- power-down: CMC (M9b's gates, an NMOS unit gate) to VSS; minimum switch, off while up ----
+XPDM CMC PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- and ZP, ZN to VSS. Left floating, Z drifts to VDD on the Z stage's leakage (1.61 V at ----
+* ---- ss_cold), and a wake then pulls it down to its 0.45 V through zcap's MIMs: the floating ----
+* ---- centres of the codes not selected go to -0.45 V, their switches conduct, and the gain sat ----
+* ---- 0.3 dB low 5.5 us after the wake (bench wake, ss_cold). Held at VSS, Z rises at a wake as ----
+* ---- at a supply ramp, which lifts the centres and leaves those switches off (review R21). ----
+XPDZP ZP PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDZN ZN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends zload

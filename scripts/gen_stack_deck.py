@@ -22,7 +22,7 @@ CELLS = "cells"
 CORE = "vga_core"            # the core subcircuit of cells/vga_channel.spice
 CORE_PATH = "xdut.xcore"     # its instance in the channel benches (pins_env.inc, vga_channel)
 STACKED = ["bias", "ccii", "zload", "outbuf"]   # the blocks whose devices are tabled
-BIAS_INPUTS = {"iref", "vdd", "vss"}            # bias ports that are not its outputs
+BIAS_INPUTS = {"iref", "pd", "vdd", "vss"}      # bias ports that are not its outputs
 NODES = ["xdut.xcore.xp", "xdut.xcore.xn", "xdut.xsp", "xdut.xsn", "xdut.xcore.zp", "xdut.xcore.zn",
          "outp", "outn", "xdut.cmc", "xdut.xcore.xcp.tail", "xdut.xcore.xcn.tail"]
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet\w*$", re.I)

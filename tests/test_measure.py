@@ -754,5 +754,164 @@ class Noise(unittest.TestCase):
                 m.bench_noise(d, temp_c=27.0)
 
 
+# ---------------------------------------------------------------- power-down and wake
+
+def wake_record(t_fall, f0, amp, g_final, tau_g, tau_cm, vref=1.1, t_end=6e-6, dt=2e-9,
+                overshoot=False):
+    """A synthetic wake: output zero until t_fall, then the gain and the common mode rising to
+    their final values with time constants tau_g and tau_cm (or, with overshoot, the gain
+    falling from 1.5 times its final value)."""
+    t = [i * dt for i in range(int(round(t_end / dt)) + 1)]
+    vid, vod, vocm, vr = [], [], [], []
+    for x in t:
+        s = amp * math.sin(2 * math.pi * f0 * x)
+        if x < t_fall:
+            g, c = 0.0, 0.0
+        else:
+            e = math.exp(-(x - t_fall) / tau_g)
+            g = g_final * ((1 + 0.5 * e) if overshoot else (1 - e))
+            c = vref * (1 - math.exp(-(x - t_fall) / tau_cm))
+        vid.append(s)
+        vod.append(g * s)
+        vocm.append(c)
+        vr.append(vref)
+    return t, {"vod": vod, "vid": vid, "vocm": vocm, "vref": vr}
+
+
+def write_wake_run(d, taus, g_final=(1.0, 11.2), f0=2e6, t_fall=0.5e-6, ref_gain=None):
+    """wake_par.txt, and for codes 0 and 7 a reference and a wake record; taus[k] is
+    (tau_g, tau_cm) of code k's wake."""
+    write_real(os.path.join(d, "wake_par.txt"), [0.0], {"tfall": [t_fall], "ftone": [f0]})
+    for k, g in zip((0, 7), g_final):
+        tau_g, tau_cm = taus[k]
+        tr = [i * 2e-9 for i in range(1001)]
+        vid = [0.01 * math.sin(2 * math.pi * f0 * x) for x in tr]
+        gr = g if ref_gain is None else ref_gain[k]
+        write_real(os.path.join(d, f"wake_ref_c{k}.txt"), tr,
+                   {"vod": [gr * v for v in vid], "vid": vid})
+        t, cols = wake_record(t_fall, f0, 0.01, g, tau_g, tau_cm)
+        cols["vpd"] = [1.8 if x < t_fall else 0.0 for x in t]
+        write_real(os.path.join(d, f"wake_c{k}.txt"), t, cols)
+
+
+class Wake(unittest.TestCase):
+    def test_last_outside(self):
+        t = [0, 1, 2, 3, 4, 5]
+        self.assertEqual(m.last_outside(t, [False, True, False, True, True, True], 1), 1)
+        self.assertEqual(m.last_outside(t, [False, True, True, True, True, True], 1), 0.0)
+        # never back in: the time to the record's end
+        self.assertEqual(m.last_outside(t, [True, True, True, True, True, False], 1), 4)
+        with self.assertRaises(m.MeasureError):
+            m.last_outside(t, [True] * 6, 7)
+        with self.assertRaises(m.MeasureError):
+            m.last_outside(t, [True] * 5, 1)
+
+    def test_known_settling(self):
+        f0, tf = 2e6, 0.5e-6
+        t, c = wake_record(tf, f0, 0.01, 10.0, 0.2e-6, 0.1e-6)
+        ref = (t, [10.0 * v for v in c["vid"]], c["vid"])
+        t_cm, t_gain, g_ref, g_end = m.wake_figures(ref, (t, c["vod"], c["vid"], c["vocm"],
+                                                          c["vref"]), tf, f0)
+        # common mode: 1.1 V (1 - exp(-t/tau)) within 10 mV after tau ln(110)
+        self.assertAlmostEqual(t_cm, 0.1e-6 * math.log(110), delta=5e-9)
+        # gain within 0.1 dB after tau ln(1/(1 - 10^(-0.1/20))) = 4.47 tau; a one-cycle window's
+        # end lies up to one cycle (0.5 us) later
+        t_env = 0.2e-6 * math.log(1 / (1 - 10 ** (-0.1 / 20)))
+        self.assertGreater(t_gain, t_env)
+        self.assertLess(t_gain, t_env + 0.5e-6)
+        self.assertAlmostEqual(g_ref, 20.0, delta=1e-3)
+        self.assertAlmostEqual(g_end, 20.0, delta=1e-3)
+
+    def test_settling_from_above(self):
+        f0, tf = 2e6, 0.5e-6
+        t, c = wake_record(tf, f0, 0.01, 10.0, 0.2e-6, 0.1e-6, overshoot=True)
+        ref = (t, [10.0 * v for v in c["vid"]], c["vid"])
+        _, t_gain, _, _ = m.wake_figures(ref, (t, c["vod"], c["vid"], c["vocm"], c["vref"]), tf, f0)
+        # 1 + 0.5 exp(-t/tau) within 0.1 dB after tau ln(0.5 / (10^(0.1/20) - 1))
+        t_env = 0.2e-6 * math.log(0.5 / (10 ** (0.1 / 20) - 1))
+        self.assertGreater(t_gain, t_env)
+        self.assertLess(t_gain, t_env + 0.5e-6)
+
+    def test_reference_not_record_end(self):
+        # the wake settles to a gain 0.2 dB off the powered-up one: it never comes back
+        with tempfile.TemporaryDirectory() as d:
+            write_wake_run(d, {0: (0.1e-6, 0.1e-6), 7: (0.1e-6, 0.1e-6)},
+                           ref_gain={0: 1.0 * 10 ** (0.2 / 20), 7: 11.2})
+            figs = run_bench("wake", d)
+            self.assertAlmostEqual(figs["t_gain_c0_us"], 6.0 - 0.5, delta=0.01)
+            self.assertAlmostEqual(figs["wake_us"], 5.5, delta=0.01)
+
+    def test_worst_code_both_orders(self):
+        for slow in (0, 7):
+            taus = {k: ((0.3e-6, 0.05e-6) if k == slow else (0.05e-6, 0.05e-6)) for k in (0, 7)}
+            with tempfile.TemporaryDirectory() as d:
+                write_wake_run(d, taus)
+                figs = run_bench("wake", d)
+                fast = 7 - slow
+                self.assertGreater(figs[f"t_gain_c{slow}_us"], figs[f"t_gain_c{fast}_us"])
+                self.assertEqual(figs["wake_us"], figs[f"t_gain_c{slow}_us"])
+                self.assertEqual(figs["wake_gain_us"], figs[f"t_gain_c{slow}_us"])
+        # the common mode the slower: it sets the row
+        with tempfile.TemporaryDirectory() as d:
+            write_wake_run(d, {0: (0.05e-6, 0.5e-6), 7: (0.05e-6, 0.05e-6)})
+            figs = run_bench("wake", d)
+            self.assertAlmostEqual(figs["wake_us"], 0.5 * math.log(110), delta=0.01)
+            self.assertEqual(figs["wake_us"], figs["wake_cm_us"])
+
+    def test_missing_or_garbled_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_wake_run(d, {0: (0.1e-6, 0.1e-6), 7: (0.1e-6, 0.1e-6)})
+            os.remove(os.path.join(d, "wake_c7.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("wake", d)
+        with tempfile.TemporaryDirectory() as d:
+            write_wake_run(d, {0: (0.1e-6, 0.1e-6), 7: (0.1e-6, 0.1e-6)})
+            copy_case("garbled_ac.txt", os.path.join(d, "wake_ref_c0.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("wake", d)
+        with tempfile.TemporaryDirectory() as d:
+            write_wake_run(d, {0: (0.1e-6, 0.1e-6), 7: (0.1e-6, 0.1e-6)}, t_fall=7e-6)
+            with self.assertRaises(m.MeasureError):  # the fall after the record's end
+                run_bench("wake", d)
+
+
+class PowerDown(unittest.TestCase):
+    NODES = ("vbn", "vcn", "vbg", "vcmc", "vzp", "vzn", "vxp", "vxn", "viref")
+
+    def write_run(self, d, outs, ivdd=0.5e-6, iref=0.2e-6, nodes=None):
+        t = [i * 5e-9 for i in range(201)]
+        write_real(os.path.join(d, "pd.txt"), t,
+                   {"ivdd": [ivdd] * len(t), "iref_pin": [iref] * len(t)})
+        cols = {"vout": [outs[0]], "voutn": [outs[1]]}
+        cols.update({n: [0.0] for n in (self.NODES if nodes is None else nodes)})
+        write_real(os.path.join(d, "pd_nodes.txt"), [1e-6], cols)
+
+    def test_known_current_and_levels(self):
+        for outs in ((0.003, -0.001), (-0.001, 0.003)):
+            with tempfile.TemporaryDirectory() as d:
+                self.write_run(d, outs)
+                figs = run_bench("pd", d)
+                self.assertAlmostEqual(figs["pd_current_ua"], 0.7, delta=1e-6)
+                self.assertAlmostEqual(figs["pd_vdd_ua"], 0.5, delta=1e-6)
+                self.assertAlmostEqual(figs["pd_vcmref_ua"], 0.2, delta=1e-6)
+                self.assertAlmostEqual(figs["pd_out_mv"], 3.0, delta=1e-6)
+
+    def test_negative_output_counts(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.write_run(d, (-0.02, 0.001))
+            self.assertAlmostEqual(run_bench("pd", d)["pd_out_mv"], 20.0, delta=1e-6)
+
+    def test_missing_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.write_run(d, (0.0, 0.0), nodes=self.NODES[:-1])
+            with self.assertRaises(m.MeasureError):
+                run_bench("pd", d)
+        with tempfile.TemporaryDirectory() as d:
+            self.write_run(d, (0.0, 0.0))
+            os.remove(os.path.join(d, "pd.txt"))
+            with self.assertRaises(m.MeasureError):
+                run_bench("pd", d)
+
+
 if __name__ == "__main__":
     unittest.main()

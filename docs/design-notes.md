@@ -659,3 +659,32 @@ design as committed; earlier figures are from working copies before it.
   by I_g R, which grows with temperature, while the room is short only cold. ss_cold and ss_hot
   hold (code 0 -51.6 and -57.7 dBc, extracted). Not mended; listed in signoff/pending with the
   figure as built.
+
+## Power-down (pin PD; cells bias, zload, outbuf; benches `pd`, `wake`)
+
+- **The design.** The bias cell makes PDB (a minimum inverter) and, while PD = 1, shunts IREF's
+  50 uA to VSS at its pin, pulls VBN and VCN to VSS, VBG to VDD and the constant-gm loop's diode
+  gate to VSS, and holds the start-up's sense node at VSS so that its switch is on when PD
+  falls. zload pulls CMC and both Z nodes to VSS and opens the foot of the reference divider
+  (and of the sense divider, its twin, so both ratios carry the same switch). Each outbuf pulls
+  its source's gate PG to VDD and its output to VSS. The conveyor core (drawn) has no device of
+  its own for power-down: every gate in it is a diode of a branch fed from VBN, VCN or VBG, and
+  those branches carry nothing once the three are at their rails. The decoder is static and
+  keeps the selected leg on.
+- **A wake from floating Z nodes left the gain 0.3 dB low** (bench wake, ss_cold, first cut with
+  Z floating in power-down: t_gain 5.5 us, the whole record, at codes 0 and 7). Cause: in power-
+  down Z drifted to 1.61 V on the Z stage's leakage; at the wake it fell to 0.45 V and pulled the
+  floating centres of zcap's unselected codes to -0.45 V through their MIMs, so their switches
+  (gates at VSS) conducted and put those capacitors across ZP/ZN; leakage brings the centres back
+  in milliseconds. Fix: Z held at VSS in power-down (XPDZP, XPDZN in zload), so that a wake
+  lifts Z as a supply ramp does (review R21) and the unselected switches stay off. After it:
+  t_gain 1.05 us at ss_cold, and the gain 5.5 us after the wake equals the powered-up one within
+  0.001 dB at every corner run.
+- **Leakage at the fast, hot corner.** The power-down current is 0.015 uA at tt and 12.2 uA at
+  ff_lowv (bench pd). At 125 C the lvt PMOS devices on VBG leak with VSG = 0 (about 0.2 uA each
+  of W=40, bench pd at ff_lowv, schematic, device currents printed), and the one feeding the
+  tail's diode XTD is copied five times into the tail; each buffer's source (2000 um of lvt
+  PMOS with its gate at VDD) leaks about 1.2 uA into its output's pull-down. The row holds the
+  current at tt; the other corners print it (stretch row pd_current_corners). Not mended: the
+  tail's diode gate is inside the drawn core, and a header switch over the buffer's source
+  would take its headroom (0.395 V at 1.62 V).
