@@ -866,19 +866,20 @@ def window_gains_db(t, vod, vid, f0, t_from, steps_per_cycle=20):
     """(ends, gains): |Vod/Vid| in dB at f0 over one-cycle windows [e - 1/f0, e], their ends e
     stepped by 1/(steps_per_cycle f0) from t_from + 1/f0 to the record's end."""
     period = 1.0 / f0
-    ends, gains = [], []
-    e = t_from + period
     step = period / steps_per_cycle
-    while e <= t[-1] + 1e-15:
+    n = math.floor((t[-1] - t_from - period) / step + 1e-6) + 1
+    if n < 1:
+        raise MeasureError("record shorter than one cycle after the wake")
+    ends, gains = [], []
+    for i in range(n):
+        # the last end may land a rounding error past the record's: it is the record's end
+        e = min(t_from + period + i * step, t[-1])
         vo = tone(t, vod, f0, e - period, e, points_per_cycle=100)
         vi = tone(t, vid, f0, e - period, e, points_per_cycle=100)
         if vi == 0:
             raise MeasureError(f"no input at {f0} Hz in the window ending at {e}")
         ends.append(e)
         gains.append(db(vo / vi))
-        e += step
-    if not ends:
-        raise MeasureError("record shorter than one cycle after the wake")
     return ends, gains
 
 

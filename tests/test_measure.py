@@ -822,6 +822,19 @@ class Wake(unittest.TestCase):
         self.assertAlmostEqual(g_ref, 20.0, delta=1e-3)
         self.assertAlmostEqual(g_end, 20.0, delta=1e-3)
 
+    def test_windows_reach_the_record_end(self):
+        # a fall at 7 us and a record to 13 us: the last window ends at the record's end, not a
+        # rounding error past it
+        f0 = 2e6
+        t = [i * 2e-9 for i in range(6501)]
+        vid = [math.sin(2 * math.pi * f0 * x) for x in t]
+        ends, gains = m.window_gains_db(t, [3.0 * v for v in vid], vid, f0, 7e-6)
+        self.assertEqual(len(ends), 12 * 20 - 19)
+        self.assertAlmostEqual(ends[-1], 13e-6, delta=1e-15)
+        self.assertAlmostEqual(gains[-1], 20 * math.log10(3.0), delta=1e-4)
+        with self.assertRaises(m.MeasureError):
+            m.window_gains_db(t, vid, vid, f0, 12.7e-6)
+
     def test_settling_from_above(self):
         f0, tf = 2e6, 0.5e-6
         t, c = wake_record(tf, f0, 0.01, 10.0, 0.2e-6, 0.1e-6, overshoot=True)
