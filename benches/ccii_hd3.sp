@@ -1,53 +1,64 @@
-redfern-vga ccii_hd3: the conveyor core's third harmonic at code 7, full output, 1 MHz
+redfern-vga ccii_hd3: the conveyors' third harmonic at Z at one code, full output, 1 MHz (the model's cubic per code)
 *
-* One half-circuit (ccii_half, benches/ccii_fixture.inc, as the ccii bench builds it) at the
-* channel's code-7 operating point a side:
-*   X with XS on it, loaded by rl7 = R_7/2 to 0.9 V (the selected leg's half to the virtual ground
-*   of the differential signal; 89.15 ohm nominal);
-*   Y at 0.9 V through 100 ohm from a 1 MHz sine of vamp = ix_pk x rl7 (11.14 mV nominal), so the
-*   X current swings +/- ix_pk, the leg current at 0.5 Vppd out at code 7 (125 uA nominal);
-*   Z through one unit resistor (res_high_po_5p73 l=16.35, as Rz in cells/zload.spice; the model's
-*   command bench puts the run's own Rz device from zload here) to a source at vzhold, so that Z swings as in the channel (about 125 mV a side). vzhold is 0.4 VDD when
-*   the bench runs alone; the model's command bench (model/model_bench.py) sets it to the Z level
-*   that the zload bench reads (vz_dc_v), as it does for the ccii bench, and sets rl7 and ix_pk
-*   to the corner's R_7/2 (rx_array bench) and the leg current that gives 0.5 Vppd out.
-* The channel's two conveyors are in antiphase: the differential output keeps each side's odd
-* harmonics and cancels the even ones, so this side's third harmonic at Z is the channel's share
-* from the conveyor and Rz (the buffer's share is the outbuf bench's).
-* The transient runs 12 us with at most tstep between points, after an operating point at the
-* sine's centre; model/model_bench.py analyses the last ten whole cycles (2 to 12 us).
-* Writes ccii_hd3.txt: vz (Z less vzhold) and ix (the X current into the load), against time.
-.include cells/bias.spice
-.include benches/ccii_fixture.inc
-
-.param vzhold = {0.4*vdd}
-.param rl7 = 89.15
-.param ix_pk = 125u
-.param vamp = {ix_pk*rl7}
+* The two conveyor cores with the drawn Rx array at code `code` and the real Z side, at the
+* channel's operating point: vga_core (cells/vga_channel.spice) with its select lines held by
+* ideal sources, PD low, both loop-break pairs closed, in the channel benches' surroundings
+* (benches/channel_env.inc), and a 1 MHz sine of vamp peak a side at the inputs (opposite
+* phases), vamp = 0.125 V / G_k for 0.5 Vppd out (the model's command bench sets code and vamp
+* from the block benches' gain; alone the bench runs code 7 at the nominal 11.14 mV).
+* Why all of it (design notes, "The cubic per code"): at full output the cubic at Z is not the
+* conveyor's alone. The force gates' drop is strongly nonlinear in the leg-end level (the PMOS
+* carries the top of the swing, the NMOS the bottom: at ss_cold, code 0, 177 ohm at the peak and
+* 41 ohm at the trough), so X swings with a third harmonic of -34 dBc; M6 copies M5's current,
+* which includes the current of X's capacitance (the whole array and the core) and of X's own
+* conductance, so that harmonic reaches Z (-53 dBc at code 0, where the old one-conveyor bench
+* with an ideal leg read -65). The Z side adds its own (M6 and the sink with Z swinging), and its
+* common-mode impedance (zload's loop and C_cm) sets how the even harmonics of the two sides mix
+* into the third: the conveyor pair with the array and Rz to a fixed level read 4 to 6 dB off the
+* channel at codes 1 to 3. With the real Z side the cubic at Z with the buffer's from the outbuf
+* bench came within 0.8 dB of the channel's HD3 at every code at ss_cold.
+* The buffers' own cubic is the outbuf bench's (k3); this bench reads Z, before the buffers.
+* The transient runs 5 us after an operating point at the sine's centre; model/model_bench.py
+* analyses the last four whole cycles (1 to 5 us).
+* Writes ccii_hd3.txt: vz = (v(zp) - v(zn)) / 2, the Z excursion a side, vleg = (v(xsp) -
+* v(xsn)) / 2, the sensed leg voltage a side (the loops' share), and vod, against time.
+.include cells/vga_channel.spice
+.include benches/channel_env.inc
+.param code = 7
+.param vamp = 11.14m
 VDD vdd 0 {vdd}
-
-VY ysig 0 DC 0.9 SIN(0.9 {vamp} 1e6 0 0 0)
-RY ysig y 100
-XH y x x z vdd vdd ccii_half
-RL x xl {rl7}
-VL xl 0 0.9
-XRZ z zr 0 sky130_fd_pr__res_high_po_5p73 l=16.35
-VZ zr 0 {vzhold}
+IREF vdd iref 50u
+VINP inp_s 0 DC 0.9 SIN(0.9 {vamp} 1e6 0 0 0)
+VINN inn_s 0 DC 0.9 SIN(0.9 {-vamp} 1e6 0 0 0)
+* the code: S_code high, the others low, SB the complement
+VS0 s0 0 {vdd*(code==0)}
+VS1 s1 0 {vdd*(code==1)}
+VS2 s2 0 {vdd*(code==2)}
+VS3 s3 0 {vdd*(code==3)}
+VS4 s4 0 {vdd*(code==4)}
+VS5 s5 0 {vdd*(code==5)}
+VS6 s6 0 {vdd*(code==6)}
+VS7 s7 0 {vdd*(code==7)}
+VSB0 sb0 0 {vdd*(1-(code==0))}
+VSB1 sb1 0 {vdd*(1-(code==1))}
+VSB2 sb2 0 {vdd*(1-(code==2))}
+VSB3 sb3 0 {vdd*(1-(code==3))}
+VSB4 sb4 0 {vdd*(1-(code==4))}
+VSB5 sb5 0 {vdd*(1-(code==5))}
+VSB6 sb6 0 {vdd*(1-(code==6))}
+VSB7 sb7 0 {vdd*(1-(code==7))}
+VPD pd 0 0
+Xdut inp inn outp outn xsp xsn xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5
++ sb6 sb7 pd iref vcmref vdd 0 vga_core
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set tstep = 2n
-op
-let vzop = (v(z) - v(zr))*1e3
-let izop = i(vz)*1e6
-echo "vz_op_mv = $&vzop"
-echo "iz_op_ua = $&izop"
-tran $tstep 12u 0 $tstep
-let vz = v(z) - v(zr)
-let ix = i(vl)
-let iz = i(vz)
-wrdata ccii_hd3.txt vz ix iz
+tran 2n 5u 0 2n
+let vz = (v(xdut.zp) - v(xdut.zn))/2
+let vleg = (v(xsp) - v(xsn))/2
+let vod = v(outp) - v(outn)
+wrdata ccii_hd3.txt vz vleg vod
 .endc
 .end
