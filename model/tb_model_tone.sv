@@ -16,7 +16,7 @@
 module tb_model_tone;
   real vinp, vinn, voutp, voutn;
   logic [7:0] s;
-  vga_model dut (.vinp(vinp), .vinn(vinn), .s(s), .voutp(voutp), .voutn(voutn));
+  vga_model dut (.vinp(vinp), .vinn(vinn), .s(s), .pd(1'b0), .voutp(voutp), .voutn(voutn));
 
   localparam real PI = 3.14159265358979;
   localparam real TS = 0.05;   // sample and drive step, ns, the model's own step

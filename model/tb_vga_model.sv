@@ -5,12 +5,22 @@
 //   +expect=case     +model_params=tests/cases/model_params_check.txt, unequal values chosen so
 //                    that every term shows (alpha 0.98, r_x 10 ohm, b0 1.02, g_x 20 uS, R_z 990
 //                    ohm, A_buf 0.95, fp 20 MHz, vos 2 mV, k3 -0.5 /V^2, k3x -1.2 /V^2, k3xq
-//                    +0.9 /V^2, vclip 0.2 V, vocm 1.0 V, R_k 2000 1400 1000 700 500 350 250 180
-//                    ohm, R_f 20 18 16 14 12 10 8 6 ohm)
+//                    +0.9 /V^2 at code 7, vclip 0.2 V, vocm 1.0 V, R_k 2000 1400 1000 700 500 350
+//                    250 180 ohm, R_f 20 18 16 14 12 10 8 6 ohm; the cubic at Z of every other
+//                    code is code 7's times s_k = (R_7 + 2 r_x) / (R_k + 2 r_x), except code 3's,
+//                    -2.0 - 0.5j /V^2, which no such law gives)
 // The cubic at a per-side Z amplitude a (after the pole) and DC level u_dc, 1 MHz: with
 // k = k3 + s (k3x + j k3xq), s = (R_7 + 2 r_x) / (R_k + 2 r_x), the third harmonic is k a^3 / 4
 // and the fundamental a (1 + (3 Re k + j Im k)(u_dc^2 + a^2 / 4)); its phase against three times
 // the fundamental's, as tone() reads it (sine phases), is arg(k) - 180 deg.
+// Power-down (both runs, every code): with pd high both outputs must be exactly 0 V whatever the
+// input; 2 us after pd falls the output common mode is vocm (1 - e^(-2 us / TWAKE)) and the gain
+// over the next whole period of a 1 MHz tone is the code's own times the mean of w = 1 - e^(-t /
+// TWAKE) over 2 to 3 us (nominal) or 4 to 5 us (case, where the offset's DC output would leak in
+// earlier). TWAKE = 350 ns: e^(-2/0.35) = 0.0032967, so the common mode is 1.0963716 V
+// (vocm 1.1) or 0.9967015 V (vocm 1.0), within 10 mV of vocm, and the mean of w is 1 - 0.35
+// (e^(-2/0.35) - e^(-3/0.35)) = 0.9989118, -0.009457 dB (TWAKE twice as long: -0.27 dB; no reset
+// in power-down: 0 dB, 0.0095 dB off).
 // Each check compares a figure measured on the model's outputs with a known answer worked out
 // by hand from the parameters (the arithmetic is in the comments); the tolerances are far under
 // a factor of 2 (6 dB) and a sign. Every check is printed; the bench ends with the count of
@@ -19,7 +29,8 @@
 module tb_vga_model;
   real vinp, vinn, voutp, voutn;
   logic [7:0] s;
-  vga_model dut (.vinp(vinp), .vinn(vinn), .s(s), .voutp(voutp), .voutn(voutn));
+  logic pd;
+  vga_model dut (.vinp(vinp), .vinn(vinn), .s(s), .pd(pd), .voutp(voutp), .voutn(voutn));
 
   localparam real PI = 3.14159265358979;
   localparam real TS = 0.05;   // the model's step, ns
@@ -87,13 +98,37 @@ module tb_vga_model;
     end
   endtask
 
+  // power-down at code k, then a wake: the outputs at 0 V in power-down with 0.1 V in, then, with
+  // no differential input, 2 us after pd falls the common mode, then the gain of a 1 mV tone
+  // over one period from t_gain (2 us after the fall, or later) against want_db, the code's own
+  // gain less the mean wake over that period
+  task automatic pd_wake(input integer kk, input real cm_want, input real t_gain,
+                         input real want_db);
+    real gw, phw, h3w, p3w;
+    begin
+      s = 8'b1 << kk; vinp = 0.95; vinn = 0.85; pd = 1'b1;
+      #(100.0);
+      check($sformatf("power-down, code %0d: OUTP (V)", kk), voutp, 0.0, 0.0);
+      check($sformatf("power-down, code %0d: OUTN (V)", kk), voutn, 0.0, 0.0);
+      vinp = 0.9; vinn = 0.9; pd = 1'b0;
+      #(2000.0);
+      check($sformatf("wake, code %0d: output common mode at 2 us (V)", kk),
+            (voutp + voutn) / 2.0, cm_want, 1.0e-5);
+      #(t_gain - 2000.0);
+      tone(8'b1 << kk, 0.001, 1.0e6, 0, 1, gw, phw, h3w, p3w);
+      check($sformatf("wake, code %0d: gain over one period from %0.0f ns (dB)", kk, t_gain), gw,
+            want_db, 0.003);
+      #(10000.0);   // settled again for what follows
+    end
+  endtask
+
   real g, ph, h3, p3, vod, vcm, gnom;
   integer k;
   real want_db [0:7];
 
   initial begin
     if (!$value$plusargs("expect=%s", mode)) $fatal(1, "tb_vga_model: needs +expect=nominal|case");
-    vinp = 0.9; vinn = 0.9; s = 8'b0;
+    vinp = 0.9; vinn = 0.9; s = 8'b0; pd = 1'b0;
     #(TS / 2.0);  // drive between the model's ticks
 
     if (mode == "nominal") begin
@@ -146,6 +181,18 @@ module tb_vga_model;
         $display("FAIL nominal, select unknown: output %.6f is a number", voutp);
       end else
         $display("ok   nominal, select unknown: output is NaN");
+      // ---- pd unknown: NaN outputs
+      s = 8'b1; pd = 1'bx; #(1.0);
+      checks = checks + 1;
+      if (voutp == voutp) begin
+        failures = failures + 1;
+        $display("FAIL nominal, pd unknown: output %.6f is a number", voutp);
+      end else
+        $display("ok   nominal, pd unknown: output is NaN");
+      pd = 1'b0; #(200.0);
+      // ---- power-down and wake at every code: the gain 3k dB less the pole's 0.00089 dB
+      for (k = 0; k < 8; k = k + 1)
+        pd_wake(k, 1.0963716, 2000.0, 3.0 * k - 0.00089 - 0.009457);
     end else if (mode == "case") begin
       // ---- gain per code: beta_k = b0 + g_x (R_k/2 + R_f,k), G_k = alpha beta_k 2 R_z A_buf /
       // ---- (R_k + 2 r_x), at 1 MHz less 10 log10(1 + (1/20)^2) = 0.010826 dB of the 20 MHz
@@ -160,8 +207,10 @@ module tb_vga_model;
       // ---- fundamental by |1 + (3 Re k + j Im k) u_dc^2| (a^2 of 1 mV is nothing): at code 7
       // ---- u_dc = -9.9147 mV, k = -1.7 + 0.9j: -0.004627 dB; code 6 -0.002077, code 5
       // ---- -0.000917, code 4 -0.000390, code 3 -0.000177, codes 0..2 under 0.0001 dB:
+      // ---- (code 3: its own cubic at Z, k = -0.5 + (-2.0 - 0.5j) = -2.5 - 0.5j, u_dc =
+      // ---- -2.76852 mV: -0.000499 dB)
       want_db[0] = -0.461566; want_db[1] = 2.549102; want_db[2] = 5.388833;
-      want_db[3] = 8.388421; want_db[4] = 11.197525; want_db[5] = 14.139974;
+      want_db[3] = 8.388099; want_db[4] = 11.197525; want_db[5] = 14.139974;
       want_db[6] = 16.866745; want_db[7] = 19.464582;
       for (k = 0; k < 8; k = k + 1) begin
         tone(8'b1 << k, 0.001, 1.0e6, 1, 1, g, ph, h3, p3);
@@ -205,6 +254,16 @@ module tb_vga_model;
       tone(8'b1, 0.3, 1.0e6, 1, 1, g, ph, h3, p3);
       check("case HD3, code 0, 0.3 V in (dBc)", h3, -49.018, 0.05);
       check("case HD3 phase, code 0 (deg)", p3, -8.28, 2.0);
+      // ---- HD3 at code 3, its own cubic at Z (no law from code 7 gives it): u = 0.1 V a side:
+      // ---- input 2 u A_buf / G_3 = 0.2 x 0.95 / 2.630094 = 0.0722408 V; a = 0.1 x 0.998752 =
+      // ---- 0.0998752; k = -0.5 + (-2.0 - 0.5j) = -2.5 - 0.5j, |k| = 2.549510; u_dc = -2.76852
+      // ---- mV: HD3 = |k| a^2/4 / |1 + (-7.5 - 0.5j)(u_dc^2 + a^2/4)| = -43.769 dBc (code 7's
+      // ---- cubic scaled by s_3 = 200/720: -53.22); phase arg(k) - 180 less three times the
+      // ---- fundamental's turn: 191.31 - 180 + 0.22 = +11.53 deg (k3xq3 with its sign turned:
+      // ---- about -11.5)
+      tone(8'b1 << 3, 0.0722408, 1.0e6, 1, 1, g, ph, h3, p3);
+      check("case HD3, code 3, u = 0.1 V (dBc)", h3, -43.769, 0.05);
+      check("case HD3 phase, code 3 (deg)", p3, 11.53, 2.0);
       // ---- two legs, 0 and 1: G = 0.949432 + 1.342760 = 2.292192, 7.205018 dB, at 1 MHz
       // ---- 7.194192 dB
       tone(8'b0000_0011, 0.001, 1.0e6, 1, 1, g, ph, h3, p3);
@@ -213,6 +272,13 @@ module tb_vga_model;
       dc(8'b0, 0.9, 0.9, vod);
       vcm = (voutp + voutn) / 2.0;
       check("case output common mode (V)", vcm, 1.0, 1.0e-9);
+      // ---- power-down and wake at every code, against the gains above (a 1 mV tone: the
+      // ---- offset's share as in the gain checks). The gain from 4 us: with the 2 mV offset the
+      // ---- output holds a DC level, which the wake scales as w, and from 2 us its tail would
+      // ---- reach the fundamental (0.015 dB at code 7); from 4 us the mean wake is 1 - 0.35
+      // ---- (e^(-4/0.35) - e^(-5/0.35)) = 1 - 3.8e-6 and that tail is 1e-4 of what it was at 2 us
+      for (k = 0; k < 8; k = k + 1)
+        pd_wake(k, 0.9967015, 4000.0, want_db[k]);
     end else
       $fatal(1, "tb_vga_model: +expect=%0s is neither nominal nor case", mode);
 

@@ -1,7 +1,7 @@
 // vga_model: real-number model of one redfern-vga channel (behavioural, not synthesisable)
 //
 // Compiled with iverilog -g2012. Gain per code, one pole, an input-referred offset, a cubic term
-// and clipping, each term named after the block that makes it and the block bench that measures
+// per code, clipping and power-down, each term named after the block that makes it and the block bench that measures
 // it (model/model_bench.py derives the parameter file from those benches at one corner).
 //
 // The circuit, per side (cells/vga_channel.spice):
@@ -33,26 +33,52 @@
 //      xhead_mv, at code 0 and full current), e_p = clip(v_inp - 0.9), e_n = clip(v_inn - 0.9);
 //   2. offset and gain: x = G_k / A_buf (e_p - e_n - vos), the differential Z voltage; with no
 //      leg selected x = 0, with two legs their conductances add (G = sum of their G_k);
-//   3. one pole at fp: dy/dt = 2 pi fp (x - y), integrated exactly over each step;
+//   3. one pole at fp: dy/dt = 2 pi fp (x - y), integrated exactly over each step. fp is the
+//      -3 dB frequency of the two conveyors at code 7 with the drawn array and the real Z side
+//      (ccii_pole bench: the follower loops on the array's capacitance, the copy of X's
+//      capacitive current into Z and zcap's pole on it, the buffers and their loads); every code
+//      shares it (the channel's own response, shaped per code by zcap, is not modelled);
 //   4. the cubic, per side: u = y / 2 (the Z excursion),
-//          v_out = A_buf (u + (k3 + s k3x) u^3 + s k3xq / (3 w0) d(u^3)/dt),   w0 = 2 pi 1 MHz;
-//      k3 is the buffer's (outbuf bench); k3x + j k3xq the conveyor's at code 7 (ccii_hd3 bench:
-//      one conveyor at code 7, full output, 1 MHz, Z swinging through Rz; 4 P3 / P1^3 of its Z
-//      excursion). Its X loop holds X against M5's large-signal error e(i) = r_x i + a3 i^3
-//      with less gain at 1 MHz than at DC, so the error's cubic adds 2 a3 i^3 / (R_eq + 2 r_x)
-//      to the leg current; at a fixed output (fixed i) it goes as
-//          s = (R_7 + 2 r_x) / (R_eq + 2 r_x),   R_eq = 1 / sum(1 / R_k) over the selected legs
-//      (s = 1 at code 7, 0 with no leg). The loop's share lags: its quadrature part k3xq enters
-//      through the derivative, which gives j k3xq at 1 MHz and grows with frequency as the
-//      loop's gain falls. The two sides are in antiphase, so the cubic stays and even terms
-//      cancel: v_outp = vocm + v_out, v_outn = vocm - v_out. At a per-side Z amplitude u, 1 MHz,
-//          HD3 = |k| u^2 / 4 / |1 + (3 Re k + j Im k) u^2 / 4|,   k = k3 + s (k3x + j k3xq).
-//   A select line at X or Z gives NaN outputs: an unknown gain is never a number.
+//          v_out = A_buf (u + (k3 + s k3x_m) u^3 + s k3xq_m / (3 w0) d(u^3)/dt),   w0 = 2 pi 1 MHz;
+//      k3 is the buffer's (outbuf bench); k3x_k + j k3xq_k the cubic at Z at code k (ccii_hd3
+//      bench: the two conveyors with the drawn array at code k and the real Z side, 0.5 Vppd
+//      out, 1 MHz; 4 P3 / P1^3 of the Z excursion a side), one pair a code. It holds what the
+//      conveyors make between the inputs and Z at that code: M5's large-signal error, which
+//      their X loops hold down less at 1 MHz than at DC; the Z side's own (M6 and the sink with
+//      Z swinging); and the force gates' nonlinear drop, which puts a third harmonic on X that
+//      M6 copies into Z through X's capacitance and conductance. That last one sets code 0 at
+//      full output (the force gate carried by its PMOS at the top of the swing and its NMOS at
+//      the bottom: at ss_cold X swings with -34 dBc of third harmonic and Z with -53 dBc), and
+//      it is why a law over the codes from code 7's cubic does not hold (the cubic at Z at
+//      ss_cold falls from code 7 to a null near code 3 and rises again to code 0). Its
+//      quadrature part, the copy through X's capacitance and the loops' lag, enters through
+//      the derivative, which gives j k3xq_k at 1 MHz and grows with frequency.
+//      With one leg selected (every state of the decoder) m = k and s = 1. With several
+//      legs, m is the selected leg of least resistance and s = (R_m + 2 r_x) / (R_eq + 2 r_x),
+//      R_eq = 1 / sum(1 / R_k) over the selected legs: the X loop's law for a lower parallel
+//      resistance (no leg: s = 0). The two sides are in antiphase, so the cubic stays and even
+//      terms cancel: v_outp = vocm + v_out, v_outn = vocm - v_out. At a per-side Z amplitude u,
+//      1 MHz,
+//          HD3 = |k| u^2 / 4 / |1 + (3 Re k + j Im k) u^2 / 4|,   k = k3 + s (k3x_m + j k3xq_m).
+//   5. power-down: while pd is 1 both outputs are 0 V (the channel pulls OUTP and OUTN to VSS),
+//      the pole's state is cleared and the wake state w is 0. After pd falls w returns as
+//          dw/dt = (1 - w) / TWAKE,   v_outp = w (vocm + v_out),   v_outn = w (vocm - v_out),
+//      so the output common mode and the gain come back together with the time constant
+//      TWAKE (a module parameter, 350 ns by default). The number is the model's own, not a
+//      measured one: the channel's power-down devices have no bench yet, and the architecture
+//      gives the wake as at most 2 us to within 10 mV of VCMREF and 0.1 dB of the gain.
+//      350 ns leaves 1.1 V e^(-2 us / 350 ns) = 3.6 mV and 20 log10(1 - e^(-5.71)) = -0.029 dB
+//      at 2 us (2 us is 5.7 time constants); the 10 mV bound alone would allow 425 ns. The
+//      model starts powered up (w = 1) unless pd is 1 at its first step.
+//   A select line or pd at X or Z gives NaN outputs: an unknown gain is never a number.
 `timescale 1ns/1ps
-module vga_model (
+module vga_model #(
+  parameter real TWAKE = 350.0e-9   // wake time constant after pd falls, s (the model's own)
+) (
   input  real        vinp,   // input voltages, V (0.9 V common mode)
   input  real        vinn,
   input  logic [7:0] s,      // leg select from the decoder, s[k] = S_k (one-hot)
+  input  logic       pd,     // power-down, 1 = down (outputs at 0 V)
   output real        voutp,  // output voltages, V
   output real        voutn
 );
@@ -77,8 +103,8 @@ module vga_model (
   real fp;         // the pole, Hz
   real vos;        // input-referred differential offset, V
   real k3;         // buffer cubic coefficient, 1/V^2, against the per-side Z excursion
-  real k3x;        // conveyor cubic at code 7, in phase at 1 MHz, 1/V^2, same excursion
-  real k3xq;       // conveyor cubic at code 7, in quadrature at 1 MHz, 1/V^2
+  real k3x  [0:7]; // cubic at Z at code k, in phase at 1 MHz, 1/V^2, same excursion
+  real k3xq [0:7]; // cubic at Z at code k, in quadrature at 1 MHz, 1/V^2
   real vclip;      // leg-end excursion limit per side, V
   real vocm;       // output common mode, V
 
@@ -97,8 +123,13 @@ module vga_model (
     fp    = 70.0e6;    // the channel's code-7 bandwidth is 72.6 MHz at tt (gain bench)
     vos   = 0.0;
     k3    = -0.03;     // the buffer's curvature at tt: HD3 -78 dBc at 0.125 V a side
-    k3x   = -0.025;    // the conveyor's at tt (ccii_hd3 bench): with k3, HD3 -70.3 dBc at
-    k3xq  = -0.055;    //   0.125 V a side, code 7
+    // the cubic at Z: code 7's near the conveyor's at tt (with k3, HD3 -70.3 dBc at 0.125 V a
+    // side), the other codes scaled from it by R_7 / R_k (nominal values only; a parameter
+    // file gives each code its own)
+    for (k = 0; k < 8; k = k + 1) begin
+      k3x[k]  = -0.025 * rk[7] / rk[k];
+      k3xq[k] = -0.055 * rk[7] / rk[k];
+    end
     vclip = 0.4;       // the leg ends' room at tt, about 0.4 V a side
     vocm  = 1.1;       // VCMREF
     load_params();
@@ -106,7 +137,7 @@ module vga_model (
 
   // ---- parameter file: one "name value" a line; "#" starts a comment line. Every parameter
   // ---- must appear exactly once; an unknown name, a garbled line or a missing parameter is fatal.
-  localparam integer NPAR = 29;
+  localparam integer NPAR = 43;
   task automatic load_params;
     reg [8*1024-1:0] fname;
     reg [8*256-1:0]  line;
@@ -157,8 +188,22 @@ module vga_model (
             "rf5_ohm": begin idx = 24; rf[5] = v; end
             "rf6_ohm": begin idx = 25; rf[6] = v; end
             "rf7_ohm": begin idx = 26; rf[7] = v; end
-            "k3x_per_v2":  begin idx = 27; k3x  = v; end
-            "k3xq_per_v2": begin idx = 28; k3xq = v; end
+            "k3x0_per_v2":  begin idx = 27; k3x[0]  = v; end
+            "k3x1_per_v2":  begin idx = 28; k3x[1]  = v; end
+            "k3x2_per_v2":  begin idx = 29; k3x[2]  = v; end
+            "k3x3_per_v2":  begin idx = 30; k3x[3]  = v; end
+            "k3x4_per_v2":  begin idx = 31; k3x[4]  = v; end
+            "k3x5_per_v2":  begin idx = 32; k3x[5]  = v; end
+            "k3x6_per_v2":  begin idx = 33; k3x[6]  = v; end
+            "k3x7_per_v2":  begin idx = 34; k3x[7]  = v; end
+            "k3xq0_per_v2": begin idx = 35; k3xq[0] = v; end
+            "k3xq1_per_v2": begin idx = 36; k3xq[1] = v; end
+            "k3xq2_per_v2": begin idx = 37; k3xq[2] = v; end
+            "k3xq3_per_v2": begin idx = 38; k3xq[3] = v; end
+            "k3xq4_per_v2": begin idx = 39; k3xq[4] = v; end
+            "k3xq5_per_v2": begin idx = 40; k3xq[5] = v; end
+            "k3xq6_per_v2": begin idx = 41; k3xq[6] = v; end
+            "k3xq7_per_v2": begin idx = 42; k3xq[7] = v; end
             default: $fatal(1, "vga_model: %0s:%0d: unknown parameter %0s", fname, lineno, name);
           endcase
           if (seen[idx]) $fatal(1, "vga_model: %0s:%0d: %0s given twice", fname, lineno, name);
@@ -198,48 +243,66 @@ module vga_model (
 
   // ---- the time steps ----
   localparam real W0 = 2.0 * PI * 1.0e6;   // where k3xq is measured, rad/s
-  real ep, en, g, gl, sx, x, y, u, u3, u3_last, vo, a_pole;
+  real ep, en, g, gl, sx, x, y, u, u3, u3_last, vo, a_pole, w, a_wake;
+  integer m;
   logic unknown;
   initial begin
     y = 0.0;
     u3_last = 0.0;
+    w = 1.0;
     #0;
     a_pole = 1.0 - $exp(-2.0 * PI * fp * DT * 1.0e-9);
-    voutp = vocm;
-    voutn = vocm;
+    a_wake = 1.0 - $exp(-DT * 1.0e-9 / TWAKE);
+    voutp = (pd === 1'b1) ? 0.0 : vocm;
+    voutn = voutp;
     forever begin
       #(DT);
       // 1. the leg ends follow the inputs within +/- vclip
       ep = clip(vinp - VICM, vclip);
       en = clip(vinn - VICM, vclip);
-      // 2. offset and gain, summed over the selected legs; their conductance for the
-      //    conveyor's cubic
+      // 2. offset and gain, summed over the selected legs; their conductance and the leg of
+      //    least resistance (m) for the cubic at Z
       g = 0.0;
       gl = 0.0;
-      unknown = 1'b0;
+      m = -1;
+      unknown = (pd !== 1'b0 && pd !== 1'b1);
       for (k = 0; k < 8; k = k + 1) begin
         if (s[k] === 1'b1) begin
           g = g + z_gain(k);
           gl = gl + 1.0 / rk[k];
+          if (m < 0 || rk[k] < rk[m]) m = k;
         end else if (s[k] !== 1'b0) unknown = 1'b1;
       end
       x = g * (ep - en - vos);
+      // 5. power-down: the pole's state cleared and the wake state at 0 while down; after pd
+      //    falls, w returns to 1 with TWAKE (exact over each step)
+      if (pd === 1'b1) begin
+        y = 0.0;
+        u3_last = 0.0;
+        w = 0.0;
+      end else
+        w = w + a_wake * (1.0 - w);
       // 3. one pole
-      y = y + a_pole * (x - y);
-      // 4. the cubic, the two sides in antiphase: s = (R_7 + 2 r_x) / (R_eq + 2 r_x) with
-      //    R_eq = 1 / gl, written so that no leg (gl = 0) gives s = 0
-      sx = (rk[7] + 2.0 * r_x) * gl / (1.0 + 2.0 * r_x * gl);
+      if (pd !== 1'b1) y = y + a_pole * (x - y);
+      // 4. the cubic, the two sides in antiphase: code m's cubic at Z, s = (R_m + 2 r_x) /
+      //    (R_eq + 2 r_x) with R_eq = 1 / gl (1 with one leg), written so that no leg (gl = 0)
+      //    gives s = 0
       u  = y / 2.0;
       u3 = u * u * u;
-      vo = abuf * (u + (k3 + sx * k3x) * u3
-                   + sx * k3xq / (3.0 * W0) * (u3 - u3_last) / (DT * 1.0e-9));
+      if (m < 0)
+        vo = abuf * (u + k3 * u3);
+      else begin
+        sx = (rk[m] + 2.0 * r_x) * gl / (1.0 + 2.0 * r_x * gl);
+        vo = abuf * (u + (k3 + sx * k3x[m]) * u3
+                     + sx * k3xq[m] / (3.0 * W0) * (u3 - u3_last) / (DT * 1.0e-9));
+      end
       u3_last = u3;
       if (unknown) begin
         voutp = $sqrt(-1.0);
         voutn = $sqrt(-1.0);
       end else begin
-        voutp = vocm + vo;
-        voutn = vocm - vo;
+        voutp = w * (vocm + vo);
+        voutn = w * (vocm - vo);
       end
     end
   end
