@@ -1,6 +1,8 @@
 // logic/harness.svh: what the logic benches share (logic/logic_tb.sv, logic/reset_tb.sv): the
-// decoder's view on the pins, its one-hot outputs driving the channel's model.
+// decoder's view on the pins, its one-hot outputs driving the channel's model, and the PD pin
+// driving the model's power-down.
   logic G0, G1, G2;
+  logic PD;                  // power-down pin, 1 = down (the model's pd)
   logic [7:0] S, SB;
   real vinp, vinn, voutp, voutn;
 
@@ -9,4 +11,4 @@
                .SB0(SB[0]), .SB1(SB[1]), .SB2(SB[2]), .SB3(SB[3]),
                .SB4(SB[4]), .SB5(SB[5]), .SB6(SB[6]), .SB7(SB[7]));
 
-  vga_model model (.vinp, .vinn, .s(S), .voutp, .voutn);
+  vga_model model (.vinp, .vinn, .s(S), .pd(PD), .voutp, .voutn);

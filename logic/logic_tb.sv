@@ -19,6 +19,13 @@
 //     10^(3k/20); its pole near the channel's (the channel's code-7 bandwidth is above 30 MHz)
 //     takes under 0.005 dB at 1 MHz, and its cubic term at 56 mV of output peak (code 7) well
 //     under 0.1 dB; a code one step off is 3 dB off.
+//  5. Power-down with the codes: for each code k = 0..7, PD high, then the code set on the pins
+//     while down (from the code before it): after 100 ns both model outputs must be exactly
+//     0 V (2 checks); PD low: 2 us later the output common mode within 10 mV of VCMREF (the
+//     model's nominal vocm, 1.1 V), and the gain at 1 MHz read as in 4 over 3 periods from
+//     there (1 ns on) within 0.1 dB of 3k dB (2 checks), the wake the architecture asks of the channel
+//     (within 10 mV and 0.1 dB at 2 us; the model's own wake takes 350 ns a time constant).
+//     A model that ignores PD, never wakes or wakes with the gain of another code fails here.
 // Prints gain_cK_db (first pass), checks = N, failures = N, then "logic_tb done".
 `timescale 1ns/1ps
 module logic_tb;
@@ -76,9 +83,9 @@ module logic_tb;
   endtask
 
   // differential gain at 1 MHz in dB, at the code now on the pins
-  task automatic gain_db(output real g);
+  task automatic gain_db(output real g, input int settle_ns = 1000);
     real a;
-    #1000;                   // settling: many time constants of the model's pole
+    #(settle_ns);            // settling: many time constants of the model's pole
     si = 0.0; sq = 0.0; nsum = 0;
     measuring = 1;
     #(3 * NPER);
@@ -93,6 +100,7 @@ module logic_tb;
   initial begin
     real g;
 
+    PD = 1'b0;
     // 1. every code
     for (int k = 0; k < 8; k++) begin
       set_code(k);
@@ -159,6 +167,25 @@ module logic_tb;
       check(g > 3.0 * order[i] - TOL_DB && g < 3.0 * order[i] + TOL_DB,
             $sformatf("code %0d after a jump: gain %.4f dB, expected %0d +/- %.1f dB",
                       order[i], g, 3 * order[i], TOL_DB));
+    end
+
+    // 5. power-down with the codes, and the wake
+    for (int k = 0; k < 8; k++) begin
+      PD = 1'b1;
+      #10 set_code(k);
+      #100;
+      check(voutp == 0.0 && voutn == 0.0 ? 1'b1 : 1'b0,
+            $sformatf("code %0d in power-down: OUTP %.6f V", k, voutp));
+      check(voutn == 0.0, $sformatf("code %0d in power-down: OUTN %.6f V", k, voutn));
+      PD = 1'b0;
+      #2000;
+      check((voutp + voutn) / 2.0 > 1.1 - 0.01 && (voutp + voutn) / 2.0 < 1.1 + 0.01,
+            $sformatf("code %0d, 2 us after PD falls: common mode %.4f V, expected 1.1 +/- 0.01 V",
+                      k, (voutp + voutn) / 2.0));
+      gain_db(g, 1);
+      check(g > 3.0 * k - TOL_DB && g < 3.0 * k + TOL_DB,
+            $sformatf("code %0d from 2 us after PD falls: gain %.4f dB, expected %0d +/- %.1f dB",
+                      k, g, 3 * k, TOL_DB));
     end
 
     $display("checks = %0d", checks);

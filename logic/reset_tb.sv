@@ -1,8 +1,9 @@
 // reset_tb: the reset test of the gain decoder's logic view (rtl/decoder.sv) and the channel's
 // model (model/vga_model.sv, nominal parameters), in Icarus (run by logic/run_logic.sh).
 //
-// From power-up the pins G2 G1 G0 are unknown (X) for 100 ns while a 1 MHz sine of 10 mV peak
-// differential runs at the inputs; then the pins go to their reset level, code 0 (all low),
+// From power-up the pins G2 G1 G0 and PD are unknown (X) for 100 ns while a 1 MHz sine of 10 mV peak
+// differential runs at the inputs; then the pins go to their reset level, code 0 (all low), PD
+// low (powered up),
 // and then through codes 1..7 and back to 0. At each of these nine steps, after 1 us of
 // settling, the sixteen decoder outputs and the model's two outputs are sampled every 1 ns for
 // 100 ns: an output counts once a step if it is X or Z (S, SB) or NaN or infinite (voutp,
@@ -63,8 +64,10 @@ module reset_tb;
 
   initial begin
     {G2, G1, G0} = 3'bxxx;           // power-up: pins unknown
+    PD = 1'bx;
     #100;
-    {G2, G1, G0} = 3'b000;           // reset level: code 0
+    {G2, G1, G0} = 3'b000;           // reset level: code 0, powered up
+    PD = 1'b0;
     sample_step("reset to code 0");
     for (int k = 1; k < 8; k++) begin
       {G2, G1, G0} = k[2:0];

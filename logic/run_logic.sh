@@ -37,5 +37,5 @@ bench() {
 
 bench logic_tb
 bench reset_tb
-python3 logic/logic_figures.py "$OUT/logic_tb.log" "logic_tb done" checks=1440 failures
+python3 logic/logic_figures.py "$OUT/logic_tb.log" "logic_tb done" checks=1472 failures
 python3 logic/logic_figures.py "$OUT/reset_tb.log" "reset_tb done" outputs_checked=162 unknown_outputs
