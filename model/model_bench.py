@@ -1,32 +1,43 @@
 #!/usr/bin/env python3
 """redfern-vga: the model's command bench (signoff bench `model`).
 
-At one corner, in $SIGNOFF_DIR, one ngspice process at a time (one thread each):
+At one corner, in $SIGNOFF_DIR, at most two ngspice processes at a time (one thread each):
   1. the block benches benches/zload.sp, benches/ccii.sp, benches/rx_array.sp and
      benches/outbuf.sp, as they are, with `.include $SIGNOFF_HEADER` (the corner's models and
      .params) and `.include $SIGNOFF_NETLIST` (the leaf cells, the drawn ones as extracted) in
-     place of their own cell and model includes; then benches/ccii_hd3.sp, the conveyor at code
-     7 and full output at 1 MHz, with its load, drive and Z level set from the first four;
+     place of their own cell and model includes; benches/ccii_pole.sp, the two conveyors at code
+     7 with the drawn array and the real Z side (the model's pole, review R25); then
+     benches/ccii_hd3.sp at every code, the same at full output and 1 MHz (the cubic at Z per
+     code), its drive set from the first four;
   2. the model's parameters derived from the figures those benches print (derive_params and
      conveyor_hd3_params; no parameter comes from the channel), written to model_params.txt;
   3. the model (model/vga_model.sv) in Icarus at every code: a 10 mV differential sine at 1 MHz,
-     its gain from the fundamental (model/tb_model_tone.sv); and at code 7 a sine that gives
-     0.5 Vppd out, its HD3 (model_hd3_c7_dbc);
+     its gain from the fundamental (model/tb_model_tone.sv); at every code a sine that gives
+     0.5 Vppd out, its HD3; and at code 7 small tones from 0.32 to 3.2 times fp and one at
+     100 kHz, its -3 dB frequency read from them as benches/measure.py reads the gain bench's;
   4. the transistor channel's AC gain at every code (benches/gain.sp with the same header and
-     netlist; the gain at 1 MHz as benches/measure.py computes it);
+     netlist; the gain at 1 MHz and the code-7 -3 dB bandwidth as benches/measure.py computes
+     them); and, at the corners of the row that reads hd3_err_db (signoff/redfern_vga.toml), the
+     channel transient (benches/channel.sp), its HD3 per code at 0.5 Vppd out as benches/measure.py
+     computes it for the channel bench;
 and prints, as "name = value": gain_err_db (the largest |model - transistor| over codes 0..7),
-the gains per code, gain_nom_err_db (the model's own largest |gain - 3k dB|), the error budget
-per code in dB, the HD3 budget at 0.5 Vppd out, and every derived parameter. Any failed
+the gains per code, gain_nom_err_db (the model's own largest |gain - 3k dB|), the code-7
+bandwidths and bw_err_pct (|model - transistor| / transistor), the HD3 per code and hd3_err_db
+(the largest |model - transistor| over codes 0..7) where the channel transient ran, the error
+budget per code in dB, the HD3 budget at 0.5 Vppd out, and every derived parameter. Any failed
 simulation, missing figure or garbled file ends it with a message on stderr and exit status 1.
 
-`python3 model/model_bench.py ccii_hd3` (the post of signoff's bench ccii_hd3) prints the
-conveyor's cubic from $SIGNOFF_DIR/ccii_hd3.txt alone.
+`python3 model/model_bench.py ccii_hd3` and `python3 model/model_bench.py ccii_pole` (the posts
+of signoff's benches ccii_hd3 and ccii_pole) print the cubic at Z from $SIGNOFF_DIR/ccii_hd3.txt
+and the -3 dB frequency from $SIGNOFF_DIR/ccii_pole.txt alone.
 """
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -93,31 +104,6 @@ def set_param(deck, name, value):
     if len(pat.findall(deck)) != 1:
         raise BenchError(f"the bench has no single .param {name} line to set")
     return pat.sub(f".param {name} = {value:.6g}", deck)
-
-
-def rz_device(netlist_text):
-    """The Z load of benches/ccii_hd3.sp: zload's Rz device (XRZP) as the run's netlist has it.
-
-    Returns the device's model and parameters ("sky130_fd_pr__res_high_po_5p73 l=16.35"), so that
-    the bench loads Z with the very resistor the channel's Z sees; fails unless the zload
-    subcircuit holds exactly one XRZP line with three nodes, a model and parameters.
-    """
-    body = re.search(r"(?ims)^\.subckt\s+zload\b.*?^\.ends\b", netlist_text)
-    if not body:
-        raise BenchError("the netlist has no zload subcircuit")
-    lines = [ln.split() for ln in body.group(0).splitlines() if re.match(r"(?i)^xrzp\s", ln)]
-    if len(lines) != 1 or len(lines[0]) < 6:
-        raise BenchError("zload has no single XRZP line of the form XRZP n1 n2 body model params")
-    return " ".join(lines[0][4:])
-
-
-def set_device(deck, name, device):
-    """The deck with its instance NAME's model and parameters replaced (nodes kept); fails
-    unless the deck has exactly one such instance with three nodes."""
-    pat = re.compile(rf"(?im)^({re.escape(name)}\s+\S+\s+\S+\s+\S+)\s+.*$")
-    if len(pat.findall(deck)) != 1:
-        raise BenchError(f"the bench has no single {name} line with three nodes")
-    return pat.sub(lambda mm: f"{mm.group(1)} {device}", deck)
 
 
 ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown subckt|"
@@ -229,7 +215,7 @@ def spice_number(field):
 # ---------------------------------------------------------------- the conveyor's cubic
 
 HD3_F0 = 1e6        # the tone of benches/ccii_hd3.sp
-HD3_CYCLES = 10     # whole cycles analysed, the last of the record
+HD3_CYCLES = 4      # whole cycles analysed, the last of the record (1 to 5 us)
 OUT_PEAK = 0.125    # V a side: 0.5 Vppd differential out
 
 
@@ -249,71 +235,106 @@ def cubic_of(t, v, f0, t0, t1):
 
 
 def ccii_hd3_figures(path, f0=HD3_F0, cycles=HD3_CYCLES):
-    """The conveyor's cubic from benches/ccii_hd3.sp's record (vz, ix against time).
+    """The cubic at Z from benches/ccii_hd3.sp's record (vz, vleg against time).
 
     The last `cycles` whole cycles of the record, with at least one cycle before them. k3x and
     k3xq are the real and imaginary parts of 4 P3 / P1^3 of vz, the Z excursion a side, per V^2;
-    the X current's own cubic (ix) is given per V^2 of the same excursion (scaled by
-    |P1(vz)| / |P1(ix)|), to show which part the X loop makes and which the Z side.
+    the sensed leg voltage's own cubic (vleg, what the loops leave on the leg) is given per V^2
+    of the same excursion (scaled by |P1(vz)| / |P1(vleg)|), to show which part the loops make
+    and which the copy into Z.
     """
     t, tab = measure.read_real(path)
-    for name in ("vz", "ix"):
+    for name in ("vz", "vleg"):
         if name not in tab:
             raise BenchError(f"{path} lacks {name}")
     t0, t1 = measure.last_cycles(t, f0, cycles)
     if t0 < t[0] + 1 / f0:
         raise BenchError(f"{path}: the record is too short for {cycles} cycles after one to settle")
     kz, a1, a3 = cubic_of(t, tab["vz"], f0, t0, t1)
-    kx, i1, i3 = cubic_of(t, tab["ix"], f0, t0, t1)
-    kx = kx * (i1 / a1) ** 2
+    kl, l1, _ = cubic_of(t, tab["vleg"], f0, t0, t1)
+    kl = kl * (l1 / a1) ** 2
     return {"k3x_per_v2": kz.real, "k3xq_per_v2": kz.imag, "vz_pk_v": a1,
-            "hd3_z_dbc": 20 * math.log10(max(a3, 1e-30) / a1), "ix_pk_ua": i1 * 1e6,
-            "k3x_ix_per_v2": kx.real, "k3xq_ix_per_v2": kx.imag}
+            "hd3_z_dbc": 20 * math.log10(max(a3, 1e-30) / a1), "vleg_pk_mv": l1 * 1e3,
+            "k3x_leg_per_v2": kl.real, "k3xq_leg_per_v2": kl.imag}
 
 
-def conveyor_hd3_params(hx, target_u=None, tol=0.1):
-    """k3x_per_v2 and k3xq_per_v2 from ccii_hd3_figures, for the parameter file.
+def conveyor_hd3_params(hx_codes, target_u=None, tol=0.1):
+    """k3xK_per_v2 and k3xqK_per_v2 for every code K from ccii_hd3_figures at each code.
 
-    The model takes the whole complex cubic: k3x (in phase) as a static cubic, k3xq (in
-    quadrature at 1 MHz, the X loop's share, suppressed less as its gain falls) as a cubic of
-    the derivative (model/vga_model.sv). With target_u, the bench's Z excursion must come
-    within tol of it (the cubic is taken at the level the channel reaches).
+    hx_codes: {code: figures}, exactly the codes 0..7. The model takes each code's whole complex
+    cubic at Z: k3x (in phase) as a static cubic, k3xq (in quadrature at 1 MHz: the copy of X's
+    capacitive current, the loops' lag) as a cubic of the derivative (model/vga_model.sv). With
+    target_u, the bench's Z excursion must come within tol of it at every code (the cubic is
+    taken at the level the channel reaches).
     """
-    if target_u is not None and abs(hx["vz_pk_v"] / target_u - 1) > tol:
-        raise BenchError(f"ccii_hd3: Z swung {hx['vz_pk_v']:.4g} V a side, the channel "
-                         f"{target_u:.4g} V")
-    return {"k3x_per_v2": hx["k3x_per_v2"], "k3xq_per_v2": hx["k3xq_per_v2"]}
+    if sorted(hx_codes) != list(CODES):
+        raise BenchError(f"ccii_hd3: codes {sorted(hx_codes)}, not 0..7")
+    out = {}
+    for k in CODES:
+        hx = hx_codes[k]
+        if target_u is not None and abs(hx["vz_pk_v"] / target_u - 1) > tol:
+            raise BenchError(f"ccii_hd3 code {k}: Z swung {hx['vz_pk_v']:.4g} V a side, the "
+                             f"channel {target_u:.4g} V")
+        out[f"k3x{k}_per_v2"] = hx["k3x_per_v2"]
+    for k in CODES:
+        out[f"k3xq{k}_per_v2"] = hx_codes[k]["k3xq_per_v2"]
+    return out
 
 
 def code_scale(p, legs):
-    """The conveyor's cubic at a set of legs against code 7: (R_7 + 2 r_x) / (R_eq + 2 r_x),
-    R_eq the parallel resistance of the legs (0 for none)."""
+    """The cubic at Z at a set of legs: (m, s), m the selected leg of least resistance and s =
+    (R_m + 2 r_x) / (R_eq + 2 r_x), R_eq the parallel resistance of the legs; s = 1 for one leg,
+    (None, 0) for none."""
+    legs = list(legs)
+    if not legs:
+        return None, 0.0
+    m = min(legs, key=lambda k: p[f"rk{k}_ohm"])
     g = sum(1.0 / p[f"rk{k}_ohm"] for k in legs)
-    if g == 0:
-        return 0.0
-    return (p["rk7_ohm"] + 2 * p["r_x_ohm"]) * g / (1 + 2 * p["r_x_ohm"] * g)
+    return m, (p[f"rk{m}_ohm"] + 2 * p["r_x_ohm"]) * g / (1 + 2 * p["r_x_ohm"] * g)
 
 
 def hd3_eq(p, legs, u, which="all"):
     """HD3 (dBc) of the model's cubic at a per-side Z amplitude u (the pole and clip aside).
 
-    k = k3 + s (k3x + j k3xq), s = code_scale; HD3 = |k| u^2/4 / |1 + (3 Re k + j Im k) u^2/4|.
-    which: "all", "buf" (k3 alone) or "ccii" (the conveyor's alone).
+    k = k3 + s (k3x_m + j k3xq_m), (m, s) = code_scale; HD3 = |k| u^2/4 / |1 + (3 Re k + j Im k)
+    u^2/4|. which: "all", "buf" (k3 alone) or "ccii" (the cubic at Z alone).
     """
-    s = code_scale(p, legs)
+    m, s = code_scale(p, legs)
     kb = p["k3_per_v2"] if which in ("all", "buf") else 0.0
-    kc = s * complex(p["k3x_per_v2"], p["k3xq_per_v2"]) if which in ("all", "ccii") else 0j
+    kc = 0j
+    if m is not None and which in ("all", "ccii"):
+        kc = s * complex(p[f"k3x{m}_per_v2"], p[f"k3xq{m}_per_v2"])
     k = kb + kc
     fund = abs(1 + (3 * k.real + 1j * k.imag) * u * u / 4)
     return 20 * math.log10(max(abs(k) * u * u / 4 / fund, 1e-30))
 
 
+# ---------------------------------------------------------------- the pole
+
+def pole_figures(path):
+    """The -3 dB frequency (Hz) and the largest rise above the 1 MHz value (dB) of an AC record
+    with one vector (benches/ccii_pole.sp's ccii_pole.txt), as benches/measure.py reads the gain
+    bench's code-7 bandwidth (against the lowest frequency) and its peaking."""
+    f, tab = measure.read_complex(path)
+    h = measure.one_vector(tab, path)
+    return measure.bandwidth_3db(f, h), measure.peaking_db(f, h, 1e6)[0]
+
+
+def bw_err_pct(model_hz, trans_hz):
+    """(|model - transistor| / transistor, signed) in percent."""
+    if not trans_hz > 0 or not model_hz > 0:
+        raise BenchError(f"bandwidths {model_hz}, {trans_hz} are not positive")
+    d = (model_hz - trans_hz) / trans_hz * 100
+    return abs(d), d
+
+
 # ---------------------------------------------------------------- the derivation
 
-def derive_params(cc, rx, zl, ob, const):
+def derive_params(cc, rx, zl, ob, const, pole_hz):
     """The model's parameters from the block benches' figures (see model/vga_model.sv).
 
-    cc, rx, zl, ob: the figures of ccii, rx_array, zload and outbuf; const: bench_constants.
+    cc, rx, zl, ob: the figures of ccii, rx_array, zload and outbuf; const: bench_constants;
+    pole_hz: the -3 dB frequency of benches/ccii_pole.sp (pole_figures).
       alpha  = vxvy_open                     conveyor voltage transfer, X open, 1 MHz
       r_x    = rx_ohm                        X resistance (10 kHz)
       R_k    = rK_ohm                        resistance between the sensed leg ends
@@ -324,8 +345,12 @@ def derive_params(cc, rx, zl, ob, const):
       A_buf  = gain_1mhz
       k3     = A_buf (gain_hi + gain_lo - 2 gain_1mhz) / (6 h^2), h the bench's output step:
              v_out = A_buf (u + k3 u^3) has the slope A_buf (1 + 3 k3 u^2), u = v_out / A_buf
-      k3x, k3xq (conveyor_hd3_params, from benches/ccii_hd3.sp, added by the caller)
-      fp     = bw_c7_mhz                     the conveyor's closed-loop bandwidth at code 7
+      k3xK, k3xqK (conveyor_hd3_params, from benches/ccii_hd3.sp at each code, added by the
+             caller)
+      fp     = pole_hz                       the -3 dB frequency of the two conveyors at code 7
+                                             with the drawn array and the real Z side (review
+                                             R25: the ccii bench's bw_c7_mhz, one conveyor on an
+                                             ideal leg, read 0 to 42% under the channel)
       vos    = 0                             the two cores' systematic offsets (off_x0_mv,
                                              one core) are alike and cancel
       vclip  = 0.125 V + xhead_mv            the leg end's room at code 0, full current
@@ -344,7 +369,7 @@ def derive_params(cc, rx, zl, ob, const):
     h = const["out_hi"] - const["out_mid"]
     p["k3_per_v2"] = ob["gain_1mhz"] * (ob["gain_hi"] + ob["gain_lo"] - 2 * ob["gain_1mhz"]) \
         / (6.0 * h * h)
-    p["fp_hz"] = cc["bw_c7_mhz"] * 1e6
+    p["fp_hz"] = pole_hz
     p["vos_v"] = 0.0
     p["vclip_v"] = 0.125 + rx["xhead_mv"] / 1e3
     p["vocm_v"] = zl["vocm_v"]
@@ -368,11 +393,10 @@ def gain_lin(p, k):
     return p["alpha"] * beta(p, k) * 2 * p["rz_ohm"] * p["abuf"] / (p[f"rk{k}_ohm"] + 2 * p["r_x_ohm"])
 
 
-def hd3_drive(p):
-    """The ccii_hd3 bench's settings at code 7, 0.5 Vppd out: the load R_7/2, the leg current
-    out / (2 A_buf R_z beta_7) a side, and the Z excursion a side that the channel reaches."""
-    ix = OUT_PEAK / (p["abuf"] * p["rz_ohm"] * beta(p, 7))
-    return {"rl7": p["rk7_ohm"] / 2, "ix_pk": ix}, OUT_PEAK / p["abuf"]
+def hd3_drive(p, k):
+    """The ccii_hd3 bench's drive at code k, 0.5 Vppd out: the input sine's peak a side,
+    vamp = 0.125 V / G_k, and the Z excursion a side that the channel reaches there."""
+    return OUT_PEAK / gain_lin(p, k), OUT_PEAK / p["abuf"]
 
 
 def budget(p, k, r_unit, f=1e6):
@@ -434,9 +458,12 @@ def nominal_error(gains_db):
 
 # ---------------------------------------------------------------- model and channel runs
 
+TONE_STEP_NS = 0.05   # the model's time step and tb_model_tone's drive step, ns
+
+
 def model_tone(exe, workdir, params_path, code, amp, names, freq=1e6, settle=2, cycles=2):
     """One tone through the model (model/tb_model_tone.sv): the figures `names`."""
-    r = subprocess.run(["vvp", "-n", exe, f"+code={code}", f"+amp={amp:.9g}", f"+freq={freq:g}",
+    r = subprocess.run(["vvp", "-n", exe, f"+code={code}", f"+amp={amp:.9g}", f"+freq={freq:.12g}",
                         f"+settle={settle}", f"+cycles={cycles}", f"+model_params={params_path}"],
                        cwd=workdir, capture_output=True, text=True)
     if r.returncode != 0 or "FATAL" in r.stdout or "FATAL" in r.stderr:
@@ -452,24 +479,112 @@ def build_model_tone(workdir):
     return exe
 
 
-def run_model(workdir, params_path):
-    """The model's gain at 1 MHz at every code, from a 10 mV differential sine (Icarus); and
-    its HD3 and output level at code 7 from a sine that gives 0.5 Vppd out."""
+def whole_cycle_freq(f, cycles, step_ns=TONE_STEP_NS):
+    """The frequency nearest f at which `cycles` periods are a whole number of steps (what
+    tb_model_tone asks of its analysis window)."""
+    if not f > 0 or cycles < 1:
+        raise BenchError(f"no tone at {f} Hz over {cycles} cycles")
+    n = max(1, round(cycles / (f * step_ns * 1e-9)))
+    return cycles / (n * step_ns * 1e-9)
+
+
+def bw_from_gains(freqs, gains_db):
+    """The -3 dB frequency of gains (dB) at rising frequencies, against the first, as
+    benches/measure.py's bandwidth_3db reads an AC sweep (dB against log f between points)."""
+    if len(freqs) != len(gains_db) or len(freqs) < 3:
+        raise BenchError("frequencies and gains differ in number, or are too few")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise BenchError("the tones' frequencies do not rise")
+    return measure.bandwidth_3db(list(freqs), [10 ** (g / 20) for g in gains_db])
+
+
+# the model's code-7 bandwidth: a 100 kHz reference (one period, the pole settles in ns) and
+# tones from fp 10^(-1/2) to fp 10^(1/2), 40 a decade, each 20 whole periods after 10 to settle;
+# 1 mV in (the cubic takes nothing)
+BW_TONES = [j / 40 for j in range(-20, 21)]
+BW_REF_HZ = 1e5
+
+
+def bw_freqs(fp):
+    """The model's code-7 tones: the reference, then around fp on whole periods."""
+    return [BW_REF_HZ] + [whole_cycle_freq(fp * 10 ** x, 20) for x in BW_TONES]
+
+
+def run_model(workdir, params_path, fp):
+    """The model's gain at 1 MHz at every code, from a 10 mV differential sine (Icarus); its HD3
+    and output level at every code from a sine that gives 0.5 Vppd out; its code-7 -3 dB
+    frequency from its own output (bw_freqs, 1 mV in: the cubic takes nothing), not from fp.
+    Two Icarus runs at a time."""
     exe = build_model_tone(workdir)
-    gains = [model_tone(exe, workdir, params_path, k, 0.01, ["gain_db"])["gain_db"]
-             for k in CODES]
-    amp = 2 * OUT_PEAK / 10 ** (gains[7] / 20)
-    hd3 = model_tone(exe, workdir, params_path, 7, amp, ["hd3_dbc", "vod_ppd"])
-    return gains, hd3
+    freqs = bw_freqs(fp)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        bw_runs = [pool.submit(model_tone, exe, workdir, params_path, 7, 1e-3, ["gain_db"], f,
+                               0 if f == BW_REF_HZ else 10, 1 if f == BW_REF_HZ else 20)
+                   for f in freqs]
+        runs = [pool.submit(model_tone, exe, workdir, params_path, k, 0.01, ["gain_db"])
+                for k in CODES]
+        gains = [r.result()["gain_db"] for r in runs]
+        runs = [pool.submit(model_tone, exe, workdir, params_path, k,
+                            2 * OUT_PEAK / 10 ** (gains[k] / 20), ["hd3_dbc", "vod_ppd"])
+                for k in CODES]
+        hd3 = [r.result() for r in runs]
+        bw = bw_from_gains(freqs, [r.result()["gain_db"] for r in bw_runs])
+    return gains, hd3, bw
 
 
 def channel_gains(workdir):
+    """The gain at 1 MHz per code and the code-7 -3 dB frequency (Hz) of benches/gain.sp's
+    records, as benches/measure.py computes the gain bench's g_k and bw_mhz."""
     out = []
     for k in CODES:
         path = os.path.join(workdir, f"gain_c{k}.txt")
         f, tab = measure.read_complex(path)
-        out.append(measure.gain_db_at(f, measure.one_vector(tab, path), 1e6))
-    return out
+        h = measure.one_vector(tab, path)
+        out.append(measure.gain_db_at(f, h, 1e6))
+        if k == 7:
+            bw = measure.bandwidth_3db(f, h)
+    return out, bw
+
+
+def channel_hd3(workdir):
+    """HD3 (dBc) and output level (Vppd) per code of benches/channel.sp's record, as
+    benches/measure.py computes the channel bench's hd3_cK_dbc and vodK_ppd."""
+    t, tab = measure.read_real(os.path.join(workdir, "channel.txt"))
+    _, par = measure.read_real(os.path.join(workdir, "channel_par.txt"))
+    try:
+        vod = tab["vod"]
+        t_start, t_code, t_settle, f0 = (par[n][0] for n in ("tstart", "tcode", "tsettle", "ftone"))
+    except KeyError as e:
+        raise BenchError(f"channel data lacks {e}") from None
+    hd3, level = [], []
+    for a, b in measure.channel_windows(t_start, t_code, t_settle, f0):
+        vo = measure.tone(t, vod, f0, a, b)
+        hd3.append(measure.harmonic_dbc(t, vod, f0, 3, a, b, abs(vo)))
+        level.append(2 * abs(vo))
+    return hd3, level
+
+
+CONFIG = os.path.join(ROOT, "signoff", "redfern_vga.toml")
+HD3_FIGURE = "model.hd3_err_db"
+
+
+def hd3_row_corners(path=CONFIG, figure=HD3_FIGURE):
+    """The corners of the one row that reads `figure` (None: every corner). The channel
+    transient, which only that row reads, runs there alone. No such row, two of them, or a file
+    that does not parse fails."""
+    try:
+        with open(path, "rb") as fh:
+            cfg = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise BenchError(f"{path}: {e}") from None
+    rows = [r for r in cfg.get("spec", []) if isinstance(r, dict) and r.get("figure") == figure]
+    if len(rows) != 1:
+        raise BenchError(f"{path}: {len(rows)} rows read {figure}, not one")
+    corners = rows[0].get("corners")
+    if corners is not None and (not isinstance(corners, list) or not corners
+                                or not all(isinstance(c, str) for c in corners)):
+        raise BenchError(f"{path}: the corners of the row reading {figure} are not a list of names")
+    return corners
 
 
 def git_commit():
@@ -497,48 +612,71 @@ def main():
         if not env[name]:
             raise BenchError(f"{name} is not set")
     header, netlist, rundir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+    corner = env["SIGNOFF_CORNER"]
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise BenchError(f"{path} does not exist")
     with open(netlist) as fh:
         netlist_text = fh.read()
+    hd3_corners = hd3_row_corners()
+    with_channel = hd3_corners is None or corner in hd3_corners
 
-    def bench(name, params=None, devices=None):
+    def bench(name, params=None, folder=None):
         with open(os.path.join(ROOT, "benches", f"{name}.sp")) as fh:
             text = fh.read()
         deck = make_deck(text, header, netlist, ROOT, netlist_text)
         for pname, value in (params or {}).items():
             deck = set_param(deck, pname, value)
-        for dname, device in (devices or {}).items():
-            deck = set_device(deck, dname, device)
-        return text, run_ngspice(name, deck, os.path.join(rundir, name))
+        return text, run_ngspice(name, deck, os.path.join(rundir, folder or name))
 
-    # the zload bench first: its Z level (VCMREF less the buffer's VSG) is where the ccii bench
-    # then holds Z, as the channel does, for the current copy and the Z stage's resistance
-    _, zl_log = bench("zload")
-    zl = parse_figures(zl_log, ZLOAD)
-    ccii_sp, ccii_log = bench("ccii", {"vzhold": zl["vz_dc_v"]})
-    _, rx_log = bench("rx_array")
-    ob_sp, ob_log = bench("outbuf")
-    cc = parse_figures(ccii_log, CCII)
-    rx = parse_figures(rx_log, RX)
-    ob = parse_figures(ob_log, OUTBUF)
-    const = bench_constants(ccii_sp, ob_sp)
-    p = derive_params(cc, rx, zl, ob, const)
-    # the conveyor at code 7, full output, 1 MHz: its load, drive and Z level from the above
-    drive, u_out = hd3_drive(p)
-    # Z loaded by the run's own Rz device (a slip in zload reaches this bench too)
-    bench("ccii_hd3", dict(drive, vzhold=zl["vz_dc_v"]), {"XRZ": rz_device(netlist_text)})
-    hx = ccii_hd3_figures(os.path.join(rundir, "ccii_hd3", "ccii_hd3.txt"))
+    def blocks():
+        # the zload bench first: its Z level (VCMREF less the buffer's VSG) is where the ccii
+        # bench then holds Z, as the channel does, for the current copy and the Z stage's
+        # resistance
+        _, zl_log = bench("zload")
+        zl = parse_figures(zl_log, ZLOAD)
+        ccii_sp, ccii_log = bench("ccii", {"vzhold": zl["vz_dc_v"]})
+        _, rx_log = bench("rx_array")
+        ob_sp, ob_log = bench("outbuf")
+        return (parse_figures(ccii_log, CCII), parse_figures(rx_log, RX), zl,
+                parse_figures(ob_log, OUTBUF), bench_constants(ccii_sp, ob_sp))
+
+    # two ngspice processes at a time: the block benches in turn on one, the code-7 pole, the
+    # channel transient (where the HD3 row reads it) and the gain bench on the other, then the
+    # cubic at Z at every code on both
+    pool = ThreadPoolExecutor(max_workers=2)
+    try:
+        f_blocks = pool.submit(blocks)
+        f_pole = pool.submit(bench, "ccii_pole")
+        f_chan = pool.submit(bench, "channel") if with_channel else None
+        f_gain = pool.submit(bench, "gain")
+        cc, rx, zl, ob, const = f_blocks.result()
+        f_pole.result()
+        pole_hz, pole_peak = pole_figures(os.path.join(rundir, "ccii_pole", "ccii_pole.txt"))
+        p = derive_params(cc, rx, zl, ob, const, pole_hz)
+        # the cubic at Z at every code, full output, 1 MHz; its drive from the above
+        f_hd3 = {}
+        for k in CODES:
+            vamp, u_out = hd3_drive(p, k)
+            f_hd3[k] = pool.submit(bench, "ccii_hd3", {"code": k, "vamp": vamp}, f"ccii_hd3_c{k}")
+        hx = {}
+        for k in CODES:
+            f_hd3[k].result()
+            hx[k] = ccii_hd3_figures(os.path.join(rundir, f"ccii_hd3_c{k}", "ccii_hd3.txt"))
+        f_gain.result()
+        if f_chan is not None:
+            f_chan.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     p.update(conveyor_hd3_params(hx, u_out))
     params_path = os.path.join(rundir, "model_params.txt")
-    write_params(params_path, p, f"corner {env['SIGNOFF_CORNER']}: benches/ccii.sp, "
-                 "benches/rx_array.sp, benches/zload.sp, benches/outbuf.sp, benches/ccii_hd3.sp"
+    write_params(params_path, p, f"corner {corner}: benches/ccii.sp, benches/rx_array.sp, "
+                 "benches/zload.sp, benches/outbuf.sp, benches/ccii_pole.sp, benches/ccii_hd3.sp"
                  f"; commit {git_commit()}")
 
-    model_db, model_hd3 = run_model(os.path.join(rundir, "model"), params_path)
-    bench("gain")
-    trans_db = channel_gains(os.path.join(rundir, "gain"))
+    model_db, model_hd3, model_bw = run_model(os.path.join(rundir, "model"), params_path,
+                                              p["fp_hz"])
+    trans_db, trans_bw = channel_gains(os.path.join(rundir, "gain"))
 
     # leg 2 is one unit resistor (scripts/gen_rx_array.py), the unit Rz is made of
     r_unit = rx["r2_ohm"]
@@ -556,29 +694,65 @@ def main():
     # it would give at code 7, 0.5 Vppd out: k i^3 / 2 of differential leg voltage against R_7 i
     k3dc = conveyor_cubic(cc, const)
     emit("cubic_x_v_per_a3", k3dc)
-    i7 = drive["ix_pk"]
+    i7 = OUT_PEAK / (p["abuf"] * p["rz_ohm"] * beta(p, 7))
     emit("cubic_x_hd3_c7_dbc", 20 * math.log10(max(abs(k3dc) * i7 ** 2 / (2 * p["rk7_ohm"]),
                                                     1e-30)))
-    # the conveyor at 1 MHz (ccii_hd3 bench): its level, its HD3 at Z, the X current's share
-    for name in ("vz_pk_v", "ix_pk_ua", "hd3_z_dbc", "k3x_ix_per_v2", "k3xq_ix_per_v2"):
-        emit(f"ccii_hd3_{name}", hx[name])
+    # the cubic at Z per code (ccii_hd3 bench): its level, its HD3 at Z, the sensed leg's share
+    for k in CODES:
+        for name in ("vz_pk_v", "hd3_z_dbc", "vleg_pk_mv", "k3x_leg_per_v2", "k3xq_leg_per_v2"):
+            emit(f"ccii_hd3_c{k}_{name}", hx[k][name])
     # HD3 at 0.5 Vppd out per code from the model's equations (u = 0.125 V / A_buf a side):
-    # the buffer's share, the conveyor's, and both
+    # the buffer's share, the cubic at Z's, and both
     for k in CODES:
         emit(f"bud_hd3_buf_c{k}_dbc", hd3_eq(p, [k], u_out, "buf"))
         emit(f"bud_hd3_ccii_c{k}_dbc", hd3_eq(p, [k], u_out, "ccii"))
         emit(f"bud_hd3_c{k}_dbc", hd3_eq(p, [k], u_out))
-    # the model itself at code 7, 0.5 Vppd out, 1 MHz (Icarus)
-    emit("model_vod_c7_ppd", model_hd3["vod_ppd"])
-    emit("model_hd3_c7_dbc", model_hd3["hd3_dbc"])
+    # the model itself at every code, 0.5 Vppd out, 1 MHz (Icarus)
+    for k in CODES:
+        emit(f"model_vod_c{k}_ppd", model_hd3[k]["vod_ppd"])
+        emit(f"model_hd3_c{k}_dbc", model_hd3[k]["hd3_dbc"])
+    # the code-7 pole: the block bench, the model (Icarus tones), the channel (gain bench), and
+    # the ccii bench's closed-loop bandwidth that the model took before (review R25)
+    emit("pole_bw_c7_mhz", pole_hz / 1e6)
+    emit("pole_peak_c7_db", pole_peak)
+    emit("ccii_bw_c7_mhz", cc["bw_c7_mhz"])
+    emit("model_bw_c7_mhz", model_bw / 1e6)
+    emit("trans_bw_c7_mhz", trans_bw / 1e6)
+    err, signed = bw_err_pct(model_bw, trans_bw)
+    emit("bw_diff_pct", signed)
+    emit("bw_err_pct", err)
+    # HD3 per code against the channel transient, where the row reads it
+    if f_chan is not None:
+        trans_hd3, trans_vod = channel_hd3(os.path.join(rundir, "channel"))
+        mh = [model_hd3[k]["hd3_dbc"] for k in CODES]
+        for k in CODES:
+            emit(f"trans_vod_c{k}_ppd", trans_vod[k])
+            emit(f"trans_hd3_c{k}_dbc", trans_hd3[k])
+            emit(f"diff_hd3_c{k}_db", mh[k] - trans_hd3[k])
+        herr, hcode = worst_error(mh, trans_hd3)
+        emit("hd3_err_code", hcode)
+        emit("hd3_err_db", herr)
+    else:
+        print(f"# no channel transient at {corner}: the row reading {HD3_FIGURE} runs at "
+              f"{', '.join(hd3_corners)}")
     emit("gain_nom_err_db", nominal_error(model_db))
     err, code = worst_error(model_db, trans_db)
     emit("gain_err_code", code)
     emit("gain_err_db", err)
 
 
+def main_ccii_pole():
+    """The post of signoff's bench ccii_pole: the code-7 -3 dB frequency from the run's record."""
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        raise BenchError("SIGNOFF_DIR is not a folder")
+    bw, peak = pole_figures(os.path.join(d, "ccii_pole.txt"))
+    emit("bw_c7_mhz", bw / 1e6)
+    emit("peak_c7_db", peak)
+
+
 def main_ccii_hd3():
-    """The post of signoff's bench ccii_hd3: the conveyor's cubic from the run's record."""
+    """The post of signoff's bench ccii_hd3: the cubic at Z from the run's record."""
     d = os.environ.get("SIGNOFF_DIR")
     if not d or not os.path.isdir(d):
         raise BenchError("SIGNOFF_DIR is not a folder")
@@ -591,8 +765,11 @@ if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["ccii_hd3"]:
             main_ccii_hd3()
+        elif sys.argv[1:] == ["ccii_pole"]:
+            main_ccii_pole()
         elif len(sys.argv) > 1:
-            raise BenchError(f"usage: model_bench.py [ccii_hd3], not {' '.join(sys.argv[1:])}")
+            raise BenchError(f"usage: model_bench.py [ccii_hd3|ccii_pole], not "
+                             f"{' '.join(sys.argv[1:])}")
         else:
             main()
     except (BenchError, measure.MeasureError, OSError, subprocess.CalledProcessError) as e:
