@@ -566,6 +566,47 @@ named in the README.
   5dc1ca6). Left: 1.5 and 0.8 dB under the transistors there, and no term above the cubic, so
   the model is optimistic above 0.5 Vppd (-52.3 against -40.9 dBc at 1 Vppd, ss).
 
+- **The model's pole from the wrong bench** (review R25; model, every corner): fp was the ccii
+  bench's code-7 closed-loop bandwidth (one conveyor, X on an ideal 89 ohm leg with an estimated
+  1.5 pF), 50.7 MHz at ss_cold against the channel's 57.7 (gain bench), 0 to 42% under over the
+  corners and crossings. Cause: the channel's code-7 pole is not the X loop's alone: M6 copies
+  M5's current into X's capacitance (the whole drawn array and the core), a zero in i_z that
+  zcap's C_Z,7 cancels with Rz, and the buffers with their loads add their own pole. Fix:
+  benches/ccii_pole.sp, vga_core at code 7 with ideal selects (the conveyors, the drawn array,
+  zload, zcap and the buffers, no decoder), its -3 dB frequency read as measure.py reads the gain
+  bench's: 57.79 MHz at ss_cold, the model's own -3 dB 57.65 against the channel's 57.74
+  (-0.15%; signoff sim model --corner ss_cold, tree of 9c98d81 before commit).
+- **The cubic per code: code 0 at full output 19 dB under the channel** (model, ss_cold, commit
+  5d10644: the model's HD3 at 0.5 Vppd out -70.3 / -69.8 / -69.1 / -68.2 / -67.0 / -65.7 /
+  -64.0 / -62.1 dBc at codes 0..7 against the channel transient's -51.6 / -60.7 / -63.3 / -66.9 /
+  -61.4 / -60.5 / -60.3 / -60.3). The code-7 cubic scaled down to the low codes by the X loop's
+  law missed two things. (1) The one-conveyor bench run at each code (X on R_f,k + R_k/2, XS
+  between) gave a cubic at Z of -0.12 to -0.13 /V^2 at every code: the in-phase part is the Z
+  side's and does not fall with the code. (2) Code 0: a channel run saving the inner nodes
+  (ss_cold, code 0, 0.5 Vppd out) read the sensed leg voltage at -65.3 dBc, the Z difference at
+  -52.6 and X at -34.4: the force gate's drop is strongly nonlinear in the leg-end level (177
+  ohm at the peak, where the PMOS carries it, 41 ohm at the trough, where the NMOS is strong),
+  and M6 copies the current of X's capacitance and conductance with X's harmonic in it. The
+  force gate's headroom itself (xhead_mv) is not what compresses. A bench of the conveyor pair
+  with the drawn array at code k and Rz to a fixed level caught code 0 (-53.0 dBc with the
+  buffer's k3) but read 4.2, 4.3, 5.6 and 3.0 dB off at codes 1 to 4, where the array's share
+  and the Z side's nearly cancel and the Z side's common-mode impedance (zload's loop, C_cm)
+  sets how each side's even harmonics turn into the third. Fix: benches/ccii_hd3.sp is vga_core
+  at code k with the real Z side, read at Z (before the buffers, whose cubic stays the outbuf
+  bench's), and the model takes one complex cubic a code: model against channel within 0.63 dB
+  at every code at ss_cold (signoff sim model --corner ss_cold, tree of 9c98d81 before commit).
+
+- **The cubic per code 3.4 dB off at ss_hot, code 0** (model, ss_hot, commit 9c98d81: the model
+  -73.8 dBc against the channel's -70.4, code 1 -70.7 against -73.4; row model_hd3, 3 dB). There
+  the array's share, the Z side's and the buffer's nearly cancel (-70 dBc), and the ccii_hd3
+  bench's own output read -73.1: the bench, not the model's equations (within 0.7 dB of the
+  bench), was off the channel. Cause: the bench starts from an operating point, which puts the
+  off codes' zcap centres at their leakage level (near VSS hot), while the channel's supply ramp
+  leaves them near Z (review R21); their junctions, in series with the MIMs on Z, add a cubic of
+  their own that differs with that level. Fix: the bench holds every centre at its Z level
+  through 1 Mohm, as the gain and ccii_pole benches do: code 0 -70.8 against -70.4, code 1 -73.6
+  against -73.4 (the two codes rerun on that run's header and netlist).
+
 ## Loops held over temperature (review R19 to R23; locked corners ss_cold, ff_cold)
 
 Runs in this section: `signoff sim signoff/redfern_vga.toml BENCH --corner C -j 1` (with

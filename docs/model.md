@@ -1,7 +1,7 @@
 # The real-number model
 
 `model/vga_model.sv` (Icarus, `iverilog -g2012`) models one channel: gain per code, one pole,
-an input-referred offset, a cubic term and clipping. Its header gives the equations; in short,
+an input-referred offset, a cubic term per code, clipping and power-down. Its header gives the equations; in short,
 per code k
 
     G_k = alpha beta_k 2 R_z A_buf / (R_k + 2 r_x),   beta_k = b + g_x (R_k/2 + R_f,k)
@@ -13,11 +13,13 @@ conductance g_x draws as X swings by R_k i_x / 2 plus the force gate's R_f,k i_x
 load per side as the zload bench sees it (Rz with the Z side's output resistance), A_buf the
 output buffer's gain. Then one pole, the cubic a side (u the Z excursion, w0 = 2 pi 1 MHz)
 
-    v_out = A_buf (u + (k3 + s_k k3x) u^3 + s_k k3xq / (3 w0) d(u^3)/dt),
-    s_k = (R_7 + 2 r_x) / (R_eq + 2 r_x)
+    v_out = A_buf (u + (k3 + k3x_k) u^3 + k3xq_k / (3 w0) d(u^3)/dt)
 
-(k3 the buffer's, k3x + j k3xq the conveyor's at code 7 and 1 MHz, R_eq the parallel resistance of
-the selected legs), and a clip of each leg end at +/- vclip about 0.9 V.
+(k3 the buffer's, k3x_k + j k3xq_k the cubic at Z at code k and 1 MHz, one complex figure a code;
+with several legs, not a state of the decoder, the lowest-resistance leg m's scaled by
+(R_m + 2 r_x) / (R_eq + 2 r_x), R_eq the parallel resistance of the selected legs), a clip of each
+leg end at +/- vclip about 0.9 V, and power-down: with pd high both outputs at 0 V; after pd
+falls v_outp,n = w (vocm +/- v_out) with dw/dt = (1 - w) / TWAKE.
 
 ## Where each parameter comes from (model/model_bench.py, derive_params)
 
@@ -33,11 +35,24 @@ netlist (the conveyor core and the Rx array as extracted); none from the channel
 | R_z | zload, rz_diff_ohm / (2 gain_1mhz) | the Z load per side as the bench sees it |
 | A_buf | outbuf, gain_1mhz | |
 | k3 | outbuf, gain_lo, gain_1mhz, gain_hi (OUT at 0.975, 1.1, 1.225 V) | the slope A_buf (1 + 3 k3 u^2): k3 = A_buf (g_hi + g_lo - 2 g_mid) / (6 h^2) |
-| k3x, k3xq | ccii_hd3: 4 P3 / P1^3 of the Z excursion, real and imaginary parts | one conveyor at code 7, 1 MHz, X loaded by R_7/2 (rx_array), driven for the leg current of 0.5 Vppd out (R_z, A_buf, beta_7), Z through one unit resistor to the zload bench's Z level; the last ten of twelve cycles |
-| fp | ccii, bw_c7_mhz | the conveyor's closed loop at code 7 (the channel's own response, shaped per code by zcap, is not modelled) |
+| k3xK, k3xqK | ccii_hd3 at code K: 4 P3 / P1^3 of the Z excursion a side, real and imaginary parts | the two conveyors with the drawn array at code K and the real Z side (vga_core, ideal selects), 1 MHz, the input for 0.5 Vppd out (0.125 V / G_K from the figures above); the last four of five cycles |
+| fp | ccii_pole, its -3 dB frequency (as measure.py reads the gain bench's bw_mhz) | the two conveyors at code 7 with the drawn array and the real Z side (vga_core, ideal selects): the follower loops on the array's capacitance, the copy of X's capacitive current into Z and zcap's pole on it, the buffers and their loads (review R25; the ccii bench's bw_c7_mhz read 0 to 42% under the channel). Every code shares it |
+| TWAKE | none: the model's own, 350 ns | the wake after pd falls; the architecture's bound (10 mV and 0.1 dB at 2 us) with margin: 3.6 mV and 0.029 dB at 2 us. To be taken from a wake bench once the power-down devices exist |
 | vclip | rx_array, 0.125 V + xhead_mv | the leg end's room at code 0 with 125 uA in the force gate |
 | vos | 0 | the two cores' systematic offsets (ccii off_x0_mv, one core) are alike and cancel; the mismatch offset is the offset row's |
 | vocm | zload, vocm_v | |
+
+The cubic per code (design notes, "The cubic per code"). Up to commit 5d10644 the model took the
+conveyor's cubic at code 7 from a one-conveyor bench and scaled it to the other codes by the X
+loop's law; at ss_cold that read 19 dB under the channel at code 0 and 4 to 6 dB off at codes 1
+to 5. At full output the low codes' cubic at Z is mostly the force gates': their drop is
+strongly nonlinear in the leg-end level (the PMOS carries the top of the swing, the NMOS the
+bottom), so X swings with a third harmonic (-34 dBc at ss_cold, code 0), which M6 copies into Z
+through X's capacitance and conductance (-53 dBc). Over the codes that share and the Z side's
+nearly cancel near code 3. So benches/ccii_hd3.sp now holds the two conveyors, the drawn array
+at code K and the real Z side (zload's common-mode loop sets how each side's even harmonics turn
+into the third), read at Z before the buffers, at every code, and the model takes each code's
+complex cubic. The history below (to "At other levels") is the single-figure model's.
 
 The cubic term. The buffer's alone (k3, outbuf) gives HD3 at code 7, 0.5 Vppd out, 1 MHz some
 10 dB under the transistor channel's at the slow corners (table below). The conveyor's DC
@@ -142,14 +157,22 @@ doubled Rz. The faults check of the CI run on 0cd175e catches it (row model_gain
 
 ## Self-checking bench
 
-`make model-test` (run by `make unit`): model/tb_vga_model.sv with the nominal parameters (18
-checks: gain per code, the pole at 70 MHz, the clip at code 0 with the conveyor's cubic scaled to
-code 0, HD3 -70.34 dBc at code 7 and 0.5 Vppd with its phase, no leg, two legs, an unknown
-select) and with tests/cases/model_params_check.txt (19 checks with every term unequal: gain per
-code, the pole, the offset, the clip both ways, HD3 -46.27 dBc at code 7 and -49.02 dBc at code
-0 with their phases, two legs, the output common mode), each against an answer worked out by
-hand in the bench's comments. The conveyor's term taken unscaled, scaled twice, with either sign
-turned, or with the derivative's 3 w0 halved each fails at least one check (tried on the model).
+`make model-test` (run by `make unit`): model/tb_vga_model.sv with the nominal parameters (51
+checks: gain per code, the pole at 70 MHz, the clip at code 0 with code 0's cubic, HD3 -70.34 dBc
+at code 7 and 0.5 Vppd with its phase, no leg, two legs, an unknown select, an unknown pd, and
+power-down at every code) and with tests/cases/model_params_check.txt (53 checks with every term
+unequal: gain per code, the pole, the offset, the clip both ways, HD3 -46.27 dBc at code 7, -49.02
+dBc at code 0 and -43.77 dBc at code 3 with their phases (code 3's cubic at Z is its own, which no
+law from code 7 gives: that law would read -53.22), two legs, the output common mode, and
+power-down at every code), each against an answer worked out by hand in the bench's comments.
+Power-down at each code: both outputs exactly 0 V with 0.1 V in; 2 us after pd falls the common
+mode vocm (1 - e^(-2 us / 350 ns)), 1.0963716 V nominal, to 10 uV; then the gain over one period
+against the code's own less the mean wake (-0.009457 dB from 2 us, nominal; from 4 us in the case
+run, where the offset's DC output would leak into the fundamental), to 0.003 dB. A model with
+TWAKE doubled, one that does not clear in power-down, and one that takes code 7's cubic at every
+code each fail checks (tried on the model). The logic bench (logic/logic_tb.sv, `make logic`)
+drives PD: at every code, set while down, both outputs 0 V, and 2 us after PD falls the common
+mode within 10 mV of 1.1 V and the gain within 0.1 dB of 3k dB (32 of its 1472 checks).
 
 ## Records
 
