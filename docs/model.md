@@ -147,6 +147,66 @@ bud_TERM_cK_db, and the HD3 budget as bud_hd3_buf_cK_dbc, bud_hd3_ccii_cK_dbc, b
 The Kelvin sense itself (rx_array kelvin_err_pct, the sensed against the leg's resistance) is
 under 2e-4 % at every corner and is not a term.
 
+## The pole and the cubic per code against the channel (rows model_bandwidth, model_hd3)
+
+`signoff sim signoff/redfern_vga.toml model --corner C`, commit 0786009 (ff_cold on 01cc99b with
+uncommitted doc edits only), conveyor core and Rx array extracted, the other cells schematic.
+Model figures from the model in Icarus; transistor figures from the gain bench's AC run (code-7
+-3 dB bandwidth, as measure.py's bw_mhz) and the channel transient (HD3, as measure.py's
+hd3_cK_dbc), both run by the model's bench.
+
+Code-7 -3 dB bandwidth, MHz (row model_bandwidth: within 10%, every corner). The model's own is
+read from 41 small tones about fp and a 100 kHz reference, not from fp; ccii_pole is the block
+bench it takes fp from; ccii is the ccii bench's closed-loop figure that fp was before (R25):
+
+| corner | ccii (old fp) | ccii_pole (fp) | model | transistors | model error |
+|---|---|---|---|---|---|
+| tt | 53.20 | 68.81 | 68.64 | 68.72 | -0.11% |
+| ss_cold | 50.66 | 57.79 | 57.65 | 57.74 | -0.15% |
+| ff_cold | 66.55 | 93.51 | 93.29 | 93.20 | +0.09% |
+| ss_hot | 41.37 | 43.08 | 42.98 | 43.06 | -0.18% |
+| ff_lowv | 42.53 | 69.55 | 69.38 | 69.42 | -0.06% |
+
+The model's -3 dB sits 0.2% under its fp (its step's hold and the reading between tones).
+
+HD3 at 0.5 Vppd out, 1 MHz, dBc (row model_hd3: within 3 dB at every code, ss_cold and ss_hot):
+
+| corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | model | -51.86 | -61.41 | -62.96 | -66.79 | -60.98 | -59.87 | -59.58 | -59.51 |
+| ss_cold | transistors | -51.71 | -61.09 | -62.83 | -67.28 | -61.41 | -60.36 | -60.14 | -60.12 |
+| ss_cold | difference | -0.15 | -0.32 | -0.13 | +0.49 | +0.43 | +0.49 | +0.57 | +0.61 |
+| ss_hot | model | -70.80 | -73.57 | -66.90 | -62.95 | -61.08 | -60.04 | -59.25 | -58.52 |
+| ss_hot | transistors | -70.42 | -73.44 | -66.73 | -62.90 | -61.02 | -59.93 | -59.12 | -58.38 |
+| ss_hot | difference | -0.39 | -0.13 | -0.16 | -0.06 | -0.06 | -0.11 | -0.13 | -0.14 |
+
+hd3_err_db 0.61 (ss_cold, code 7) and 0.39 dB (ss_hot, code 0). The model at tt (no channel
+transient there): -81.7 / -76.7 / -74.6 / -73.6 / -72.9 / -72.4 / -71.6 / -70.6 dBc. Before the
+cubic per code (commit 5d10644, ss_cold) the model read -70.3 / -69.8 / -69.1 / -68.2 / -67.0 /
+-65.7 / -64.0 / -62.1. The figures hold at 0.5 Vppd only: each code's cubic is taken at that
+level, and the force gates' share is no cubic (it grows faster with level), so away from 0.5
+Vppd the model is a fit, not a law (see "At other levels" below, for code 7).
+
+Run time of the model's bench (wall clock, two ngspice runs at a time): 130 s at tt, 151 s at
+ss_cold, 136 s at ss_hot, 155 s at ff_cold, 137 s at ff_lowv, against about 110 s before (one
+at a time, ss_cold 109 s on 5d10644). The channel transient runs at the slow corners alone (the
+corners of the row model_hd3, read from signoff/redfern_vga.toml), beside the block benches.
+
+The two block benches hold vga_core, the channel's signal path without the decoder and the pins,
+with ideal select lines: what sets the channel's code-7 pole and its cubic at Z is nearly all of
+it (benches/ccii_pole.sp and benches/ccii_hd3.sp, their headers). They stand apart from the
+channel benches in their select lines, their single code, their operating point and what they
+read (Z before the buffers for the cubic); the model's structure (gain per code from the
+conveyor, array, Z load and buffer benches; the buffer's cubic from outbuf) is unchanged.
+
+## Power-down
+
+pd high: both outputs at 0 V (the channel pulls OUTP and OUTN to VSS), the pole's state cleared.
+After pd falls both the output common mode and the gain return as w = 1 - e^(-t / TWAKE),
+TWAKE = 350 ns (a module parameter): 3.6 mV under vocm and -0.029 dB at 2 us. The number is the
+model's own: the power-down devices have no bench yet; it meets the architecture's wake (within
+10 mV and 0.1 dB at 2 us at every corner) with margin, and a wake bench should replace it.
+
 ## Planted fault (tests/faults/zload_rz_narrow_unit.patch)
 
 Rz typed on res_high_po_2p85 at the unit's length (a slip of one device name in zload). On a
