@@ -214,6 +214,9 @@ scratch copy with the patch applied, `signoff sim signoff/redfern_vga.toml model
 gain_nom_err_db 5.93 dB (row model_gain_nominal, at most 1 dB: missed), against 0.18 dB
 without it; the model still follows the transistors (gain_err_db 0.067 dB), since both see the
 doubled Rz. The faults check of the CI run on 0cd175e catches it (row model_gain_nominal).
+With the pole and the cubic from the vga_core benches (a scratch copy of 0786009 with the patch,
+the same command): gain_nom_err_db 5.86 dB (missed), gain_err_db 0.023 dB, bw_err_pct 0.02%;
+those benches hold the run's own zload, so the slip reaches them as it reaches the channel.
 
 ## Self-checking bench
 
