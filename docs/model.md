@@ -1,7 +1,7 @@
 # The real-number model
 
 `model/vga_model.sv` (Icarus, `iverilog -g2012`) models one channel: gain per code, one pole,
-an input-referred offset, a cubic term and clipping. Its header gives the equations; in short,
+an input-referred offset, a cubic term per code, clipping and power-down. Its header gives the equations; in short,
 per code k
 
     G_k = alpha beta_k 2 R_z A_buf / (R_k + 2 r_x),   beta_k = b + g_x (R_k/2 + R_f,k)
@@ -13,11 +13,13 @@ conductance g_x draws as X swings by R_k i_x / 2 plus the force gate's R_f,k i_x
 load per side as the zload bench sees it (Rz with the Z side's output resistance), A_buf the
 output buffer's gain. Then one pole, the cubic a side (u the Z excursion, w0 = 2 pi 1 MHz)
 
-    v_out = A_buf (u + (k3 + s_k k3x) u^3 + s_k k3xq / (3 w0) d(u^3)/dt),
-    s_k = (R_7 + 2 r_x) / (R_eq + 2 r_x)
+    v_out = A_buf (u + (k3 + k3x_k) u^3 + k3xq_k / (3 w0) d(u^3)/dt)
 
-(k3 the buffer's, k3x + j k3xq the conveyor's at code 7 and 1 MHz, R_eq the parallel resistance of
-the selected legs), and a clip of each leg end at +/- vclip about 0.9 V.
+(k3 the buffer's, k3x_k + j k3xq_k the cubic at Z at code k and 1 MHz, one complex figure a code;
+with several legs, not a state of the decoder, the lowest-resistance leg m's scaled by
+(R_m + 2 r_x) / (R_eq + 2 r_x), R_eq the parallel resistance of the selected legs), a clip of each
+leg end at +/- vclip about 0.9 V, and power-down: with pd high both outputs at 0 V; after pd
+falls v_outp,n = w (vocm +/- v_out) with dw/dt = (1 - w) / TWAKE.
 
 ## Where each parameter comes from (model/model_bench.py, derive_params)
 
@@ -33,11 +35,24 @@ netlist (the conveyor core and the Rx array as extracted); none from the channel
 | R_z | zload, rz_diff_ohm / (2 gain_1mhz) | the Z load per side as the bench sees it |
 | A_buf | outbuf, gain_1mhz | |
 | k3 | outbuf, gain_lo, gain_1mhz, gain_hi (OUT at 0.975, 1.1, 1.225 V) | the slope A_buf (1 + 3 k3 u^2): k3 = A_buf (g_hi + g_lo - 2 g_mid) / (6 h^2) |
-| k3x, k3xq | ccii_hd3: 4 P3 / P1^3 of the Z excursion, real and imaginary parts | one conveyor at code 7, 1 MHz, X loaded by R_7/2 (rx_array), driven for the leg current of 0.5 Vppd out (R_z, A_buf, beta_7), Z through one unit resistor to the zload bench's Z level; the last ten of twelve cycles |
-| fp | ccii, bw_c7_mhz | the conveyor's closed loop at code 7 (the channel's own response, shaped per code by zcap, is not modelled) |
+| k3xK, k3xqK | ccii_hd3 at code K: 4 P3 / P1^3 of the Z excursion a side, real and imaginary parts | the two conveyors with the drawn array at code K and the real Z side (vga_core, ideal selects), 1 MHz, the input for 0.5 Vppd out (0.125 V / G_K from the figures above); the last four of five cycles |
+| fp | ccii_pole, its -3 dB frequency (as measure.py reads the gain bench's bw_mhz) | the two conveyors at code 7 with the drawn array and the real Z side (vga_core, ideal selects): the follower loops on the array's capacitance, the copy of X's capacitive current into Z and zcap's pole on it, the buffers and their loads (review R25; the ccii bench's bw_c7_mhz read 0 to 42% under the channel). Every code shares it |
+| TWAKE | none: the model's own, 350 ns | the wake after pd falls; the architecture's bound (10 mV and 0.1 dB at 2 us) with margin: 3.6 mV and 0.029 dB at 2 us. To be taken from a wake bench once the power-down devices exist |
 | vclip | rx_array, 0.125 V + xhead_mv | the leg end's room at code 0 with 125 uA in the force gate |
 | vos | 0 | the two cores' systematic offsets (ccii off_x0_mv, one core) are alike and cancel; the mismatch offset is the offset row's |
 | vocm | zload, vocm_v | |
+
+The cubic per code (design notes, "The cubic per code"). Up to commit 5d10644 the model took the
+conveyor's cubic at code 7 from a one-conveyor bench and scaled it to the other codes by the X
+loop's law; at ss_cold that read 19 dB under the channel at code 0 and 4 to 6 dB off at codes 1
+to 5. At full output the low codes' cubic at Z is mostly the force gates': their drop is
+strongly nonlinear in the leg-end level (the PMOS carries the top of the swing, the NMOS the
+bottom), so X swings with a third harmonic (-34 dBc at ss_cold, code 0), which M6 copies into Z
+through X's capacitance and conductance (-53 dBc). Over the codes that share and the Z side's
+nearly cancel near code 3. So benches/ccii_hd3.sp now holds the two conveyors, the drawn array
+at code K and the real Z side (zload's common-mode loop sets how each side's even harmonics turn
+into the third), read at Z before the buffers, at every code, and the model takes each code's
+complex cubic. The history below (to "At other levels") is the single-figure model's.
 
 The cubic term. The buffer's alone (k3, outbuf) gives HD3 at code 7, 0.5 Vppd out, 1 MHz some
 10 dB under the transistor channel's at the slow corners (table below). The conveyor's DC
@@ -132,6 +147,66 @@ bud_TERM_cK_db, and the HD3 budget as bud_hd3_buf_cK_dbc, bud_hd3_ccii_cK_dbc, b
 The Kelvin sense itself (rx_array kelvin_err_pct, the sensed against the leg's resistance) is
 under 2e-4 % at every corner and is not a term.
 
+## The pole and the cubic per code against the channel (rows model_bandwidth, model_hd3)
+
+`signoff sim signoff/redfern_vga.toml model --corner C`, commit 0786009 (ff_cold on 01cc99b with
+uncommitted doc edits only), conveyor core and Rx array extracted, the other cells schematic.
+Model figures from the model in Icarus; transistor figures from the gain bench's AC run (code-7
+-3 dB bandwidth, as measure.py's bw_mhz) and the channel transient (HD3, as measure.py's
+hd3_cK_dbc), both run by the model's bench.
+
+Code-7 -3 dB bandwidth, MHz (row model_bandwidth: within 10%, every corner). The model's own is
+read from 41 small tones about fp and a 100 kHz reference, not from fp; ccii_pole is the block
+bench it takes fp from; ccii is the ccii bench's closed-loop figure that fp was before (R25):
+
+| corner | ccii (old fp) | ccii_pole (fp) | model | transistors | model error |
+|---|---|---|---|---|---|
+| tt | 53.20 | 68.81 | 68.64 | 68.72 | -0.11% |
+| ss_cold | 50.66 | 57.79 | 57.65 | 57.74 | -0.15% |
+| ff_cold | 66.55 | 93.51 | 93.29 | 93.20 | +0.09% |
+| ss_hot | 41.37 | 43.08 | 42.98 | 43.06 | -0.18% |
+| ff_lowv | 42.53 | 69.55 | 69.38 | 69.42 | -0.06% |
+
+The model's -3 dB sits 0.2% under its fp (its step's hold and the reading between tones).
+
+HD3 at 0.5 Vppd out, 1 MHz, dBc (row model_hd3: within 3 dB at every code, ss_cold and ss_hot):
+
+| corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | model | -51.86 | -61.41 | -62.96 | -66.79 | -60.98 | -59.87 | -59.58 | -59.51 |
+| ss_cold | transistors | -51.71 | -61.09 | -62.83 | -67.28 | -61.41 | -60.36 | -60.14 | -60.12 |
+| ss_cold | difference | -0.15 | -0.32 | -0.13 | +0.49 | +0.43 | +0.49 | +0.57 | +0.61 |
+| ss_hot | model | -70.80 | -73.57 | -66.90 | -62.95 | -61.08 | -60.04 | -59.25 | -58.52 |
+| ss_hot | transistors | -70.42 | -73.44 | -66.73 | -62.90 | -61.02 | -59.93 | -59.12 | -58.38 |
+| ss_hot | difference | -0.39 | -0.13 | -0.16 | -0.06 | -0.06 | -0.11 | -0.13 | -0.14 |
+
+hd3_err_db 0.61 (ss_cold, code 7) and 0.39 dB (ss_hot, code 0). The model at tt (no channel
+transient there): -81.7 / -76.7 / -74.6 / -73.6 / -72.9 / -72.4 / -71.6 / -70.6 dBc. Before the
+cubic per code (commit 5d10644, ss_cold) the model read -70.3 / -69.8 / -69.1 / -68.2 / -67.0 /
+-65.7 / -64.0 / -62.1. The figures hold at 0.5 Vppd only: each code's cubic is taken at that
+level, and the force gates' share is no cubic (it grows faster with level), so away from 0.5
+Vppd the model is a fit, not a law (see "At other levels" below, for code 7).
+
+Run time of the model's bench (wall clock, two ngspice runs at a time): 130 s at tt, 151 s at
+ss_cold, 136 s at ss_hot, 155 s at ff_cold, 137 s at ff_lowv, against about 110 s before (one
+at a time, ss_cold 109 s on 5d10644). The channel transient runs at the slow corners alone (the
+corners of the row model_hd3, read from signoff/redfern_vga.toml), beside the block benches.
+
+The two block benches hold vga_core, the channel's signal path without the decoder and the pins,
+with ideal select lines: what sets the channel's code-7 pole and its cubic at Z is nearly all of
+it (benches/ccii_pole.sp and benches/ccii_hd3.sp, their headers). They stand apart from the
+channel benches in their select lines, their single code, their operating point and what they
+read (Z before the buffers for the cubic); the model's structure (gain per code from the
+conveyor, array, Z load and buffer benches; the buffer's cubic from outbuf) is unchanged.
+
+## Power-down
+
+pd high: both outputs at 0 V (the channel pulls OUTP and OUTN to VSS), the pole's state cleared.
+After pd falls both the output common mode and the gain return as w = 1 - e^(-t / TWAKE),
+TWAKE = 350 ns (a module parameter): 3.6 mV under vocm and -0.029 dB at 2 us. The number is the
+model's own: the power-down devices have no bench yet; it meets the architecture's wake (within
+10 mV and 0.1 dB at 2 us at every corner) with margin, and a wake bench should replace it.
+
 ## Planted fault (tests/faults/zload_rz_narrow_unit.patch)
 
 Rz typed on res_high_po_2p85 at the unit's length (a slip of one device name in zload). On a
@@ -139,17 +214,28 @@ scratch copy with the patch applied, `signoff sim signoff/redfern_vga.toml model
 gain_nom_err_db 5.93 dB (row model_gain_nominal, at most 1 dB: missed), against 0.18 dB
 without it; the model still follows the transistors (gain_err_db 0.067 dB), since both see the
 doubled Rz. The faults check of the CI run on 0cd175e catches it (row model_gain_nominal).
+With the pole and the cubic from the vga_core benches (a scratch copy of 0786009 with the patch,
+the same command): gain_nom_err_db 5.86 dB (missed), gain_err_db 0.023 dB, bw_err_pct 0.02%;
+those benches hold the run's own zload, so the slip reaches them as it reaches the channel.
 
 ## Self-checking bench
 
-`make model-test` (run by `make unit`): model/tb_vga_model.sv with the nominal parameters (18
-checks: gain per code, the pole at 70 MHz, the clip at code 0 with the conveyor's cubic scaled to
-code 0, HD3 -70.34 dBc at code 7 and 0.5 Vppd with its phase, no leg, two legs, an unknown
-select) and with tests/cases/model_params_check.txt (19 checks with every term unequal: gain per
-code, the pole, the offset, the clip both ways, HD3 -46.27 dBc at code 7 and -49.02 dBc at code
-0 with their phases, two legs, the output common mode), each against an answer worked out by
-hand in the bench's comments. The conveyor's term taken unscaled, scaled twice, with either sign
-turned, or with the derivative's 3 w0 halved each fails at least one check (tried on the model).
+`make model-test` (run by `make unit`): model/tb_vga_model.sv with the nominal parameters (51
+checks: gain per code, the pole at 70 MHz, the clip at code 0 with code 0's cubic, HD3 -70.34 dBc
+at code 7 and 0.5 Vppd with its phase, no leg, two legs, an unknown select, an unknown pd, and
+power-down at every code) and with tests/cases/model_params_check.txt (53 checks with every term
+unequal: gain per code, the pole, the offset, the clip both ways, HD3 -46.27 dBc at code 7, -49.02
+dBc at code 0 and -43.77 dBc at code 3 with their phases (code 3's cubic at Z is its own, which no
+law from code 7 gives: that law would read -53.22), two legs, the output common mode, and
+power-down at every code), each against an answer worked out by hand in the bench's comments.
+Power-down at each code: both outputs exactly 0 V with 0.1 V in; 2 us after pd falls the common
+mode vocm (1 - e^(-2 us / 350 ns)), 1.0963716 V nominal, to 10 uV; then the gain over one period
+against the code's own less the mean wake (-0.009457 dB from 2 us, nominal; from 4 us in the case
+run, where the offset's DC output would leak into the fundamental), to 0.003 dB. A model with
+TWAKE doubled, one that does not clear in power-down, and one that takes code 7's cubic at every
+code each fail checks (tried on the model). The logic bench (logic/logic_tb.sv, `make logic`)
+drives PD: at every code, set while down, both outputs 0 V, and 2 us after PD falls the common
+mode within 10 mV of 1.1 V and the gain within 0.1 dB of 3k dB (32 of its 1472 checks).
 
 ## Records
 
