@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """redfern-vga: the model's command bench (signoff bench `model`).
 
-At one corner, in $SIGNOFF_DIR, at most two ngspice processes at a time (one thread each):
+At one corner, in $SIGNOFF_DIR, at most four ngspice processes at a time (one thread each; under
+signoff they read its start-up file, as its own deck runs do):
   1. the block benches benches/zload.sp, benches/ccii.sp, benches/rx_array.sp and
      benches/outbuf.sp, as they are, with `.include $SIGNOFF_HEADER` (the corner's models and
      .params) and `.include $SIGNOFF_NETLIST` (the leaf cells, the drawn ones as extracted) in
@@ -120,8 +121,13 @@ def check_log(text):
 def run_ngspice(name, deck, workdir):
     """Run one deck in its own folder; return its output. Fails on a non-zero exit or an error."""
     os.makedirs(workdir, exist_ok=True)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\n")
+    # Under signoff, ngspice finds signoff's start-up file through SPICE_USERINIT_DIR (the options
+    # of the decks signoff runs itself), so these runs equal signoff's own runs of the same decks;
+    # a .spiceinit here would be read first and take those options away (the gain bench read
+    # 43.05 MHz at ss_hot here against 42.58 in the gain row). Outside signoff: one thread.
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
+            fh.write("set num_threads=1\n")
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as fh:
         fh.write(deck)
@@ -629,28 +635,33 @@ def main():
             deck = set_param(deck, pname, value)
         return text, run_ngspice(name, deck, os.path.join(rundir, folder or name))
 
-    def blocks():
+    def zload_ccii():
         # the zload bench first: its Z level (VCMREF less the buffer's VSG) is where the ccii
         # bench then holds Z, as the channel does, for the current copy and the Z stage's
         # resistance
         _, zl_log = bench("zload")
         zl = parse_figures(zl_log, ZLOAD)
         ccii_sp, ccii_log = bench("ccii", {"vzhold": zl["vz_dc_v"]})
-        _, rx_log = bench("rx_array")
-        ob_sp, ob_log = bench("outbuf")
-        return (parse_figures(ccii_log, CCII), parse_figures(rx_log, RX), zl,
-                parse_figures(ob_log, OUTBUF), bench_constants(ccii_sp, ob_sp))
+        return zl, ccii_sp, ccii_log
 
-    # two ngspice processes at a time: the block benches in turn on one, the code-7 pole, the
-    # channel transient (where the HD3 row reads it) and the gain bench on the other, then the
-    # cubic at Z at every code on both
-    pool = ThreadPoolExecutor(max_workers=2)
+    # four ngspice processes at a time (one thread each): zload then ccii on one, the Rx array
+    # (the longest block bench), the buffer, the code-7 pole, the channel transient (where the
+    # HD3 row reads it) and the gain bench on the others, then the cubic at Z at every code.
+    # The longest chain, the Rx array and then two rounds of the cubic, sets the bench's time.
+    pool = ThreadPoolExecutor(max_workers=4)
     try:
-        f_blocks = pool.submit(blocks)
+        f_zc = pool.submit(zload_ccii)
+        f_rx = pool.submit(bench, "rx_array")
+        f_ob = pool.submit(bench, "outbuf")
         f_pole = pool.submit(bench, "ccii_pole")
         f_chan = pool.submit(bench, "channel") if with_channel else None
         f_gain = pool.submit(bench, "gain")
-        cc, rx, zl, ob, const = f_blocks.result()
+        zl, ccii_sp, ccii_log = f_zc.result()
+        _, rx_log = f_rx.result()
+        ob_sp, ob_log = f_ob.result()
+        cc, rx, ob = (parse_figures(ccii_log, CCII), parse_figures(rx_log, RX),
+                      parse_figures(ob_log, OUTBUF))
+        const = bench_constants(ccii_sp, ob_sp)
         f_pole.result()
         pole_hz, pole_peak = pole_figures(os.path.join(rundir, "ccii_pole", "ccii_pole.txt"))
         p = derive_params(cc, rx, zl, ob, const, pole_hz)

@@ -2,11 +2,13 @@
 
 The architecture plan's review found eleven faults (R1 to R11); a second review of the plan added
 a case of its own (S1); the review of the channel as first built found seven more (R12 to R18),
-and the review of the channel with its core drawn five more (R19 to R23). Each row names the run
-that shows the fault mended, with its figure, or what is still open.
+the review of the channel with its core drawn five more (R19 to R23), and the review before
+power-down and the I/Q pair two more (R24, R25) with smaller items, which the power-down work
+added to (P1, P2). Each row names the run that shows the fault mended, with its figure, or what
+is still open.
 
 Unless a row names another run, the figures are from the CI run on a clean clone of commit
-0cd175e (`.ci/run`: `signoff run` on every configuration, SIGNOFF PASS on all three; each bench's
+fcf39bf (`.ci/run`: `signoff run` on every configuration, SIGNOFF PASS on all three; each bench's
 printout is in its run folder under build/signoff/redfern_vga/spec/): the conveyor core and the Rx
 array as Magic extracts them (capacitance only, parallel fingers merged), the bias, zload, zcap,
 outbuf and decoder cells as schematics. `signoff sim signoff/redfern_vga.toml BENCH --corner C`

@@ -187,9 +187,13 @@ cubic per code (commit 5d10644, ss_cold) the model read -70.3 / -69.8 / -69.1 / 
 level, and the force gates' share is no cubic (it grows faster with level), so away from 0.5
 Vppd the model is a fit, not a law (see "At other levels" below, for code 7).
 
-Run time of the model's bench (wall clock, two ngspice runs at a time): 130 s at tt, 151 s at
-ss_cold, 136 s at ss_hot, 155 s at ff_cold, 137 s at ff_lowv, against about 110 s before (one
-at a time, ss_cold 109 s on 5d10644). The channel transient runs at the slow corners alone (the
+Run time of the model's bench (wall clock, four ngspice runs at a time, the Rx array's bench
+and then two rounds of the cubic the longest chain): 129 s at ss_cold with the channel transient
+(signoff sim model --corner ss_cold, tree of the commit after fcf39bf, the machine otherwise
+idle); with two at a time it read 130 s at tt, 151 s at ss_cold, 136 s at ss_hot, 155 s at
+ff_cold, 137 s at ff_lowv, against about 110 s before the pole's and the cubic's benches (one at
+a time, ss_cold 109 s on 5d10644). A planted fault that reaches the model runs the bench at the
+five corners one after another (the faults check), so its time counts five times in CI. The channel transient runs at the slow corners alone (the
 corners of the row model_hd3, read from signoff/redfern_vga.toml), beside the block benches.
 
 The two block benches hold vga_core, the channel's signal path without the decoder and the pins,
