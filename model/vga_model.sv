@@ -65,8 +65,9 @@
 //          dw/dt = (1 - w) / TWAKE,   v_outp = w (vocm + v_out),   v_outn = w (vocm - v_out),
 //      so the output common mode and the gain come back together with the time constant
 //      TWAKE (a module parameter, 350 ns by default). The number is the model's own, not a
-//      measured one: the channel's power-down devices have no bench yet, and the architecture
-//      gives the wake as at most 2 us to within 10 mV of VCMREF and 0.1 dB of the gain.
+//      block bench's (a wake is the whole channel's); the architecture gives the wake as at most
+//      2 us to within 10 mV of VCMREF and 0.1 dB of the gain, and the channel's wake bench reads
+//      0.85 to 1.05 us, so the model's 1.6 us is the slower (docs/model.md, Power-down).
 //      350 ns leaves 1.1 V e^(-2 us / 350 ns) = 3.6 mV and 20 log10(1 - e^(-5.71)) = -0.029 dB
 //      at 2 us (2 us is 5.7 time constants); the 10 mV bound alone would allow 425 ns. The
 //      model starts powered up (w = 1) unless pd is 1 at its first step.

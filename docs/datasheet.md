@@ -1,4 +1,4 @@
-# redfern-vga: datasheet of one I channel
+# redfern-vga: datasheet of one channel and the I/Q pair
 
 A programmable-gain baseband amplifier on SKY130 for the I/Q receive path of a low-IF 2.4 GHz
 radio: 0 to 21 dB of differential gain in 3 dB steps from three static pins (code k = 4 G2 +
@@ -10,24 +10,30 @@ so the loops' crossovers follow a resistor and a capacitor, not the temperature.
 **Views and runs.** Every figure says what made it:
 - *extracted core and array*: ngspice on transistors, the conveyor core `ccii` and the Rx array
   `rx_array` as Magic extracts them (capacitance only, parallel fingers merged), the bias, zload,
-  zcap, outbuf and decoder cells as schematics with estimated wire loads;
+  zcap, outbuf and decoder cells (and with them every power-down device) as schematics with
+  estimated wire loads;
 - *model*: the real-number SystemVerilog model (model/vga_model.sv) in Icarus, its parameters
   from the block benches at the same corner;
 - *logic view* and *flow*: the decoder's SystemVerilog (rtl/decoder.sv) in Icarus, and its
   stock OpenROAD flow.
 
 The runs, named below by their tags:
-- **[CI]**: `.ci/run` on a clean clone of commit 0cd175e (`signoff run` on every configuration
+- **[CI]**: `.ci/run` on a clean clone of commit 63907ee (`signoff run` on every configuration
   in signoff/, empty HOME; SIGNOFF PASS on all three). Its figures are in
   `build/signoff/redfern_vga/spec/values.csv` and each bench's run folder; the model bench's
   block runs are under `build/signoff/redfern_vga/spec/model/CORNER/` (ccii, rx_array, zload,
-  outbuf, ccii_hd3, gain).
-- **[SIM]**: `signoff sim signoff/redfern_vga.toml BENCH --corner C` on commit 0cd175e (the cells
-  of [CI]): noise at tt and ss_cold, gain, step and model at tt, hd3_sweep and model at ss_cold,
-  and offset at tt with `--samples 30 -j 2`.
+  outbuf, ccii_pole, ccii_hd3_cK, gain, and channel at the slow corners).
+- **[SIM]**: `signoff sim signoff/redfern_vga.toml BENCH --corner C` on commit 0cd175e, the cells
+  before the power-down switches (off while the channel is up; the locked rows moved in the third
+  digit between the two): noise at tt and ss_cold, gain, step and model at tt, hd3_sweep and model
+  at ss_cold, and offset at tt with `--samples 30 -j 2`. Noise at tt on commit 71ed942 (with the
+  switches) read the same: 10.61 nV/rtHz at 1 MHz, 56.9 uV over the band.
+- **[PD]**: `signoff sim signoff/redfern_vga.toml BENCH --corner C [--at ...]` on commit 71ed942
+  (the cells of [CI]) and 1460c57 (the same cells): the ends of the ranges no locked corner has,
+  and a wake after a supply ramp held in power-down (a variant of benches/wake.sp, not committed).
 - **[MM]**: `signoff sim signoff/redfern_vga.toml rx_array --corner tt --samples 10 -j 2` on
   commit c9f8e5c (the Rx array and its bench as in [CI]: only comments changed since).
-- **[X]**: `make crossings` on the cells of commit d7f8653, which 0cd175e keeps (docs/crossings.md):
+- **[X]**: `make crossings` on the cells of commit d7f8653 (docs/crossings.md), the present cells without the power-down switches (not rerun):
   each block's shortest bench once at each of 14 crossings beyond the locked corners.
 
 Corners (signoff/corners.toml): tt 27 C 1.8 V; ss_cold ss -40 C 1.62 V (high resistors, low
@@ -53,7 +59,7 @@ bench runs at the corner ([CI], model bench) and prints per code (bud_TERM_cK_db
 | resistor ratio | 20 log (2 R_unit / R_k / 10^(3k/20)): the legs' unit counts | rx_array, rK_ohm against one unit (r2_ohm) |
 | Z side | 20 log (R_z / R_unit): Rz in parallel with the Z stage's own output resistance, the sense divider and the buffer's input | zload, rz_diff_ohm (the two real conveyors drive it) |
 | buffer | 20 log A_buf | outbuf, gain_1mhz |
-| pole | the model's pole at 1 MHz | ccii, bw_c7_mhz |
+| pole | the model's pole at 1 MHz | ccii_pole, bw_c7_mhz (the two conveyors at code 7 with the drawn array and the real Z side; review R25) |
 
 Terms in dB at codes 0 and 7, [CI], extracted core and array (the block benches) and model; the
 three last lines are gains less 3k dB: the terms' sum, the model's, and the transistor channel's
@@ -61,20 +67,20 @@ own (the gain bench in the model's run):
 
 | term | tt c0 / c7 | ss_cold c0 / c7 | ff_cold c0 / c7 | ss_hot c0 / c7 | ff_lowv c0 / c7 |
 |---|---|---|---|---|---|
-| voltage transfer | +0.000 / +0.000 | -0.001 / -0.001 | +0.000 / +0.000 | +0.001 / +0.001 | +0.001 / +0.001 |
-| r_x against R_k | -0.003 / -0.032 | -0.002 / -0.028 | -0.002 / -0.027 | -0.005 / -0.051 | -0.006 / -0.070 |
-| switch resistance | +0.006 / +0.001 | +0.040 / +0.007 | +0.004 / +0.001 | +0.011 / +0.004 | +0.009 / +0.003 |
-| current transfer | +0.312 / +0.107 | +0.405 / +0.186 | +0.445 / +0.155 | +0.278 / +0.093 | +0.316 / -0.020 |
-| resistor ratio | +0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 |
-| Z side | -0.217 / -0.217 | -0.201 / -0.201 | -0.290 / -0.290 | -0.216 / -0.216 | -0.444 / -0.444 |
-| buffer | -0.075 / -0.075 | -0.080 / -0.080 | -0.069 / -0.069 | -0.093 / -0.093 | -0.098 / -0.098 |
-| pole (1 MHz) | -0.002 / -0.002 | -0.002 / -0.002 | -0.001 / -0.001 | -0.003 / -0.003 | -0.002 / -0.002 |
-| **sum of the terms** | +0.021 / -0.209 | +0.159 / -0.110 | +0.087 / -0.224 | -0.026 / -0.256 | -0.226 / -0.624 |
-| **model** (simulated) | +0.021 / -0.210 | +0.159 / -0.114 | +0.087 / -0.225 | -0.026 / -0.262 | -0.226 / -0.631 |
-| **transistors** | +0.029 / -0.214 | +0.169 / -0.116 | +0.097 / -0.231 | +0.003 / -0.251 | -0.213 / -0.627 |
+| voltage transfer | +0.000 / +0.000 | -0.001 / -0.001 | +0.000 / +0.000 | +0.001 / +0.001 | +0.000 / +0.000 |
+| r_x against R_k | -0.003 / -0.032 | -0.003 / -0.029 | -0.003 / -0.030 | -0.005 / -0.051 | -0.007 / -0.074 |
+| switch resistance | +0.006 / +0.001 | +0.038 / +0.006 | +0.004 / +0.001 | +0.011 / +0.004 | +0.010 / +0.003 |
+| current transfer | +0.312 / +0.107 | +0.382 / +0.174 | +0.492 / +0.172 | +0.282 / +0.097 | +0.349 / -0.021 |
+| resistor ratio | +0.000 / +0.008 | -0.000 / +0.008 | -0.000 / +0.008 | +0.000 / +0.008 | +0.000 / +0.008 |
+| Z side | -0.217 / -0.217 | -0.191 / -0.191 | -0.320 / -0.320 | -0.215 / -0.215 | -0.490 / -0.490 |
+| buffer | -0.075 / -0.075 | -0.081 / -0.081 | -0.068 / -0.068 | -0.094 / -0.094 | -0.097 / -0.097 |
+| pole (1 MHz) | -0.001 / -0.001 | -0.001 / -0.001 | -0.000 / -0.000 | -0.002 / -0.002 | -0.001 / -0.001 |
+| **sum of the terms** | +0.022 / -0.209 | +0.143 / -0.115 | +0.105 / -0.237 | -0.022 / -0.251 | -0.236 / -0.671 |
+| **model** (simulated) | +0.022 / -0.210 | +0.143 / -0.120 | +0.105 / -0.238 | -0.022 / -0.258 | -0.236 / -0.680 |
+| **transistors** | +0.029 / -0.214 | +0.151 / -0.122 | +0.117 / -0.244 | +0.009 / -0.245 | -0.222 / -0.675 |
 
 ("model" is the model's own gain at 1 MHz from its tone in Icarus; it differs from the sum of
-the terms by at most 0.007 dB, at code 7 at ff_lowv; that difference is not traced.)
+the terms by at most 0.009 dB, at code 7 at ff_lowv; that difference is not traced.)
 
 Reading the budget:
 - **Voltage transfer** is nil (alpha within 1e-4 of 1 at every corner): the pair's loop gain.
@@ -82,22 +88,22 @@ Reading the budget:
   (row r_x, [CI]) against R_7 = 178 ohm at tt (160 to 214 ohm over the corners), at most -0.07
   dB (ff_lowv, code 7). The budget plan allowed 0.15 dB.
 - **Switch resistance** is small because of the Kelvin connection: the force gate at code 0 is
-  187 ohm at ss_cold (rx_array rf0_ohm, [CI]), 8.5% of R_0 there, yet its term is +0.040 dB; the
+  187 ohm at ss_cold (rx_array rf0_ohm, [CI]), 8.5% of R_0 there, yet its term is +0.038 dB; the
   sense gates' share (kelvin_err_pct) is under 2e-4 %.
 - **Current transfer and the Z side** are the two largest terms and pull opposite ways: both are
   the finite output conductances of the output stages. M6 copies the current X's own conductance
   draws (beta_k above 1, largest at code 0 where X swings most: i_z/i_x 1.035 at tt to 1.058 at
   ff_lowv, ccii izix_c0), and the Z stage's output resistance in parallel with Rz lowers R_z.
-  Their sum at code 0, +0.10 dB at tt, +0.20 at ss_cold and -0.13 dB at ff_lowv, is most of the
+  Their sum at code 0, +0.10 dB at tt, +0.19 at ss_cold and -0.14 dB at ff_lowv, is most of the
   channel's gain error there.
 - **Resistor ratio, systematic**: the legs' unit counts round 2 x 10^(-3k/20) to within 0.24%
   (code 2, a single unit: +0.021 dB; row rz_rk_ratio 0.237 to 0.242% over the corners, [CI]).
 - **Resistor ratio, random (mismatch)**: over 10 fixed-seed mismatch samples at tt ([MM]), the
   largest Rz/R_k error over the legs reads 0.25 to 0.60% (sigma 0.12%), at most 0.05 dB; R_0
   and R_7 spread by sigma 0.19% and 0.10%. The gain steps under mismatch (20 samples at
-  ss_cold, [CI], row step_min_mismatch): the smallest step 2.872 dB (limit 2.7, sample 15).
+  ss_cold, [CI], row step_min_mismatch): the smallest step 2.872 dB (limit 2.7, sample 14).
 - **Buffer** -0.07 to -0.10 dB, the follower's gain 0.989 to 0.992 (row buffer_gain).
-- **Model against transistors** ([CI], row model): 0.008 / 0.010 / 0.010 / 0.029 / 0.013 dB,
+- **Model against transistors** ([CI], row model): 0.007 / 0.008 / 0.012 / 0.031 / 0.014 dB,
   the largest over the eight codes (limit 0.2 dB). No model parameter comes from the channel's
   simulation.
 - Not in the budget: wire resistance. The rows extract capacitance only; with resistance
@@ -180,15 +186,15 @@ the row says otherwise; the worst corner is named.
 | gain error, every code (AC, 1 MHz) | <= 1 dB | 0.67 (ff_lowv) | 0.21 / 0.15 / 0.24 / 0.24 / 0.67 | met |
 | step between codes, smallest | >= 2.7 dB | 2.87 (ff_lowv) | 2.92 / 2.92 / 2.89 / 2.93 / 2.87 | met |
 | step between codes, largest | <= 3.3 dB | 2.99 (tt) | 2.99 / 2.99 / 2.99 / 2.98 / 2.97 | met |
-| -3 dB bandwidth at 21 dB | >= 30 MHz | 42.6 (ss_hot) | 68.7 / 57.5 / 93.1 / 42.6 / 69.8 | met (stretch 60 MHz missed at ss_cold and ss_hot) |
+| -3 dB bandwidth at 21 dB | >= 30 MHz | 42.6 (ss_hot) | 68.7 / 57.4 / 93.0 / 42.6 / 69.7 | met (stretch 60 MHz missed at ss_cold and ss_hot) |
 | HD3, 0.5 Vppd out, 1 MHz, 21 dB, slow corners at 1.62 V | <= -50 dBc | -57.4 (ss_hot) | -59.9 / -57.4 (ss_cold / ss_hot) | met (stretch -60 missed at both) |
-| input offset sigma, 21 dB, 30 mismatch samples a corner | <= 4 mV | 3.25 (ss_cold) | 2.91 / 3.25 / 3.13 / 2.76 / 2.76 | met |
+| input offset sigma, 21 dB, 30 mismatch samples a corner | <= 4 mV | 3.37 (ss_cold) | 3.01 / 3.37 / 3.18 / 2.88 / 2.81 | met |
 | follower-loop phase margin, every code, both modes, no leg, code 0 held at the full-output peak and trough | >= 55 deg | 62.5 (ss_hot) | 71.0 / 66.3 / 75.7 / 62.5 / 66.4 | met |
-| supply power | <= 10 mW | 7.53 (tt) | tt only | met |
+| supply power, one channel | <= 10 mW | 7.53 (tt) | tt only | met |
 | the whole channel from a supply ramp, codes on the pins (transient) | <= 1 dB | 0.71 (ff_lowv) | 0.21 / 0.13 / 0.24 / 0.27 / 0.71 | met |
-| common-mode loop phase margin | >= 55 deg | 63.0 (ss_hot) | 73.2 / 74.5 / 71.6 / 63.0 / 66.2 | met |
-| model against transistors, every code (model) | <= 0.2 dB | 0.029 (ss_hot) | 0.008 / 0.010 / 0.010 / 0.029 / 0.013 | met |
-| logic bench around the model (logic view, model) | 0 failures | 0 of 1440 checks | tt only | met |
+| common-mode loop phase margin | >= 55 deg | 63.1 (ss_hot) | 73.2 / 74.5 / 71.6 / 63.1 / 66.1 | met |
+| model against transistors, every code (model) | <= 0.2 dB | 0.031 (ss_hot) | 0.007 / 0.008 / 0.012 / 0.031 / 0.014 | met |
+| logic bench around the model, PD included (logic view, model) | 0 failures | 0 of 1472 checks | tt only | met |
 | reset test (logic view, model) | 0 unknown outputs | 0 of 162 | tt only | met |
 | flow: worst slack, slow / fast corner (flow) | >= 0 ns | 4.26 (slow) | 4.26 / 4.28 | met |
 | flow: routing and antenna violations (flow) | 0 | 0 | 0 | met |
@@ -210,29 +216,97 @@ The project's own rows (block budgets and review cases), [CI]:
 | output buffer gain | >= 0.985 | 0.991 / 0.991 / 0.992 / 0.989 / 0.989 | schematic |
 | decoder outputs wrong at mid-code, real array | 0 | 0 at every corner | schematic decoder, extracted array |
 | decoder against its logic view, every code | 0 | 0 of 144 at every corner | schematic decoder, logic view |
-| largest rise of the gain above 1 MHz, every code, zcap's centres at their Z level | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.190 | extracted core and array |
+| largest rise of the gain above 1 MHz, every code, zcap's centres at their Z level | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 | extracted core and array |
 | smallest step over 20 mismatch samples at ss_cold | >= 2.7 dB | 2.872 (ss_cold) | extracted core and array |
-| the model's own gain against 3k dB (model) | <= 1 dB | 0.21 / 0.16 / 0.22 / 0.26 / 0.63 | model |
+| the model's own gain against 3k dB (model) | <= 1 dB | 0.21 / 0.14 / 0.24 / 0.26 / 0.68 | model |
+| the model's code-7 -3 dB bandwidth against the channel's (model) | <= 10 % | 0.11 / 0.16 / 0.11 / 0.17 / 0.11 | model against extracted core and array |
+| the model's HD3 per code at 0.5 Vppd against the channel transient's, worst code (model) | <= 3 dB | 0.63 / 0.30 (ss_cold / ss_hot) | model against extracted core and array |
 | constant-gm loop current 3 us after release from its off rails (startup) | >= 20 uA | 49.5 / 33.0 / 41.5 / 64.7 / 52.0 | schematic bias, extracted core and array |
+| current in power-down, VDD and VCMREF, the IREF source apart (pd) | <= 1 uA at tt | 0.015 at tt (row); 0.0005 / 0.003 / 0.45 / 12.2 at ss_cold / ff_cold / ss_hot / ff_lowv (stretch row: printed, missed at ff_lowv) | extracted core and array |
+| both outputs in power-down (pd) | <= 10 mV | 0.0003 / 0.00001 / 0.00001 / 0.03 / 0.49 | extracted core and array |
+| wake, codes 0 and 7 (wake) | <= 2 us | 0.93 / 1.05 / 0.93 / 0.90 / 0.85 | extracted core and array |
+| I/Q gain difference sigma, 2 MHz, codes 0 / 2 / 7, 30 samples (iq_match) | <= 0.15 dB | worst 0.122 (ss_cold, code 2); section 5 | extracted cores and arrays |
+| I/Q phase difference sigma, 2 MHz, codes 0 / 2 / 7, 30 samples (iq_match) | <= 0.25 deg | worst 0.149 (ss_cold, code 7); section 5 | extracted cores and arrays |
 
 Planted faults, all caught in [CI]: the follower loop's pair gates swapped (review R1, schematic
-and layout; row phase_margin), the constant-gm loop's start-up left out (review R23; row
-startup), a mistyped centroid row in the input pair's layout (LVS, signoff/ccii.toml), Rz on the
-kit's narrower poly device (the model's own gain, model_gain_nominal), and the decoder's view
-reading its pins in reverse order (logic bench).
+and layout; row phase_margin), the constant-gm loop's start-up left out (review R23; rows
+startup and wake, two entries of one patch), one power-down switch left out (the reference
+divider's foot; row pd_current), a mistyped centroid row in the input pair's layout (LVS,
+signoff/ccii.toml), Rz on the kit's narrower poly device (the model's own gain,
+model_gain_nominal), and the decoder's view reading its pins in reverse order (logic bench).
 
 Margins aimed at beyond the limits ([CI] at the locked corners, [X] at the crossings):
-- both loops at least 60 deg: the common-mode loop met everywhere (63.0 deg at ss_hot; at least
+- both loops at least 60 deg: the common-mode loop met everywhere (63.1 deg at ss_hot; at least
   63.6 at the crossings); the follower loop met at the locked corners (62.5 at ss_hot) and
   missed at one crossing, 59.8 deg at ss_ll_cold (ss, -40 C, 1.62 V, low resistors and low
   capacitors: with gm = ln 4 / R_S, the crossover goes as 1 / (R C) and is highest there);
 - code-7 bandwidth at least 45 MHz: missed at ss_hot (42.6 MHz) and at the crossings ss_hh_hot
   (42.8), sf_cold_lowv (44.1) and ss_rl_cold (44.7); the 60 MHz stretch row is missed at
-  ss_cold (57.5) and ss_hot, and at four crossings;
+  ss_cold (57.4) and ss_hot, and at four crossings;
 - HD3 at code 7 at most -55 dBc at both slow corners: met (-59.9 / -57.4 dBc);
 - power at most 8.5 mW at tt: met (7.53 mW).
 
-## 4. Curves
+## 4. Power-down and wake
+
+Pin PD (1 = down, a static CMOS level like G0..G2). In power-down the bias cell shunts IREF's
+50 uA to VSS at its pin (the bench's source stays on), holds VBN and VCN at VSS and VBG at VDD,
+stops the constant-gm loop and keeps its start-up armed; zload holds CMC and both Z nodes at VSS
+and opens both dividers' feet (the reference divider draws nothing from VCMREF); each buffer
+holds its source's gate at VDD and its output at VSS. The decoder keeps its code (static CMOS).
+Benches pd and wake, [CI] unless named, extracted core and array with the power-down devices in
+the schematic cells:
+
+| figure | tt / ss_cold / ff_cold / ss_hot / ff_lowv |
+|---|---|
+| current in power-down from VDD and VCMREF together, IREF source apart (uA; row at tt: <= 1) | 0.015 / 0.0005 / 0.003 / 0.45 / 12.2 |
+| of it from VCMREF (uA) | 1.6e-6 / 1.1e-6 / 1.1e-6 / 5.3e-5 / 2.9e-4 |
+| outputs in power-down (mV; row <= 10) | 0.0003 / 0.00001 / 0.00001 / 0.03 / 0.49 |
+| wake: output common mode within 10 mV of VCMREF, worst of codes 0 and 7 (us) | 0.53 / 0.65 / 0.55 / 0.47 / 0.40 |
+| wake: 2 MHz gain within 0.1 dB of the powered-up gain, worst of codes 0 and 7 (us; row <= 2) | 0.93 / 1.05 / 0.93 / 0.90 / 0.85 |
+| gain 5 us after the wake less the powered-up gain, code 0 / code 7 (dB) | +0.0005 / +0.0004 / +0.0004 / +0.0018 / +0.0022; code 7 within 0.0013 |
+
+The wake bench starts from the powered-down operating point and holds nothing; PD falls with a
+1 ns edge through 100 ohm, and a 2 MHz tone (0.1 Vppd out) runs throughout. The gain's settling
+time is the end of the last one-cycle window whose gain is out of the band, so it reads up to one
+cycle (0.5 us) late; the common mode's is point by point. At the ends of the ranges no locked
+corner has ([PD]): the wake 1.03 us at ss_cold and 0.90 us at ss_hot with VDD at 1.98 V; after a
+supply ramp held in power-down (VDD and IREF ramped over 5 us, PD falling at 7 us) 1.05 us at
+ss_cold and 0.85 us at ff_lowv; the power-down current 19.3 uA at ff, 125 C, 1.98 V. Hot and
+fast the current is the off-state leakage of the lvt devices on VBG (one of them copied fivefold
+into each conveyor's tail) and of the buffers' 2000 um sources; the row holds it at tt. The
+model's wake is its own (docs/model.md): 1.6 us to the same bands, slower than the channel at
+every corner.
+
+## 5. The I/Q pair
+
+cells/vga_iq.spice: two channels, I and Q, sharing G0..G2, PD and VCMREF, each with its own IREF
+(IREFI, IREFQ). benches/iq_match.sp drives both with the same input, as the channel benches drive
+one, and reads each channel's gain and the I - Q gain and phase at 2 MHz at codes 0, 2 and 7;
+[CI], 30 fixed-seed mismatch samples at each corner, cores and arrays extracted:
+
+| corner | code | gain sigma, I / Q (dB) | gain difference sigma (dB; row <= 0.15) | phase difference sigma (deg; row <= 0.25) | image rejection at 3 sigma (dB) |
+|---|---|---|---|---|---|
+| tt | 0 | 0.073 / 0.078 | 0.099 | 0.034 | 35.2 |
+| tt | 2 | 0.077 / 0.076 | 0.106 | 0.038 | 34.6 |
+| tt | 7 | 0.071 / 0.077 | 0.098 | 0.082 | 35.2 |
+| ss_cold | 0 | 0.084 / 0.090 | 0.115 | 0.071 | 33.8 |
+| ss_cold | 2 | 0.088 / 0.089 | 0.122 | 0.070 | 33.3 |
+| ss_cold | 7 | 0.082 / 0.091 | 0.114 | 0.149 | 33.8 |
+| ss_hot | 0 | 0.052 / 0.054 | 0.069 | 0.038 | 38.3 |
+| ss_hot | 2 | 0.056 / 0.052 | 0.076 | 0.041 | 37.5 |
+| ss_hot | 7 | 0.050 / 0.054 | 0.068 | 0.096 | 38.3 |
+
+Image rejection at 3 sigma: IRR = 10 log10(4 / (eps^2 + theta^2)), eps = 10^(3 sigma_dG / 20) - 1,
+theta = 3 sigma_dphi in radians; at least 33.3 dB (ss_cold, code 2), against the aim of 30 dB.
+The gain term sets it (the phase term is at most 4% of the sum, at code 7). Each channel's gain spreads alike
+at every code (the M5/M6 copy, review R24), and I - Q is about sqrt 2 of it. The phase
+difference grows at code 7 (the spread of each channel's pole: 2 MHz against 43 to 93 MHz).
+The mean differences over the samples are within 0.03 dB and 0.01 deg. A sigma from 30 samples
+has a 95% upper bound of about 1.34 times itself: 0.16 dB at ss_cold, code 2, over the row's
+0.15 dB. Power is stated per channel (the row, 7.53 mW at tt, is one channel's); the pair draws
+two channels' power and is not simulated as such. The pair is not drawn.
+
+## 6. Curves
 
 ### Gain against frequency
 
@@ -294,9 +368,11 @@ and array.*
 ### Offset
 
 The input-referred offset at code 7 (inputs at 0.9 V through 100 ohm each; benches/offset.sp) in
-30 fixed-seed mismatch samples at tt: sigma 2.91 mV (limit 4 mV), the same draw as the row's at
-tt in [CI]; the samples range from -5.6 to +8.4 mV. A sigma from 30 samples has a 95% upper
-bound near 1.34 times the estimate (3.9 mV at tt; 4.4 mV for ss_cold's 3.25).
+30 fixed-seed mismatch samples at tt ([SIM], the cells before the power-down switches): sigma
+2.91 mV (limit 4 mV); the samples range from -5.6 to +8.4 mV. [CI] draws the row's samples on
+the present netlist, whose added devices change the draw: 3.01 mV at tt, 3.37 at ss_cold. A sigma
+from 30 samples has a 95% upper bound near 1.34 times the estimate (4.0 mV at tt; 4.5 mV for
+ss_cold's 3.37).
 
 ![Offset histogram](img/offset_hist.png)
 
@@ -320,18 +396,19 @@ CURVE_OFFSET; the defaults are where `signoff sim` leaves them). It fails when a
 and requires the layout pictures of `make png`; it installs matplotlib into a venv under build/
 with pip. CI does not run it.
 
-## 5. The model's records
+## 7. The model's records
 
 Records too long for CI come from the model: `make model-records MODEL_PARAMS=RUN/model_params.txt`
-(docs/model-records.md, with pages at tt and ss_cold). From the model, with the parameters of the
-model bench of [SIM] (tt and ss_cold, commit 0cd175e): HD3 at 0.5 Vppd under -50 dBc at every
-code at tt and ss_cold (worst code 7: -69.9 and -62.2 dBc; the transistors -59.9 at ss_cold in
-[CI]'s hd3 row). Where the model is wrong, recorded there: it has no term above the cubic, so
-above 0.3 Vppd it is optimistic (-50.0 against -39.5 dBc at 1 Vppd, ss_cold); and at code 0 at
-ss_cold it misses the headroom at full swing (the model -70.3 dBc, the channel -51.6 dBc in
-[CI]'s channel bench).
+(docs/model-records.md, with pages at tt and ss_cold), with the parameters of `signoff sim
+signoff/redfern_vga.toml model --corner C` in a clean clone of commit 63907ee (the cells and the
+model of [CI]). From the model: HD3 at 0.5 Vppd under -50 dBc at every code at tt and ss_cold
+(worst -70.6 dBc at tt, code 7; -51.7 at ss_cold, code 0, where the transistor channel reads
+-51.6 in [CI]'s channel bench). Where the model is wrong, recorded there: its cubic per code is a
+fit at 0.5 Vppd and it has no term above the cubic, so above 0.5 Vppd it is optimistic (-47.5
+against -39.5 dBc at 1 Vppd at code 7, ss_cold; the transistors' curve from [SIM]); it has no
+output-side clip; and its wake is its own time constant (section 4).
 
-## 6. What is not met or not run
+## 8. What is not met or not run
 
 signoff/pending lists each with its figure and reason:
 - the one binding miss of the crossings ([X], docs/crossings.md): full-output HD3 at code 0 at
@@ -341,17 +418,23 @@ signoff/pending lists each with its figure and reason:
 
 Aims (architecture budgets, not rows) missed: code-7 bandwidth 45 MHz at ss_hot (42.6) and at
 the crossings ss_hh_hot (42.8), sf_cold_lowv (44.1) and ss_rl_cold (44.7); the follower loop's
-60 deg at the crossing ss_ll_cold (59.8). Stretch rows missed: bandwidth 60 MHz at ss_cold (57.5)
-and ss_hot (42.6); HD3 -60 dBc at ss_cold (-59.9) and ss_hot (-57.4).
+60 deg at the crossing ss_ll_cold (59.8). Stretch rows missed: bandwidth 60 MHz at ss_cold (57.4)
+and ss_hot (42.6); HD3 -60 dBc at ss_cold (-59.9) and ss_hot (-57.4); the power-down current at
+most 1 uA at every corner, missed at ff_lowv (12.2 uA, leakage; the row holds tt, 0.015 uA).
 
 Seen and not mended (docs/design-review.md): the follower loop's gain margin is 2.1 dB in its
 no-leg case at ff_cold (3.1 dB at the held peak; no row holds it); at ss_cold's full-output peak
 the conveyor's Mc2 sits 30 mV under its Vdsat (docs/stack.md), which the full-swing HD3 at code 0
 shows (-51.6 dBc, limit -50); the common-mode loop's crossover still moves with temperature (46
 against 23 MHz at ss_cold and ss_hot) with its margin held; the ncb feed's current moves 4.5%
-with the signal at ss_hot; the offset sigma at ss_cold (3.25 mV from 30 samples) has a 95% upper
-bound of 4.4 mV, over the limit of 4.
+with the signal at ss_hot; the offset sigma at ss_cold (3.37 mV from 30 samples) has a 95% upper
+bound of 4.5 mV, over the limit of 4; the I/Q gain difference's sigma at ss_cold (0.122 dB at
+code 2 from 30 samples) has one of about 0.16 dB, over the row's 0.15; the power-down current
+hot and fast (section 4), whose leakage paths are the lvt devices on VBG and the buffers'
+sources.
 
 Not run: noise at ff_cold, ss_hot and ff_lowv, and noise under mismatch; step and HD3 sweeps at
-other corners; offset, HD3 at code 7 and power at the crossings; a second mismatch draw on these
-cells.
+other corners; offset, HD3 at code 7 and power at the crossings; the crossings on the cells with
+the power-down switches; power-down and wake at the crossings; the I/Q pair at ff_cold and
+ff_lowv, and a second mismatch draw of it; a second mismatch draw of the offset and steps on
+these cells; the pair's power as such.

@@ -607,6 +607,16 @@ named in the README.
   through 1 Mohm, as the gain and ccii_pole benches do: code 0 -70.8 against -70.4, code 1 -73.6
   against -73.4 (the two codes rerun on that run's header and netlist).
 
+- **The model bench's transistor runs read other figures than signoff's** (review M4; CI run on
+  fcf39bf: the gain bench inside the model bench gave the code-7 bandwidth 43.05 MHz at ss_hot,
+  the gain row 42.58, and 57.73 against 57.45 at ss_cold). Cause: run_ngspice wrote a .spiceinit
+  of its own (one thread) into each run folder, which ngspice reads before signoff's start-up
+  file (SPICE_USERINIT_DIR), so these runs lost signoff's options (ngbehavior=hsa among them).
+  Fix: under signoff the bench writes none (63907ee): the gain run inside it reads 42.58 MHz at
+  ss_hot, the gain row's figure. The model's parameters moved with it (model_gain_nominal 0.160
+  to 0.143 dB at ss_cold). With it the bench runs four ngspice processes at a time, the Rx
+  array's bench apart from zload and ccii (129 s at ss_cold against about 210 s in that CI run).
+
 ## Loops held over temperature (review R19 to R23; locked corners ss_cold, ff_cold)
 
 Runs in this section: `signoff sim signoff/redfern_vga.toml BENCH --corner C -j 1` (with

@@ -2,7 +2,7 @@
 # Model records, corner ss_cold
 
 Every figure on this page is from the real-number model (model/vga_model.sv in Icarus), not from transistors.
-Parameters: `build/model_runs/ss_cold-0cd175e/model_params.txt`, from `signoff sim signoff/redfern_vga.toml model --corner ss_cold` at commit 0cd175e (its block benches, conveyor core and Rx array extracted). Record made at commit 0cd175e by `make model-records MODEL_PARAMS=build/model_runs/ss_cold-0cd175e/model_params.txt`.
+Parameters: `build/model_runs/ss_cold-63907ee/spec/model/ss_cold/model_params.txt`, from `signoff sim signoff/redfern_vga.toml model --corner ss_cold` at commit 63907ee (its block benches, conveyor core and Rx array extracted). Record made at commit 63907ee by `make model-records MODEL_PARAMS=build/model_runs/ss_cold-63907ee/spec/model/ss_cold/model_params.txt`.
 
 ## HD3 at 0.5 Vppd out, 1 MHz, every code
 
@@ -10,14 +10,14 @@ The input set from each code's small-signal gain; two cycles to settle, two anal
 
 | code | gain (dB) | input (mV peak diff) | output (Vppd) | HD3 (dBc) | -50 dBc | -60 dBc |
 |---|---|---|---|---|---|---|
-| 0 | 0.159 | 245.45 | 0.4995 | -70.28 | met | met |
-| 1 | 3.077 | 175.43 | 0.4995 | -69.76 | met | met |
-| 2 | 6.041 | 124.71 | 0.4995 | -69.06 | met | met |
-| 3 | 8.977 | 88.94 | 0.4994 | -68.17 | met | met |
-| 4 | 11.946 | 63.19 | 0.4993 | -67.04 | met | met |
-| 5 | 14.923 | 44.85 | 0.4992 | -65.66 | met | met |
-| 6 | 17.900 | 31.84 | 0.4991 | -64.03 | met | met |
-| 7 | 20.890 | 22.57 | 0.4988 | -62.15 | met | met |
+| 0 | 0.143 | 245.92 | 0.4971 | -51.74 | met | **missed** |
+| 1 | 3.064 | 175.69 | 0.4987 | -60.88 | met | met |
+| 2 | 6.031 | 124.85 | 0.5006 | -63.42 | met | met |
+| 3 | 8.969 | 89.02 | 0.4994 | -66.39 | met | met |
+| 4 | 11.939 | 63.24 | 0.4988 | -60.97 | met | met |
+| 5 | 14.918 | 44.88 | 0.4986 | -59.94 | met | **missed** |
+| 6 | 17.895 | 31.86 | 0.4986 | -59.69 | met | **missed** |
+| 7 | 20.884 | 22.58 | 0.4986 | -59.65 | met | **missed** |
 
 ## 1 dB compression, every code
 
@@ -25,14 +25,14 @@ Gain against its value at 2 mV in; input levels 1.5 dB apart from 2 mV to 1.68 V
 
 | code | small-signal gain (dB) | input at 1 dB (V peak diff) | output there (Vppd) | HD3 there (dBc) |
 |---|---|---|---|---|
-| 0 | 0.159 | 0.3734 | 0.678 | -22.29 |
-| 1 | 3.077 | 0.3725 | 0.946 | -22.33 |
-| 2 | 6.041 | 0.3705 | 1.324 | -22.41 |
-| 3 | 8.977 | 0.3662 | 1.835 | -22.58 |
-| 4 | 11.946 | 0.3563 | 2.513 | -22.91 |
-| 5 | 14.923 | 0.3250 | 3.232 | -27.00 |
-| 6 | 17.900 | 0.2405 | 3.373 | -27.92 |
-| 7 | 20.890 | 0.1533 | 3.030 | -27.88 |
+| 0 | 0.143 | 0.3690 | 0.669 | -22.47 |
+| 1 | 3.064 | 0.3697 | 0.938 | -22.44 |
+| 2 | 6.031 | 0.3784 | 1.351 | -22.04 |
+| 3 | 8.969 | 0.3654 | 1.830 | -22.61 |
+| 4 | 11.939 | 0.3371 | 2.377 | -25.60 |
+| 5 | 14.918 | 0.2816 | 2.802 | -27.05 |
+| 6 | 17.895 | 0.1952 | 2.737 | -27.22 |
+| 7 | 20.884 | 0.1371 | 2.712 | -27.34 |
 
 ## HD3 at code 7 against output level
 
@@ -40,32 +40,32 @@ The levels of benches/hd3_sweep.sp (the transistor channel's curve, docs/datashe
 
 | output target (Vppd) | output reached (Vppd) | HD3 (dBc) |
 |---|---|---|
-| 0.10 | 0.1000 | -90.12 |
-| 0.20 | 0.1999 | -78.08 |
-| 0.30 | 0.2998 | -71.03 |
-| 0.50 | 0.4988 | -62.15 |
-| 0.70 | 0.6968 | -56.28 |
-| 1.00 | 0.9907 | -50.04 |
+| 0.10 | 0.1000 | -87.63 |
+| 0.20 | 0.1999 | -75.59 |
+| 0.30 | 0.2997 | -68.54 |
+| 0.50 | 0.4986 | -59.65 |
+| 0.70 | 0.6960 | -53.78 |
+| 1.00 | 0.9884 | -47.53 |
 
 ## Long spectrum, code 7, 0.5 Vppd, 1 MHz
 
 20 whole cycles after two to settle, every 20th model step (1 ns); DFT at every bin up to the 10th harmonic (200 bins, 50 kHz apart). The window holds whole cycles of a periodic record, so no harmonic leaks into another bin: the bins between the harmonics show the floor of the model's numerics.
 
-Output 0.4988 Vppd.
+Output 0.4986 Vppd.
 
 | harmonic | level (dBc) |
 |---|---|
-| HD2 | -296.02 |
-| HD3 | -62.15 |
-| HD4 | -299.88 |
-| HD5 | -303.20 |
-| HD6 | -306.16 |
-| HD7 | -311.01 |
+| HD2 | -295.91 |
+| HD3 | -59.65 |
+| HD4 | -299.72 |
+| HD5 | -303.28 |
+| HD6 | -305.76 |
+| HD7 | -310.17 |
 | HD8 | -310.80 |
-| HD9 | -312.74 |
-| HD10 | -313.69 |
-| floor, largest bin between harmonics (at 0.95 f0) | -265.35 |
-| floor, median bin between harmonics | -305.73 |
+| HD9 | -313.20 |
+| HD10 | -314.71 |
+| floor, largest bin between harmonics (at 1.10 f0) | -265.18 |
+| floor, median bin between harmonics | -305.24 |
 
 ## Failures
 

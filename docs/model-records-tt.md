@@ -2,7 +2,7 @@
 # Model records, corner tt
 
 Every figure on this page is from the real-number model (model/vga_model.sv in Icarus), not from transistors.
-Parameters: `build/model_runs/tt-0cd175e/model_params.txt`, from `signoff sim signoff/redfern_vga.toml model --corner tt` at commit 0cd175e (its block benches, conveyor core and Rx array extracted). Record made at commit 0cd175e by `make model-records MODEL_PARAMS=build/model_runs/tt-0cd175e/model_params.txt`.
+Parameters: `build/model_runs/tt-63907ee/spec/model/tt/model_params.txt`, from `signoff sim signoff/redfern_vga.toml model --corner tt` at commit 63907ee (its block benches, conveyor core and Rx array extracted). Record made at commit 63907ee by `make model-records MODEL_PARAMS=build/model_runs/tt-63907ee/spec/model/tt/model_params.txt`.
 
 ## HD3 at 0.5 Vppd out, 1 MHz, every code
 
@@ -10,14 +10,14 @@ The input set from each code's small-signal gain; two cycles to settle, two anal
 
 | code | gain (dB) | input (mV peak diff) | output (Vppd) | HD3 (dBc) | -50 dBc | -60 dBc |
 |---|---|---|---|---|---|---|
-| 0 | 0.021 | 249.39 | 0.4998 | -76.03 | met | met |
-| 1 | 2.949 | 178.02 | 0.4998 | -75.78 | met | met |
-| 2 | 5.925 | 126.38 | 0.4998 | -75.41 | met | met |
-| 3 | 8.868 | 90.06 | 0.4997 | -74.87 | met | met |
-| 4 | 11.841 | 63.96 | 0.4997 | -74.10 | met | met |
-| 5 | 14.822 | 45.38 | 0.4997 | -73.03 | met | met |
-| 6 | 17.800 | 32.21 | 0.4997 | -71.63 | met | met |
-| 7 | 20.791 | 22.82 | 0.4996 | -69.86 | met | met |
+| 0 | 0.022 | 249.37 | 0.4999 | -81.66 | met | met |
+| 1 | 2.950 | 178.01 | 0.4998 | -76.73 | met | met |
+| 2 | 5.926 | 126.37 | 0.4997 | -74.62 | met | met |
+| 3 | 8.868 | 90.06 | 0.4997 | -73.56 | met | met |
+| 4 | 11.842 | 63.95 | 0.4997 | -72.93 | met | met |
+| 5 | 14.822 | 45.38 | 0.4997 | -72.36 | met | met |
+| 6 | 17.801 | 32.20 | 0.4996 | -71.63 | met | met |
+| 7 | 20.791 | 22.82 | 0.4996 | -70.56 | met | met |
 
 ## 1 dB compression, every code
 
@@ -25,14 +25,14 @@ Gain against its value at 2 mV in; input levels 1.5 dB apart from 2 mV to 1.68 V
 
 | code | small-signal gain (dB) | input at 1 dB (V peak diff) | output there (Vppd) | HD3 there (dBc) |
 |---|---|---|---|---|
-| 0 | 0.021 | 0.9876 | 1.765 | -22.31 |
-| 1 | 2.949 | 0.9781 | 2.449 | -22.86 |
-| 2 | 5.925 | 0.9587 | 3.382 | -23.83 |
-| 3 | 8.868 | 0.9205 | 4.557 | -25.18 |
-| 4 | 11.841 | 0.8461 | 5.896 | -26.13 |
-| 5 | 14.822 | 0.6122 | 6.018 | -26.84 |
-| 6 | 17.800 | 0.4144 | 5.740 | -26.25 |
-| 7 | 20.791 | 0.2747 | 5.376 | -25.65 |
+| 0 | 0.022 | 0.9922 | 1.773 | -22.01 |
+| 1 | 2.950 | 0.9799 | 2.454 | -22.76 |
+| 2 | 5.926 | 0.9544 | 3.367 | -24.02 |
+| 3 | 8.868 | 0.9064 | 4.487 | -25.56 |
+| 4 | 11.842 | 0.7918 | 5.527 | -27.12 |
+| 5 | 14.822 | 0.5702 | 5.609 | -27.40 |
+| 6 | 17.801 | 0.3977 | 5.514 | -26.97 |
+| 7 | 20.791 | 0.2761 | 5.402 | -26.26 |
 
 ## HD3 at code 7 against output level
 
@@ -40,12 +40,12 @@ The levels of benches/hd3_sweep.sp (the transistor channel's curve, docs/datashe
 
 | output target (Vppd) | output reached (Vppd) | HD3 (dBc) |
 |---|---|---|
-| 0.10 | 0.1000 | -97.83 |
-| 0.20 | 0.2000 | -85.78 |
-| 0.30 | 0.2999 | -78.74 |
-| 0.50 | 0.4996 | -69.86 |
-| 0.70 | 0.6990 | -64.01 |
-| 1.00 | 0.9970 | -57.80 |
+| 0.10 | 0.1000 | -98.52 |
+| 0.20 | 0.2000 | -86.48 |
+| 0.30 | 0.2999 | -79.43 |
+| 0.50 | 0.4996 | -70.56 |
+| 0.70 | 0.6990 | -64.71 |
+| 1.00 | 0.9971 | -58.50 |
 
 ## Long spectrum, code 7, 0.5 Vppd, 1 MHz
 
@@ -55,17 +55,17 @@ Output 0.4996 Vppd.
 
 | harmonic | level (dBc) |
 |---|---|
-| HD2 | -296.08 |
-| HD3 | -69.86 |
-| HD4 | -299.80 |
-| HD5 | -303.01 |
-| HD6 | -306.01 |
-| HD7 | -310.23 |
-| HD8 | -311.39 |
-| HD9 | -313.40 |
-| HD10 | -314.61 |
-| floor, largest bin between harmonics (at 1.10 f0) | -265.44 |
-| floor, median bin between harmonics | -305.38 |
+| HD2 | -295.96 |
+| HD3 | -70.56 |
+| HD4 | -299.92 |
+| HD5 | -302.84 |
+| HD6 | -305.85 |
+| HD7 | -310.92 |
+| HD8 | -311.57 |
+| HD9 | -312.16 |
+| HD10 | -314.80 |
+| floor, largest bin between harmonics (at 1.10 f0) | -265.42 |
+| floor, median bin between harmonics | -305.71 |
 
 ## Failures
 

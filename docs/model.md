@@ -37,7 +37,7 @@ netlist (the conveyor core and the Rx array as extracted); none from the channel
 | k3 | outbuf, gain_lo, gain_1mhz, gain_hi (OUT at 0.975, 1.1, 1.225 V) | the slope A_buf (1 + 3 k3 u^2): k3 = A_buf (g_hi + g_lo - 2 g_mid) / (6 h^2) |
 | k3xK, k3xqK | ccii_hd3 at code K: 4 P3 / P1^3 of the Z excursion a side, real and imaginary parts | the two conveyors with the drawn array at code K and the real Z side (vga_core, ideal selects), 1 MHz, the input for 0.5 Vppd out (0.125 V / G_K from the figures above); the last four of five cycles |
 | fp | ccii_pole, its -3 dB frequency (as measure.py reads the gain bench's bw_mhz) | the two conveyors at code 7 with the drawn array and the real Z side (vga_core, ideal selects): the follower loops on the array's capacitance, the copy of X's capacitive current into Z and zcap's pole on it, the buffers and their loads (review R25; the ccii bench's bw_c7_mhz read 0 to 42% under the channel). Every code shares it |
-| TWAKE | none: the model's own, 350 ns | the wake after pd falls; the architecture's bound (10 mV and 0.1 dB at 2 us) with margin: 3.6 mV and 0.029 dB at 2 us. To be taken from a wake bench once the power-down devices exist |
+| TWAKE | none: the model's own, 350 ns | the wake after pd falls; the architecture's bound (10 mV and 0.1 dB at 2 us) with margin: 3.6 mV and 0.029 dB at 2 us; slower than the channel's wake bench at every corner (see Power-down) |
 | vclip | rx_array, 0.125 V + xhead_mv | the leg end's room at code 0 with 125 uA in the force gate |
 | vos | 0 | the two cores' systematic offsets (ccii off_x0_mv, one core) are alike and cancel; the mismatch offset is the offset row's |
 | vocm | zload, vocm_v | |
@@ -70,7 +70,7 @@ nearly all quadrature; the in-phase part comes from the Z side (the copy M6 make
 swinging). Both are scaled per code by s_k, which is the X loop's law; the Z side's share may
 not scale so (not measured at other codes).
 
-From the model bench of the CI run on a clean clone of commit 0cd175e (`signoff run`; the run
+The single-figure model's history: from the model bench of the CI run on a clean clone of commit 0cd175e (`signoff run`; the run
 folders build/signoff/redfern_vga/spec/model/CORNER/), code 7, 0.5 Vppd out, 1 MHz; the
 transistors' figure is the hd3 row of the same run (slow corners only):
 
@@ -101,47 +101,47 @@ would.
 
 ## Model against transistors
 
-The model bench in the same CI run (row model, locked: at most 0.2 dB), conveyor core and Rx
-array extracted, the other cells schematic. Gain at 1 MHz in dB: the model from a 10 mV sine in
+The model bench of the CI run on a clean clone of commit 63907ee (`signoff run`; row model,
+locked: at most 0.2 dB), conveyor core and Rx array extracted, the other cells schematic. Gain at 1 MHz in dB: the model from a 10 mV sine in
 Icarus, the transistors from benches/gain.sp's AC run.
 
 | corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | model | 0.021 | 2.949 | 5.925 | 8.868 | 11.841 | 14.822 | 17.800 | 20.790 |
+| tt | model | 0.022 | 2.950 | 5.926 | 8.868 | 11.842 | 14.822 | 17.800 | 20.790 |
 | tt | transistors | 0.029 | 2.954 | 5.926 | 8.867 | 11.839 | 14.819 | 17.796 | 20.786 |
-| tt | difference | -0.008 | -0.004 | -0.001 | +0.001 | +0.002 | +0.003 | +0.004 | +0.004 |
-| ss_cold | model | 0.159 | 3.077 | 6.041 | 8.977 | 11.945 | 14.923 | 17.899 | 20.886 |
-| ss_cold | transistors | 0.169 | 3.082 | 6.042 | 8.976 | 11.943 | 14.920 | 17.896 | 20.884 |
-| ss_cold | difference | -0.010 | -0.005 | -0.001 | +0.001 | +0.002 | +0.003 | +0.003 | +0.002 |
-| ff_cold | model | 0.087 | 2.988 | 5.945 | 8.874 | 11.839 | 14.813 | 17.787 | 20.775 |
-| ff_cold | transistors | 0.097 | 2.993 | 5.946 | 8.873 | 11.835 | 14.808 | 17.782 | 20.769 |
-| ff_cold | difference | -0.010 | -0.005 | -0.001 | +0.001 | +0.003 | +0.005 | +0.006 | +0.006 |
-| ss_hot | model | -0.026 | 2.910 | 5.890 | 8.833 | 11.805 | 14.783 | 17.757 | 20.738 |
-| ss_hot | transistors | 0.003 | 2.932 | 5.907 | 8.846 | 11.816 | 14.793 | 17.766 | 20.749 |
-| ss_hot | difference | -0.028 | -0.022 | -0.017 | -0.014 | -0.011 | -0.010 | -0.009 | -0.011 |
-| ff_lowv | model | -0.226 | 2.661 | 5.605 | 8.523 | 11.476 | 14.439 | 17.400 | 20.369 |
-| ff_lowv | transistors | -0.213 | 2.669 | 5.609 | 8.524 | 11.476 | 14.438 | 17.400 | 20.373 |
-| ff_lowv | difference | -0.013 | -0.008 | -0.004 | -0.001 | +0.000 | +0.001 | +0.000 | -0.004 |
+| tt | difference | -0.007 | -0.004 | -0.001 | +0.001 | +0.003 | +0.004 | +0.004 | +0.004 |
+| ss_cold | model | 0.143 | 3.064 | 6.031 | 8.969 | 11.938 | 14.916 | 17.893 | 20.880 |
+| ss_cold | transistors | 0.151 | 3.067 | 6.031 | 8.967 | 11.935 | 14.913 | 17.889 | 20.878 |
+| ss_cold | difference | -0.008 | -0.003 | +0.000 | +0.002 | +0.003 | +0.004 | +0.004 | +0.002 |
+| ff_cold | model | 0.105 | 2.997 | 5.947 | 8.872 | 11.832 | 14.804 | 17.776 | 20.762 |
+| ff_cold | transistors | 0.117 | 3.003 | 5.949 | 8.870 | 11.829 | 14.799 | 17.770 | 20.756 |
+| ff_cold | difference | -0.012 | -0.006 | -0.002 | +0.001 | +0.003 | +0.005 | +0.006 | +0.006 |
+| ss_hot | model | -0.022 | 2.914 | 5.894 | 8.837 | 11.809 | 14.787 | 17.761 | 20.742 |
+| ss_hot | transistors | 0.009 | 2.938 | 5.913 | 8.853 | 11.822 | 14.799 | 17.772 | 20.755 |
+| ss_hot | difference | -0.031 | -0.024 | -0.019 | -0.015 | -0.013 | -0.011 | -0.011 | -0.013 |
+| ff_lowv | model | -0.236 | 2.641 | 5.577 | 8.489 | 11.437 | 14.396 | 17.354 | 20.320 |
+| ff_lowv | transistors | -0.222 | 2.649 | 5.581 | 8.490 | 11.437 | 14.396 | 17.355 | 20.325 |
+| ff_lowv | difference | -0.014 | -0.008 | -0.004 | -0.001 | +0.000 | +0.000 | -0.001 | -0.005 |
 
-gain_err_db: 0.008 / 0.010 / 0.010 / 0.028 / 0.013 dB at tt / ss_cold / ff_cold / ss_hot /
-ff_lowv (met). gain_nom_err_db (the model's own against 3k dB): 0.21 / 0.16 / 0.22 / 0.26 / 0.63
+gain_err_db: 0.007 / 0.008 / 0.012 / 0.031 / 0.014 dB at tt / ss_cold / ff_cold / ss_hot /
+ff_lowv (met). gain_nom_err_db (the model's own against 3k dB): 0.21 / 0.14 / 0.24 / 0.26 / 0.68
 dB.
 
 The error budget (model, dB, codes 0 and 7, same runs; the bench prints every code as
 bud_TERM_cK_db, and the HD3 budget as bud_hd3_buf_cK_dbc, bud_hd3_ccii_cK_dbc, bud_hd3_cK_dbc):
 
-| corner | code | voltage transfer | r_x against R_k | switch (force gate) | current transfer | resistor ratio | Z load | buffer | pole | sum |
+| corner | code | voltage transfer | r_x against R_k | switch resistance | current transfer | resistor ratio | Z side | buffer | pole (1 MHz) | sum |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | +0.000 | -0.003 | +0.006 | +0.312 | +0.000 | -0.217 | -0.075 | -0.002 | +0.021 |
-| tt | 7 | +0.000 | -0.032 | +0.001 | +0.107 | +0.008 | -0.217 | -0.075 | -0.002 | -0.209 |
-| ss_cold | 0 | -0.001 | -0.002 | +0.040 | +0.405 | +0.000 | -0.201 | -0.080 | -0.002 | +0.159 |
-| ss_cold | 7 | -0.001 | -0.028 | +0.007 | +0.186 | +0.008 | -0.201 | -0.080 | -0.002 | -0.110 |
-| ff_cold | 0 | +0.000 | -0.002 | +0.004 | +0.445 | +0.000 | -0.290 | -0.069 | -0.001 | +0.087 |
-| ff_cold | 7 | +0.000 | -0.027 | +0.001 | +0.155 | +0.008 | -0.290 | -0.069 | -0.001 | -0.224 |
-| ss_hot | 0 | +0.001 | -0.005 | +0.011 | +0.278 | +0.000 | -0.216 | -0.093 | -0.003 | -0.026 |
-| ss_hot | 7 | +0.001 | -0.051 | +0.004 | +0.093 | +0.008 | -0.216 | -0.093 | -0.003 | -0.256 |
-| ff_lowv | 0 | +0.001 | -0.006 | +0.009 | +0.316 | +0.000 | -0.444 | -0.098 | -0.002 | -0.226 |
-| ff_lowv | 7 | +0.001 | -0.070 | +0.003 | -0.020 | +0.008 | -0.444 | -0.098 | -0.002 | -0.624 |
+| tt | 0 | +0.000 | -0.003 | +0.006 | +0.312 | +0.000 | -0.217 | -0.075 | -0.001 | +0.022 |
+| tt | 7 | +0.000 | -0.032 | +0.001 | +0.107 | +0.008 | -0.217 | -0.075 | -0.001 | -0.209 |
+| ss_cold | 0 | -0.001 | -0.003 | +0.038 | +0.382 | -0.000 | -0.191 | -0.081 | -0.001 | +0.143 |
+| ss_cold | 7 | -0.001 | -0.029 | +0.006 | +0.174 | +0.008 | -0.191 | -0.081 | -0.001 | -0.115 |
+| ff_cold | 0 | +0.000 | -0.003 | +0.004 | +0.492 | -0.000 | -0.320 | -0.068 | -0.000 | +0.105 |
+| ff_cold | 7 | +0.000 | -0.030 | +0.001 | +0.172 | +0.008 | -0.320 | -0.068 | -0.000 | -0.237 |
+| ss_hot | 0 | +0.001 | -0.005 | +0.011 | +0.282 | +0.000 | -0.215 | -0.094 | -0.002 | -0.022 |
+| ss_hot | 7 | +0.001 | -0.051 | +0.004 | +0.097 | +0.008 | -0.215 | -0.094 | -0.002 | -0.251 |
+| ff_lowv | 0 | +0.000 | -0.007 | +0.010 | +0.349 | +0.000 | -0.490 | -0.097 | -0.001 | -0.236 |
+| ff_lowv | 7 | +0.000 | -0.074 | +0.003 | -0.021 | +0.008 | -0.490 | -0.097 | -0.001 | -0.671 |
 
 
 The Kelvin sense itself (rx_array kelvin_err_pct, the sensed against the leg's resistance) is
@@ -149,8 +149,9 @@ under 2e-4 % at every corner and is not a term.
 
 ## The pole and the cubic per code against the channel (rows model_bandwidth, model_hd3)
 
-`signoff sim signoff/redfern_vga.toml model --corner C`, commit 0786009 (ff_cold on 01cc99b with
-uncommitted doc edits only), conveyor core and Rx array extracted, the other cells schematic.
+The model bench of the CI run on 63907ee, conveyor core and Rx array extracted, the other cells
+schematic (before 63907ee the bench's own runs lacked signoff's start-up options and read up to
+1.1% off the rows' own runs: design notes, review M4).
 Model figures from the model in Icarus; transistor figures from the gain bench's AC run (code-7
 -3 dB bandwidth, as measure.py's bw_mhz) and the channel transient (HD3, as measure.py's
 hd3_cK_dbc), both run by the model's bench.
@@ -161,26 +162,26 @@ bench it takes fp from; ccii is the ccii bench's closed-loop figure that fp was 
 
 | corner | ccii (old fp) | ccii_pole (fp) | model | transistors | model error |
 |---|---|---|---|---|---|
-| tt | 53.20 | 68.81 | 68.64 | 68.72 | -0.11% |
-| ss_cold | 50.66 | 57.79 | 57.65 | 57.74 | -0.15% |
-| ff_cold | 66.55 | 93.51 | 93.29 | 93.20 | +0.09% |
-| ss_hot | 41.37 | 43.08 | 42.98 | 43.06 | -0.18% |
-| ff_lowv | 42.53 | 69.55 | 69.38 | 69.42 | -0.06% |
+| tt | 53.20 | 68.79 | 68.62 | 68.70 | -0.11% |
+| ss_cold | 50.40 | 57.49 | 57.35 | 57.45 | -0.16% |
+| ff_cold | 66.33 | 93.35 | 93.13 | 93.02 | +0.11% |
+| ss_hot | 41.03 | 42.61 | 42.51 | 42.58 | -0.17% |
+| ff_lowv | 42.64 | 69.76 | 69.59 | 69.67 | -0.11% |
 
-The model's -3 dB sits 0.2% under its fp (its step's hold and the reading between tones).
+The model's -3 dB sits 0.23 to 0.25% under its fp (its step's hold and the reading between tones).
 
 HD3 at 0.5 Vppd out, 1 MHz, dBc (row model_hd3: within 3 dB at every code, ss_cold and ss_hot):
 
 | corner | | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold | model | -51.86 | -61.41 | -62.96 | -66.79 | -60.98 | -59.87 | -59.58 | -59.51 |
-| ss_cold | transistors | -51.71 | -61.09 | -62.83 | -67.28 | -61.41 | -60.36 | -60.14 | -60.12 |
-| ss_cold | difference | -0.15 | -0.32 | -0.13 | +0.49 | +0.43 | +0.49 | +0.57 | +0.61 |
-| ss_hot | model | -70.80 | -73.57 | -66.90 | -62.95 | -61.08 | -60.04 | -59.25 | -58.52 |
-| ss_hot | transistors | -70.42 | -73.44 | -66.73 | -62.90 | -61.02 | -59.93 | -59.12 | -58.38 |
-| ss_hot | difference | -0.39 | -0.13 | -0.16 | -0.06 | -0.06 | -0.11 | -0.13 | -0.14 |
+| ss_cold | model | -51.74 | -60.88 | -63.42 | -66.39 | -60.97 | -59.94 | -59.68 | -59.64 |
+| ss_cold | transistors | -51.62 | -60.68 | -63.30 | -66.91 | -61.42 | -60.45 | -60.27 | -60.27 |
+| ss_cold | difference | -0.12 | -0.20 | -0.12 | +0.52 | +0.45 | +0.51 | +0.59 | +0.63 |
+| ss_hot | model | -67.92 | -75.37 | -66.75 | -62.40 | -60.39 | -59.29 | -58.47 | -57.73 |
+| ss_hot | transistors | -67.62 | -75.15 | -66.59 | -62.37 | -60.37 | -59.23 | -58.39 | -57.66 |
+| ss_hot | difference | -0.30 | -0.22 | -0.17 | -0.04 | -0.03 | -0.06 | -0.07 | -0.08 |
 
-hd3_err_db 0.61 (ss_cold, code 7) and 0.39 dB (ss_hot, code 0). The model at tt (no channel
+hd3_err_db 0.63 (ss_cold, code 7) and 0.30 dB (ss_hot, code 0). The model at tt (no channel
 transient there): -81.7 / -76.7 / -74.6 / -73.6 / -72.9 / -72.4 / -71.6 / -70.6 dBc. Before the
 cubic per code (commit 5d10644, ss_cold) the model read -70.3 / -69.8 / -69.1 / -68.2 / -67.0 /
 -65.7 / -64.0 / -62.1. The figures hold at 0.5 Vppd only: each code's cubic is taken at that
@@ -208,8 +209,12 @@ conveyor, array, Z load and buffer benches; the buffer's cubic from outbuf) is u
 pd high: both outputs at 0 V (the channel pulls OUTP and OUTN to VSS), the pole's state cleared.
 After pd falls both the output common mode and the gain return as w = 1 - e^(-t / TWAKE),
 TWAKE = 350 ns (a module parameter): 3.6 mV under vocm and -0.029 dB at 2 us. The number is the
-model's own: the power-down devices have no bench yet; it meets the architecture's wake (within
-10 mV and 0.1 dB at 2 us at every corner) with margin, and a wake bench should replace it.
+model's own, not a block bench's: a wake is the whole channel's (the bias cell's loop, the
+common-mode loop's capacitors, zcap's centres), which no block bench holds. It is slower than the
+transistors, so a system model built on it is not optimistic: the model is within 10 mV at 1.65
+us and within 0.1 dB at 1.57 us, where the channel's wake bench (CI run on 63907ee, every corner,
+codes 0 and 7) reads the common mode within 10 mV after 0.40 to 0.65 us and the gain within
+0.1 dB after 0.85 to 1.05 us (the end of a one-cycle window, up to 0.5 us late).
 
 ## Planted fault (tests/faults/zload_rz_narrow_unit.patch)
 
@@ -217,7 +222,7 @@ Rz typed on res_high_po_2p85 at the unit's length (a slip of one device name in 
 scratch copy with the patch applied, `signoff sim signoff/redfern_vga.toml model --corner tt`:
 gain_nom_err_db 5.93 dB (row model_gain_nominal, at most 1 dB: missed), against 0.18 dB
 without it; the model still follows the transistors (gain_err_db 0.067 dB), since both see the
-doubled Rz. The faults check of the CI run on 0cd175e catches it (row model_gain_nominal).
+doubled Rz. The faults check of the CI run on 63907ee catches it (row model_gain_nominal).
 With the pole and the cubic from the vga_core benches (a scratch copy of 0786009 with the patch,
 the same command): gain_nom_err_db 5.86 dB (missed), gain_err_db 0.023 dB, bw_err_pct 0.02%;
 those benches hold the run's own zload, so the slip reaches them as it reaches the channel.
