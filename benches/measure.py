@@ -282,9 +282,11 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def bench_gain(d):
+def gain_records(d):
+    """benches/gain.sp's records in folder d: per code, the gain at 1 MHz (dB) and the peaking
+    (rise in dB, Hz); and the code-7 -3 dB frequency (Hz). Also read by the model's bench."""
     gains, peaks = [], []
-    h7 = f7 = None
+    bw = None
     for k in CODES:
         path = os.path.join(d, f"gain_c{k}.txt")
         f, tab = read_complex(path)
@@ -292,14 +294,19 @@ def bench_gain(d):
         gains.append(gain_db_at(f, h, 1e6))
         peaks.append(peaking_db(f, h, 1e6))
         if k == 7:
-            f7, h7 = f, h
+            bw = bandwidth_3db(f, h)
+    return gains, peaks, bw
+
+
+def bench_gain(d):
+    gains, peaks, bw = gain_records(d)
     err, smin, smax = code_gain_figures(gains)
     for k, g in enumerate(gains):
         emit(f"g{k}_db", g)
     emit("gain_err_db", err)
     emit("step_min_db", smin)
     emit("step_max_db", smax)
-    emit("bw_mhz", bandwidth_3db(f7, h7) / 1e6)
+    emit("bw_mhz", bw / 1e6)
     # peaking (review R15): the largest rise of |H| above its own 1 MHz value, any code, any
     # frequency of the sweep; the code and frequency where it occurs
     for k, (rise, fp) in enumerate(peaks):
@@ -457,6 +464,17 @@ def channel_windows(t_start, t_code, t_settle, f0):
     return wins
 
 
+def channel_code_tones(t, vod, t_start, t_code, t_settle, f0):
+    """Per code of benches/channel.sp's record: (a, b, vo, hd3), the analysis window, the
+    fundamental of vod over it (complex peak) and its third harmonic in dBc. Also read by the
+    model's bench."""
+    out = []
+    for a, b in channel_windows(t_start, t_code, t_settle, f0):
+        vo = tone(t, vod, f0, a, b)
+        out.append((a, b, vo, harmonic_dbc(t, vod, f0, 3, a, b, abs(vo))))
+    return out
+
+
 def bench_channel(d):
     t, tab = read_real(os.path.join(d, "channel.txt"))
     _, par = read_real(os.path.join(d, "channel_par.txt"))
@@ -466,11 +484,10 @@ def bench_channel(d):
     except KeyError as e:
         raise MeasureError(f"channel data lacks {e}") from None
     gains, hd3 = [], []
-    for k, (a, b) in enumerate(channel_windows(t_start, t_code, t_settle, f0)):
-        vo = tone(t, vod, f0, a, b)
+    for k, (a, b, vo, h3) in enumerate(channel_code_tones(t, vod, t_start, t_code, t_settle, f0)):
         vi = tone(t, vid, f0, a, b)
         gains.append(db(vo / vi))
-        hd3.append(harmonic_dbc(t, vod, f0, 3, a, b, abs(vo)))
+        hd3.append(h3)
         emit(f"g{k}_db", gains[-1])
         emit(f"vod{k}_ppd", 2 * abs(vo))
         emit(f"hd3_c{k}_dbc", hd3[-1])

@@ -541,15 +541,8 @@ def run_model(workdir, params_path, fp):
 def channel_gains(workdir):
     """The gain at 1 MHz per code and the code-7 -3 dB frequency (Hz) of benches/gain.sp's
     records, as benches/measure.py computes the gain bench's g_k and bw_mhz."""
-    out = []
-    for k in CODES:
-        path = os.path.join(workdir, f"gain_c{k}.txt")
-        f, tab = measure.read_complex(path)
-        h = measure.one_vector(tab, path)
-        out.append(measure.gain_db_at(f, h, 1e6))
-        if k == 7:
-            bw = measure.bandwidth_3db(f, h)
-    return out, bw
+    gains, _, bw = measure.gain_records(workdir)
+    return gains, bw
 
 
 def channel_hd3(workdir):
@@ -562,12 +555,8 @@ def channel_hd3(workdir):
         t_start, t_code, t_settle, f0 = (par[n][0] for n in ("tstart", "tcode", "tsettle", "ftone"))
     except KeyError as e:
         raise BenchError(f"channel data lacks {e}") from None
-    hd3, level = [], []
-    for a, b in measure.channel_windows(t_start, t_code, t_settle, f0):
-        vo = measure.tone(t, vod, f0, a, b)
-        hd3.append(measure.harmonic_dbc(t, vod, f0, 3, a, b, abs(vo)))
-        level.append(2 * abs(vo))
-    return hd3, level
+    tones = measure.channel_code_tones(t, vod, t_start, t_code, t_settle, f0)
+    return [h3 for _, _, _, h3 in tones], [2 * abs(vo) for _, _, vo, _ in tones]
 
 
 CONFIG = os.path.join(ROOT, "signoff", "redfern_vga.toml")
