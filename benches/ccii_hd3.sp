@@ -25,6 +25,7 @@ redfern-vga ccii_hd3: the conveyors' third harmonic at Z at one code, full outpu
 * v(xsn)) / 2, the sensed leg voltage a side (the loops' share), and vod, against time.
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
+.include benches/zcap_hold.inc
 .param code = 7
 .param vamp = 11.14m
 VDD vdd 0 {vdd}
@@ -56,22 +57,11 @@ Xdut inp inn outp outn xsp xsn xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 s
 * codes' centres sit at their leakage level (near VSS hot), and their junctions, in series with
 * the MIMs on Z, then add a different cubic (ss_hot: 2.7 dB at code 0, where the array's share,
 * the Z side's and the buffer's nearly cancel)
-RHP0 xdut.xzc.p0 xdut.zp 1Meg
-RHN0 xdut.xzc.n0 xdut.zn 1Meg
-RHP1 xdut.xzc.p1 xdut.zp 1Meg
-RHN1 xdut.xzc.n1 xdut.zn 1Meg
-RHP2 xdut.xzc.p2 xdut.zp 1Meg
-RHN2 xdut.xzc.n2 xdut.zn 1Meg
-RHP3 xdut.xzc.p3 xdut.zp 1Meg
-RHN3 xdut.xzc.n3 xdut.zn 1Meg
-RHP4 xdut.xzc.p4 xdut.zp 1Meg
-RHN4 xdut.xzc.n4 xdut.zn 1Meg
-RHP5 xdut.xzc.p5 xdut.zp 1Meg
-RHN5 xdut.xzc.n5 xdut.zn 1Meg
-RHP6 xdut.xzc.p6 xdut.zp 1Meg
-RHN6 xdut.xzc.n6 xdut.zn 1Meg
-RHP7 xdut.xzc.p7 xdut.zp 1Meg
-RHN7 xdut.xzc.n7 xdut.zn 1Meg
+XH xdut.xzc.p0 xdut.xzc.n0 xdut.xzc.p1 xdut.xzc.n1
++ xdut.xzc.p2 xdut.xzc.n2 xdut.xzc.p3 xdut.xzc.n3
++ xdut.xzc.p4 xdut.xzc.n4 xdut.xzc.p5 xdut.xzc.n5
++ xdut.xzc.p6 xdut.xzc.n6 xdut.xzc.p7 xdut.xzc.n7
++ xdut.zp xdut.zn zcap_hold
 
 .control
 set num_threads=1

@@ -26,6 +26,7 @@ redfern-vga ccii_pole: the two conveyors at code 7 with the real Z side, their -
 * largest rise above it (peak_c7_db). The model's command bench takes fp from it.
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
+.include benches/zcap_hold.inc
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9 ac 0.5
@@ -51,23 +52,13 @@ VPD pd 0 0
 * the core: sense pairs and the common-mode control closed as vga_channel closes them
 Xdut inp inn outp outn xsp xsn xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5
 + sb6 sb7 pd iref vcmref vdd 0 vga_core
-* zcap's centres at their Z level through 1 Mohm (as benches/gain.sp, review R21)
-RHP0 xdut.xzc.p0 xdut.zp 1Meg
-RHN0 xdut.xzc.n0 xdut.zn 1Meg
-RHP1 xdut.xzc.p1 xdut.zp 1Meg
-RHN1 xdut.xzc.n1 xdut.zn 1Meg
-RHP2 xdut.xzc.p2 xdut.zp 1Meg
-RHN2 xdut.xzc.n2 xdut.zn 1Meg
-RHP3 xdut.xzc.p3 xdut.zp 1Meg
-RHN3 xdut.xzc.n3 xdut.zn 1Meg
-RHP4 xdut.xzc.p4 xdut.zp 1Meg
-RHN4 xdut.xzc.n4 xdut.zn 1Meg
-RHP5 xdut.xzc.p5 xdut.zp 1Meg
-RHN5 xdut.xzc.n5 xdut.zn 1Meg
-RHP6 xdut.xzc.p6 xdut.zp 1Meg
-RHN6 xdut.xzc.n6 xdut.zn 1Meg
-RHP7 xdut.xzc.p7 xdut.zp 1Meg
-RHN7 xdut.xzc.n7 xdut.zn 1Meg
+* zcap's centres at their Z level through 1 Mohm (benches/zcap_hold.inc, as benches/gain.sp,
+* review R21)
+XH xdut.xzc.p0 xdut.xzc.n0 xdut.xzc.p1 xdut.xzc.n1
++ xdut.xzc.p2 xdut.xzc.n2 xdut.xzc.p3 xdut.xzc.n3
++ xdut.xzc.p4 xdut.xzc.n4 xdut.xzc.p5 xdut.xzc.n5
++ xdut.xzc.p6 xdut.xzc.n6 xdut.xzc.p7 xdut.xzc.n7
++ xdut.zp xdut.zn zcap_hold
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ redfern-vga gain: AC gain at every code, input to buffered output (rows gain, st
 .include cells/vga_channel.spice
 .include benches/channel_env.inc
 .include benches/pins_env.inc
+.include benches/zcap_hold.inc
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VINP inp_s 0 dc 0.9 ac 0.5
@@ -14,36 +15,15 @@ VINN inn_s 0 dc 0.9 ac 0.5 180
 VG0 g0_s 0 dc 0
 VG1 g1_s 0 dc 0
 VG2 g2_s 0 dc 0
-* zcap's centres in the state a supply ramp leaves (review R21). Each code's MIM pair floats on
-* its centres p_k, n_k, whose only DC path is their switch's junctions: the ramp lifts them with
-* Z (C_Z is far larger than the junctions) and only leakage moves them afterwards (milliseconds
-* hot, seconds or longer cold), while the operating point that starts an AC analysis puts them
-* at their leakage solution (near VSS hot; cold, where the junctions to VSS and to VDD balance).
-* This bench reads the state after the ramp, not that later one. Each centre is held at its own
-* Z level by 1 Mohm: large against its load (the switch's channel and the MIM at the frequencies
-* read), small against the junctions' leakage (1 Gohm loses to it hot). The held level shows in
-* run.log a fraction of a mV under Z (hot leakage through the 1 Mohm), so the names reach the
-* centres. Cost: on the selected code the two resistors put about 2 Mohm across the 2 kohm Rz
-* pair (through the closed switch), a gain about 0.01 dB lower at every code (0.0095 dB at
-* ss_cold, where the centres conduct either way); on the other codes each resistor lies across
-* its own MIM and adds nothing across ZP/ZN.
-* Nodes by their flattened names (the channel is Xdut in benches/pins_env.inc).
-RHP0 xdut.xcore.xzc.p0 xdut.xcore.zp 1Meg
-RHN0 xdut.xcore.xzc.n0 xdut.xcore.zn 1Meg
-RHP1 xdut.xcore.xzc.p1 xdut.xcore.zp 1Meg
-RHN1 xdut.xcore.xzc.n1 xdut.xcore.zn 1Meg
-RHP2 xdut.xcore.xzc.p2 xdut.xcore.zp 1Meg
-RHN2 xdut.xcore.xzc.n2 xdut.xcore.zn 1Meg
-RHP3 xdut.xcore.xzc.p3 xdut.xcore.zp 1Meg
-RHN3 xdut.xcore.xzc.n3 xdut.xcore.zn 1Meg
-RHP4 xdut.xcore.xzc.p4 xdut.xcore.zp 1Meg
-RHN4 xdut.xcore.xzc.n4 xdut.xcore.zn 1Meg
-RHP5 xdut.xcore.xzc.p5 xdut.xcore.zp 1Meg
-RHN5 xdut.xcore.xzc.n5 xdut.xcore.zn 1Meg
-RHP6 xdut.xcore.xzc.p6 xdut.xcore.zp 1Meg
-RHN6 xdut.xcore.xzc.n6 xdut.xcore.zn 1Meg
-RHP7 xdut.xcore.xzc.p7 xdut.xcore.zp 1Meg
-RHN7 xdut.xcore.xzc.n7 xdut.xcore.zn 1Meg
+* zcap's centres in the state a supply ramp leaves (review R21): each held at its own Z level by
+* 1 Mohm (benches/zcap_hold.inc: why, and the cost, about 0.01 dB at every code). The held level
+* shows in run.log a fraction of a mV under Z (hot leakage through the 1 Mohm), so the names reach
+* the centres. Nodes by their flattened names (the channel is Xdut in benches/pins_env.inc).
+XH xdut.xcore.xzc.p0 xdut.xcore.xzc.n0 xdut.xcore.xzc.p1 xdut.xcore.xzc.n1
++ xdut.xcore.xzc.p2 xdut.xcore.xzc.n2 xdut.xcore.xzc.p3 xdut.xcore.xzc.n3
++ xdut.xcore.xzc.p4 xdut.xcore.xzc.n4 xdut.xcore.xzc.p5 xdut.xcore.xzc.n5
++ xdut.xcore.xzc.p6 xdut.xcore.xzc.n6 xdut.xcore.xzc.p7 xdut.xcore.xzc.n7
++ xdut.xcore.zp xdut.xcore.zn zcap_hold
 
 .control
 set num_threads=1

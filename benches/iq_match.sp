@@ -12,6 +12,7 @@ redfern-vga iq_match: I/Q gain and phase match of the pair at the IF, codes 0, 2
 * hI/hQ (near 0, so it cannot wrap). Their sigmas over the samples are the pair's match.
 .include cells/vga_channel.spice
 .include cells/vga_iq.spice
+.include benches/zcap_hold.inc
 VDD vdd 0 {vdd}
 * inputs: the same differential source drives both channels, each through its own 100 ohm a side
 VINP in_p 0 dc 0.9 ac 0.5
@@ -43,40 +44,18 @@ RG2 g2_s g2 100
 RPD 0 pd 100
 Xdut inpi inni inpq innq outpi outni outpq outnq g0 g1 g2 pd irefi irefq vcmref vdd 0 vga_iq
 * zcap's centres in the state a supply ramp leaves, held at their own Z level by 1 Mohm in each
-* channel, as in benches/gain.sp (review R21; the reasons and the cost are there). Both channels
-* carry the same load, so it does not enter the difference.
-RHIP0 xdut.xi.xcore.xzc.p0 xdut.xi.xcore.zp 1Meg
-RHIN0 xdut.xi.xcore.xzc.n0 xdut.xi.xcore.zn 1Meg
-RHIP1 xdut.xi.xcore.xzc.p1 xdut.xi.xcore.zp 1Meg
-RHIN1 xdut.xi.xcore.xzc.n1 xdut.xi.xcore.zn 1Meg
-RHIP2 xdut.xi.xcore.xzc.p2 xdut.xi.xcore.zp 1Meg
-RHIN2 xdut.xi.xcore.xzc.n2 xdut.xi.xcore.zn 1Meg
-RHIP3 xdut.xi.xcore.xzc.p3 xdut.xi.xcore.zp 1Meg
-RHIN3 xdut.xi.xcore.xzc.n3 xdut.xi.xcore.zn 1Meg
-RHIP4 xdut.xi.xcore.xzc.p4 xdut.xi.xcore.zp 1Meg
-RHIN4 xdut.xi.xcore.xzc.n4 xdut.xi.xcore.zn 1Meg
-RHIP5 xdut.xi.xcore.xzc.p5 xdut.xi.xcore.zp 1Meg
-RHIN5 xdut.xi.xcore.xzc.n5 xdut.xi.xcore.zn 1Meg
-RHIP6 xdut.xi.xcore.xzc.p6 xdut.xi.xcore.zp 1Meg
-RHIN6 xdut.xi.xcore.xzc.n6 xdut.xi.xcore.zn 1Meg
-RHIP7 xdut.xi.xcore.xzc.p7 xdut.xi.xcore.zp 1Meg
-RHIN7 xdut.xi.xcore.xzc.n7 xdut.xi.xcore.zn 1Meg
-RHQP0 xdut.xq.xcore.xzc.p0 xdut.xq.xcore.zp 1Meg
-RHQN0 xdut.xq.xcore.xzc.n0 xdut.xq.xcore.zn 1Meg
-RHQP1 xdut.xq.xcore.xzc.p1 xdut.xq.xcore.zp 1Meg
-RHQN1 xdut.xq.xcore.xzc.n1 xdut.xq.xcore.zn 1Meg
-RHQP2 xdut.xq.xcore.xzc.p2 xdut.xq.xcore.zp 1Meg
-RHQN2 xdut.xq.xcore.xzc.n2 xdut.xq.xcore.zn 1Meg
-RHQP3 xdut.xq.xcore.xzc.p3 xdut.xq.xcore.zp 1Meg
-RHQN3 xdut.xq.xcore.xzc.n3 xdut.xq.xcore.zn 1Meg
-RHQP4 xdut.xq.xcore.xzc.p4 xdut.xq.xcore.zp 1Meg
-RHQN4 xdut.xq.xcore.xzc.n4 xdut.xq.xcore.zn 1Meg
-RHQP5 xdut.xq.xcore.xzc.p5 xdut.xq.xcore.zp 1Meg
-RHQN5 xdut.xq.xcore.xzc.n5 xdut.xq.xcore.zn 1Meg
-RHQP6 xdut.xq.xcore.xzc.p6 xdut.xq.xcore.zp 1Meg
-RHQN6 xdut.xq.xcore.xzc.n6 xdut.xq.xcore.zn 1Meg
-RHQP7 xdut.xq.xcore.xzc.p7 xdut.xq.xcore.zp 1Meg
-RHQN7 xdut.xq.xcore.xzc.n7 xdut.xq.xcore.zn 1Meg
+* channel, as in benches/gain.sp (review R21; benches/zcap_hold.inc gives the reasons and the
+* cost). Both channels carry the same load, so it does not enter the difference.
+XHI xdut.xi.xcore.xzc.p0 xdut.xi.xcore.xzc.n0 xdut.xi.xcore.xzc.p1 xdut.xi.xcore.xzc.n1
++ xdut.xi.xcore.xzc.p2 xdut.xi.xcore.xzc.n2 xdut.xi.xcore.xzc.p3 xdut.xi.xcore.xzc.n3
++ xdut.xi.xcore.xzc.p4 xdut.xi.xcore.xzc.n4 xdut.xi.xcore.xzc.p5 xdut.xi.xcore.xzc.n5
++ xdut.xi.xcore.xzc.p6 xdut.xi.xcore.xzc.n6 xdut.xi.xcore.xzc.p7 xdut.xi.xcore.xzc.n7
++ xdut.xi.xcore.zp xdut.xi.xcore.zn zcap_hold
+XHQ xdut.xq.xcore.xzc.p0 xdut.xq.xcore.xzc.n0 xdut.xq.xcore.xzc.p1 xdut.xq.xcore.xzc.n1
++ xdut.xq.xcore.xzc.p2 xdut.xq.xcore.xzc.n2 xdut.xq.xcore.xzc.p3 xdut.xq.xcore.xzc.n3
++ xdut.xq.xcore.xzc.p4 xdut.xq.xcore.xzc.n4 xdut.xq.xcore.xzc.p5 xdut.xq.xcore.xzc.n5
++ xdut.xq.xcore.xzc.p6 xdut.xq.xcore.xzc.n6 xdut.xq.xcore.xzc.p7 xdut.xq.xcore.xzc.n7
++ xdut.xq.xcore.zp xdut.xq.xcore.zn zcap_hold
 
 .control
 set num_threads=1
