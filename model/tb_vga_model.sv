@@ -49,6 +49,18 @@ module tb_vga_model;
     end
   endtask
 
+  // an output that must not be a number (an unknown select line or pd gives NaN)
+  task automatic check_nan(input string what, input real got);
+    begin
+      checks = checks + 1;
+      if (got == got) begin
+        failures = failures + 1;
+        $display("FAIL %0s: output %.6f is a number", what, got);
+      end else
+        $display("ok   %0s: output is NaN", what);
+    end
+  endtask
+
   // one tone: 0.9 V +/- amp/2 sin(w t) a side; returns the gain (dB) and phase (deg) of v_od
   // against v_id at f, HD3 (dBc) and the phase of the third harmonic against three times the
   // fundamental's (deg, wrapped to +/-180: 0 when the cubic compresses, 180 when it expands)
@@ -175,20 +187,10 @@ module tb_vga_model;
       check("nominal, legs 0 and 7 (dB)", g, 21.7405, 0.005);
       // ---- a select line unknown: NaN outputs
       s = 8'b0000_000x; #(1.0);
-      checks = checks + 1;
-      if (voutp == voutp) begin
-        failures = failures + 1;
-        $display("FAIL nominal, select unknown: output %.6f is a number", voutp);
-      end else
-        $display("ok   nominal, select unknown: output is NaN");
+      check_nan("nominal, select unknown", voutp);
       // ---- pd unknown: NaN outputs
       s = 8'b1; pd = 1'bx; #(1.0);
-      checks = checks + 1;
-      if (voutp == voutp) begin
-        failures = failures + 1;
-        $display("FAIL nominal, pd unknown: output %.6f is a number", voutp);
-      end else
-        $display("ok   nominal, pd unknown: output is NaN");
+      check_nan("nominal, pd unknown", voutp);
       pd = 1'b0; #(200.0);
       // ---- power-down and wake at every code: the gain 3k dB less the pole's 0.00089 dB
       for (k = 0; k < 8; k = k + 1)
