@@ -731,6 +731,11 @@ design as committed; earlier figures are from working copies before it.
   lifts Z as a supply ramp does (review R21) and the unselected switches stay off. After it:
   t_gain 1.05 us at ss_cold, and the gain 5.5 us after the wake equals the powered-up one within
   0.001 dB at every corner run.
+- **The wake's windows ran past the record** (benches/measure.py window_gains_db, a variant of the
+  wake bench with PD falling at 7 us in a 13 us record: "window ... outside the data"). Cause:
+  the window ends were a running sum of the step, which overshot the record's end by a rounding
+  error. Fix (1460c57): the windows counted from the record's length, the last ending at its
+  end; a test with a fall at 7 us.
 - **Leakage at the fast, hot corner.** The power-down current is 0.015 uA at tt and 12.2 uA at
   ff_lowv (bench pd). At 125 C the lvt PMOS devices on VBG leak with VSG = 0 (about 0.2 uA each
   of W=40, bench pd at ff_lowv, schematic, device currents printed), and the one feeding the
