@@ -20,7 +20,8 @@ redfern-vga ccii_hd3: the conveyors' third harmonic at Z at one code, full outpu
 * The buffers' own cubic is the outbuf bench's (k3); this bench reads Z, before the buffers.
 * The transient runs 5 us after an operating point at the sine's centre; model/model_bench.py
 * analyses the last four whole cycles (1 to 5 us).
-* zcap's centres are held at their Z level (1 Mohm each), as a supply ramp leaves them.
+* zcap's centres are tied to their Z by 1 Mohm each: the unselected codes' sit at their Z level,
+* as a supply ramp leaves them; the selected code's pull-downs win and keep its own near VSS.
 * Writes ccii_hd3.txt: vz = (v(zp) - v(zn)) / 2, the Z excursion a side, vleg = (v(xsp) -
 * v(xsn)) / 2, the sensed leg voltage a side (the loops' share), and vod, against time.
 .include cells/vga_channel.spice
@@ -52,11 +53,12 @@ VSB7 sb7 0 {vdd*(1-(code==7))}
 VPD pd 0 0
 Xdut inp inn outp outn xsp xsn xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5
 + sb6 sb7 pd iref vcmref vdd 0 vga_core
-* zcap's centres held at their Z level through 1 Mohm, the state a supply ramp leaves them in (as
-* benches/gain.sp and benches/ccii_pole.sp, review R21); from an operating point alone the off
-* codes' centres sit at their leakage level (near VSS hot), and their junctions, in series with
-* the MIMs on Z, then add a different cubic (ss_hot: 2.7 dB at code 0, where the array's share,
-* the Z side's and the buffer's nearly cancel)
+* zcap's centres tied to their Z through 1 Mohm (as benches/gain.sp and benches/ccii_pole.sp, review
+* R21), which holds the off codes' centres at their Z level, the state a supply ramp leaves them in
+* (the selected code's pull-downs win over its pair of holds); from an operating point alone the off
+* codes' centres sit at their leakage level (near VSS hot), and their junctions, in series with the
+* MIMs on Z, then add a different cubic (ss_hot: 2.7 dB at code 0, where the array's share, the Z
+* side's and the buffer's nearly cancel)
 XH xdut.xzc.p0 xdut.xzc.n0 xdut.xzc.p1 xdut.xzc.n1
 + xdut.xzc.p2 xdut.xzc.n2 xdut.xzc.p3 xdut.xzc.n3
 + xdut.xzc.p4 xdut.xzc.n4 xdut.xzc.p5 xdut.xzc.n5

@@ -8,8 +8,9 @@ redfern-vga ccii_pole: the two conveyors at code 7 with the real Z side, their -
 * - the copy into Z: M6 copies M5's current, the current into C_X included, which is a zero at
 *   1/(pi C_X R_7) in i_z; zcap's code-7 capacitor C_Z,7 across ZP/ZN puts a pole on it with Rz
 *   (review R15), so the Z load is Rz (zload) with the Z side's output resistance, C_Z,7, the
-*   buffers' inputs, the sense divider's Cs1 and the wires, and the zcap centres as a supply ramp
-*   leaves them (held at the Z level by 1 Mohm, as in the gain bench: review R21);
+*   buffers' inputs, the sense divider's Cs1 and the wires, and the zcap centres tied to Z by
+*   1 Mohm as in the gain bench (review R21): code 7's pull-downs win over the hold and keep its
+*   centres near VSS, the other codes' sit at the Z level, as a supply ramp leaves them;
 * - the common-mode loop (zload), which holds Z and so M6's operating point;
 * - the output buffers with the 1 pF loads and the sense divider: their own pole (200 to 300 MHz,
 *   outbuf bench) takes a few percent off the -3 dB frequency.
@@ -52,8 +53,8 @@ VPD pd 0 0
 * the core: sense pairs and the common-mode control closed as vga_channel closes them
 Xdut inp inn outp outn xsp xsn xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5
 + sb6 sb7 pd iref vcmref vdd 0 vga_core
-* zcap's centres at their Z level through 1 Mohm (benches/zcap_hold.inc, as benches/gain.sp,
-* review R21)
+* zcap's centres tied to their Z through 1 Mohm (benches/zcap_hold.inc, as benches/gain.sp,
+* review R21): the unselected codes' sit at their Z level; code 7's pull-downs keep its own near VSS
 XH xdut.xzc.p0 xdut.xzc.n0 xdut.xzc.p1 xdut.xzc.n1
 + xdut.xzc.p2 xdut.xzc.n2 xdut.xzc.p3 xdut.xzc.n3
 + xdut.xzc.p4 xdut.xzc.n4 xdut.xzc.p5 xdut.xzc.n5

@@ -15,10 +15,14 @@ VINN inn_s 0 dc 0.9 ac 0.5 180
 VG0 g0_s 0 dc 0
 VG1 g1_s 0 dc 0
 VG2 g2_s 0 dc 0
-* zcap's centres in the state a supply ramp leaves (review R21): each held at its own Z level by
-* 1 Mohm (benches/zcap_hold.inc: why, and the cost, about 0.01 dB at every code). The held level
-* shows in run.log a fraction of a mV under Z (hot leakage through the 1 Mohm), so the names reach
-* the centres. Nodes by their flattened names (the channel is Xdut in benches/pins_env.inc).
+* zcap's centres, each tied to its own Z by 1 Mohm (benches/zcap_hold.inc: why, and the cost,
+* about 0.01 dB at every code; review R21). The selected code's pull-downs win over the 1 Mohm and
+* keep that code's centres near VSS; only the other codes' centres sit at their Z level, as a
+* supply ramp leaves them. So the peaking row reads each code with its own centres where its
+* pull-downs hold them, not the state just after a change of code. run.log prints the levels at
+* the operating point, at code 0: code 0's centres at its pull-downs' level, code 7's at the
+* hold's, a little under Z (hot leakage through the 1 Mohm), which shows that the names reach the
+* centres. Nodes by their flattened names (the channel is Xdut in benches/pins_env.inc).
 XH xdut.xcore.xzc.p0 xdut.xcore.xzc.n0 xdut.xcore.xzc.p1 xdut.xcore.xzc.n1
 + xdut.xcore.xzc.p2 xdut.xcore.xzc.n2 xdut.xcore.xzc.p3 xdut.xcore.xzc.n3
 + xdut.xcore.xzc.p4 xdut.xcore.xzc.n4 xdut.xcore.xzc.p5 xdut.xcore.xzc.n5

@@ -43,9 +43,10 @@ RG1 g1_s g1 100
 RG2 g2_s g2 100
 RPD 0 pd 100
 Xdut inpi inni inpq innq outpi outni outpq outnq g0 g1 g2 pd irefi irefq vcmref vdd 0 vga_iq
-* zcap's centres in the state a supply ramp leaves, held at their own Z level by 1 Mohm in each
-* channel, as in benches/gain.sp (review R21; benches/zcap_hold.inc gives the reasons and the
-* cost). Both channels carry the same load, so it does not enter the difference.
+* zcap's centres tied to their own Z by 1 Mohm in each channel, as in benches/gain.sp (review
+* R21; benches/zcap_hold.inc gives the reasons and the cost): the selected code's pull-downs win
+* and keep its centres near VSS, the other codes' sit at their Z level, as a supply ramp leaves
+* them. Both channels carry the same load, so it does not enter the difference.
 XHI xdut.xi.xcore.xzc.p0 xdut.xi.xcore.xzc.n0 xdut.xi.xcore.xzc.p1 xdut.xi.xcore.xzc.n1
 + xdut.xi.xcore.xzc.p2 xdut.xi.xcore.xzc.n2 xdut.xi.xcore.xzc.p3 xdut.xi.xcore.xzc.n3
 + xdut.xi.xcore.xzc.p4 xdut.xi.xcore.xzc.n4 xdut.xi.xcore.xzc.p5 xdut.xi.xcore.xzc.n5

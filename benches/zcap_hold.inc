@@ -1,16 +1,21 @@
-* redfern-vga: zcap's centres held in the state a supply ramp leaves (review R21), for the benches
-* that start from an operating point (gain, iq_match, ccii_pole, ccii_hd3).
-* Each code's MIM pair floats on its centres p_k, n_k, whose only DC path is their switch's
-* junctions: a supply ramp lifts them with Z (C_Z is far larger than the junctions) and only
-* leakage moves them afterwards (milliseconds hot, seconds or longer cold), while the operating
-* point that starts an AC or a transient analysis puts them at their leakage solution (near VSS
-* hot; cold, where the junctions to VSS and to VDD balance). zcap_hold holds each centre at its
-* own Z level by 1 Mohm: large against its load (the switch's channel and the MIM at the
-* frequencies read), small against the junctions' leakage (1 Gohm loses to it hot). Cost: on the
-* selected code the two resistors put about 2 Mohm across the 2 kohm Rz pair (through the closed
-* switch), a gain about 0.01 dB lower at every code (0.0095 dB at ss_cold, where the centres
-* conduct either way); on the other codes each resistor lies across its own MIM and adds nothing
-* across ZP/ZN.
+* redfern-vga: zcap's centres tied to their Z by 1 Mohm each (review R21), for the benches that
+* start from an operating point (gain, iq_match, ccii_pole, ccii_hd3).
+* Each code's MIM pair sits on its centres p_k, n_k. While code k is not selected, their only DC
+* paths are the junctions and the leakage of its switch and pull-downs, all off: a supply ramp lifts
+* them with Z (C_Z is far larger than the junctions) and only leakage moves them afterwards
+* (milliseconds hot, seconds or longer cold), while the operating point that starts an AC or a
+* transient analysis puts them at their leakage solution (near VSS hot; cold, where the junctions to
+* VSS and to VDD balance). zcap_hold ties each centre to its own Z by 1 Mohm: large against its load
+* (the switch's channel and the MIM at the frequencies read), small against the junctions' leakage
+* (1 Gohm loses to it hot), so the unselected codes' centres sit at their Z level, as a supply ramp
+* leaves them. It does not hold the selected code's centres: that code's pull-downs (gate S_k at
+* VDD) sink more current than 1 Mohm brings from Z, so they win and keep its centres near VSS, and a
+* bench reads the selected code as its pull-downs hold it. Just after a change of code the new
+* code's centres still sit at the Z level until its pull-downs bring them down; no bench here reads
+* that state (signoff/pending, peaking_after_code_change). Cost: on the selected code the two
+* resistors put about 2 Mohm across the 2 kohm Rz pair (through the closed switch), a gain about
+* 0.01 dB lower at every code (0.0095 dB at ss_cold, where the centres conduct either way); on the
+* other codes each resistor lies across its own MIM and adds nothing across ZP/ZN.
 * A bench places it on the centres and Z nodes by their flattened names, for example
 *   XH xdut.xcore.xzc.p0 xdut.xcore.xzc.n0 ... xdut.xcore.xzc.p7 xdut.xcore.xzc.n7
 *   + xdut.xcore.zp xdut.xcore.zn zcap_hold

@@ -60,8 +60,12 @@
 *   code 7: 0.47 pF, 15.5 x 15.5 um
 * Junction areas: ad = as = 0.29 um x W, pd = ps = 2 W + 0.58 um (one finger's source and drain).
 *
-* Figures: peaking (gain bench, largest rise of |H| above its 1 MHz value, every code, with the
-* centres held at their Z level) in the review table (docs/design-review.md, R15 and R21).
+* Figures: peaking (gain bench, largest rise of |H| above its 1 MHz value, every code) in the
+* review table (docs/design-review.md, R15 and R21). The bench ties every centre to its Z through
+* 1 Mohm (benches/zcap_hold.inc); the selected code's pull-downs win over that hold and keep its
+* centres near VSS, so only the other codes' centres sit at their Z level. Just after a change
+* into codes 0 to 3 the new code's centres still sit at the Z level, where the switch has little
+* drive, until its pull-downs bring them down; no bench reads that state (signoff/pending).
 
 .subckt zcap ZP ZN S0 S1 S2 S3 S4 S5 S6 S7 VSS
 * ---- code 0: C_Z = 6.25 pF a side (6.2 pF / G_0), MIM 56.5 x 56.5 um ----

@@ -109,7 +109,7 @@ The project's own rows (block budgets and review cases, same run):
 | output buffer gain, OUT at 1.1 V (outbuf) | >= 0.985 | 0.991 / 0.991 / 0.992 / 0.989 / 0.989 | schematic |
 | decoder outputs wrong at mid-code (decoder) | 0 | 0 / 0 / 0 / 0 / 0 | schematic decoder, extracted array |
 | decoder against its logic view, every code (decoder_view) | 0 | 0 / 0 / 0 / 0 / 0 (of 144 each) | schematic decoder, logic view |
-| largest rise of the gain above its 1 MHz value, every code, zcap's centres held at their Z level (gain) | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 | extracted core and array |
+| largest rise of the gain above its 1 MHz value, every code, the selected code's zcap centres where its pull-downs hold them, the other codes' at their Z level (gain) | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 | extracted core and array |
 | smallest step over 20 mismatch samples at ss_cold (gain) | >= 2.7 dB | 2.872 (ss_cold) | extracted core and array |
 | the model's own gain against 3k dB, every code (model) | <= 1 dB | 0.21 / 0.14 / 0.24 / 0.26 / 0.68 | model |
 | the model's code-7 -3 dB bandwidth against the transistor channel's (model) | <= 10 % | 0.11 / 0.16 / 0.11 / 0.17 / 0.11 | model, against the extracted core and array |
@@ -163,9 +163,10 @@ R23; row startup, and the same patch against row wake), one power-down switch le
 reference divider's foot; row pd_current), Rz on the kit's narrower poly device (the model's own
 gain, model_gain_nominal), the decoder's view reading its pins in reverse order (logic bench)),
 `signoff/ccii.toml` (the layout fault, 1 of 1) and `signoff/rx_array.toml`. `signoff/pending`
-still lists what lies outside the locked corners: the one binding miss of the crossings and the
-Rx array's wire resistance (each with its figure, its cause and three recorded attempts or the
-reason it is not mended).
+still lists what lies outside the locked corners and the locked benches: the one binding miss of
+the crossings, the Rx array's wire resistance (each with its figure, its cause and three recorded
+attempts or the reason it is not mended), and the peaking just after a change into codes 0 to 3
+while the new code's zcap centres are still at the Z level (the datasheet, section 3).
 
 ## Power-down and the I/Q pair
 

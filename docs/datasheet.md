@@ -202,8 +202,11 @@ the row says otherwise; the worst corner is named.
 Gain at each code at tt, AC at 1 MHz ([CI], gain bench): 0.03, 2.95, 5.93, 8.87, 11.84, 14.82,
 17.80, 20.79 dB. Full-swing HD3 (0.5 Vppd, every code, channel transient, [CI]): worst -51.6 dBc,
 at code 0 at ss_cold, -70.9 at tt, -55.1 at ff_lowv. Peaking above the 1 MHz gain, every code,
-read with zcap's centres held at their Z level (the state a supply ramp leaves, review R21): at
-most 0.19 dB (ff_lowv).
+with the selected code's zcap centres where its pull-downs hold them (gain bench): at most
+0.19 dB (ff_lowv). Right after the pins change into one of codes 0 to 3, the new code's centres
+still sit at the Z level, and until its pull-downs have taken them down the response peaks by
+several dB near 130 MHz at the fast, hot, low-supply corners: over the 1 dB peaking row there,
+for that time (not measured in CI; signoff/pending). The 1 MHz gain does not move.
 
 The project's own rows (block budgets and review cases), [CI]:
 
@@ -216,7 +219,7 @@ The project's own rows (block budgets and review cases), [CI]:
 | output buffer gain | >= 0.985 | 0.991 / 0.991 / 0.992 / 0.989 / 0.989 | schematic |
 | decoder outputs wrong at mid-code, real array | 0 | 0 at every corner | schematic decoder, extracted array |
 | decoder against its logic view, every code | 0 | 0 of 144 at every corner | schematic decoder, logic view |
-| largest rise of the gain above 1 MHz, every code, zcap's centres at their Z level | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 | extracted core and array |
+| largest rise of the gain above 1 MHz, every code, the selected code's zcap centres where its pull-downs hold them, the other codes' at their Z level | <= 1 dB | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 | extracted core and array |
 | smallest step over 20 mismatch samples at ss_cold | >= 2.7 dB | 2.872 (ss_cold) | extracted core and array |
 | the model's own gain against 3k dB (model) | <= 1 dB | 0.21 / 0.14 / 0.24 / 0.26 / 0.68 | model |
 | the model's code-7 -3 dB bandwidth against the channel's (model) | <= 10 % | 0.11 / 0.16 / 0.11 / 0.17 / 0.11 | model against extracted core and array |
@@ -414,7 +417,10 @@ signoff/pending lists each with its figure and reason:
 - the one binding miss of the crossings ([X], docs/crossings.md): full-output HD3 at code 0 at
   sf_cold_lowv (sf, 1.62 V, -40 C, low resistors, high capacitors), -47.85 dBc against -50, with
   three recorded attempts (docs/design-notes.md, "Loops held over temperature");
-- the Rx array's wire resistance (make rx-rc).
+- the Rx array's wire resistance (make rx-rc);
+- the peaking just after a change into codes 0 to 3 at the fast, hot, low-supply corners, while
+  the new code's zcap centres are still at the Z level (section 3); no bench of the project
+  reads that state, so the row gives no figure of its own run.
 
 Aims (architecture budgets, not rows) missed: code-7 bandwidth 45 MHz at ss_hot (42.6) and at
 the crossings ss_hh_hot (42.8), sf_cold_lowv (44.1) and ss_rl_cold (44.7); the follower loop's

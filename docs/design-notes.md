@@ -603,8 +603,9 @@ named in the README.
   bench), was off the channel. Cause: the bench starts from an operating point, which puts the
   off codes' zcap centres at their leakage level (near VSS hot), while the channel's supply ramp
   leaves them near Z (review R21); their junctions, in series with the MIMs on Z, add a cubic of
-  their own that differs with that level. Fix: the bench holds every centre at its Z level
-  through 1 Mohm, as the gain and ccii_pole benches do: code 0 -70.8 against -70.4, code 1 -73.6
+  their own that differs with that level. Fix: the bench ties every centre to its Z through
+  1 Mohm, as the gain and ccii_pole benches do, which holds the off codes' centres at the Z level
+  (the selected code's pull-downs win over it): code 0 -70.8 against -70.4, code 1 -73.6
   against -73.4 (the two codes rerun on that run's header and netlist).
 
 - **The model bench's transistor runs read other figures than signoff's** (review M4; CI run on
@@ -678,7 +679,8 @@ design as committed; earlier figures are from working copies before it.
   mid-rail: from the operating point code 0 peaked +8.7 dB at 167 MHz at ss_cold. Its 15 fF a
   centre also cost code 7 1 to 6% of its bandwidth. Fix: the NMOS switch alone with a weak
   pull-down on each centre (nfet_01v8 0.42/10 um, gate S_k): the selected centres go to VSS
-  whatever the ramp left. Peaking with the centres held at Z 0.005 / 0.078 / 0.004 / 0.006 /
+  whatever the ramp left. Peaking with every centre tied to its Z through 1 Mohm (the selected
+  code's pull-downs win over it; the other codes' centres at Z) 0.005 / 0.078 / 0.004 / 0.006 /
   0.195 dB (tt / ss_cold / ff_cold / ss_hot / ff_lowv); from the operating point 0.054 dB at
   ss_cold and 0.093 at ff_lowv; cmfb_loop unchanged within 0.5 deg.
 - **Left: the first stage's NMOS side at the ss_cold peak** (stack table, ss_cold): Mc2 of the

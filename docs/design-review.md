@@ -41,7 +41,7 @@ crossings, extracted core and array).
 | R12 Z replica out of headroom fast, hot, at low supply | pcb from a replica of the X/Z stack (M5 units at a quarter density under an Mc unit), Mc5/Mc6 as ten wide lvt units, VCMREF 1.1 V, output stages at 0.5 mA; stack table at ss_hot and ff_lowv | gain, function, cmfb_loop, outbuf at ff_lowv; stack (make stack, schematic) | gain error 0.67 dB and channel 0.71 dB at ff_lowv (2.24 and 2.28 before); common-mode loop 66.2 deg there; Mc6 33 mV over its edge at ff_lowv's peak (docs/stack.md) | mended |
 | R13 code-7 bandwidth falls hot | compensation re-founded: Ca from X to m2 (Mc2's source) with a Miller Cm to D2 through one unit resistor; D2's capacitance cut (M3 three units); XNB at twice Mc1's density; then the pair's gm held over temperature (R19) | gain (bandwidth) | 68.7 / 57.4 / 93.0 / 42.6 / 69.7 MHz (limit 30; aim 45: missed at ss_hot) | mended (row); aim missed at ss_hot |
 | R14 follower loop collapses at the slow corner's full-output peak | sense PMOS per leg (96 / 48 / 24 / 8 um on legs 0 to 3); pair bodies at VSS; follower_loop holds code 0 at the peak and trough of each conveyor | follower_loop (held cases in the row) | held cases' least margin 71.0 / 66.3 / 75.7 / 65.1 / 67.3 deg (ss_cold's held peak, 66.3, is that corner's worst case) | mended |
-| R15 low codes peak far above the band | cells/zcap.spice: a switched differential capacitor per code at Z, C_Z,k = C_X / G_k; own row peaking, read with the centres held at their Z level (R21) | gain (own row peaking <= 1 dB) | largest rise 0.005 / 0.078 / 0.004 / 0.006 / 0.189 dB (+15 to +16 dB before) | mended |
+| R15 low codes peak far above the band | cells/zcap.spice: a switched differential capacitor per code at Z, C_Z,k = C_X / G_k; own row peaking, read with the selected code's zcap centres where its pull-downs hold them, the other codes' at their Z level (R21) | gain (own row peaking <= 1 dB) | largest rise 0.005 / 0.078 / 0.004 / 0.006 / 0.189 dB (+15 to +16 dB before) | mended |
 | R16 follower-loop bench single-ended, stand-in drivers | dm probed as the difference, cm as the sum; the legs' gates from the real decoder; no leg in both modes; the margin taken at every crossover of the loop gain | follower_loop; follower_loop at ss_hot with 10 mismatch samples (signoff sim --samples 10 -j 2, commit 0cd175e) | as R4; under mismatch at ss_hot the worst sample reads 61.96 deg (code 7, common mode; 62.45 nominal) | mended (limit 55; aim 60 held under these samples) |
 | R17 matching margins thin | pair 60 um^2 (offset), unit resistor res_high_po_5p73 (steps); offset sampled at every corner; own row on the smallest step under 20 samples at ss_cold | offset; gain with samples (own row step_min_mismatch) | offset as R11; smallest step 2.872 dB at ss_cold (sample 14; limit 2.7). A second draw (--seed 1) was last run on the cells of 28a4efc (offset 2.60 to 2.85 mV, step 2.889 dB, schematic, earlier corners), not on these cells | mended |
 | R18 well junctions missing | the pair sits in the substrate (no well of its own); the core's and the array's wells are now extracted; the buffer's n-wells estimated as the array's are (371 fF at OUT, 105 fF at D) | every bench (in the netlist) | - | mended for the drawn cells; estimated for the buffer |
@@ -73,7 +73,7 @@ above.
 | M1 the model read 0.1 to 0.18 dB off the transistors at the earlier ss, ff and ff_lowv (row 0.2 dB) | the zload bench drives Rz from the two real conveyors, and the ccii bench holds Z at the zload bench's Z level when the model runs it | model (row model) | 0.007 / 0.008 / 0.012 / 0.031 / 0.014 dB | mended |
 | M2 the model's cubic from the buffer alone read HD3 10 dB under the channel's | benches/ccii_hd3.sp: the conveyor at code 7, full output, 1 MHz, gives a complex cubic the model adds per code | model bench at ss_cold and ss_hot (budget terms bud_hd3_c7_dbc) against the hd3 row | model -62.1 / -58.8 dBc against the channel's -59.9 / -57.4 at ss_cold / ss_hot | mended in part (2.2 and 1.4 dB under; no term above the cubic) |
 | M3 the planted Rz fault made the model's bench stop instead of missing its row (CI run on 35044eb) | the ccii_hd3 bench's Z load is the run's own Rz device | faults check (row model_gain_nominal) | caught: 6 of 6 faults in signoff/redfern_vga.toml | mended |
-| X1 peaking 1.84 dB at code 0 at ss, 1.62 V, -40 C, high resistors, low capacitors (then a crossing) | zcap: codes 0..3 at 6.2 pF / G_k (C_Z all MIM, C_X only part MIM); that crossing is now the locked ss_cold | gain (row peaking) | 0.078 dB at ss_cold with the centres held at Z | mended |
+| X1 peaking 1.84 dB at code 0 at ss, 1.62 V, -40 C, high resistors, low capacitors (then a crossing) | zcap: codes 0..3 at 6.2 pF / G_k (C_Z all MIM, C_X only part MIM); that crossing is now the locked ss_cold | gain (row peaking) | 0.078 dB at ss_cold (the selected code's centres where its pull-downs hold them) | mended |
 | X2 Rz/R_k read 1.2% at fs, 1.98 V, 125 C | the rx_array bench takes R_k incrementally (hot leakage from XP is an offset current, not gain) | rx_array at fs_hot_hiv ([X]) | 0.245 % at fs_hot_hiv (docs/crossings.md) | mended (bench) |
 | X3 common-mode loop cold with high resistors and low capacitors: 36.7 deg at ff, -40 C, 1.98 V | the OTA's tail on the constant-gm unit (R19); C_l of five squares | cmfb_loop at ff_cold (now locked) and [X] | 71.6 deg at ff_cold; at least 63.6 deg at every crossing | mended |
 | X4 follower loop at the held peak, ss, -40 C, 1.62 V, high resistors, low capacitors: 52.6 deg | the pair on the constant-gm unit (R19) | follower_loop at ss_cold (now locked) and [X] | 66.3 deg at ss_cold; 59.8 deg at the crossing ss_ll_cold, the least | mended (row, limit 55); the 60 deg aim missed at ss_ll_cold by 0.2 deg |
@@ -85,7 +85,7 @@ above.
 |---|---|---|---|---|
 | R19 the loops' crossovers move with temperature (pair and OTA weakly inverted on IREF copies: gm 1.7 times as large cold as hot); at the re-chosen corners the cells of 11c2ab4 read phase_margin 52.69 deg at ss_cold, cmfb_phase_margin 36.76 deg at ff_cold, bandwidth 31.86 MHz at ss_hot | cells/bias.spice: a constant-gm loop (beta multiplier on the pair's device at the pair's density, K = 4, R_S one res_high_po_1p41 of l = 4.7: gm = ln 4 / R_S) whose gm unit (pfet_01v8_lvt W=40 L=1, on VBG) feeds each conveyor's tail mirror (XBQ into XTD: the pair carries four gm units, two a side, at every corner), its ncb branch (XBP) and pcb1's pull-down (XPD1S, 1.2 units on the tail's gate), and the OTA's tail (XTB1/XTB2); compensation balanced again (C_l five squares); the core redrawn (layout/ccii.tcl) | follower_loop, cmfb_loop, gain, hd3 at every locked corner; [X] | phase_margin 66.3 deg at ss_cold, cmfb_phase_margin 71.6 deg at ff_cold, bandwidth 42.6 MHz at ss_hot; HD3 at code 7 -59.9 / -57.4 dBc (ss_cold / ss_hot); [X]: 0 runs failed, the loops at least 59.8 and 63.6 deg, one binding miss (full_swing_hd3 at sf_cold_lowv, see S1) | mended (every locked row met); aims: bandwidth 45 MHz missed at ss_hot and three crossings, the follower loop's 60 deg at ss_ll_cold (59.8) |
 | R20 the PMOS units that fed the tail and ncb left saturation hot (XBP1/XBP2 up to 308 mV under Vdsat at ff_lowv's peak); the ncb current moved with the signal (48.5 to 45.2 uA at ss_hot, 43.1 at ff_lowv) | each feed now one gm unit, W=40 L=1 with no cascode (Vdsat 0.26 V at ss_hot), on VBG; pcb1's pull-down a copy of the tail's unit (XPD1S on tg), so M3's VSD follows the pair's current | stack table (make stack, schematic, commit 0cd175e), ss_hot and ff_lowv; hd3 at ss_hot | no current-carrying device under its Vdsat at ss_hot, ff_lowv or ff_cold; the ncb feed 50 mV over its Vdsat at ss_hot's peak, 51 at ff_lowv's; the ncb current 59.6 uA idle, 56.9 / 60.9 uA at the P peak / N trough at ss_hot (4.5%; 47.5 and 45.4 uA at ff_lowv); the tail's feed steady (63.9 uA); HD3 -57.4 dBc at ss_hot | mended; at ss_cold's peak Mc2 sits 30 mV under its Vdsat (below) |
-| R21 zcap's switches lose their drive after power-up at fast, hot, low supply (+9.2 dB at code 0 with the centres held at Z, ff_lowv) | the NMOS switch with a weak pull-down on each centre (nfet_01v8 0.42/10 um, gate S_k): the selected centres go to VSS whatever the ramp left; a transmission gate was tried and opened a gap cold (docs/design-notes.md); the gain bench holds the centres at their Z level through 1 Mohm for the peaking row | gain (row peaking), every corner | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 dB with the centres held at Z | mended |
+| R21 zcap's switches lose their drive after power-up at fast, hot, low supply (+9.2 dB at code 0 with the centres held at Z, ff_lowv) | the NMOS switch with a weak pull-down on each centre (nfet_01v8 0.42/10 um, gate S_k): the selected centres go to VSS whatever the ramp left, within microseconds of a change of code; a transmission gate was tried and opened a gap cold (docs/design-notes.md); the gain bench ties each centre to its Z through 1 Mohm for the peaking row, which the selected code's pull-downs win over | gain (row peaking), every corner | 0.005 / 0.078 / 0.004 / 0.006 / 0.189 dB with the selected code's zcap centres where its pull-downs hold them, the other codes' at their Z level | mended |
 | R22 a constant-gm bias moves the worst passives | crossings/crossings.toml gains ss_ll_cold, ff_ll_cold (-40 C, low R, low C) and ss_hh_hot (125 C, 1.62 V, high R, high C); the old ss and ff stay as ss_rl_cold and ff_hot_hiv; step_min_mismatch at ss_cold | [X] | follower loop 59.8 deg at ss_ll_cold (estimated 53 to 55 before the run); code-7 bandwidth 42.8 MHz at ss_hh_hot, 1.0 times ss_hot's (estimated 0.9); the common-mode loop at least 63.6 deg | mended (the record has these points) |
 | R23 start-up of a self-biased loop against power-down and the operating point | a static start-up fed from IREF's mirror (the NMOS unit XSUC/XSUB pulls VBG down through the lvt switch XSUM while the sense sliver XSUS carries less than XSUD's 0.2 uA); benches/startup.sp holds VBG at VDD and the diode's gate at VSS with .ic, solves the operating point so, releases at t = 0 and reads the loop's current 3 us later (row startup >= 20 uA); planted fault tests/faults/startup_left_out.patch | startup, every corner; wake, every corner; faults check | 49.5 / 33.0 / 41.5 / 64.7 / 52.0 uA; time to 10 uA 19 / 77 / 18 / 19 / 14 ns; fault caught by both rows (startup; wake: 5.5 us, the whole record, at tt on a patched copy of 71ed942); the wake from power-down 0.93 / 1.05 / 0.93 / 0.90 / 0.85 us (row wake, 2 us) | mended |
 
@@ -100,6 +100,7 @@ above.
 | P1 (found in the power-down work) a wake from floating Z nodes left the gain 0.3 dB low | Z held at VSS in power-down (zload XPDZP, XPDZN), so a wake lifts Z as a supply ramp does and the unselected zcap switches stay off (docs/design-notes.md, "Power-down") | wake at ss_cold (signoff sim on the first cut, uncommitted, before 71ed942; then CI) | t_gain 5.5 us (the whole record, gain 0.32 dB low at its end) before; 1.05 us after, the end gain within 0.0004 dB of the powered-up one | mended |
 | P2 (found in the power-down work) leakage in power-down hot and fast | none: the row holds tt; a stretch row prints the other corners | pd, every corner; pd at ff, 125 C, 1.98 V (signoff sim --at, commit 71ed942) | 0.0005 / 0.003 / 0.45 / 12.2 uA at ss_cold / ff_cold / ss_hot / ff_lowv; 19.3 uA at ff, 125 C, 1.98 V: the lvt devices on VBG (about 0.2 uA each at ff_lowv, one copied fivefold into each tail) and the buffers' 2000 um sources (about 1.2 uA each) | left as found: the tail's diode gate is inside the drawn core, and a header over the buffer's source would take its 0.395 V of headroom |
 | M4 (found in the model work) the model bench's own ngspice runs lacked signoff's start-up options (a .spiceinit of its own in each run folder) | the bench writes none under signoff, so ngspice reads signoff's (SPICE_USERINIT_DIR) | model at ss_hot (signoff sim, 63907ee) | the gain bench inside the model bench read the code-7 bandwidth 43.05 MHz at ss_hot against the gain row's 42.58 (CI run on fcf39bf); now 42.58 | mended |
+| smaller: the peaking row misstated its centre level | the selected code's pull-downs beat the 1 Mohm holds; documents corrected. Just after a change into codes 0 to 3 the response peaks several dB | gain | none (state unread) | open (signoff/pending) |
 
 ## Reading the loops over temperature
 
