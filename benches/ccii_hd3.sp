@@ -20,8 +20,7 @@ redfern-vga ccii_hd3: the conveyors' third harmonic at Z at one code, full outpu
 * The buffers' own cubic is the outbuf bench's (k3); this bench reads Z, before the buffers.
 * The transient runs 5 us after an operating point at the sine's centre; model/model_bench.py
 * analyses the last four whole cycles (1 to 5 us).
-* zcap's centres are tied to their Z by 1 Mohm each: the unselected codes' sit at their Z level,
-* as a supply ramp leaves them; the selected code's pull-downs win and keep its own near VSS.
+* zcap's centres are tied to their Z by 1 Mohm each (benches/zcap_hold.inc; why, below).
 * Writes ccii_hd3.txt: vz = (v(zp) - v(zn)) / 2, the Z excursion a side, vleg = (v(xsp) -
 * v(xsn)) / 2, the sensed leg voltage a side (the loops' share), and vod, against time.
 .include cells/vga_channel.spice

@@ -53,8 +53,8 @@ VPD pd 0 0
 * the core: sense pairs and the common-mode control closed as vga_channel closes them
 Xdut inp inn outp outn xsp xsn xsp xsn cmc cmc s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5
 + sb6 sb7 pd iref vcmref vdd 0 vga_core
-* zcap's centres tied to their Z through 1 Mohm (benches/zcap_hold.inc, as benches/gain.sp,
-* review R21): the unselected codes' sit at their Z level; code 7's pull-downs keep its own near VSS
+* zcap's centres tied to their Z through 1 Mohm (benches/zcap_hold.inc, as benches/gain.sp; what
+* that holds and what it does not, in the header above)
 XH xdut.xzc.p0 xdut.xzc.n0 xdut.xzc.p1 xdut.xzc.n1
 + xdut.xzc.p2 xdut.xzc.n2 xdut.xzc.p3 xdut.xzc.n3
 + xdut.xzc.p4 xdut.xzc.n4 xdut.xzc.p5 xdut.xzc.n5
