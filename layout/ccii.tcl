@@ -414,10 +414,13 @@ foreach k {N1b N1a N2 N4 P3 P1 P2 N3} {
     lassign $fing($k) w isl
     mos $k $x $y $dev($k) $w $isl $bus($k) $rail($k)
 }
-# one n-well over P3, P1 and P2 (0.3 um beyond their n-tap rings)
+# one n-well over P3, P1 and P2 (0.3 um beyond their n-tap rings), but on P3's right side
+# 0.19 um: the resistors' p+ guard ring lies 0.335 um beyond P3's ring there, and the n-well
+# must enclose the n-tap by 0.18 um and keep 0.13 um from the p+ tap (diff/tap.10, .11)
 foreach k {P3 P1 P2} {
     lassign $::mod($k) a b c d
-    P nwell [expr {$a - 300}] [expr {$b - 300}] [expr {$c + 300}] [expr {$d + 300}]
+    set r [expr {$k eq "P3" ? 190 : 300}]
+    P nwell [expr {$a - 300}] [expr {$b - 300}] [expr {$c + $r}] [expr {$d + 300}]
 }
 
 # ---------------------------------------------------------------- wiring procedures

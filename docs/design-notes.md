@@ -509,6 +509,14 @@ named in the README.
   row's ring (the dummy's tie drawn on the wrong side of the ring; fix: the offset's sign); a
   Tcl procedure named `port` hid Magic's own command (renamed `pin`); capm.2b and capm.11 when
   the second Ca MIM was first drawn 23 x 23 um, 1.3 um under XCB1 (fix: 26 x 20 um, clear of it).
+- **Conveyor core, p+ tap to n-well** (diff/tap.11, 0.13 um; the kit's KLayout deck
+  sky130A.lydrc with its front-end checks switched on, on build/extracted/ccii.gds): the
+  resistors' p+ guard ring stood 0.035 um from the n-well over P3, which ran 0.3 um beyond P3's
+  n-tap ring; the guard ring lies 0.335 um beyond that ring. Magic's DRC in `signoff run
+  signoff/ccii.toml` passes that layout, and the kit's other KLayout deck, sky130A_mr.drc, has no
+  such rule. Fix: the n-well 0.19 um beyond P3's ring on that side (0.18 um n-tap enclosure,
+  0.145 um to the p+ tap); the extraction then differs in three wiring capacitances only (VBG to
+  VDD and to VSS, VDD to VSS, by under 0.15 fF each).
 - **Rx array, DRC** (signoff run signoff/rx_array.toml --only drc,lvs,pex): met1 minimum area at
   the unused gate pads of single-finger devices (pads lengthened 0.13 um); met3 minimum area
   between via2 and via3 in the gate-lane stacks (a 0.6 x 0.6 um met3 pad in each); on legs 5 to 7
